@@ -1,0 +1,38 @@
+LDO output and OTA tail headroom, settled at full load and at no load
+.include ../ip/ldo_core.spice
+.include ../ip/ldo_top.spice
+
+* SUPPLY AND INPUTS
+VDD vdd 0 {vdd}
+VREFS vrefs 0 {vref}
+RREF vrefs vref 50k
+CREF vref 0 1p
+IBIAS vdd ibias 2u
+RIB vdd ibias 20meg
+CIB vdd ibias 0.5p
+VPDS pds 0 0
+RPD pds pd 1k
+VBE bes 0 {vdd}
+RBE bes bias_en 1k
+VSR srs 0 {vdd}
+RSR srs ss_release 1k
+
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+
+* LOAD
+* full load until 20 us, then none; each level is read after it has settled
+CDOM vout 0 10p
+ILOAD vout 0 pwl(0 {iload} 20u {iload} 21u 0)
+CPG pg_raw 0 5f
+
+.control
+tran 10n 50u
+meas tran vout_v find v(vout) at=19.9u
+meas tran tail_v find v(xdut.xcore.xota.tail) at=19.9u
+meas tran vdd_v find v(vdd) at=19.9u
+meas tran vout_noload_v find v(vout) at=49.9u
+meas tran drift_v pp v(vout) from=45u to=50u
+let tail_headroom_v = vdd_v - tail_v
+print tail_headroom_v
+.endc
+.end

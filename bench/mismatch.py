@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""One mismatch sample of the macro against the same corner's nominal, by operating points."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+STEP_V = 0.01  # supply step of the regulation test
+WINDOW_V = (0.85, 0.95)
+REGULATION_V = 1e-3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def nominal_header(text):
+    """The header with every mismatch model section replaced by its plain one."""
+    lines, replaced = [], 0
+    for line in text.splitlines():
+        if re.match(r"(?i)\s*\.lib\s", line) and re.search(r"_mismatch\s*$", line):
+            line, replaced = re.sub(r"_mismatch\s*$", "", line), replaced + 1
+        lines.append(line)
+    if not replaced:
+        raise ValueError("the header loads no mismatch models")
+    return "\n".join(lines) + "\n"
+
+
+def read_values(log, names):
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", log)
+        if len(matches) != 1:
+            raise ValueError(f"{name}: expected one value in the simulator output, found {len(matches)}")
+        found[name] = float(matches[0])
+    return found
+
+
+def figures(sample, nominal):
+    """Figures of one sample from its own and the nominal operating points (volts)."""
+    vout = sample["vout"]
+    moved = abs(sample["vout_step"] - vout)
+    regulating = WINDOW_V[0] <= vout <= WINDOW_V[1] and moved < REGULATION_V
+    return {
+        "vout_v": vout,
+        "vout_error_mv": 1000 * (vout - nominal["vout"]),
+        "line_step_mv": 1000 * moved,
+        "regulating": 1 if regulating else 0,
+        "pg_rise_v": sample["pg_rise"],
+        "pg_fall_v": sample["pg_fall"],
+    }
+
+
+def operating_deck(header, netlist, top):
+    return f"""* mismatch sample, operating points
+{header}
+.include {netlist}
+.include {top}
+VLINK vsense vout 0
+.control
+op
+let vout = v(vout)
+print vout
+alter VDD dc = {{vdd + {STEP_V}}}
+op
+let vout_step = v(vout)
+print vout_step
+.endc
+.end
+"""
+
+
+def power_good_deck(header, netlist, top):
+    """VSENSE forced and swept both ways: the comparator's rising and falling trips, referred to VOUT."""
+    return f"""* mismatch sample, power-good trips
+{header}
+.include {netlist}
+.include {top}
+VFORCE vsense 0 0.7
+.control
+dc VFORCE 0.70 0.90 0.5m
+meas dc pg_rise when v(pg_raw)={{vdd/2}} rise=1
+dc VFORCE 0.90 0.70 -0.5m
+meas dc pg_fall when v(pg_raw)={{vdd/2}} fall=1
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text, names):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted", log):
+        raise RuntimeError(f"ngspice failed on {path}")
+    return read_values(log, names)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    top = Path(__file__).with_name("mismatch_top.sp").resolve()
+    params = f".param iload={os.environ['SIGNOFF_ILOAD']} vref={os.environ['SIGNOFF_VREF']}\n"
+    levels = ["vout", "vout_step"]
+    sample = simulate(folder, "sample", operating_deck(header + params, netlist, top), levels)
+    sample |= simulate(folder, "trips", power_good_deck(header + params, netlist, top), ["pg_rise", "pg_fall"])
+    nominal = simulate(folder, "nominal", operating_deck(nominal_header(header) + params, netlist, top), levels)
+    for name, value in figures(sample, nominal).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
