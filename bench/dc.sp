@@ -4,18 +4,8 @@ LDO output and OTA tail headroom, settled at full load and at no load
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VREFS vrefs 0 {vref}
-RREF vrefs vref 50k
-CREF vref 0 1p
-IBIAS vdd ibias 2u
-RIB vdd ibias 20meg
-CIB vdd ibias 0.5p
-VPDS pds 0 0
-RPD pds pd 1k
-VBE bes 0 {vdd}
-RBE bes bias_en 1k
-VSR srs 0 {vdd}
-RSR srs ss_release 1k
+.include inputs.sp
+.include held.sp
 
 XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
 
@@ -23,7 +13,6 @@ XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
 * full load until 20 us, then none; each level is read after it has settled
 CDOM vout 0 10p
 ILOAD vout 0 pwl(0 {iload} 20u {iload} 21u 0)
-CPG pg_raw 0 5f
 
 .control
 tran 10n 50u

@@ -4,23 +4,12 @@ LDO load step, 0 to 0.5 mA and back with 1 us edges
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd}
-VREFS vrefs 0 {vref}
-RREF vrefs vref 50k
-CREF vref 0 1p
-IBIAS vdd ibias 2u
-RIB vdd ibias 20meg
-CIB vdd ibias 0.5p
-VPDS pds 0 0
-RPD pds pd 1k
-VBE bes 0 {vdd}
-RBE bes bias_en 1k
-VSR srs 0 {vdd}
-RSR srs ss_release 1k
+.include inputs.sp
+.include held.sp
 
 XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
 CDOM vout 0 {cload}
 ILOAD vout 0 pwl(0 0 15u 0 16u 0.5m 30u 0.5m 31u 0)
-CPG pg_raw 0 5f
 
 .control
 tran 2n 45u

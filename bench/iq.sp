@@ -1,0 +1,23 @@
+LDO quiescent current at no load, synthesised sequencer with its clock running
+.include ../ip/ldo_core.spice
+.include ../ip/ldo_top.spice
+
+* the macro's own supply is measured; the bias current comes from outside
+VDD vdd 0 {vdd}
+VMEAS vdd vmacro 0
+.include inputs.sp
+.include cells_sequencer.sp
+VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
+
+XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+CDOM vout 0 10p
+
+.control
+tran 2n 20u
+meas tran pg_rise when v(pg)=0.6 rise=1
+meas tran supply_a avg i(VMEAS) from=15u to=20u
+meas tran vout_v find v(vout) at=19.9u
+let iq_ua = supply_a*1e6
+print iq_ua
+.endc
+.end
