@@ -4,7 +4,7 @@ TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
 
-.PHONY: all netlists typical test clean study-suppressor
+.PHONY: all netlists typical test clean study-suppressor bench-times
 
 all: netlists rtl syn
 
@@ -17,6 +17,7 @@ ip/ldo_divider.spice: ip/ldo_divider.py
 # The whole circuit with the sequencer at the typical corner, then the plots of the datasheet.
 typical: all
 	signoff sim $(CONFIG) top --corner $(TYPICAL)
+	$(PYTHON) bench/plot_top.py build/signoff/ldo.sim.top/spec/top/$(TYPICAL)/top_wave.txt doc/top_typical.png
 
 # TESTS
 test: all
@@ -35,3 +36,18 @@ study-suppressor: netlists
 	cd $(STUDY) && patch -p1 < study/no_suppressor.patch
 	signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/with suppressor: /'
 	cd $(STUDY) && signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/without suppressor: /'
+
+# BENCH CPU TIME
+# CPU seconds of one signoff sim of each bench at one corner, children (ngspice, Icarus) included.
+BENCH_CORNERS := dc:$(TYPICAL) step:$(TYPICAL) loop:$(TYPICAL) psrr:$(TYPICAL) iq:$(TYPICAL) \
+    wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C mismatch:ss_1p08V_m40C
+bench-times: all
+	@for entry in $(BENCH_CORNERS); do \
+	    bench=$${entry%%:*}; corner=$${entry#*:}; \
+	    extra=$$( [ $$bench = mismatch ] && echo "--samples 1" ); \
+	    $(PYTHON) -c 'import resource, subprocess, sys; \
+	        subprocess.run(sys.argv[1:], stdout=subprocess.DEVNULL, check=True); \
+	        usage = resource.getrusage(resource.RUSAGE_CHILDREN); \
+	        print(f"{sys.argv[4]:10s} {sys.argv[6]:16s} {usage.ru_utime + usage.ru_stime:8.1f} s")' \
+	        signoff sim $(CONFIG) $$bench --corner $$corner $$extra; \
+	done

@@ -51,5 +51,6 @@ let missed_bias_off = (bias_down gt half) + (release_down gt half)
 let missed_discharge = vout_down gt 0.1
 let sequence_errors = missed_wake + missed_hold + missed_pg_off + missed_bias_off + missed_discharge
 print t_pg_us droop_min sequence_errors
+wrdata top_wave.txt v(vout) v(pg) v(pd)
 .endc
 .end

@@ -20,8 +20,8 @@ XM5A OUT DFB VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XM5B OUT DFB VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6A DMIR DREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ B = 2 into the PMOS mirror
 XM6B DMIR DREF VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM7 DMIR DMIR VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=1.52p ad=1.52p ps=10.6u pd=10.6u
-XM8 OUT DMIR VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=1.52p ad=1.52p ps=10.6u pd=10.6u $ pull-up, reaches VDD when M5 is off
+XM7 DMIR DMIR VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=3.04p ad=3.04p ps=19.4u pd=19.4u $ wide, to stay saturated with the output near VDD at no load
+XM8 OUT DMIR VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=3.04p ad=3.04p ps=19.4u pd=19.4u $ pull-up, reaches VDD when M5 is off
 
 * wire loads
 CW1 TAIL VSS 5f

@@ -1,0 +1,68 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, and each fault below was worked
+through a concrete case. This table keeps each finding, what was done about it, and the bench and
+figure that now cover it. The figures quoted are from the schematic runs named in the README's results
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Power-down at ff, 1.32 V, 105 C with the clock running. About a dozen reset flip-flops clocked at
+       10 MHz draw about 3 uA, which with the pass leakage is above the 5 uA limit, while a deck with the
+       logic in d_cosim draws no supply current for the logic and would pass.
+     - blocks the power-down row, misleads its bench
+     - The sequencer gates its own clock with the kit's clock-gate cell on PD. The pd and iq decks carry the
+       synthesised sequencer as SPICE of the kit's cells with the clock running, on the measured supply.
+     - ``pd`` bench, ``ipd_ua`` at ff_1p32V_105C; ``iq`` bench, ``iq_ua`` at tt_1p20V_27C
+   * - Power-good during an ordinary load step. An output at the low end of its window less a 60 mV droop
+       comes within a few mV of a 0.81 V falling trip, and a feedforward capacitor on the divider would
+       couple the droop into the power-good tap.
+     - risks the sequence and function rows
+     - Falling trip well below 0.78 V including offset, a resistive power-good tap (no feedforward capacitor
+       is fitted), and a drop filter of 8 clocks in the sequencer.
+     - ``top`` bench: ``sequence_errors`` counts a PG drop between power good and power-down;
+       ``mismatch`` command prints ``pg_rise_v`` and ``pg_fall_v`` for every sample
+   * - Wake and top benches with an ideal 0.5 mA sink through power-down drag the unpowered output below
+       ground, a state that no chip reaches.
+     - misleads wake time, settling and sequence
+     - 1.8 kOhm load through power-down and wake-up, handed over to the current sink only after power good,
+       and back before power-down.
+     - ``wake`` and ``top`` benches
+   * - No load at ff, 1.32 V, 105 C. If the OTA output stops short of VDD the pass device can source more than
+       the least internal sink, and the output climbs.
+     - risks overshoot, phase margin and function
+     - Push-pull OTA output that reaches VDD, a pass device with 0.8 uA at VSG = 50 mV at that corner against a
+       standing bleed of about 30 uA plus 5 uA of divider.
+     - ``dc`` bench ``vout_noload_v``; ``top`` bench no-load checkpoint (``noload_v``); ``loop`` at iload 0
+   * - The suppressor's bleed path is a capacitance at VOUT below 1/(2 pi R_B C_B), and the loop gain can
+       cross 0 dB more than once.
+     - risks phase margin, a passing figure could mislead
+     - ``pm_deg`` is the least margin over every 0 dB crossing, with gain margin and crossing count printed.
+       The step bench prints the ringing after each edge as the large-signal check.
+     - ``loop`` bench (``pm_deg``, ``gain_margin_db``, ``crossings``); ``step`` bench
+       (``ringing_load_pct``, ``ringing_release_pct``)
+   * - CI time. Mismatch settled by transient and long d_cosim decks would not fit the CI budget.
+     - misleads verification, risks the CI limit
+     - Mismatch by operating points with the sequencer outputs held; wake at 12 us and top at 38 us of
+       simulated time; CPU time of every bench recorded.
+     - README bench time table; the whole CI run
+
+First-cut changes to the plan
+-----------------------------
+Two details of the first cut differ from the plan, and neither adds a block or changes a block's role:
+
+- The suppressor uses two differentiators, one for each stage. Stage A is an NMOS transimpedance stage
+  self-biased through its R_B, and stage B is its PMOS twin, so that each output moves the right way for
+  its action without a level shift. Both stages also act on the pass gate through quarter-size copies
+  (stage A pulls down on undershoot, stage B pulls up on overshoot), and stage B drives the bleed as planned.
+- The divider carries no feedforward capacitor. The phase margin was met without it, and the power-good
+  tap stays resistive as finding 2 asks.
+
+No separate reviewer has read these two changes yet; they are listed as open in signoff/pending.
