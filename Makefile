@@ -38,13 +38,13 @@ study-suppressor: netlists
 	cd $(STUDY) && signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/without suppressor: /'
 
 # BENCH CPU TIME
-# CPU seconds of one signoff sim of each bench at one corner, children (ngspice, Icarus) included.
+# CPU seconds of one signoff sim of each bench at one corner (mismatch: two samples), children included.
 BENCH_CORNERS := dc:$(TYPICAL) step:$(TYPICAL) loop:$(TYPICAL) psrr:$(TYPICAL) iq:$(TYPICAL) \
     wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C mismatch:ss_1p08V_m40C
 bench-times: all
 	@for entry in $(BENCH_CORNERS); do \
 	    bench=$${entry%%:*}; corner=$${entry#*:}; \
-	    extra=$$( [ $$bench = mismatch ] && echo "--samples 1" ); \
+	    extra=$$( [ $$bench = mismatch ] && echo "--samples 2" ); \
 	    $(PYTHON) -c 'import resource, subprocess, sys; \
 	        subprocess.run(sys.argv[1:], stdout=subprocess.DEVNULL, check=True); \
 	        usage = resource.getrusage(resource.RUSAGE_CHILDREN); \

@@ -1,0 +1,96 @@
+# Capless 0.9 V LDO for SG13G2
+
+A capless low-dropout regulator hard macro on IHP SG13G2 for an always-on digital domain. It turns a
+1.08 to 1.32 V supply into 0.9 V at up to 0.5 mA, with no external capacitor, from -40 to 105 C. A PMOS
+pass device is driven by a PMOS-input current-mirror OTA and Miller compensated in cap_cmim. A voltage
+spike suppressor senses the output through RC differentiators and closes a second, faster loop on the
+pass gate and on a bleed transistor at the output. A SystemVerilog sequencer brings the regulator up
+from power-down and qualifies power good, and runs inside ngspice through d_cosim.
+
+```
+ VREF ──► ldo_softstart ramp ─┐
+ VREF ───────────────────────►│ ldo_ota ├──► GATE ──► ldo_pass ──┬──► VOUT ── domain (10 pF, 0..0.5 mA)
+        VFB (15/54 of VSENSE)─►│         │      ▲   ▲  C_M cmim ──┤      │
+                                                │   │            ldo_cout  VSENSE (tied to VOUT at the load)
+ ldo_suppressor: C_B from VSENSE ─► stage A ────┘   │  (pull-down)
+                 C_B from VSENSE ─► stage B ────────┘  (pull-up) and bleed NMOS at VOUT
+ ldo_divider (54 rppd units) ─► VFB, VPG
+ ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
+ ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail                 ◄── CLK 10 MHz, PD
+```
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/ldo.toml`
+as run by `make test` on a clean clone of this commit. The worst value over the corners that each row
+names is given, with the corner where it occurs.
+
+| Figure | Limit | Value | Corner | Netlist |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+Stretch rows are printed and gate nothing. The rows that ask for the extracted core are met on the
+schematic only, and stay open in `signoff/pending` until the core is drawn.
+
+### Suppressor at the typical corner
+
+`make study-suppressor` runs the step bench at tt_1p20V_27C on the design and on a copy with the study
+patch `study/no_suppressor.patch` applied, which returns the differentiator capacitors to the rails so
+that every bias stays as it is.
+
+STUDY_TABLE
+
+### Bench CPU time
+
+CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
+`make bench-times` on this machine (8 cores; each ngspice run uses one thread).
+
+TIMES_TABLE
+
+![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
+
+The plot is written by `make typical` from the top bench at tt_1p20V_27C.
+
+## Use
+
+Two commands on a fresh machine with the kit and tools installed:
+
+| Command | What it does |
+|---|---|
+| `make typical` | builds the sequencer, runs the whole circuit with the sequencer at tt_1p20V_27C, prints its figures and writes `doc/top_typical.png` |
+| `make test` | runs the unit tests of the measurement scripts, then `signoff run signoff/ldo.toml` |
+
+The project needs these tools: ngspice 45 with d_cosim and Icarus's ivlng module, Icarus Verilog,
+Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest (and matplotlib for the
+plot), and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its
+verdict, and only `SIGNOFF PASS` is signed off. Today it ends `SIGNOFF OPEN`, because the items in
+`signoff/pending` are not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` is written by `ldo_divider.py` |
+| `rtl/` | `ldo_seq.sv`, the wake-up sequencer |
+| `syn/`, `mk/` | synthesis of the sequencer to the kit's cells, and its make rules |
+| `bench/` | ngspice decks (dc, step, loop, psrr, iq, pd, wake, top), the mismatch command and the loop-margin script |
+| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `tests/` | unit tests of the measurement scripts |
+| `study/` | the suppressor study patch |
+| `doc/` | design review, design failures, plots |
+
+## Benches
+
+| Bench | How the figure is taken |
+|---|---|
+| dc | transient at VDD 1.08 V, settled at 0.5 mA, then at no load; OTA tail headroom from the tail node |
+| step | 0 to 0.5 mA and back with 1 us edges into 10 pF; ringing is the swing back past the settled level as a share of the peak |
+| loop | Tian's double injection with the probe between VOUT and VSENSE, four loads and two load capacitances; `bench/loop_margin.py` takes the least phase margin over every 0 dB crossing and the gain margin |
+| psrr | AC on VDD at 0.5 mA |
+| iq, pd | transient with the synthesised sequencer in the kit's cell SPICE and its clock running; the macro's own supply is measured, not the external bias current |
+| wake | d_cosim sequencer, PD falls at 1 us with a 1.8 kOhm load; time to PG and the worst error after PG against the settled output |
+| top | d_cosim sequencer: wake with 1.8 kOhm, handover to a current sink, 0.5 mA to none and back, power-down; the error is the worst distance from 0.9 V at four regulated checkpoints, and every missed power-good or power-down checkpoint counts as a sequence error |
+| mismatch | `bench/mismatch.py`: operating points of each sample and of the corner's nominal models with the sequencer outputs held, a 10 mV supply step for the regulation test, and the power-good trips from a swept VSENSE |
+
+Benches drive VREF through 50 kOhm with 1 pF, IBIAS from a current source with 20 MOhm and 0.5 pF, and
+CLK and PD through 1 kOhm with 0.5 ns edges.
