@@ -57,3 +57,13 @@ At ff, 1.32 V, 105 C and no load the pass gate sits about 0.2 V below VDD, and t
 left saturation there. The OTA's gain fell, and the top bench read 22.4 mV of error against the 25 mV
 limit. Doubling the width of the pull-up mirror lowered its saturation voltage, and the error fell to
 15.3 mV with no change in phase margin.
+
+Pass-gate pull-down copy did not track its stage
+------------------------------------------------
+The quarter-size NMOS copy of stage A (0.25 um wide) carried 0.20 of its stage's current at ss, -40 C
+and 0.50 at ff, 105 C, from the narrow-width effect, so the standing currents on the pass gate no
+longer cancelled and VOUT moved by up to 7 mV across corners (found by the review of the first-cut
+change). Stage A's device is now four repeated units of the copy's own size, and the output at 1.08 V
+and 0.5 mA spans 0.898 to 0.900 V over the four corners instead of 0.895 to 0.906 V. Building stage B
+the same way at 2 um length added gate capacitance on its output and cost 20 degrees of phase margin, so
+the PMOS side, which tracked within 0.27 to 0.30, was left as it was.
