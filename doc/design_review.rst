@@ -65,4 +65,43 @@ Two details of the first cut differ from the plan, and neither adds a block or c
 - The divider carries no feedforward capacitor. The phase margin was met without it, and the power-good
   tap stays resistive as finding 2 asks.
 
-No separate reviewer has read these two changes yet; they are listed as open in signoff/pending.
+A reviewer with no part in the design read these two changes against the specification and worked
+cases through them in simulation (11 corner combinations for the loop and the steps, and 200 mismatch
+samples). The phase margin stayed at or above 59.7 degrees with a single crossing, and leaving out the
+feedforward capacitor cost no row. The faults found are below, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Stage B reads the soft-start ramp (about 0.9 V/us at VOUT) as an overshoot. Its pull-up pushes about
+       5 uA into the pass gate against the OTA's 8 uA, and the bleed peaks at 150 to 335 uA. Enable to power
+       good is 5.3 to 6.2 us, against 4.3 us with stage B held at rest.
+     - medium
+     - No change yet. The wake row is met with 3.8 us to spare at its worst corner, and holding stage B at rest
+       during the ramp needs a switch from the sequencer that the first cut does not have. The wake-up table of
+       the plan (ramp 1.0 us) is therefore short by about 1.5 us.
+     - ``wake`` bench, ``t_pg_us`` (worst 6.20 us at ss_1p08V_m40C)
+   * - The model row is at risk. Stage B also lowers the undershoot (its pull-up lets go and the bleed drops),
+       so a model with stage A alone on undershoot would miss the 20 % row at the two hot corners.
+     - medium, for the model
+     - The model is not built yet. It must model both pass-gate copies and the bleed in both directions around
+       their standing currents, each clamped, fitted at each corner from block runs.
+     - open with the model in signoff/pending
+   * - The quarter-size pass-gate copies do not track their stages. The 0.25 um NMOS copy carries 0.20 to 0.50 of
+       its stage's current over the corners, from the narrow-width effect, and VOUT moves by -3.6 to +7 mV.
+     - low
+     - Stage A is now four repeated units of its copy's size (0.5 um by 1 um). The output at 1.08 V and 0.5 mA
+       spans 0.898 to 0.900 V over the corners. The PMOS copy tracked within 0.27 to 0.30 and was left, since
+       building stage B from 2 um units cost 20 degrees of phase margin.
+     - ``dc`` bench ``vout_v`` at four corners; ``mismatch`` command
+   * - The standing bleed is 30 to 39 uA over the corners against the plan's 10 to 20 uA, and the analog supply
+       at no load is near 63 uA against the plan's 58 uA target.
+     - low
+     - Kept. With 14 uA of bleed the step at ss_1p08V_105C reached 42.7 mV and 58.9 mV, and the quiescent row
+       (80 uA) is met with 17 uA to spare.
+     - ``iq`` bench ``iq_ua``; ``step`` bench
