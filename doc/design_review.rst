@@ -68,7 +68,9 @@ Two details of the first cut differ from the plan, and neither adds a block or c
 A reviewer with no part in the design read these two changes against the specification and worked
 cases through them in simulation (11 corner combinations for the loop and the steps, and 200 mismatch
 samples). The phase margin stayed at or above 59.7 degrees with a single crossing, and leaving out the
-feedforward capacitor cost no row. The faults found are below, with what was done.
+feedforward capacitor cost no row. The faults found are below, with what was done. The figures in the
+failing cases come from the reviewer's own runs on the circuit before the fix. Those in the last two
+columns come from the benches named there.
 
 .. list-table::
    :header-rows: 1
@@ -80,12 +82,12 @@ feedforward capacitor cost no row. The faults found are below, with what was don
      - Covered by
    * - Stage B reads the soft-start ramp (about 0.9 V/us at VOUT) as an overshoot. Its pull-up pushes about
        5 uA into the pass gate against the OTA's 8 uA, and the bleed peaks at 150 to 335 uA. Enable to power
-       good is 5.3 to 6.2 us, against 4.3 us with stage B held at rest.
+       good is 5.3 to 6.1 us, against 4.3 us with stage B held at rest.
      - medium
-     - No change yet. The wake row is met with 3.8 us to spare at its worst corner, and holding stage B at rest
+     - No change yet. The wake row is met with 3.9 us to spare at its worst corner, and holding stage B at rest
        during the ramp needs a switch from the sequencer that the first cut does not have. The wake-up table of
        the plan (ramp 1.0 us) is therefore short by about 1.5 us.
-     - ``wake`` bench, ``t_pg_us`` (worst 6.20 us at ss_1p08V_m40C)
+     - ``wake`` bench, ``t_pg_us`` (worst 6.10 us at ss_1p08V_m40C)
    * - The model row is at risk. Stage B also lowers the undershoot (its pull-up lets go and the bleed drops),
        so a model with stage A alone on undershoot would miss the 20 % row at the two hot corners.
      - medium, for the model
@@ -103,5 +105,5 @@ feedforward capacitor cost no row. The faults found are below, with what was don
        at no load is near 63 uA against the plan's 58 uA target.
      - low
      - Kept. With 14 uA of bleed the step at ss_1p08V_105C reached 42.7 mV and 58.9 mV, and the quiescent row
-       (80 uA) is met with 17 uA to spare.
+       (80 uA) is met with 17 uA to spare (63.1 uA).
      - ``iq`` bench ``iq_ua``; ``step`` bench

@@ -27,23 +27,23 @@ names is given, with the corner where it occurs.
 
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8952 to 0.9057 V | ss_1p08V_m40C, ff_1p32V_105C | schematic (row asks for extracted) |
+| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8983 to 0.9000 V | ss_1p08V_m40C, ss_1p08V_105C | schematic (row asks for extracted) |
 | OTA tail headroom at 250 mV common mode (`tail_headroom`) | at least 0.15 V | 0.315 V | ss_1p08V_m40C | schematic |
-| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | 12.2 mV | ss_1p08V_m40C | schematic |
-| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.883 V lowest | ss_1p08V_m40C | schematic |
+| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | 13.3 mV | ss_1p08V_m40C | schematic |
+| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.886 to 0.910 V | ss_1p08V_m40C | schematic |
 | Every mismatch sample regulating (`mismatch_regulating`) | all | 200 of 200 | ss_1p08V_m40C | schematic |
-| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 31.5 mV | ss_1p08V_105C | schematic (row asks for extracted) |
-| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 46.6 mV | ss_1p08V_105C | schematic (row asks for extracted) |
-| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 67.2 deg | ss_1p08V_m40C, 100 pF, no load | schematic |
+| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 29.0 mV | ss_1p08V_105C | schematic (row asks for extracted) |
+| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 45.2 mV | ss_1p08V_105C | schematic (row asks for extracted) |
+| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 58.1 deg | ss_1p08V_m40C, 100 pF, no load | schematic |
 | Quiescent current at no load (`quiescent`) | at most 80 uA | 63.1 uA | tt_1p20V_27C | schematic |
-| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 6.20 us | ss_1p08V_m40C | schematic |
-| Output error after power good (`wake_settled`) | at most 2 % | 0.25 % | tt_1p20V_27C | schematic |
+| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 6.10 us | ss_1p08V_m40C | schematic |
+| Output error after power good (`wake_settled`) | at most 2 % | 0.36 % | ss_1p08V_m40C | schematic |
 | Power-down supply current (`powerdown_current`) | at most 5 uA | 1.38 uA | ff_1p32V_105C | schematic |
-| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 6.0 mV | tt_1p20V_27C | schematic |
-| Whole circuit, worst output error (`function`) | at most 25 mV | 15.3 mV | ff_1p32V_105C | schematic |
+| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 5.4 mV | tt_1p20V_27C | schematic |
+| Whole circuit, worst output error (`function`) | at most 25 mV | 8.8 mV | ff_1p32V_105C | schematic |
 | Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | schematic |
-| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 31.7 dB | ss_1p08V_m40C | schematic |
-| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 20.4 mV | tt_1p20V_27C | schematic |
+| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 31.4 dB | ss_1p08V_m40C | schematic |
+| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.6 mV | tt_1p20V_27C | schematic |
 | Model undershoot against transistors (`model_undershoot`) | within 20 % | not measured | | model not built |
 | Sequencer bench and reset test (`logic_bench`, `logic_reset`) | none | not measured | | bench not built |
 | Sequencer flow, routing and slack (`flow_routing`, `flow_slack_slow`, `flow_slack_fast`) | none, 0 ns | not measured | | flow not built |
@@ -59,8 +59,8 @@ that every bias stays as it is.
 
 | Step at tt_1p20V_27C, 10 pF | Undershoot | Overshoot |
 |---|---|---|
-| with the suppressor | 20.4 mV | 30.6 mV |
-| without it (study patch) | 40.6 mV | 53.8 mV |
+| with the suppressor | 19.6 mV | 30.0 mV |
+| without it (study patch) | 40.7 mV | 54.0 mV |
 
 The figures are from `make study-suppressor` on this commit, schematic.
 
@@ -82,7 +82,7 @@ CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus
 | mismatch | ss_1p08V_m40C (2 samples) | 200 | 12.7 s |
 
 The iq and pd decks are the longest because the synthesised sequencer's 10 MHz clock runs through the
-kit's transistor-level cells. The whole `signoff run` took 8 minutes of wall time (27 CPU minutes) on
+kit's transistor-level cells. The whole `.ci/run` took 9 minutes of wall time (31 CPU minutes) on
 8 cores in a clean clone.
 
 ![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
