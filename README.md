@@ -67,19 +67,19 @@ The figures are from `make study-suppressor` on this commit, schematic.
 ### Bench CPU time
 
 CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
-`make bench-times` on this machine (8 cores; each ngspice run uses one thread).
+`make bench-times` on this commit and machine (8 cores; each ngspice run uses one thread).
 
 | Bench | Corner | Runs in CI | CPU for one corner |
 |---|---|---|---|
-| dc | tt_1p20V_27C | 4 | 7.3 s |
-| step | tt_1p20V_27C | 4 | 27.5 s |
-| loop | tt_1p20V_27C (8 load points) | 32 | 12.0 s |
+| dc | tt_1p20V_27C | 4 | 10.5 s |
+| step | tt_1p20V_27C | 4 | 31.9 s |
+| loop | tt_1p20V_27C (8 load points) | 32 | 11.7 s |
 | psrr | tt_1p20V_27C | 4 | 2.3 s |
-| iq | tt_1p20V_27C | 1 | 343.5 s |
-| wake | tt_1p20V_27C | 4 | 22.3 s |
-| top | tt_1p20V_27C | 4 | 46.4 s |
-| pd | ff_1p32V_105C | 1 | 108.6 s |
-| mismatch | ss_1p08V_m40C (2 samples) | 200 | 12.7 s |
+| iq | tt_1p20V_27C | 1 | 401.9 s |
+| wake | tt_1p20V_27C | 4 | 23.5 s |
+| top | tt_1p20V_27C | 4 | 67.2 s |
+| pd | ff_1p32V_105C | 1 | 116.0 s |
+| mismatch | ss_1p08V_m40C (2 samples) | 200 | 12.6 s |
 
 The iq and pd decks are the longest because the synthesised sequencer's 10 MHz clock runs through the
 kit's transistor-level cells. The whole `.ci/run` took 9 minutes of wall time (31 CPU minutes) on
