@@ -82,7 +82,7 @@ CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus
 | mismatch | ss_1p08V_m40C (2 samples) | 200 | 12.6 s |
 
 The iq and pd decks are the longest because the synthesised sequencer's 10 MHz clock runs through the
-kit's transistor-level cells. The whole `.ci/run` took 9 minutes of wall time (31 CPU minutes) on
+kit's transistor-level cells. The whole `.ci/run` took 8 to 9 minutes of wall time (30 to 31 CPU minutes) in two clean-clone runs on
 8 cores in a clean clone.
 
 ![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
