@@ -14,7 +14,6 @@ CDOM vout 0 10p
 
 .control
 tran 2n 20u
-meas tran pg_rise when v(pg)=0.6 rise=1
 meas tran supply_a avg i(VMEAS) from=15u to=20u
 meas tran vout_v find v(vout) at=19.9u
 let iq_ua = supply_a*1e6

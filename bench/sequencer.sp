@@ -1,9 +1,5 @@
-* Sequencer in d_cosim with Icarus, clock and power-down through 1 kOhm with 0.5 ns edges
-VCLKS clks 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
-RCLK clks clk 1k
-CCLK clk 0 5f
-RPD pds pd 1k
-CPD pd 0 5f
+* Sequencer in d_cosim with Icarus
+.include clock.sp
 
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n)
