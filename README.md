@@ -67,7 +67,8 @@ The figures are from `make study-suppressor` on this commit, schematic.
 ### Bench CPU time
 
 CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
-`make bench-times` on this commit and machine (8 cores; each ngspice run uses one thread).
+`make bench-times` on commit 28598e4 and this machine (8 cores; each ngspice run uses one thread). The later
+refactor of the bench include files left every figure unchanged.
 
 | Bench | Corner | Runs in CI | CPU for one corner |
 |---|---|---|---|
