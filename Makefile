@@ -1,17 +1,29 @@
-PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ldo.toml
 TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
 
-.PHONY: all netlists typical test clean study-suppressor bench-times
+.PHONY: all venv netlists typical test clean study-suppressor bench-times
 
-all: netlists rtl syn
+all: venv netlists rtl syn
+
+# PYTHON
+# The kit's Python carries the klayout module; the virtual environment adds pytest and matplotlib.
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet pytest matplotlib
+	touch $@
 
 netlists: ip/ldo_divider.spice
 
 ip/ldo_divider.spice: ip/ldo_divider.py
-	$(PYTHON) $<
+	$(PYTHON_EXE) $<
 
 # MAIN JOB
 # The whole circuit with the sequencer at the typical corner, then the plots of the datasheet.
