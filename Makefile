@@ -6,9 +6,9 @@ TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
 
-.PHONY: all venv netlists typical test clean study-suppressor bench-times
+.PHONY: all venv netlists layout typical test clean study-suppressor bench-times
 
-all: venv netlists rtl syn
+all: venv netlists layout rtl syn
 
 # PYTHON
 # The kit's Python carries the klayout module; the virtual environment adds pytest and matplotlib.
@@ -25,6 +25,16 @@ netlists: ip/ldo_divider.spice
 ip/ldo_divider.spice: ip/ldo_divider.py
 	$(PYTHON_EXE) $<
 
+# LAYOUT
+# The core's GDS is drawn by its script and never committed.
+layout: build/layout/ldo_core.gds
+
+build/layout/ldo_core.gds: layout/ldo_core.py ip/ldo_divider.py
+	$(PYTHON_EXE) layout/ldo_core.py $@
+
+doc/layout.png: build/layout/ldo_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
 # MAIN JOB
 # The whole circuit with the sequencer at the typical corner, then the plots of the datasheet.
 typical: all
@@ -34,6 +44,7 @@ typical: all
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
 clean:

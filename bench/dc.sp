@@ -17,7 +17,7 @@ ILOAD vout 0 pwl(0 {iload} 20u {iload} 21u 0)
 .control
 tran 10n 50u
 meas tran vout_v find v(vout) at=19.9u
-meas tran tail_v find v(xdut.xcore.xota.tail) at=19.9u
+meas tran tail_v find v(xdut.xcore.xota_tail) at=19.9u
 meas tran vdd_v find v(vdd) at=19.9u
 meas tran vout_noload_v find v(vout) at=49.9u
 meas tran drift_v pp v(vout) from=45u to=50u

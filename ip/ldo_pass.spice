@@ -18,8 +18,4 @@ XMPU GATE PDB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 
 * MILLER CAPACITOR
 XCM GATE VOUT cap_cmim w=50u l=50u $ 3.75 pF, splits the gate and output poles
-
-* wire loads
-CW1 GATE VSS 20f
-CW2 PDB VSS 2f
 .ends ldo_pass

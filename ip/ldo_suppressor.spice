@@ -21,11 +21,4 @@ XMB BLG DB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMBN BLG BLG VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, so that the bleed gate pole stays near 20 MHz
 XMPU GATE DB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ quarter of MY: lifts the pass gate on overshoot
 XMBL VOUT BLG VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ x12, about x30 with its drain at 0.9 V: 30 uA standing bleed
-
-* wire loads
-CW1 XA VSS 3f
-CW2 DA VSS 3f
-CW3 XB VSS 3f
-CW4 DB VSS 3f
-CW5 BLG VSS 5f
 .ends ldo_suppressor

@@ -1,5 +1,5 @@
 .subckt ldo_top VDD VSS VOUT VSENSE VREF IBIAS PD BIAS_EN SS_RELEASE PG_RAW
-XCORE VDD VSS VOUT VSENSE VREF VRAMP PD PBIAS NBIAS VPG ldo_core
+XCORE VDD VSS VOUT VSENSE VREF VRAMP PD PBIAS NBIAS VPG GATE VFB ldo_core
 XBIAS VDD VSS IBIAS PD BIAS_EN PBIAS NBIAS ldo_bias
 XSS VDD VSS PBIAS PD SS_RELEASE VRAMP ldo_softstart
 XPG VDD VSS VPG VREF PBIAS PG_RAW ldo_pgcomp

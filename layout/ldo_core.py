@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""Draws the LDO core (OTA, suppressor, divider, pass array) with the kit's PCells and its own wires."""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python"), str(ROOT / "ip")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import ldo_divider  # noqa: E402
+
+# LAYERS
+ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+SUBSTRATE_TEXT = (40, 25)
+
+# WIRING RULES (um)
+VIA_SIZE = 0.19
+VIA_PAD = 0.29            # via with 0.05 of metal on every side
+TOP_VIA = 0.42
+TRACK = 0.3
+TRACK_SPACE = 0.6         # clear of every wide-metal rule below 10 um of width
+POWER_TRACK = 2.0         # VDD and VOUT carry 0.5 mA
+RISER = 0.2
+POWER_NETS = {"VDD": POWER_TRACK, "VOUT": POWER_TRACK}
+DEVICE_GAP = 1.3
+ROW_GAP = 1.0
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("ldo_core")
+        self.terminals = []        # (net, x, y) of one row, each lifted by a riser to its track
+        self.channels = []         # {net: (track y, width, [x, ...])}
+        self.blocked = []
+        self.risers = []           # Metal4 risers of capacitors: (x, width, low, high)
+        self.y = 0.0
+
+    # PRIMITIVES
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def pcell(self, name, params, x, y, rotation=0):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
+        return cell
+
+    def via(self, lower, x, y):
+        """A via from metal `lower` to the metal above, with its two pads."""
+        self.square(VIA[lower], x, y, VIA_SIZE)
+        self.square(METAL[lower], x, y, VIA_PAD)
+        self.square(METAL[lower + 1], x, y, VIA_PAD)
+
+    # DEVICES
+    def mos(self, kind, w, l, ng, nets, x, y):
+        """Kit MOS with its fingers joined by a poly bar above the channel and a gate contact on its left.
+        nets = (source, gate, drain): strips alternate source and drain from the left."""
+        source, gate, drain = nets
+        finger = w / ng
+        pitch = l + 0.38
+        right = ng * pitch + 0.3
+        self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
+
+        # gate bar and contact
+        pad_x, pad_y = x - 0.57, y + finger + 0.33
+        self.box(GATPOLY, pad_x - 0.15, y + finger + 0.12, x + 0.34 + (ng - 1) * pitch + l, y + finger + 0.48)
+        self.box(GATPOLY, pad_x - 0.15, pad_y - 0.15, pad_x + 0.15, pad_y + 0.15)
+        self.square(CONT, pad_x, pad_y, 0.16)
+        self.box(METAL[1], pad_x - 0.15, pad_y - 0.18, pad_x + 0.15, pad_y + 0.18)
+        self.via(1, pad_x, pad_y)
+        self.terminals.append((gate, pad_x, pad_y))
+
+        # source and drain strips
+        strip_y = y + (finger - 0.2 if finger >= 0.4 else finger / 2)
+        for index in range(ng + 1):
+            strip_x = x + 0.15 + index * pitch
+            self.via(1, strip_x, strip_y)
+            self.terminals.append((source if index % 2 == 0 else drain, strip_x, strip_y))
+        return x + right, y + finger + 0.75
+
+    def resistor(self, x, y, w=1.0, l=12.5, bends=0):
+        """Kit rppd with its lower left corner near (x, y). A straight unit has a head at its bottom and
+        one at its top; a bent one is turned over so that both heads lie at its top."""
+        if not bends:
+            self.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x, y)
+            return [(x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)], y + l + 0.43
+        self.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": bends}, x + 13.62, y + 49.33, rotation=2)
+        return [(x + 13.37, y + 49.61), (x + 0.45, y + 49.71)], y + 50.04
+
+    def capacitor(self, nets, x, y, side):
+        """Kit cmim, square, of `side` um; nets = (top plate, bottom plate). Both plates are brought up
+        to Metal3 above the capacitor, the top plate through TopVia1 outside the MIM."""
+        top_net, bottom_net = nets
+        self.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+        edge = y + side + 0.6
+
+        # bottom plate tab
+        tab_x = x + side * 0.25
+        self.box(METAL[5], tab_x - 0.5, y + side - 1.0, tab_x + 0.5, edge + 1.6)
+        # top plate tab to an isolated Metal5 landing
+        land_x, land_y = x + side * 0.75, edge + 1.5
+        self.box(METAL[6], land_x - 0.82, y + side - 1.0, land_x + 0.82, land_y + 0.82)
+        self.square(VIA[5], land_x, land_y, TOP_VIA)
+        self.box(METAL[5], land_x - 0.5, land_y - 0.5, land_x + 0.5, land_y + 0.5)
+        self.via(4, tab_x, edge + 1.3)
+        self.via(4, land_x, land_y)
+        self.block(x - 0.6, x + side + 0.6, y - 0.6, y + side + 0.6)
+        self.terminals.append((bottom_net, tab_x, edge + 1.3, 3))
+        self.terminals.append((top_net, land_x, land_y, 3))
+        return x + side, land_y + 0.82
+
+    # TAPS
+    def substrate_tie(self, x1, x2, y):
+        """A ptap strip along a row, tied up to the row's VSS track at its left end."""
+        self.pcell("ptap1", {"w": "1u", "l": f"{x2 - x1:g}u"}, x2, y, rotation=1)
+        self.terminals.append(("VSS", x1 + 1.0, y + 0.5))
+        self.via(1, x1 + 1.0, y + 0.5)
+
+    def well_tie(self, x1, x2, y):
+        self.pcell("ntap1", {"w": "1u", "l": f"{x2 - x1:g}u"}, x2, y, rotation=1)
+        self.terminals.append(("VDD", x1 + 1.0, y + 0.5))
+        self.via(1, x1 + 1.0, y + 0.5)
+
+    def pmos_well(self, tie_y, row_y, right, top):
+        """One NWell and one pSD over a PMOS row, with its ntap strip below the devices."""
+        self.well_tie(0.0, right + 1.0, tie_y)
+        self.box(NWELL, 0.0, tie_y - 0.5, right + 1.0, top + 0.3)
+        self.box(PSD, 0.5, row_y - 0.3, right + 0.2, top)
+
+    # CHANNELS
+    def channel(self, row_top):
+        """Metal3 tracks above a row, one for each net of the row, and Metal2 (or stacked) risers to them."""
+        nets = sorted({terminal[0] for terminal in self.terminals}, key=lambda net: (net not in POWER_NETS, net))
+        tracks, y = {}, row_top + ROW_GAP
+        for net in nets:
+            width = POWER_NETS.get(net, TRACK)
+            tracks[net] = (y + width / 2, width, [])
+            y += width + TRACK_SPACE
+        for terminal in self.terminals:
+            net, x, start = terminal[:3]
+            track_y, width, xs = tracks[net]
+            xs.append(x)
+            if len(terminal) == 3:
+                self.box(METAL[2], x - RISER / 2, start, x + RISER / 2, track_y)
+                self.via(2, x, track_y)
+            else:
+                self.box(METAL[4], x - 0.3, start, x + 0.3, track_y)
+                self.via(3, x, track_y)
+                self.risers.append((x, 0.6, start, track_y + VIA_PAD / 2))
+        self.channels.append(tracks)
+        self.terminals = []
+        self.y = y + ROW_GAP
+        return self.y
+
+    def block(self, x1, x2, y1, y2):
+        """Keep Metal4 verticals out of this area (a capacitor's plates)."""
+        self.blocked.append((x1, x2, y1, y2))
+
+    def verticals(self, ports):
+        """A Metal4 vertical for each net found in several channels, placed near the net's leftmost
+        riser and clear of the other verticals and of the capacitors; tracks are run to it."""
+        placed = list(self.risers)
+        reach = {}
+        for tracks in self.channels:
+            for net, (track_y, width, xs) in tracks.items():
+                reach.setdefault(net, []).append((track_y, width, xs))
+        for net in sorted(reach, key=lambda net: min(min(xs) for _, _, xs in reach[net])):
+            rows = reach[net]
+            if len(rows) == 1:
+                continue
+            width = POWER_NETS.get(net, TRACK)
+            low, high = min(y for y, _, _ in rows) - 0.5, max(y for y, _, _ in rows) + 0.5
+            x = min(min(xs) for _, _, xs in rows) + width / 2
+
+            def clear(x):
+                for other_x, other_width, other_low, other_high in placed:
+                    if abs(x - other_x) < (width + other_width) / 2 + TRACK_SPACE and low < other_high and other_low < high:
+                        return False
+                return all(not (x1 - 1.0 < x < x2 + 1.0 and low < y2 and y1 < high) for x1, x2, y1, y2 in self.blocked)
+
+            while not clear(x):
+                x += 0.1
+            x = round(x, 2)
+            placed.append((x, width, low, high))
+            self.box(METAL[4], x - width / 2, low, x + width / 2, high)
+            for track_y, track_width, xs in rows:
+                xs.extend([x - width / 2, x + width / 2])
+                for offset in ([-width / 4, width / 4] if width >= 1.0 else [0]):
+                    self.via(3, x + offset, track_y)
+        for tracks in self.channels:
+            for net, (track_y, width, xs) in tracks.items():
+                self.box(METAL[3], min(xs) - 0.3, track_y - width / 2, max(xs) + 0.3, track_y + width / 2)
+        for net in ports:
+            track_y, width, xs = reach[net][0]
+            self.label(TEXT[3], net, min(xs), track_y)
+
+
+def draw(path):
+    core = Core()
+    x0 = 2.0
+
+    # SUPPRESSOR RESISTORS AND CAPACITORS
+    y = 1.0
+    heads, top = core.resistor(x0, y, w=0.5, l=48, bends=19)
+    core.terminals += [("XSUP_XA", *heads[0]), ("XSUP_DA", *heads[1])]
+    heads, top = core.resistor(x0 + 16.0, y, w=0.5, l=48, bends=19)
+    core.terminals += [("XSUP_XB", *heads[0]), ("XSUP_DB", *heads[1])]
+    for net, x, head_y in core.terminals:
+        core.via(1, x, head_y)
+    x, height = core.capacitor(("VSENSE", "XSUP_XA"), x0 + 34.0, y, 36.5)
+    x, height = core.capacitor(("VSENSE", "XSUP_XB"), x + 4.0, y, 36.5)
+    core.channel(max(top, height))
+
+    # NMOS ROW
+    # suppressor stages first, beside their resistors, then the OTA mirrors common-centroid
+    # (M5 and M6 halves outside the diodes) between dummies
+    tie_y = core.y
+    y = core.y + 2.0
+    x = x0
+    top = y
+    row = [
+        ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA1
+        ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA2
+        ("nmos", 0.5, 1, 1, ("VSS", "XSUP_DA", "GATE")),       # MPG, between its stage's units
+        ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA3
+        ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA4
+        ("nmos", 1, 2, 1, ("VSS", "NBIAS", "XSUP_DB")),        # MYL
+        ("nmos", 1, 1, 1, ("VSS", "XSUP_BLG", "XSUP_BLG")),    # MBN
+        ("nmos", 12, 1, 1, ("VSS", "XSUP_BLG", "VOUT")),       # MBL
+        ("nmos", 0.5, 0.13, 1, ("VSS", "PD", "XPASS_PDB")),    # MPDN
+        ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
+        ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5A
+        ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6A
+        ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "XOTA_DFB")),    # M3
+        ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DREF")),  # M4
+        ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6B
+        ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5B
+        ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
+    ]
+    for kind, w, l, ng, nets in row:
+        x, height = core.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
+        top = max(top, height)
+    core.substrate_tie(0.0, x + 1.0, tie_y)
+    core.channel(top)
+
+    # PMOS ROW
+    # suppressor and power-down devices, then the input pair ABC CBA between dummies, tail units
+    # and mirror halves
+    well_y = core.y
+    y = core.y + 2.2
+    x = x0
+    top = y
+    pair = {"A": ("XOTA_TAIL", "VFB", "XOTA_DFB"), "B": ("XOTA_TAIL", "VREF", "XOTA_DREF"),
+            "C": ("XOTA_TAIL", "VRAMP", "XOTA_DREF")}
+    row = [
+        ("pmos", 2, 2, 1, ("VDD", "PBIAS", "XSUP_DA")),        # MAL
+        ("pmos", 2, 1, 1, ("VDD", "XSUP_XB", "XSUP_DB")),      # MY
+        ("pmos", 0.5, 1, 1, ("VDD", "XSUP_DB", "GATE")),       # MPU
+        ("pmos", 2, 1, 1, ("VDD", "XSUP_DB", "XSUP_BLG")),     # MB
+        ("pmos", 1, 0.13, 1, ("VDD", "PD", "XPASS_PDB")),      # MPDP
+        ("pmos", 4, 0.13, 1, ("VDD", "XPASS_PDB", "GATE")),    # power-down pull-up
+    ]
+    row += [("pmos", 10, 2, 1, ("VDD", "VDD", "VDD"))]
+    row += [("pmos", 10, 2, 1, pair[side]) for side in "ABCCBA"]
+    row += [("pmos", 10, 2, 1, ("VDD", "VDD", "VDD"))]
+    row += [("pmos", 2, 2, 1, ("VDD", "PBIAS", "XOTA_TAIL"))] * 4
+    row += [
+        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7A
+        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "GATE")),       # M8A
+        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "GATE")),       # M8B
+        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7B
+    ]
+    for kind, w, l, ng, nets in row:
+        x, height = core.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
+        top = max(top, height)
+    core.pmos_well(well_y, y, x, top)
+    core.channel(top)
+
+    # PASS ARRAY AND MILLER CAPACITOR
+    well_y = core.y
+    y = core.y + 2.2
+    x = x0
+    for _ in range(8):
+        x, top = core.mos("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"), x + DEVICE_GAP, y)
+    core.pmos_well(well_y, y, x, top)
+    x, height = core.capacitor(("GATE", "VOUT"), x + 4.0, well_y, 50.0)
+    core.channel(max(top, height))
+
+    # DIVIDER
+    # one row of equal units with a dummy at each end; unit k joins node k - 1 to node k, and node k
+    # lies at the top of units k and k + 1 for odd k, at their bottom for even k
+    tie_y = core.y
+    y = core.y + 2.5
+    units = ldo_divider.UNITS
+    heads = []
+    for index in range(units + 2):
+        pads, top = core.resistor(x0 + index * 2.0, y)
+        heads.append(pads)
+    for node in range(1, units):
+        side = node % 2
+        left, right = heads[node][side], heads[node + 1][side]
+        core.box(METAL[1], left[0] - 0.48, left[1] - 0.15, right[0] + 0.48, right[1] + 0.15)
+    taps = [("VSS", heads[1][0])] + [("VSS", pad) for index in (0, units + 1) for pad in heads[index]]
+    for node in range(1, units + 1):
+        net = ldo_divider.node(node)
+        if not net.startswith("N"):
+            taps.append((net, heads[node][node % 2]))
+    for net, pad in taps:
+        core.terminals.append((net, *pad))
+        core.via(1, *pad)
+    core.substrate_tie(0.0, x0 + (units + 2) * 2.0, tie_y)
+    core.channel(top)
+
+    core.verticals(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"])
+    core.label(SUBSTRATE_TEXT, "VSS", 1.0, core.channels and 0.0)
+    core.layout.write(str(path))
+    return core
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/layout/ldo_core.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    draw(target)

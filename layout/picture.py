@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+"""PNG of a GDS with the kit's layer colours."""
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+KIT_LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def main(source, target, width=900):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(source, True)
+    view.load_layer_props(str(KIT_LAYERS))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = int(width * box.height() / box.width())
+    view.save_image(target, width, height)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
