@@ -6,7 +6,7 @@ TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
 
-.PHONY: all venv netlists layout typical test clean study-suppressor bench-times
+.PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra
 
 all: venv netlists layout rtl syn
 
@@ -32,6 +32,10 @@ layout: build/layout/ldo_core.gds
 build/layout/ldo_core.gds: layout/ldo_core.py ip/ldo_divider.py
 	$(PYTHON_EXE) layout/ldo_core.py $@
 
+# LU.b and the wide-metal spacing rules, measured by our own script
+rules: build/layout/ldo_core.gds
+	$(PYTHON_EXE) layout/rules.py $< ldo_core
+
 doc/layout.png: build/layout/ldo_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
@@ -44,6 +48,7 @@ typical: all
 # TESTS
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
 	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
@@ -74,3 +79,36 @@ bench-times: all
 	        print(f"{sys.argv[4]:10s} {sys.argv[6]:16s} {usage.ru_utime + usage.ru_stime:8.1f} s")' \
 	        signoff sim $(CONFIG) $$bench --corner $$corner $$extra; \
 	done
+
+# RANGE CROSSINGS
+# The regulator's dc, step and loop benches and the bias, power-good and soft-start benches, once at
+# each corner of crossings/ldo.toml, outside CI. Each run keeps its own folder, log, exit code and CPU
+# time, so that a missed row or a failed run reaches the table with the rest.
+CROSSINGS_CONFIG := crossings/ldo.toml
+CROSSINGS_OUT := build/signoff/crossings
+CROSSINGS_BENCHES := step dc loop softstart pgcomp bias
+CROSSINGS_CORNERS = $(shell $(PYTHON_EXE) -c 'import sys, tomllib; \
+    print(*(corner["name"] for corner in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSINGS_CONFIG))
+JOBS ?= 3
+crossings: all
+	signoff validate $(CROSSINGS_CONFIG)
+	rm -rf $(CROSSINGS_OUT) && mkdir -p $(CROSSINGS_OUT)
+	for bench in $(CROSSINGS_BENCHES); do for corner in $(CROSSINGS_CORNERS); do \
+	    echo $$bench $$corner; done; done | xargs -P $(JOBS) -L 1 sh -c ' \
+	    run=$(CROSSINGS_OUT)/$$0.$$1; \
+	    /usr/bin/time -f "%U %S" -o $$run.cpu signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --out $$run \
+	        > $$run.log 2>&1; echo $$? > $$run.rc; echo "$$0 $$1: exit $$(cat $$run.rc)"'
+	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
+
+# EXTRA MISMATCH
+# The CI mismatch command with 200 samples at the typical and the fast corner. Two processes keep the
+# job within three cores when the crossings run beside it. A failed row still leaves its samples, so
+# the table is written whatever signoff returns, and a missing sample fails the table.
+MISMATCH_CORNERS := $(TYPICAL),ff_1p32V_105C
+MISMATCH_SAMPLES := 200
+MISMATCH_OUT := build/signoff/mismatch-extra
+mismatch-extra: all
+	rm -rf $(MISMATCH_OUT) && mkdir -p $(MISMATCH_OUT)
+	-/usr/bin/time -f "%U %S" -o $(MISMATCH_OUT).cpu \
+	    signoff sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu doc/mismatch.rst

@@ -127,6 +127,7 @@ class Core:
     def substrate_tie(self, x1, x2, y):
         """A ptap strip along a row, tied up to the row's VSS track at its left end."""
         self.pcell("ptap1", {"w": "1u", "l": f"{x2 - x1:g}u"}, x2, y, rotation=1)
+        self.label(SUBSTRATE_TEXT, "VSS", x1 + 2.0, y + 0.5)
         self.terminals.append(("VSS", x1 + 1.0, y + 0.5))
         self.via(1, x1 + 1.0, y + 0.5)
 
@@ -326,7 +327,6 @@ def draw(path):
     core.channel(top)
 
     core.verticals(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"])
-    core.label(SUBSTRATE_TEXT, "VSS", 1.0, core.channels and 0.0)
     core.layout.write(str(path))
     return core
 
