@@ -6,7 +6,7 @@ TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
 
-.PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra
+.PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra bleed
 
 all: venv netlists layout rtl syn
 
@@ -64,6 +64,15 @@ study-suppressor: netlists
 	cd $(STUDY) && patch -p1 < study/no_suppressor.patch
 	signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/with suppressor: /'
 	cd $(STUDY) && signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/without suppressor: /'
+
+# STANDING BLEED
+# The bleed table in doc/bleed.rst. Device probes need the schematic, since an extraction renumbers devices.
+BLEED_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_105C,ff_1p32V_105C
+bleed: netlists
+	mkdir -p build
+	signoff sim $(CONFIG) bleed --schematic --corner $(BLEED_CORNERS) -j 2 --out build/bleed > build/bleed.log
+	awk -v corners=$(BLEED_CORNERS) -f bench/bleed_table.awk build/bleed.log > build/bleed.rst
+	mv build/bleed.rst doc/bleed.rst
 
 # BENCH CPU TIME
 # CPU seconds of one signoff sim of each bench at one corner (mismatch: two samples), children included.

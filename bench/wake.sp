@@ -21,5 +21,11 @@ meas tran after_max max v(vout) from=pg_rise to=12u
 meas tran after_min min v(vout) from=pg_rise to=12u
 let pg_error_pct = 100*max(after_max - settled_v, settled_v - after_min)/settled_v
 print t_pg_us pg_error_pct
+
+* GLITCH BEFORE THE RAMP
+meas tran release_rise when v(ss_release)={vdd/2} rise=1
+meas tran glitch_v max v(vout) from=pd_fall to=release_rise
+let glitch_mv = 1000*glitch_v
+print glitch_mv
 .endc
 .end

@@ -84,10 +84,10 @@ columns come from the benches named there.
        5 uA into the pass gate against the OTA's 8 uA, and the bleed peaks at 150 to 335 uA. Enable to power
        good is 5.3 to 6.1 us, against 4.3 us with stage B held at rest.
      - medium
-     - No change yet. The wake row is met with 3.9 us to spare at its worst corner, and holding stage B at rest
+     - No change yet. The wake row is met with 3.8 us to spare at its worst corner, and holding stage B at rest
        during the ramp needs a switch from the sequencer that the first cut does not have. The wake-up table of
        the plan (ramp 1.0 us) is therefore short by about 1.5 us.
-     - ``wake`` bench, ``t_pg_us`` (worst 6.10 us at ss_1p08V_m40C)
+     - ``wake`` bench, ``t_pg_us`` (worst 6.20 us at ss_1p08V_m40C)
    * - The model row is at risk. Stage B also lowers the undershoot (its pull-up lets go and the bleed drops),
        so a model with stage A alone on undershoot would miss the 20 % row at the two hot corners.
      - medium, for the model
@@ -104,6 +104,9 @@ columns come from the benches named there.
    * - The standing bleed is 30 to 39 uA over the corners against the plan's 10 to 20 uA, and the analog supply
        at no load is near 63 uA against the plan's 58 uA target.
      - low
-     - Kept. With 14 uA of bleed the step at ss_1p08V_105C reached 42.7 mV and 58.9 mV, and the quiescent row
-       (80 uA) is met with 17 uA to spare (63.1 uA).
-     - ``iq`` bench ``iq_ua``; ``step`` bench
+     - Most of the excess came from the width effect between the 12 um bleed and its 1 um diode, and the
+       rest from DIBL. The bleed is now twelve fingers as wide as the diode under a diode-connected cascode
+       from VOUT, so its ratio is set by geometry (11.7 to 13.7 against 12). The standing bleed is 18.8 to
+       26.0 uA and the quiescent current 52.2 uA, with the least phase margin at 57.2 degrees and the worst
+       step at 30.8 mV and 48.8 mV.
+     - ``make bleed`` (doc/bleed.rst); ``iq`` bench ``iq_ua``; ``step`` and ``loop`` benches

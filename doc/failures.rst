@@ -67,3 +67,82 @@ change). Stage A's device is now four repeated units of the copy's own size, and
 and 0.5 mA spans 0.898 to 0.900 V over the four corners instead of 0.895 to 0.906 V. Building stage B
 the same way at 2 um length added gate capacitance on its output and cost 20 degrees of phase margin, so
 the PMOS side, which tracked within 0.27 to 0.30, was left as it was.
+
+Output pulse before the soft-start ramp
+---------------------------------------
+Between PD falling and the ramp, the output of the wake and top benches rose to 23 to 173 mV into the
+1.8 kOhm load and fell back. PD released the pass-gate pull-up 0.2 us before BIAS_EN, and when the bias
+came on, stage A of the suppressor started from a discharged XA node that charges through R_B C_B
+(1 us). Its output DA rose to about 0.6 V meanwhile, and the pass-gate copy XMPG sank up to 12 uA at tt
+(20 uA at ss, -40 C) against the 4 uA that the OTA sources with its ramp input at VSS. A probe run with
+the gate of XMPG tied to VSS kept the output below 0.3 mV.
+
+ldo_softstart now drives the pass device's pull-up (the PD pin of ldo_core) with PASS_OFF, which is high
+in power-down and until SS_RELEASE, so the pass gate stays at VDD while stage A settles. The wake bench
+prints the highest output between PD falling and SS_RELEASE rising as ``glitch_mv``. Power good comes one
+clock later at three corners.
+
+=================  ===================  ===================  ===================
+Corner             glitch_mv            t_pg_us              pg_error_pct
+=================  ===================  ===================  ===================
+tt_1p20V_27C       84.6, now 0.03       5.70, now 5.80       0.28, now 0.28
+ss_1p08V_m40C      173.0, now 0.06      6.10, now 6.20       0.36, now 0.35
+ss_1p08V_105C      25.9, now 0.05       5.30, now 5.40       0.23, now 0.22
+ff_1p32V_105C      23.2, now 0.57       5.50, now 5.50       0.23, now 0.24
+=================  ===================  ===================  ===================
+
+The figures are from ``signoff sim signoff/ldo.toml wake --corner
+tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_105C,ff_1p32V_105C -j 2`` on the schematic, before and after the
+change, with the bleed as drawn before the entry below.
+
+Bleed ratio set by the width effect and DIBL
+--------------------------------------------
+The x12 bleed carried 23 to 36 times its diode's current (30 to 39 uA) over the corners. A sweep of the
+two devices alone at tt showed that the 12 um single-finger bleed carries 22 times the 1 um diode at
+equal drain voltage, from the width dependence of the threshold, and that its drain at 0.9 V adds
+another 26 % through DIBL. Nothing in the drawing set the standing bleed.
+
+The bleed is now twelve 1 um fingers (XMBL), each as wide as the diode, under a 12/0.13 um NMOS diode
+from VOUT (XMBC) that holds the bleed's drain within 0.04 to 0.29 V of the diode's voltage over the
+corners. A 1.5 times copy of MY (XMB, 3 um) feeds the diode, and the ratio reads 11.7 to 13.7. Two other
+versions were run and dropped:
+
+- 24 fingers of 1 um, or 25 fingers of 0.5 um over a 0.5 um diode, brought the least phase margin at
+  ss_1p08V_m40C down to 46 and 49 degrees, from the bleed gate capacitance and the lower gm of the
+  narrow diode.
+- XMB at 4 um kept the worst undershoot and overshoot within 1 mV of the old bleed but lost 2.5 degrees,
+  and at 5 um the margin fell to 51 degrees.
+
+==================================  ===============  ===============
+Figure                              Before           After
+==================================  ===============  ===============
+Standing bleed, four corners        30.3 to 39.0 uA  18.8 to 26.0 uA
+Bleed over diode                    23.1 to 35.6     11.7 to 13.7
+Least phase margin, ss_1p08V_m40C   58.1 deg         57.2 deg
+Worst undershoot (ss_1p08V_105C)    29.0 mV          30.8 mV
+Worst overshoot (ss_1p08V_105C)     45.2 mV          48.8 mV
+Quiescent current, tt_1p20V_27C     63.1 uA          52.2 uA
+==================================  ===============  ===============
+
+The bleed figures are from ``make bleed`` (doc/bleed.rst), the others from ``signoff sim
+signoff/ldo.toml`` with the loop, step and iq benches, all on the schematic.
+
+Far routing spine cost 12 degrees of phase margin
+-------------------------------------------------
+The first drawn core ran every net that two channels share to a Metal4 spine at the right edge of the
+block, with the suppressor's resistors and capacitors in the top row, far from their stages. The
+extraction put 90 fF on DA, 91 fF on DB and 45 fF on BLG, against the 3 to 5 fF that the schematic
+estimated, and the least phase margin fell from 58.1 to 46.3 degrees (ss_1p08V_m40C, 100 pF, no load,
+`signoff sim signoff/ldo.toml loop --corner ss_1p08V_m40C`). The suppressor's resistors and capacitors
+now form the bottom row, its stages start the NMOS and PMOS rows above them, and each shared net gets
+its own Metal4 vertical beside its leftmost riser instead of the spine. DA, DB and BLG fell to 26, 21
+and 17 fF, and the same run gave 53.3 degrees.
+
+DRC on the first routed core
+----------------------------
+The first runs of the kit's deck on the routed core found three kinds of fault, all in the wiring:
+Metal4 and Metal3 stubs under the minimum area of 0.144 um2 where a net had a single via, two Via3
+cuts overlapping on a 0.3 um vertical (the double cut meant for the 2 um supply lines), and a Metal3
+notch where the via pad of a 2 um vertical hung past the end of its track. Every track and vertical
+now runs at least 0.3 um past its last via, double cuts are used only on lines of 1 um or more, and a
+track always covers the full width of the vertical that it meets.

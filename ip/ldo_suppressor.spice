@@ -17,8 +17,12 @@ XCBB VSENSE XB cap_cmim w=36.5u l=36.5u $ 2 pF
 XRBB XB DB VSS rppd w=0.5u l=48u b=19 $ 500 kOhm
 XMY DB XB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion at 1 uA
 XMYL DB NBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one bias unit
-XMB BLG DB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of MY, 1 uA standing
+XMB BLG DB VDD VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 copies of MY, 1.6 to 1.9 uA standing
 XMBN BLG BLG VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, so that the bleed gate pole stays near 20 MHz
 XMPU GATE DB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ quarter of MY: lifts the pass gate on overshoot
-XMBL VOUT BLG VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ x12, about x30 with its drain at 0.9 V: 30 uA standing bleed
+* The bleed is built of fingers as wide as MBN and its drain is held near the diode's voltage by
+* MBC, so the ratio of 12 is set by geometry. A wide single finger and a drain at VOUT had raised it
+* to 23 to 36 through the width effect and DIBL.
+XMBC VOUT VOUT BLD VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=1.36p ad=1.02p ps=11.36u pd=7.02u $ diode from VOUT, VGS near 0.45 V at the standing bleed; six 2u fingers
+XMBL BLD BLG VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u $ twelve 1u fingers, 19 to 26 uA standing bleed
 .ends ldo_suppressor

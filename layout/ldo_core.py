@@ -24,7 +24,7 @@ VIA_SIZE = 0.19
 VIA_PAD = 0.29            # via with 0.05 of metal on every side
 TOP_VIA = 0.42
 TRACK = 0.3
-TRACK_SPACE = 0.6         # clear of every wide-metal rule below 10 um of width
+TRACK_SPACE = 0.9         # clear of every wide-metal rule below 10 um of width, and little coupling
 POWER_TRACK = 2.0         # VDD and VOUT carry 0.5 mA
 RISER = 0.2
 POWER_NETS = {"VDD": POWER_TRACK, "VOUT": POWER_TRACK}
@@ -241,7 +241,8 @@ def draw(path):
         ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA4
         ("nmos", 1, 2, 1, ("VSS", "NBIAS", "XSUP_DB")),        # MYL
         ("nmos", 1, 1, 1, ("VSS", "XSUP_BLG", "XSUP_BLG")),    # MBN
-        ("nmos", 12, 1, 1, ("VSS", "XSUP_BLG", "VOUT")),       # MBL
+        ("nmos", 12, 1, 12, ("VSS", "XSUP_BLG", "XSUP_BLD")),  # MBL
+        ("nmos", 12, 0.13, 6, ("XSUP_BLD", "VOUT", "VOUT")),   # MBC
         ("nmos", 0.5, 0.13, 1, ("VSS", "PD", "XPASS_PDB")),    # MPDN
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5A
@@ -271,7 +272,7 @@ def draw(path):
         ("pmos", 2, 2, 1, ("VDD", "PBIAS", "XSUP_DA")),        # MAL
         ("pmos", 2, 1, 1, ("VDD", "XSUP_XB", "XSUP_DB")),      # MY
         ("pmos", 0.5, 1, 1, ("VDD", "XSUP_DB", "GATE")),       # MPU
-        ("pmos", 2, 1, 1, ("VDD", "XSUP_DB", "XSUP_BLG")),     # MB
+        ("pmos", 3, 1, 1, ("VDD", "XSUP_DB", "XSUP_BLG")),     # MB
         ("pmos", 1, 0.13, 1, ("VDD", "PD", "XPASS_PDB")),      # MPDP
         ("pmos", 4, 0.13, 1, ("VDD", "XPASS_PDB", "GATE")),    # power-down pull-up
     ]
