@@ -12,6 +12,10 @@ VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
 CDOM vout 0 10p
 
+* With the extracted core the step collapsed at the power-good edge (4.35 us, node vref, tt); a finer
+* charge tolerance than the default 1e-14 C carries the run through it.
+.option chgtol=1e-16
+
 .control
 tran 2n 20u
 meas tran supply_a avg i(VMEAS) from=15u to=20u

@@ -146,3 +146,27 @@ cuts overlapping on a 0.3 um vertical (the double cut meant for the 2 um supply 
 notch where the via pad of a 2 um vertical hung past the end of its track. Every track and vertical
 now runs at least 0.3 um past its last via, double cuts are used only on lines of 1 um or more, and a
 track always covers the full width of the vertical that it meets.
+
+Phase margin at the fast, cold crossing after the new bleed
+-----------------------------------------------------------
+With the new bleed drawn (MBL and MBC in the NMOS row) the extracted core gave 51.5 degrees at
+ss_1p08V_m40C but 42.6 degrees at the crossing ff_1p32V_m40C with wcs passives (100 pF, 0.1 mA;
+``signoff sim crossings/ldo.toml loop --corner ff_1p32V_m40C_wcs``). Added capacitance of 20 fF on
+stage B's output DB alone cost 8 degrees in schematic runs, more than on DA, BLG or BLD.
+
+Attempts, each on the schematic with 20 fF added on DA, DB, BLG and BLD (the extraction's figures),
+least margin at the crossing and worst overshoot at ss_1p08V_105C:
+
+1. More current in stage B, and a small feedback capacitor from DB to XB: both lowered the margin.
+2. Stage B's capacitor at 40 or 43.5 um with its resistor at 28 to 34 um: 49.2 to 53.0 degrees,
+   overshoot 51.1 to 54.1 mV. The larger capacitor gave no margin that the shorter resistor did not.
+3. Stage B's resistor alone, shorter (2 pF kept): 34 um gave 52.0 degrees and 53.6 mV, 24 um gave
+   57.0 degrees and 58.0 mV, too close to the 60 mV row.
+
+Stage B's R_B is now 34 um of rppd (355 kOhm) against 48 um in stage A. It sets the impedance of DB
+above the 0.7 us corner of R_B C_B, so DB's pole moves up. On the extraction the least margin is 52.9
+degrees at the crossing and 60.6 degrees over the four corners, and the worst overshoot 54.7 mV
+(loop and step benches by ``signoff sim``, ldo_core extracted). A bug in the layout script showed up on
+the way: the bottom row's height was taken from the last resistor drawn, so a shorter stage B
+resistor let the NMOS row's substrate tie overlap stage A's resistor and LVS failed. The height is now
+the tallest of the row.

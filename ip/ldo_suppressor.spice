@@ -14,7 +14,7 @@ XMPG GATE DA VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * STAGE B: OVERSHOOT TURNS THE BLEED ON
 * PMOS twin of stage A, so that its output falls on overshoot and MB can mirror MY
 XCBB VSENSE XB cap_cmim w=36.5u l=36.5u $ 2 pF
-XRBB XB DB VSS rppd w=0.5u l=48u b=19 $ 500 kOhm
+XRBB XB DB VSS rppd w=0.5u l=34u b=19 $ 355 kOhm: lower than stage A's, so that DB, the node the loop feels most, sits lower in impedance (0.7 us)
 XMY DB XB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion at 1 uA
 XMYL DB NBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one bias unit
 XMB BLG DB VDD VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 copies of MY, 1.6 to 1.9 uA standing

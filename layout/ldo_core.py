@@ -98,8 +98,11 @@ class Core:
         if not bends:
             self.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x, y)
             return [(x + w / 2, y - 0.28), (x + w / 2, y + l + 0.28)], y + l + 0.43
-        self.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": bends}, x + 13.62, y + 49.33, rotation=2)
-        return [(x + 13.37, y + 49.61), (x + 0.45, y + 49.71)], y + 50.04
+        # the kit's bent rppd spans l + 1.33 um in height (l is one segment) and 13.62 um in width
+        # at 19 bends of 0.5 um strips; turned over, its heads lie 0.28 and 0.38 um above its top
+        top = y + l + 1.33
+        self.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": bends}, x + 13.62, top, rotation=2)
+        return [(x + 13.37, top + 0.28), (x + 0.45, top + 0.38)], top + 0.71
 
     def capacitor(self, nets, x, y, side):
         """Kit cmim, square, of `side` um; nets = (top plate, bottom plate). Both plates are brought up
@@ -218,7 +221,8 @@ def draw(path):
     y = 1.0
     heads, top = core.resistor(x0, y, w=0.5, l=48, bends=19)
     core.terminals += [("XSUP_XA", *heads[0]), ("XSUP_DA", *heads[1])]
-    heads, top = core.resistor(x0 + 16.0, y, w=0.5, l=48, bends=19)
+    heads, top_b = core.resistor(x0 + 16.0, y, w=0.5, l=34, bends=19)
+    top = max(top, top_b)
     core.terminals += [("XSUP_XB", *heads[0]), ("XSUP_DB", *heads[1])]
     for net, x, head_y in core.terminals:
         core.via(1, x, head_y)
