@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Phase and gain margin of a loop gain written by ngspice's wrdata (frequency, real, frequency, imaginary)."""
 import cmath
 import math
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""One mismatch sample of the macro against the same corner's nominal, by operating points."""
 import os
 import re
 import subprocess

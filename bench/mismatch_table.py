@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes doc/mismatch.rst from the samples that make mismatch-extra leaves."""
 import re
 import statistics
 import sys
@@ -107,7 +106,8 @@ def document(results, count, cpu_seconds):
             f"Sample n takes seed n at every corner ({'; '.join(sorted(seeds))}). The binding mismatch rows "
             "stand at ss_1p08V_m40C and run in CI. These corners are outside CI, and the specification's "
             f"{ERROR_LIMIT_MV} mV bound is quoted for comparison. Every figure on this page is from "
-            "``make mismatch-extra``, on the schematic."),
+            "``make mismatch-extra``, with the core from its extraction (capacitance only) and the other "
+            "blocks from their schematics."),
         "",
         "Output error",
         "------------",

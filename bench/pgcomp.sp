@@ -1,5 +1,9 @@
 Power-good comparator trips referred to VOUT, from a slow sweep of the divider both ways
 
+* The divider's schematic stands alone here, since the drawn one is inside ldo_core. Both are built
+* from the same unit counts in ip/ldo_divider.py.
+.include ../ip/ldo_divider.spice
+
 VDD vdd 0 {vdd}
 
 * INPUTS

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plots VOUT, PG and PD from the top bench's top_wave.txt (wrdata: time and value, three times)."""
 import sys
 
 import matplotlib

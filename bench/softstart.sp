@@ -14,11 +14,11 @@ RSR srs ss_release 1k
 CSR ss_release 0 5f
 
 XBIAS vdd 0 ibias pd bias_en pbias nbias ldo_bias
-XDUT vdd 0 pbias pd ss_release vramp ldo_softstart
+XDUT vdd 0 pbias pd ss_release vramp pass_off ldo_softstart
 
 * REGULATOR
 * The ramp's real load is the OTA input inside the closed loop, so the whole macro is placed.
-XCORE vdd 0 vout vout vref vramp pd pbias nbias vpg ldo_core
+XCORE vdd 0 vout vout vref vramp pass_off pbias nbias vpg gate vfb ldo_core
 XPG vdd 0 vpg vref pbias pg_raw ldo_pgcomp
 XCOUT vout 0 ldo_cout
 CPG pg_raw 0 5f
@@ -30,6 +30,7 @@ CW1 pbias 0 50f
 CW2 nbias 0 30f
 CW3 vramp 0 5f
 CW4 vpg 0 5f
+CW5 pass_off 0 5f
 
 .control
 tran 2n 8u

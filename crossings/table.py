@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes doc/crossings.rst from the logs that make crossings leaves, one log for each bench and corner."""
 import re
 import sys
 import textwrap
@@ -49,7 +48,8 @@ NOTES = {
     "Bias": "The bias block drives four PBIAS units into a tail node held at 0.75 V, and one NBIAS unit "
             "under the suppressor's stage-B PMOS, with every other PBIAS gate of the macro on its net. "
             "The supply change is taken between 1.08 and 1.32 V at each corner.",
-    "Power-good comparator": "The divider is swept at 0.5 mV/us at VSENSE, up and then down, with VREF "
+    "Power-good comparator": "The divider's schematic, standing alone outside the core, is swept at "
+                             "0.5 mV/us at VSENSE, up and then down, with VREF "
                              "at 0.25 V through 50 kOhm and PBIAS from the bias block. The trips are "
                              "referred to VOUT (VPG times 54/16).",
     "Soft-start": "The ramp is released 2 us after the bias, into the closed regulator with a 1.8 kOhm "
@@ -155,8 +155,10 @@ def document(config, figures, misses, failures, cpu):
         paragraph(
             "The regulator and its bias, power-good and soft-start blocks were simulated once at each "
             "crossing of process, supply, temperature and passives below, outside CI. Every figure on this "
-            "page is from the schematic, written by ``make crossings`` through ``signoff sim`` on "
-            "``crossings/ldo.toml``. A figure marked missed fails a row of that configuration, and a run "
+            "page was written by ``make crossings`` through ``signoff sim`` on ``crossings/ldo.toml``, with "
+            "the core (OTA, suppressor, divider and pass device) from its extraction, capacitance only, and "
+            "the other blocks from their schematics. A figure marked missed fails a row of that "
+            "configuration, and a run "
             "that gave no figure is listed under Misses with the reason that signoff printed."),
         "",
         "Corners",

@@ -106,7 +106,54 @@ columns come from the benches named there.
      - low
      - Most of the excess came from the width effect between the 12 um bleed and its 1 um diode, and the
        rest from DIBL. The bleed is now twelve fingers as wide as the diode under a diode-connected cascode
-       from VOUT, so its ratio is set by geometry (11.7 to 13.7 against 12). The standing bleed is 18.8 to
-       26.0 uA and the quiescent current 52.2 uA, with the least phase margin at 57.2 degrees and the worst
-       step at 30.8 mV and 48.8 mV.
+       from VOUT, so its ratio is set by geometry (11.5 to 13.5 against 12). The standing bleed is 18.4 to
+       25.6 uA (``make bleed``, schematic), and the quiescent current 51.8 uA on the extracted core
+       (``iq`` bench).
      - ``make bleed`` (doc/bleed.rst); ``iq`` bench ``iq_ua``; ``step`` and ``loop`` benches
+
+Review of the first circuit and of the drawn core
+-------------------------------------------------
+The landed circuit was read again from its netlists, its typical plot and its runs, and the core was
+then drawn and re-simulated from its extraction. The findings and what was done are below. The
+figures come from the runs named in the last column, with the core extracted unless the column says
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - On a fresh machine with an empty HOME, ``make typical`` stopped for want of matplotlib, and
+       ``.ci/run`` fell back to a pip install that the system Python refuses.
+     - blocks a new user
+     - The Makefile builds ``build/venv`` from the kit's Python with pytest and matplotlib, and both
+       README commands and ``.ci/run`` use it.
+     - ``.ci/run`` in a clean clone with an empty HOME
+   * - Wake glitch of 23 to 173 mV at the output between PD falling and the ramp's release. Stage A
+       self-biases through its 1 us R_B C_B once the bias is on, and its pass-gate copy sinks more than the
+       OTA sources while its reference input sits at VSS.
+     - medium, a false edge into the domain
+     - The soft-start block drives a new PASS_OFF signal, high from power-down until the ramp is released,
+       onto the pass device's power-down pin. The glitch is below 0.6 mV at the four corners.
+     - ``wake`` bench, ``glitch_mv`` (printed, no row); doc/failures.rst
+   * - At the fast cold crossing with wcs passives (ff, 1.32 V, -40 C) the extracted core had 42.6 degrees
+       of phase margin at 100 pF and 0.1 mA. Stage B's output DB is the node where added capacitance costs
+       the most margin (8 degrees for 20 fF).
+     - blocks the phase-margin row at a crossing
+     - Stage B's R_B is shortened from 48 to 34 um of rppd (500 to 355 kOhm), which lowers the impedance at
+       DB and moves its pole up. The least margin is 52.9 degrees at that crossing and 60.6 degrees over
+       the four corners, and the worst overshoot 54.7 mV at ss_1p08V_105C.
+     - ``loop`` and ``step`` benches; ``make crossings`` (doc/crossings.rst); doc/failures.rst
+   * - The model of the next issue needs the pass gate and the feedback node of the drawn core.
+     - for the model
+     - GATE and VFB are ports of ldo_core, and the extraction keeps them as nets of their own.
+     - LVS of ldo_core (``signoff run signoff/ldo_core.toml``)
+   * - The iq bench stopped with a collapsed time step at the power-good edge (4.35 us, tt) once the core
+       was extracted, while the schematic ran through.
+     - misleads the quiescent row (no value)
+     - A charge tolerance of 1e-16 C in the iq deck carries the run through the edge. A finer time step or
+       a smaller gmin did the same, so the stop was numerical.
+     - ``iq`` bench, ``iq_ua`` 51.8 uA at tt_1p20V_27C

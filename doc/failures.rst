@@ -124,8 +124,9 @@ Worst overshoot (ss_1p08V_105C)     45.2 mV          48.8 mV
 Quiescent current, tt_1p20V_27C     63.1 uA          52.2 uA
 ==================================  ===============  ===============
 
-The bleed figures are from ``make bleed`` (doc/bleed.rst), the others from ``signoff sim
-signoff/ldo.toml`` with the loop, step and iq benches, all on the schematic.
+The figures are from ``make bleed`` and from ``signoff sim signoff/ldo.toml`` with the loop, step and
+iq benches, all on the schematic, with XMBC as one 12 um finger. It was later drawn as six 2 um
+fingers, and ``make bleed`` now reads 18.4 to 25.6 uA and a ratio of 11.5 to 13.5 (doc/bleed.rst).
 
 Far routing spine cost 12 degrees of phase margin
 -------------------------------------------------

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Writes ldo_divider.spice: 54 equal rppd units from VSENSE to VSS, VFB at 15/54, VPG at 16/54.
-layout/ldo_core.py reads the same counts, so the drawn string follows this file."""
 from pathlib import Path
 
+# layout/ldo_core.py draws the string from these counts
 UNITS, FEEDBACK, POWER_GOOD = 54, 15, 16
 UNIT_W, UNIT_L = "1u", "12.5u"
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the LDO core (OTA, suppressor, divider, pass array) with the kit's PCells and its own wires."""
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""PNG of a GDS with the kit's layer colours."""
 import os
 import sys
 from pathlib import Path
