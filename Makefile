@@ -66,11 +66,12 @@ study-suppressor: netlists
 	cd $(STUDY) && signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/without suppressor: /'
 
 # STANDING BLEED
-# The bleed table in doc/bleed.rst. Device probes need the schematic, since an extraction renumbers devices.
+# The bleed table in doc/bleed.rst. Device probes need the schematic, since an extraction renumbers
+# devices, so the bench has a configuration of its own outside signoff/.
 BLEED_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_105C,ff_1p32V_105C
 bleed: netlists
 	mkdir -p build
-	signoff sim $(CONFIG) bleed --schematic --corner $(BLEED_CORNERS) -j 2 --out build/bleed > build/bleed.log
+	signoff sim bench/bleed.toml bleed --corner $(BLEED_CORNERS) -j 2 --out build/bleed > build/bleed.log
 	awk -v corners=$(BLEED_CORNERS) -f bench/bleed_table.awk build/bleed.log > build/bleed.rst
 	mv build/bleed.rst doc/bleed.rst
 

@@ -14,7 +14,7 @@ CDOM vout 0 10p
 ILOAD vout 0 pwl(0 0.5m 20u 0.5m 21u 0)
 
 .control
-* Device currents are read by instance name, so this deck needs the schematic (signoff sim --schematic).
+* Device currents are read by instance name, so this deck runs on the schematic (bench/bleed.toml).
 save v(vout) @n.xdut.xcore.xsup.xmbl.nsg13_lv_nmos[ids] @n.xdut.xcore.xsup.xmbn.nsg13_lv_nmos[ids]
 tran 10n 50u
 meas tran bleed_full_a find @n.xdut.xcore.xsup.xmbl.nsg13_lv_nmos[ids] at=19.9u
