@@ -56,14 +56,15 @@ clean:
 	rm -rf build
 
 # SUPPRESSOR STUDY
-# The step bench at typical with the suppressor and, in a patched copy, without it.
+# The step bench at typical with the suppressor and, in a patched copy, without it. Both run on the
+# schematic, since the patch is to the schematic and the drawn core would not follow it.
 STUDY := build/study/no_suppressor
 study-suppressor: netlists
 	rm -rf $(STUDY) && mkdir -p $(STUDY)
 	git ls-files -z | xargs -0 cp --parents -t $(STUDY)
 	cd $(STUDY) && patch -p1 < study/no_suppressor.patch
-	signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/with suppressor: /'
-	cd $(STUDY) && signoff sim $(CONFIG) step --corner $(TYPICAL) | grep '^step' | sed 's/^/without suppressor: /'
+	signoff sim $(CONFIG) step --schematic --corner $(TYPICAL) | grep '^step' | sed 's/^/with suppressor: /'
+	cd $(STUDY) && signoff sim $(CONFIG) step --schematic --corner $(TYPICAL) | grep '^step' | sed 's/^/without suppressor: /'
 
 # STANDING BLEED
 # The bleed table in doc/bleed.rst. Device probes need the schematic, since an extraction renumbers
