@@ -114,9 +114,12 @@ columns come from the benches named there.
 Review of the first circuit and of the drawn core
 -------------------------------------------------
 The landed circuit was read again from its netlists, its typical plot and its runs, and the core was
-then drawn and re-simulated from its extraction. The findings and what was done are below. The
-figures come from the runs named in the last column, with the core extracted unless the column says
-schematic.
+then drawn and re-simulated from its extraction. A reviewer with no part in these changes then worked
+cases through PASS_OFF, the new bleed and stage B's shorter R_B in 25 runs on the extracted core (PD
+pulses during and after wake-up, start-up from 0 V with and without load, load pulses, denser loop
+sweeps), and found no binding row broken. The findings and what was done are below. The two on PD
+pulses are the reviewer's. The figures come from the runs named in the last column, with the core extracted
+unless the column says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +160,34 @@ schematic.
      - A charge tolerance of 1e-16 C in the iq deck carries the run through the edge. A finer time step or
        a smaller gmin did the same, so the stop was numerical.
      - ``iq`` bench, ``iq_ua`` 51.8 uA at tt_1p20V_27C
+   * - PD rising while the output is regulated at no load. The power-down pull-up swings the pass gate by
+       about 0.45 V in 10 ns, the Miller capacitor couples the step into the output, and with the bias off
+       only the divider's 5 uA discharges it. The output reaches 1.005 V at ss_1p08V_m40C (38.7 mV of kick
+       at ff_1p32V_105C, 8.6 to 14.2 mV with the 1.8 kOhm load) and stays above 0.95 V for about 150 ns.
+     - low
+     - No change in this issue. No row covers the power-down entry, the domain is being powered down when
+       it happens, and the peak stays below the 1.2 V rating of the devices it feeds. The fix in view is a
+       pull-down on VOUT in ldo_pass, switched by PASS_OFF, with a no-load power-down checkpoint in the top
+       bench. The behaviour was the same before PASS_OFF, since PD drove the same pull-up.
+     - a review deck with PD pulses at no load (ss_1p08V_m40C, ff_1p32V_105C), run once on the extracted
+       core and not kept in the repository
+   * - A PD pulse while BIAS_EN is high and SS_RELEASE is still low, at ss_1p08V_m40C. On the second wake
+       stage B reads the ramp as an overshoot and the bleed pulls the output from 0.873 to 0.792 V after the
+       comparator has tripped. PG_RAW stays high, so PG is asserted with the output 1.45 to 1.47 % from its
+       settled value.
+     - low
+     - No change. The settling row (2 %) is met, and the falling trip (0.747 V at that corner) is not
+       reached. This is the same stage-B reading of the ramp as in the first-cut table above.
+     - the same review deck, not kept; ``wake`` bench at the four corners (``pg_error_pct`` 0.20 to 0.46 %)
+   * - The power-good falling trip was to stay well below 0.78 V including offset. Over 200 mismatch samples
+       at tt_1p20V_27C and ff_1p32V_105C it reaches 0.7722 V, and over the crossings 0.7644 V.
+     - low
+     - No change. The 8 mV left to 0.78 V is thin, but the bound that the window and a 60 mV droop set is
+       0.815 V, and the sequencer's filter of 8 clocks covers a short droop as well.
+     - ``make mismatch-extra`` (doc/mismatch.rst); ``make crossings`` (doc/crossings.rst)
+   * - The IBIAS source (an external current into the bias diode) has 0.287 V of headroom at 1.08 V and
+       -40 C at ss.
+     - low, for the integrator
+     - No change. The figure is printed in the crossings table so that the chip's bias source can be held
+       to it.
+     - ``make crossings``, bias table

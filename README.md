@@ -16,79 +16,38 @@ from power-down and qualifies power good, and runs inside ngspice through d_cosi
                  C_B from VSENSE ─► stage B ────────┘  (pull-up) and bleed NMOS at VOUT
  ldo_divider (54 rppd units) ─► VFB, VPG
  ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
- ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail                 ◄── CLK 10 MHz, PD
+ ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
+ ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
 ```
+
+The OTA, the suppressor, the divider and the pass device form `ldo_core`, which is drawn
+(`layout/ldo_core.py`). The bias, soft-start, power-good and output-capacitance blocks stay schematic.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/ldo.toml`
-as run by `make test` on a clean clone of this commit. The worst value over the corners that each row
-names is given, with the corner where it occurs.
+@RESULTS@
 
-| Figure | Limit | Value | Corner | Netlist |
-|---|---|---|---|---|
-| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8983 to 0.9000 V | ss_1p08V_m40C, ss_1p08V_105C | schematic (row asks for extracted) |
-| OTA tail headroom at 250 mV common mode (`tail_headroom`) | at least 0.15 V | 0.315 V | ss_1p08V_m40C | schematic |
-| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | 13.3 mV | ss_1p08V_m40C | schematic |
-| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.886 to 0.910 V | ss_1p08V_m40C | schematic |
-| Every mismatch sample regulating (`mismatch_regulating`) | all | 200 of 200 | ss_1p08V_m40C | schematic |
-| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 29.0 mV | ss_1p08V_105C | schematic (row asks for extracted) |
-| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 45.2 mV | ss_1p08V_105C | schematic (row asks for extracted) |
-| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 58.1 deg | ss_1p08V_m40C, 100 pF, no load | schematic |
-| Quiescent current at no load (`quiescent`) | at most 80 uA | 63.1 uA | tt_1p20V_27C | schematic |
-| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 6.10 us | ss_1p08V_m40C | schematic |
-| Output error after power good (`wake_settled`) | at most 2 % | 0.36 % | ss_1p08V_m40C | schematic |
-| Power-down supply current (`powerdown_current`) | at most 5 uA | 1.38 uA | ff_1p32V_105C | schematic |
-| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 5.4 mV | tt_1p20V_27C | schematic |
-| Whole circuit, worst output error (`function`) | at most 25 mV | 8.8 mV | ff_1p32V_105C | schematic |
-| Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | schematic |
-| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 31.4 dB | ss_1p08V_m40C | schematic |
-| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.6 mV | tt_1p20V_27C | schematic |
-| Model undershoot against transistors (`model_undershoot`) | within 20 % | not measured | | model not built |
-| Sequencer bench and reset test (`logic_bench`, `logic_reset`) | none | not measured | | bench not built |
-| Sequencer flow, routing and slack (`flow_routing`, `flow_slack_slow`, `flow_slack_fast`) | none, 0 ns | not measured | | flow not built |
+## Layout of the core
 
-Stretch rows are printed and gate nothing. The rows that ask for the extracted core are met on the
-schematic only, and stay open in `signoff/pending` until the core is drawn.
+![ldo_core as drawn by layout/ldo_core.py](doc/layout.png)
 
-### Suppressor at the typical corner
+`make layout` draws `build/layout/ldo_core.gds` from the kit's PCells with the script's own wiring, and
+`make doc/layout.png` writes the picture. The core is @AREA@ um2 (the bounding box, from the area
+figure of `signoff run signoff/ldo_core.toml`). From the bottom, the rows are the suppressor's
+resistors and capacitors, the NMOS row (the suppressor's stages, the bleed and its cascode, then the
+OTA mirrors common-centroid between dummies), the PMOS row (the suppressor's PMOS devices and the
+power-down pull-up, then the OTA input pair as ABCCBA between dummies, its tail units and mirror halves),
+the pass array of eight units of five 5 um fingers beside the 3.75 pF Miller capacitor, and the divider
+as one row of 54 units with a dummy at each end. Every row has its own Metal3
+tracks above it, and a net that two rows share runs on a Metal4 vertical beside its leftmost riser.
 
-`make study-suppressor` runs the step bench at tt_1p20V_27C on the design and on a copy with the study
-patch `study/no_suppressor.patch` applied, which returns the differentiator capacitors to the rails so
-that every bias stays as it is.
-
-| Step at tt_1p20V_27C, 10 pF | Undershoot | Overshoot |
+| Check | Result | Run |
 |---|---|---|
-| with the suppressor | 19.6 mV | 30.0 mV |
-| without it (study patch) | 40.7 mV | 54.0 mV |
-
-The figures are from `make study-suppressor` on this commit, schematic.
-
-### Bench CPU time
-
-CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
-`make bench-times` on commit 28598e4 and this machine (8 cores; each ngspice run uses one thread). The later
-refactor of the bench include files left every figure unchanged.
-
-| Bench | Corner | Runs in CI | CPU for one corner |
-|---|---|---|---|
-| dc | tt_1p20V_27C | 4 | 10.5 s |
-| step | tt_1p20V_27C | 4 | 31.9 s |
-| loop | tt_1p20V_27C (8 load points) | 32 | 11.7 s |
-| psrr | tt_1p20V_27C | 4 | 2.3 s |
-| iq | tt_1p20V_27C | 1 | 401.9 s |
-| wake | tt_1p20V_27C | 4 | 23.5 s |
-| top | tt_1p20V_27C | 4 | 67.2 s |
-| pd | ff_1p32V_105C | 1 | 116.0 s |
-| mismatch | ss_1p08V_m40C (2 samples) | 200 | 12.6 s |
-
-The iq and pd decks are the longest because the synthesised sequencer's 10 MHz clock runs through the
-kit's transistor-level cells. The whole `.ci/run` took 8 to 9 minutes of wall time (30 to 31 CPU minutes) in two clean-clone runs on
-8 cores in a clean clone.
-
-![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
-
-The plot is written by `make typical` from the top bench at tt_1p20V_27C.
+| Kit DRC (KLayout deck) | @DRC@ | `signoff run signoff/ldo_core.toml` |
+| LVS against `ip/ldo_core.spice` (netgen) | @LVS@ | same |
+| Core alone, extracted, output at 1.08 V and 0.5 mA (`core_vout_1v08`, 0.875 to 0.925 V) | @COREVOUT@ | same |
+| LU.b, N+ within 20 um of a substrate tie (own script) | @LUB@ | `make rules` |
+| Wide-metal spacing, Metal1 to TopMetal2 (own script) | @WIDE@ | `make rules` |
 
 ## Use
 
@@ -96,27 +55,42 @@ Two commands on a fresh machine with the kit and tools installed:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the sequencer, runs the whole circuit with the sequencer at tt_1p20V_27C, prints its figures and writes `doc/top_typical.png` |
-| `make test` | runs the unit tests of the measurement scripts, then `signoff run signoff/ldo.toml` |
+| `make typical` | builds the Python environment, the sequencer and the core layout, runs the whole circuit with the sequencer at tt_1p20V_27C, prints its figures and writes `doc/top_typical.png` |
+| `make test` | runs the unit tests, the own rule script on the core, then `signoff run` on `signoff/ldo_core.toml` and `signoff/ldo.toml` |
 
 The project needs these tools: ngspice 45 with d_cosim and Icarus's ivlng module, Icarus Verilog,
-Yosys with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest (and matplotlib for the
-plot), and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its
-verdict, and only `SIGNOFF PASS` is signed off. Today it ends `SIGNOFF OPEN`, because the items in
-`signoff/pending` are not built yet.
+Yosys with read_slang, KLayout's Python module in the kit's Python (`PYTHON_EXE`, by default
+`/opt/eda/bin/python3`), Magic and netgen for extraction and LVS, the IHP SG13G2 kit under `PDK_ROOT`,
+and `signoff`, the project's sign-off command. The Makefile builds `build/venv` from `PYTHON_EXE` with
+pytest and matplotlib, and `.ci/run` uses the same. The last line that `signoff run` prints is its
+verdict, and only `SIGNOFF PASS` is signed off. For `signoff/ldo.toml` it ends `SIGNOFF OPEN` today,
+because the items in `signoff/pending` are not built yet.
+
+Other targets record what is too long for CI:
+
+| Target | What it writes |
+|---|---|
+| `make crossings` | the dc, step, loop, bias, power-good and soft-start benches at nine crossings of process, supply, temperature and passives (`crossings/ldo.toml`), into `doc/crossings.rst` |
+| `make mismatch-extra` | 200 mismatch samples at tt_1p20V_27C and ff_1p32V_105C, into `doc/mismatch.rst` |
+| `make bleed` | the standing bleed and its ratio at the four corners, on the schematic (`bench/bleed.toml`), into `doc/bleed.rst` |
+| `make study-suppressor` | the step at typical with and without the suppressor (a study patch), on the schematic |
+| `make bench-times` | CPU time of each bench at one corner |
+| `make rules` | the own LU.b and wide-metal figures of the drawn core |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` is written by `ldo_divider.py` |
+| `layout/` | the core's layout script, the own LU.b and wide-metal rule script, and the picture script |
 | `rtl/` | `ldo_seq.sv`, the wake-up sequencer |
 | `syn/`, `mk/` | synthesis of the sequencer to the kit's cells, and its make rules |
-| `bench/` | ngspice decks (dc, step, loop, psrr, iq, pd, wake, top), the mismatch command and the loop-margin script |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `tests/` | unit tests of the measurement scripts |
+| `bench/` | ngspice decks, the mismatch command, the loop-margin script, the table writers, and the bleed bench's own configuration |
+| `signoff/` | the configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
+| `crossings/` | the configuration of the range crossings, outside CI, and its table writer |
+| `tests/` | unit tests of the measurement and rule scripts; `tests/cases/faults/` holds the planted faults |
 | `study/` | the suppressor study patch |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, the crossings, mismatch and bleed tables, plots |
 
 ## Benches
 
@@ -127,9 +101,21 @@ verdict, and only `SIGNOFF PASS` is signed off. Today it ends `SIGNOFF OPEN`, be
 | loop | Tian's double injection with the probe between VOUT and VSENSE, four loads and two load capacitances; `bench/loop_margin.py` takes the least phase margin over every 0 dB crossing and the gain margin |
 | psrr | AC on VDD at 0.5 mA |
 | iq, pd | transient with the synthesised sequencer in the kit's cell SPICE and its clock running; the macro's own supply is measured, not the external bias current |
-| wake | d_cosim sequencer, PD falls at 1 us with a 1.8 kOhm load; time to PG and the worst error after PG against the settled output |
+| wake | d_cosim sequencer, PD falls at 1 us with a 1.8 kOhm load; time to PG, the worst error after PG against the settled output, and the height of any output pulse before the ramp (`glitch_mv`) |
 | top | d_cosim sequencer: wake with 1.8 kOhm, handover to a current sink, 0.5 mA to none and back, power-down; the error is the worst distance from 0.9 V at four regulated checkpoints, and every missed power-good or power-down checkpoint counts as a sequence error |
 | mismatch | `bench/mismatch.py`: operating points of each sample and of the corner's nominal models with the sequencer outputs held, a 10 mV supply step for the regulation test, and the power-good trips from a swept VSENSE |
+| core | `ldo_core` alone at 1.08 V and 0.5 mA, with bias currents from kit-device diodes, the ramp from a kit PMOS and cmim, and VREF through 50 kOhm |
+| bias, pgcomp, softstart | block benches for the crossings: tail and NBIAS currents over supply, the power-good trips from a slow sweep of the divider, the ramp's hold, slope and release |
+| bleed | the bleed and its diode current by device probe, on the schematic |
 
 Benches drive VREF through 50 kOhm with 1 pF, IBIAS from a current source with 20 MOhm and 0.5 pF, and
-CLK and PD through 1 kOhm with 0.5 ns edges.
+CLK and PD through 1 kOhm with 0.5 ns edges. Every bench of `signoff/ldo.toml` simulates the core from
+its extraction (capacitance only, by Magic, within `signoff`) and the other blocks from their schematics
+with estimated wire loads.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` |
+| `substrate_tie_missing` | the NMOS row's substrate tie left out of `layout/ldo_core.py` | kit DRC, and LU.b in `make rules` (`signoff/ldo_core.toml`) |
