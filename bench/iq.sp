@@ -12,9 +12,9 @@ VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
 CDOM vout 0 10p
 
-* With the extracted core the step collapsed at the power-good edge (4.35 us, node vref, tt); a finer
-* charge tolerance than the default 1e-14 C carries the run through it.
-.option chgtol=1e-16
+* With the extracted core the time step collapsed at the power-good edge (4.35 us, node vref, tt).
+* A gmin below the default 1e-12 S carries the run through it at the least cost in run time.
+.option gmin=1e-15
 
 .control
 tran 2n 20u

@@ -157,8 +157,9 @@ unless the column says schematic.
    * - The iq bench stopped with a collapsed time step at the power-good edge (4.35 us, tt) once the core
        was extracted, while the schematic ran through.
      - misleads the quiescent row (no value)
-     - A charge tolerance of 1e-16 C in the iq deck carries the run through the edge. A finer time step or
-       a smaller gmin did the same, so the stop was numerical.
+     - A gmin of 1e-15 S in the iq deck carries the run through the edge. A finer time step or a charge
+       tolerance of 1e-16 C did the same, so the stop was numerical. The gmin costs the least run time
+       (155 s for the first 8 us, against 371 s with the charge tolerance).
      - ``iq`` bench, ``iq_ua`` 51.8 uA at tt_1p20V_27C
    * - PD rising while the output is regulated at no load. The power-down pull-up swings the pass gate by
        about 0.45 V in 10 ns, the Miller capacitor couples the step into the output, and with the bias off
