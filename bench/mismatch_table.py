@@ -2,8 +2,9 @@
 import re
 import statistics
 import sys
-import textwrap
 from pathlib import Path
+
+from rst import list_table, paragraph
 
 FIGURES = ["vout_v", "vout_error_mv", "regulating", "pg_rise_v", "pg_fall_v"]
 ERROR_LIMIT_MV = 25
@@ -77,16 +78,6 @@ def seed_words(seeds):
     return "seeds " + ", ".join(map(str, seeds))
 
 
-def paragraph(text):
-    return textwrap.fill(text, 100)
-
-
-def list_table(headings, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {entry}" for entry in row[1:]]
-    return lines + [""]
 
 
 def document(results, count, cpu_seconds):

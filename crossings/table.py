@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import re
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+from rst import list_table, paragraph  # noqa: E402
 
 FIGURE_LINE = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (.*)$")
 PAIR = re.compile(r"^(\w+)=([-+.\w]+)$")
@@ -122,13 +124,6 @@ def cell(values, figure, decimals, missed):
     return f"{text} missed" if missed else text
 
 
-def list_table(headings, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [headings] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {entry}" for entry in row[1:]]
-    return lines + [""]
-
 
 def limit(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
@@ -136,9 +131,6 @@ def limit(row):
         return f"{row['min']} to {row['max']}{unit}"
     return f"at least {row['min']}{unit}" if "min" in row else f"at most {row['max']}{unit}"
 
-
-def paragraph(text):
-    return textwrap.fill(text, 100)
 
 
 def document(config, figures, misses, failures, cpu):
