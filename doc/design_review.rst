@@ -84,10 +84,13 @@ columns come from the benches named there.
        5 uA into the pass gate against the OTA's 8 uA, and the bleed peaks at 150 to 335 uA. Enable to power
        good is 5.3 to 6.1 us, against 4.3 us with stage B held at rest.
      - medium
-     - No change yet. The wake row is met with 3.8 us to spare at its worst corner, and holding stage B at rest
-       during the ramp needs a switch from the sequencer that the first cut does not have. The wake-up table of
-       the plan (ramp 1.0 us) is therefore short by about 1.5 us.
-     - ``wake`` bench, ``t_pg_us`` (worst 6.20 us at ss_1p08V_m40C)
+     - No change. The wake row is met with 4.6 us to spare at its worst corner, and holding stage B at rest
+       during the ramp needs a switch from the sequencer, which is not a clean fix: PASS_OFF falls at the
+       release, when the ramp starts, and a signal that spans the ramp would need a further state in the
+       sequencer and a switch at XB or DB, the node the loop is most sensitive to. Stage B's shorter R_B
+       (below) brought the worst wake from 6.20 to 5.40 us. The wake-up table of the plan (ramp 1.0 us)
+       stays short by about 1 us.
+     - ``wake`` bench, ``t_pg_us`` (worst 5.40 us at ss_1p08V_m40C, extracted core, CI run of the README)
    * - The model row is at risk. Stage B also lowers the undershoot (its pull-up lets go and the bleed drops),
        so a model with stage A alone on undershoot would miss the 20 % row at the two hot corners.
      - medium, for the model

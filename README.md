@@ -25,14 +25,101 @@ The OTA, the suppressor, the divider and the pass device form `ldo_core`, which 
 
 ## Results
 
-@RESULTS@
+Every figure below is from `.ci/run` on a clean clone of commit 0627d11 with an empty HOME (10 min 12 s
+of wall time on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml` and `signoff/ldo.toml`.
+Later commits change only this README and the design review. The worst value over the corners that each row names is given,
+with the corner where it occurs. In every bench of the macro the core (OTA, suppressor, divider, pass
+device) is simulated from its extraction, capacitance only, and the bias, soft-start, power-good and
+output-capacitance blocks from their schematics with estimated wire loads.
+
+| Figure | Limit | Value | Corner | Netlist |
+|---|---|---|---|---|
+| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8984 to 0.9001 V | ss_1p08V_m40C | extracted core |
+| Core alone, output at 1.08 V and 0.5 mA (`core_vout_1v08`) | 0.875 to 0.925 V | 0.8983 to 0.8999 V | ss_1p08V_m40C | extracted core |
+| OTA tail headroom at 250 mV common mode (`tail_headroom`) | at least 0.15 V | 0.315 V | ss_1p08V_m40C | extracted core |
+| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -12.3 to 11.7 mV | ss_1p08V_m40C | extracted core |
+| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.886 to 0.910 V | ss_1p08V_m40C | extracted core |
+| Every mismatch sample regulating (`mismatch_regulating`) | all | 200 of 200 | ss_1p08V_m40C | extracted core |
+| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 32.1 mV | ss_1p08V_105C | extracted core |
+| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 54.7 mV | ss_1p08V_105C | extracted core |
+| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 60.6 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted core |
+| Quiescent current at no load (`quiescent`) | at most 80 uA | 51.8 uA | tt_1p20V_27C | extracted core |
+| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 5.40 us | ss_1p08V_m40C | extracted core |
+| Output error after power good (`wake_settled`) | at most 2 % | 0.46 % | ss_1p08V_105C | extracted core |
+| Power-down supply current (`powerdown_current`) | at most 5 uA | 1.39 uA | ff_1p32V_105C | extracted core |
+| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 6.0 mV | tt_1p20V_27C | extracted core |
+| Whole circuit, worst output error (`function`) | at most 25 mV | 9.4 mV | ff_1p32V_105C | extracted core |
+| Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | extracted core |
+| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 32.7 dB | ss_1p08V_105C | extracted core |
+| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 21.5 mV | tt_1p20V_27C | extracted core |
+| Model undershoot against transistors (`model_undershoot`) | within 20 % | not measured | | model not built |
+| Sequencer bench and reset test (`logic_bench`, `logic_reset`) | none | not measured | | bench not built |
+| Sequencer flow, routing and slack (`flow_routing`, `flow_slack_slow`, `flow_slack_fast`) | none, 0 ns | not measured | | flow not built |
+
+Stretch rows are printed and gate nothing. The open rows stand in `signoff/pending`. Both planted faults
+were caught in the same run: `feedback_tap_low` by `vout_1v08` (0.962 to 0.964 V) and
+`substrate_tie_missing` by the kit's LU.b rule (18 places) and by the own rule script.
+
+Outside CI, `make crossings` ran the regulator and block benches at nine crossings of process, supply,
+temperature and passives, and every run met every row (doc/crossings.rst). The least phase margin
+there is 52.9 degrees, at ff, 1.32 V, -40 C with wcs passives, and the worst overshoot 51.2 mV at ff,
+1.08 V, 105 C. `make mismatch-extra` ran 200 samples at tt_1p20V_27C and ff_1p32V_105C (3 sigma of
+-12.7 to 12.1 mV, doc/mismatch.rst), and `make bleed` gives a standing bleed of 18.4 to 25.6 uA
+(doc/bleed.rst). These ran on commits 2087b20 (mismatch), a9ede85 (crossings) and 988654f (bleed),
+whose circuits and layout are those of commit 0627d11.
+
+### Suppressor at the typical corner
+
+`make study-suppressor` runs the step bench at tt_1p20V_27C on the design and on a copy with the study
+patch `study/no_suppressor.patch` applied, which returns the differentiator capacitors to the rails so
+that every bias stays as it is. Both run on the schematic, since the patch is to the schematic.
+
+| Step at tt_1p20V_27C, 10 pF, schematic | Undershoot | Overshoot |
+|---|---|---|
+| with the suppressor | 21.3 mV | 36.3 mV |
+| without it (study patch) | 46.9 mV | 61.5 mV |
+
+The figures are from `make study-suppressor` on commit b19d43a. The extracted core gives 21.5 mV of
+undershoot at the same corner (CI run above).
+
+### Bench CPU time
+
+CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
+`make bench-times` on commit b19d43a and this machine (8 cores, one thread for each ngspice run), with
+the core extracted. The iq bench was measured again on commit 3c19ce9 after its simulator option
+changed. Later commits leave the benches and circuits as they were.
+
+| Bench | Corner | Runs in CI | CPU for one corner |
+|---|---|---|---|
+| dc | tt_1p20V_27C | 4 | 12.6 s |
+| step | tt_1p20V_27C | 4 | 55.4 s |
+| loop | tt_1p20V_27C (8 load points) | 32 | 18.8 s |
+| psrr | tt_1p20V_27C | 4 | 3.0 s |
+| iq | tt_1p20V_27C | 1 | 365.1 s |
+| wake | tt_1p20V_27C | 4 | 33.2 s |
+| top | tt_1p20V_27C | 4 | 89.2 s |
+| pd | ff_1p32V_105C | 1 | 116.7 s |
+| mismatch | ss_1p08V_m40C (2 samples) | 200 | 13.1 s |
+
+The iq and pd decks are the longest because the synthesised sequencer's 10 MHz clock runs through the
+kit's transistor-level cells, and the iq deck, at one corner, sets the length of the CI run.
+
+![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
+
+The plot is written by `make typical` from the top bench at tt_1p20V_27C, with the core extracted.
+
+### Not run
+
+The kit's density rules run only on cells marked for them and its antenna rules are not run, as
+`signoff` notes. Extraction takes wiring capacitance only, no wire resistance. The noise of the macro
+was not simulated, and no row asks for it.
 
 ## Layout of the core
 
 ![ldo_core as drawn by layout/ldo_core.py](doc/layout.png)
 
 `make layout` draws `build/layout/ldo_core.gds` from the kit's PCells with the script's own wiring, and
-`make doc/layout.png` writes the picture. The core is @AREA@ um2 (the bounding box, from the area
+`make doc/layout.png` writes the picture. The core is 26284 um2 (the bounding box, from the area
 figure of `signoff run signoff/ldo_core.toml`). From the bottom, the rows are the suppressor's
 resistors and capacitors, the NMOS row (the suppressor's stages, the bleed and its cascode, then the
 OTA mirrors common-centroid between dummies), the PMOS row (the suppressor's PMOS devices and the
@@ -43,11 +130,11 @@ tracks above it, and a net that two rows share runs on a Metal4 vertical beside 
 
 | Check | Result | Run |
 |---|---|---|
-| Kit DRC (KLayout deck) | @DRC@ | `signoff run signoff/ldo_core.toml` |
-| LVS against `ip/ldo_core.spice` (netgen) | @LVS@ | same |
-| Core alone, extracted, output at 1.08 V and 0.5 mA (`core_vout_1v08`, 0.875 to 0.925 V) | @COREVOUT@ | same |
-| LU.b, N+ within 20 um of a substrate tie (own script) | @LUB@ | `make rules` |
-| Wide-metal spacing, Metal1 to TopMetal2 (own script) | @WIDE@ | `make rules` |
+| Kit DRC (KLayout deck) | no violation | `signoff run signoff/ldo_core.toml` |
+| LVS against `ip/ldo_core.spice` (netgen) | 103 devices and 12 ports match | same |
+| Core alone, extracted, output at 1.08 V and 0.5 mA (`core_vout_1v08`, 0.875 to 0.925 V) | 0.8983 to 0.8999 V, worst at ss_1p08V_m40C | same |
+| LU.b, N+ within 20 um of a substrate tie (own script) | no violation; 18 N+ areas, worst point 3.0 um from a tie | `make rules` |
+| Wide-metal spacing, Metal1 to TopMetal2 (own script) | no violation on any layer | `make rules` |
 
 ## Use
 
