@@ -27,10 +27,10 @@ The OTA, the suppressor, the divider and the pass device form `ldo_core`, which 
 
 Every figure below is from `.ci/run` on a clean clone of commit 0627d11 with an empty HOME (10 min 12 s
 of wall time on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml` and `signoff/ldo.toml`.
-Later commits change only this README and the design review. The worst value over the corners that each row names is given,
-with the corner where it occurs. In every bench of the macro the core (OTA, suppressor, divider, pass
-device) is simulated from its extraction, capacitance only, and the bias, soft-start, power-good and
-output-capacitance blocks from their schematics with estimated wire loads.
+Later commits change only this README and the design review. The worst value over the corners that
+each row names is given, with the corner where it occurs. In every bench of the macro the core (OTA,
+suppressor, divider, pass device) is simulated from its extraction, capacitance only, and the bias,
+soft-start, power-good and output-capacitance blocks from their schematics with estimated wire loads.
 
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
