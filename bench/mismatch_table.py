@@ -78,8 +78,6 @@ def seed_words(seeds):
     return "seeds " + ", ".join(map(str, seeds))
 
 
-
-
 def document(results, count, cpu_seconds):
     corners = list(results)
     seeds = {seed_words(result[2]) for result in results.values()}
@@ -107,9 +105,10 @@ def document(results, count, cpu_seconds):
                   "is the one furthest from the nominal."),
         "",
     ]
+    summaries = {corner: summary(samples) for corner, (samples, _, _) in results.items()}
     rows = []
-    for corner, (samples, failed, _) in results.items():
-        found = summary(samples)
+    for corner, (samples, _, _) in results.items():
+        found = summaries[corner]
         within = max(abs(found["low_mv"]), abs(found["high_mv"])) <= ERROR_LIMIT_MV
         rows.append([
             corner,
@@ -132,8 +131,7 @@ def document(results, count, cpu_seconds):
         "",
     ]
     rows = []
-    for corner, (samples, _, _) in results.items():
-        found = summary(samples)
+    for corner, found in summaries.items():
         row = [corner]
         for trip in ("pg_rise_v", "pg_fall_v"):
             low, high, sigma = found[trip]

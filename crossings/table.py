@@ -124,13 +124,11 @@ def cell(values, figure, decimals, missed):
     return f"{text} missed" if missed else text
 
 
-
 def limit(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
         return f"{row['min']} to {row['max']}{unit}"
     return f"at least {row['min']}{unit}" if "min" in row else f"at most {row['max']}{unit}"
-
 
 
 def document(config, figures, misses, failures, cpu):

@@ -91,6 +91,14 @@ class Core:
             self.terminals.append((source if index % 2 == 0 else drain, strip_x, strip_y))
         return x + right, y + finger + 0.75
 
+    def row(self, devices, x, y):
+        """MOS devices (kind, w, l, ng, nets) side by side from x; returns the right edge and the top."""
+        top = y
+        for kind, w, l, ng, nets in devices:
+            x, height = self.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
+            top = max(top, height)
+        return x, top
+
     def resistor(self, x, y, w=1.0, l=12.5, bends=0):
         """Kit rppd with its lower left corner near (x, y). A straight unit has a head at its bottom and
         one at its top; a bent one is turned over so that both heads lie at its top."""
@@ -234,8 +242,6 @@ def draw(path):
     # (M5 and M6 halves outside the diodes) between dummies
     tie_y = core.y
     y = core.y + 2.0
-    x = x0
-    top = y
     row = [
         ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA1
         ("nmos", 0.5, 1, 1, ("VSS", "XSUP_XA", "XSUP_DA")),    # MA2
@@ -256,9 +262,7 @@ def draw(path):
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5B
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
     ]
-    for kind, w, l, ng, nets in row:
-        x, height = core.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
-        top = max(top, height)
+    x, top = core.row(row, x0, y)
     core.substrate_tie(0.0, x + 1.0, tie_y)
     core.channel(top)
 
@@ -267,8 +271,6 @@ def draw(path):
     # and mirror halves
     well_y = core.y
     y = core.y + 2.2
-    x = x0
-    top = y
     pair = {"A": ("XOTA_TAIL", "VFB", "XOTA_DFB"), "B": ("XOTA_TAIL", "VREF", "XOTA_DREF"),
             "C": ("XOTA_TAIL", "VRAMP", "XOTA_DREF")}
     row = [
@@ -289,18 +291,14 @@ def draw(path):
         ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "GATE")),       # M8B
         ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7B
     ]
-    for kind, w, l, ng, nets in row:
-        x, height = core.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
-        top = max(top, height)
+    x, top = core.row(row, x0, y)
     core.pmos_well(well_y, y, x, top)
     core.channel(top)
 
     # PASS ARRAY AND MILLER CAPACITOR
     well_y = core.y
     y = core.y + 2.2
-    x = x0
-    for _ in range(8):
-        x, top = core.mos("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"), x + DEVICE_GAP, y)
+    x, top = core.row([("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"))] * 8, x0, y)
     core.pmos_well(well_y, y, x, top)
     x, height = core.capacitor(("GATE", "VOUT"), x + 4.0, well_y, 50.0)
     core.channel(max(top, height))
