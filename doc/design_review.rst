@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification before any design work, and each fault below was worked
 through a concrete case. This table keeps each finding, what was done about it, and the bench and
-figure that now cover it. The figures quoted are from the schematic runs named in the README's results
-table.
+figure that now cover it. The figures in the first column are the worked cases of that review, on the
+plan and the schematic. The benches in the last column now run on the extracted core, and their
+figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +102,9 @@ columns come from the benches named there.
        its stage's current over the corners, from the narrow-width effect, and VOUT moves by -3.6 to +7 mV.
      - low
      - Stage A is now four repeated units of its copy's size (0.5 um by 1 um). The output at 1.08 V and 0.5 mA
-       spans 0.898 to 0.900 V over the corners. The PMOS copy tracked within 0.27 to 0.30 and was left, since
-       building stage B from 2 um units cost 20 degrees of phase margin.
+       spans 0.898 to 0.900 V over the corners (``dc`` bench, extracted core, CI run of the README). The PMOS
+       copy tracked within 0.27 to 0.30 and was left, since building stage B from 2 um units cost 20 degrees
+       of phase margin.
      - ``dc`` bench ``vout_v`` at four corners; ``mismatch`` command
    * - The standing bleed is 30 to 39 uA over the corners against the plan's 10 to 20 uA, and the analog supply
        at no load is near 63 uA against the plan's 58 uA target.

@@ -133,11 +133,11 @@ Far routing spine cost 12 degrees of phase margin
 The first drawn core ran every net that two channels share to a Metal4 spine at the right edge of the
 block, with the suppressor's resistors and capacitors in the top row, far from their stages. The
 extraction put 90 fF on DA, 91 fF on DB and 45 fF on BLG, against the 3 to 5 fF that the schematic
-estimated, and the least phase margin fell from 58.1 to 46.3 degrees (ss_1p08V_m40C, 100 pF, no load,
-`signoff sim signoff/ldo.toml loop --corner ss_1p08V_m40C`). The suppressor's resistors and capacitors
+estimated, and the least phase margin fell from 58.1 degrees on the schematic to 46.3 degrees on the
+extraction (ss_1p08V_m40C, 100 pF, no load, `signoff sim signoff/ldo.toml loop --corner ss_1p08V_m40C`). The suppressor's resistors and capacitors
 now form the bottom row, its stages start the NMOS and PMOS rows above them, and each shared net gets
 its own Metal4 vertical beside its leftmost riser instead of the spine. DA, DB and BLG fell to 26, 21
-and 17 fF, and the same run gave 53.3 degrees.
+and 17 fF, and the same run on the new extraction gave 53.3 degrees.
 
 DRC on the first routed core
 ----------------------------
@@ -171,3 +171,23 @@ degrees at the crossing and 60.6 degrees over the four corners, and the worst ov
 the way: the bottom row's height was taken from the last resistor drawn, so a shorter stage B
 resistor let the NMOS row's substrate tie overlap stage A's resistor and LVS failed. The height is now
 the tallest of the row.
+
+Quiescent run stopped at the power-good edge
+--------------------------------------------
+Once the core was extracted, the iq bench stopped at 4.35 us at tt_1p20V_27C with the time step
+collapsed ("trouble with node vref"), as PG_RAW switched, while the schematic ran through. The same
+run passed with a gmin of 1e-15 S, with a charge tolerance of 1e-16 C, or with a 1 ns step in the tran line, so
+the stop was numerical and not a state of the circuit. The iq deck now sets the gmin, which cost the
+least run time (155 s for the first 8 us, against 242 and 371 s with charge tolerances of 1e-15 and
+1e-16 C), and reads 51.8 uA on the extraction (`signoff sim signoff/ldo.toml iq --corner tt_1p20V_27C`).
+
+Benches that did not follow the drawn core
+------------------------------------------
+Three benches broke when ldo_core became the one drawn leaf. The first ``make crossings`` on the
+extraction gave no figure from the power-good bench at any corner (its divider subcircuit was no longer
+a listed cell) nor from the soft-start bench (its ldo_softstart and ldo_core instances lacked PASS_OFF,
+GATE and VFB). The bleed bench reads device currents by instance name, which the extraction renumbers,
+so in ``signoff/ldo.toml`` it would have given no figure in CI. The power-good bench now includes the
+divider's schematic, the soft-start bench carries the new ports, and the bleed bench runs from a
+schematic configuration of its own (``bench/bleed.toml``) through ``make bleed``. The second ``make
+crossings`` gave every figure at every corner (doc/crossings.rst).
