@@ -25,9 +25,10 @@ The OTA, the suppressor, the divider and the pass device form `ldo_core`, which 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 0627d11 with an empty HOME (10 min 12 s
+Every figure below is from `.ci/run` on a clean clone of commit 3cbbbc0 with an empty HOME (11 min 6 s
 of wall time on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml` and `signoff/ldo.toml`.
-Later commits change only this README and the design review. The worst value over the corners that
+The run ends `SIGNOFF PASS ldo_core` and `SIGNOFF OPEN ldo`, open only in the items of
+`signoff/pending`. Later commits change only this README. The worst value over the corners that
 each row names is given, with the corner where it occurs. In every bench of the macro the core (OTA,
 suppressor, divider, pass device) is simulated from its extraction, capacitance only, and the bias,
 soft-start, power-good and output-capacitance blocks from their schematics with estimated wire loads.
@@ -66,7 +67,7 @@ there is 52.9 degrees, at ff, 1.32 V, -40 C with wcs passives, and the worst ove
 1.08 V, 105 C. `make mismatch-extra` ran 200 samples at tt_1p20V_27C and ff_1p32V_105C (3 sigma of
 -12.7 to 12.1 mV, doc/mismatch.rst), and `make bleed` gives a standing bleed of 18.4 to 25.6 uA
 (doc/bleed.rst). These ran on commits 2087b20 (mismatch), a9ede85 (crossings) and 988654f (bleed),
-whose circuits and layout are those of commit 0627d11.
+whose circuits and layout are those of commit 3cbbbc0.
 
 ### Suppressor at the typical corner
 
