@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import model_parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+DOMAIN_F = 10e-12  # the step bench's domain capacitance
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+MODEL_SOURCES = [ROOT / "model/ldo_model.sv", ROOT / "rtl/ldo_seq.sv", ROOT / "build/rtl/kit_cells.v",
+                 KIT_VERILOG / "sg13g2_udp.v"]
+STEP_FIGURES = ["undershoot_mv", "overshoot_mv"]
+
+
+def step_deck(header, netlist):
+    """The transistor step bench with this corner's header and cells, as signoff would run it."""
+    lines = []
+    for line in (ROOT / "bench/step.sp").read_text().splitlines()[1:]:
+        include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if include and include.group(1).startswith("../ip/"):
+            if include.group(1) != "../ip/ldo_top.spice":
+                continue
+        if include:
+            line = f".include {(ROOT / 'bench' / include.group(1)).resolve()}"
+        lines.append(line)
+    body = "\n".join(lines)
+    return f"* transistor load step for the model's comparison\n{header}\n.param cload={DOMAIN_F}\n.include {netlist}\n{body}\n"
+
+
+def error_pct(model, transistor):
+    """Model figure against the transistors', in percent of the transistors'."""
+    if not transistor > 0:
+        raise ValueError(f"the transistor figure {transistor} gives no base for a relative error")
+    return 100 * abs(model - transistor) / transistor
+
+
+def run_model(folder, params, top, figures):
+    for source in MODEL_SOURCES:
+        if not source.exists():
+            raise FileNotFoundError(f"{source} is missing (make rtl builds the kit cell models)")
+    image = folder / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)]
+                              + [str(source) for source in MODEL_SOURCES + [ROOT / f"model/{top}.sv"]],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", str(image)] + model_parameters.plusargs(params),
+                          capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{top}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", log):
+        raise RuntimeError(f"the model's run {top} failed")
+    return model_parameters.read_values(log, figures)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    params = model_parameters.extract(folder, header, netlist)
+    (folder / "parameters.txt").write_text("\n".join(model_parameters.plusargs(params)) + "\n")
+    transistor = model_parameters.simulate(folder, "step", step_deck(header, netlist), STEP_FIGURES)
+    model = run_model(folder, params | {"domain_f": DOMAIN_F}, "ldo_model_step", STEP_FIGURES)
+
+    print(f"undershoot_error_pct = {error_pct(model['undershoot_mv'], transistor['undershoot_mv']):.4g}")
+    print(f"overshoot_error_pct = {error_pct(model['overshoot_mv'], transistor['overshoot_mv']):.4g}")
+    for name in STEP_FIGURES:
+        print(f"{name} = {model[name]:.4g}")
+        print(f"transistor_{name} = {transistor[name]:.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,479 @@
+#!/usr/bin/env python3
+import math
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
+FREQUENCY = 1e6  # AC point for capacitances and lags
+SLOPES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]  # V/us, both signs
+PG_TAP_CHECK = 16 / 54
+
+
+# SIMULATION
+def read_values(log, names):
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
+        if len(matches) != 1:
+            raise ValueError(f"{name}: expected one value in the simulator output, found {len(matches)}")
+        found[name] = float(matches[0])
+    return found
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file: x and one value for each vector, pairs of columns."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * columns:
+            raise ValueError(f"{path}: expected {2 * columns} columns, found {len(fields)}")
+        values = [float(field) for field in fields]
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 3:
+        raise ValueError(f"{path}: too few rows")
+    return rows
+
+
+def simulate(folder, name, text, names):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted", log):
+        raise RuntimeError(f"ngspice failed on {path}")
+    return read_values(log, names)
+
+
+# DECKS
+BIAS = """VDD vdd 0 {vdd}
+VREFS vref 0 {vref}
+IBIAS vdd ibias 2u
+RIB vdd ibias 20meg
+VPD pd 0 0
+VBE bias_en 0 {vdd}
+XBIAS vdd 0 ibias pd bias_en pbias nbias ldo_bias
+"""
+
+
+def regulation_deck(header, netlist):
+    """Closed loop, ramp released, at no load and at 0.5 mA."""
+    return f"""* model parameters: operating points of the core
+{header}
+.include {netlist}
+{BIAS}
+VRAMP vramp 0 {{vdd}}
+XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb ldo_core
+VLINK vsense vout 0
+ILOAD vout 0 0
+.control
+op
+let vout_light = v(vout)
+let gate_light = v(gate)
+let vfb_light = v(vfb)
+print vout_light gate_light vfb_light
+alter ILOAD dc = 0.5m
+op
+let vout_full = v(vout)
+let gate_full = v(gate)
+let vfb_full = v(vfb)
+let feedback_ratio = v(vfb)/v(vsense)
+let pg_ratio = v(vpg)/v(vsense)
+print vout_full gate_full vfb_full feedback_ratio pg_ratio
+.endc
+.end
+"""
+
+
+def core_deck(header, netlist, point, vdd):
+    """Every port of the core held at the full-load operating point, then swept or stepped one at a time."""
+    vout, gate, vfb = point["vout_full"], point["gate_full"], point["vfb_full"]
+    return f"""* model parameters: the core through its ports
+{header}
+.include {netlist}
+{BIAS}
+.param vout0={vout} gate0={gate} vfb0={vfb} slope=0.1 ramp=1u
+VRAMP vramp 0 {{vdd}}
+XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb ldo_core
+VOUTF vout 0 {{vout0}}
+VSENF vsense 0 pwl(0 {{vout0}} 0.2u {{vout0}} {{0.2u + ramp}} {{vout0 + slope*1e6*ramp}})
+VGATE gate 0 {{gate0}}
+VFBF vfb 0 {{vfb0}}
+.control
+op
+let sense_current = i(VSENF)
+let gate_rest = i(VGATE)
+let bleed_rest = i(VOUTF)
+print sense_current gate_rest bleed_rest
+
+* pass device and standing bleed
+dc VGATE {gate - 0.25} {vdd} 5m
+wrdata pass_gate.txt i(VOUTF)
+alter VGATE dc = {vdd}
+dc VOUTF 0 {vdd - 0.005} 5m
+wrdata bleed_drain.txt i(VOUTF)
+alter VGATE dc = {gate}
+dc VOUTF {vout - 0.15} {vdd - 0.005} 5m
+wrdata pass_drain.txt i(VOUTF)
+alter VOUTF dc = {vout}
+
+* error amplifier
+dc VFBF {vfb - 0.25} {vfb + 0.25} 2m
+wrdata ota_input.txt i(VGATE)
+dc VGATE {gate - 0.05} {gate + 0.05} 1m
+wrdata ota_output.txt i(VGATE)
+
+* capacitances and lags
+alter VGATE ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let gate_admittance = i(VGATE)
+let miller_admittance = i(VOUTF)
+print real(gate_admittance) imag(gate_admittance) real(miller_admittance) imag(miller_admittance)
+alter VGATE ac = 0
+alter VOUTF ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let output_admittance = i(VOUTF)
+print real(output_admittance) imag(output_admittance)
+alter VOUTF ac = 0
+alter VFBF ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let ota_admittance = i(VGATE)
+print real(ota_admittance) imag(ota_admittance)
+alter VFBF ac = 0
+alter VSENF ac = 1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let sense_admittance = i(VSENF)
+let suppressor_gate = i(VGATE)
+let suppressor_bleed = i(VOUTF)
+print real(sense_admittance) imag(sense_admittance) real(suppressor_gate) imag(suppressor_gate)
+print real(suppressor_bleed) imag(suppressor_bleed)
+
+* suppressor under steady output slopes
+{slope_runs()}
+.endc
+.end
+"""
+
+
+def slope_runs():
+    lines = []
+    for index, magnitude in enumerate(SLOPES):
+        for sign, label in ((1, "up"), (-1, "down")):
+            slope = sign * magnitude
+            ramp = min(max(0.4e-6, 0.05 / (magnitude * 1e6)), 0.3 / (magnitude * 1e6))
+            end = 0.2e-6 + ramp
+            lines += [
+                f"alterparam slope={slope}",
+                f"alterparam ramp={ramp:.4g}",
+                "reset",
+                f"tran 2n {end:.4g}",
+                f"meas tran gate_{label}{index} find i(VGATE) at={end - 4e-9:.4g}",
+                f"meas tran bleed_{label}{index} find i(VOUTF) at={end - 4e-9:.4g}",
+            ]
+    return "\n".join(lines)
+
+
+def cout_deck(header, netlist, vout):
+    return f"""* model parameters: output capacitor
+{header}
+.include {netlist}
+VOUTF vout 0 {vout} ac 1
+XCOUT vout 0 ldo_cout
+.control
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let cout_admittance = i(VOUTF)
+print imag(cout_admittance)
+.endc
+.end
+"""
+
+
+def softstart_deck(header, netlist):
+    """Ramp released at 1 us."""
+    return f"""* model parameters: soft-start ramp
+{header}
+.include {netlist}
+{BIAS}
+VSR ss_release 0 pwl(0 0 1u 0 1.001u {{vdd}})
+XSS vdd 0 pbias pd ss_release vramp pass_off ldo_softstart
+CRAMP vramp 0 5f
+.control
+tran 5n 4u
+meas tran ramp_low when v(vramp)=0.05 rise=1
+meas tran ramp_high when v(vramp)=0.2 rise=1
+let ramp_slope = 0.15/(ramp_high - ramp_low)
+print ramp_slope
+.endc
+.end
+"""
+
+
+def pgcomp_deck(header, netlist, vdd):
+    return f"""* model parameters: power-good comparator trips
+{header}
+.include {netlist}
+{BIAS}
+VPGF vpg 0 0.2
+XPG vdd 0 vpg vref pbias pg_raw ldo_pgcomp
+CPG pg_raw 0 5f
+.control
+dc VPGF 0.2 0.3 0.2m
+meas dc trip_rise when v(pg_raw)={vdd / 2} rise=1
+dc VPGF 0.3 0.2 -0.2m
+meas dc trip_fall when v(pg_raw)={vdd / 2} fall=1
+print trip_rise trip_fall
+.endc
+.end
+"""
+
+
+def bias_deck(header, netlist, vdd):
+    """Bias enabled at 1 us: the time for PBIAS to settle."""
+    text = BIAS.replace("VBE bias_en 0 {vdd}", "VBE bias_en 0 pwl(0 0 1u 0 1.001u {vdd})")
+    return f"""* model parameters: bias start-up
+{header}
+.include {netlist}
+{text}
+CPB pbias 0 50f
+CNB nbias 0 30f
+.control
+tran 2n 4u
+meas tran pbias_final find v(pbias) at=3.99u
+let settled = {vdd} - 0.9*({vdd} - pbias_final)
+meas tran bias_settled when v(pbias)=settled fall=1 td=1u
+let bias_delay = bias_settled - 1u
+print bias_delay
+.endc
+.end
+"""
+
+
+# FITTING
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise ValueError("singular system in the fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def least_squares(residuals, start, iterations=200):
+    """Levenberg-Marquardt on a residual function of a parameter list, with a numeric Jacobian."""
+    x = list(start)
+    error = residuals(x)
+    cost = sum(r * r for r in error)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = []
+        for index in range(len(x)):
+            step = 1e-6 * max(abs(x[index]), 1e-3)
+            trial = list(x)
+            trial[index] += step
+            jacobian.append([(a - b) / step for a, b in zip(residuals(trial), error)])
+        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(len(x))] for i in range(len(x))]
+        gradient = [-sum(a * b for a, b in zip(jacobian[i], error)) for i in range(len(x))]
+        for i in range(len(x)):
+            normal[i][i] *= 1 + damping
+        delta = solve(normal, gradient)
+        trial = [a + b for a, b in zip(x, delta)]
+        trial_error = residuals(trial)
+        trial_cost = sum(r * r for r in trial_error)
+        if trial_cost < cost:
+            x, error, cost = trial, trial_error, trial_cost
+            damping = max(damping / 3, 1e-9)
+        else:
+            damping *= 4
+    return x, math.sqrt(cost / len(error))
+
+
+def interpolate(rows, x):
+    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
+        if min(x0, x1) <= x <= max(x0, x1):
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise ValueError(f"{x} lies outside the swept range")
+
+
+def slope_at(rows, x, span):
+    return (interpolate(rows, x + span) - interpolate(rows, x - span)) / (2 * span)
+
+
+def ekv(vsg, vsd, specific, threshold, slope_factor, modulation, thermal):
+    """PMOS drain current, forward less reverse, with channel-length modulation."""
+    def branch(v):
+        return math.log1p(math.exp(min(v / (2 * thermal), 200))) ** 2 if v < 400 * thermal else (v / (2 * thermal)) ** 2
+
+    pinch = (vsg - threshold) / slope_factor
+    return specific * (branch(pinch) - branch(pinch - vsd)) * (1 + modulation * vsd)
+
+
+def fit_pass(gate_rows, drain_rows, off_rows, vdd, vout, gate, thermal):
+    """EKV parameters of the pass device from its gate and drain sweeps, less the bleed at the same output."""
+    points = []
+    standing = interpolate(off_rows, vout)
+    for vg, current in gate_rows:
+        if current - standing > 2e-6:
+            points.append((vdd - vg, vdd - vout, current - standing))
+    for vo, current in drain_rows:
+        if vdd - vo > 0.01:
+            points.append((vdd - gate, vdd - vo, current - interpolate(off_rows, vo)))
+    if len(points) < 20:
+        raise ValueError("too few points on the pass device's curves")
+
+    def residuals(x):
+        specific, threshold, slope_factor, modulation = math.exp(x[0]), x[1], x[2], x[3]
+        return [math.log(max(ekv(vsg, vsd, specific, threshold, slope_factor, modulation, thermal), 1e-30) / current)
+                for vsg, vsd, current in points]
+
+    x, rms = least_squares(residuals, [math.log(1e-4), 0.35, 1.3, 0.3])
+    return {"pass_specific_a": math.exp(x[0]), "pass_threshold_v": x[1], "pass_slope_factor": x[2],
+            "pass_modulation_per_v": x[3], "pass_fit_rms": rms}
+
+
+def clamped_exponential(standing, gain, limit, x):
+    """A weak-inversion current around its standing value, exp(gain*x), limited softly at limit."""
+    start = 1 / (1 / standing - 1 / limit)
+    return 1 / (1 / (start * math.exp(min(gain * x, 200))) + 1 / limit)
+
+
+def fit_suppressor(slopes, gate_change, bleed_change, bleed_standing):
+    """Stage A (pull-down) and stage B (pull-up and bleed) from the currents at steady output slopes (V/s)."""
+    if len(slopes) != len(gate_change) or len(slopes) != len(bleed_change) or len(slopes) < 6:
+        raise ValueError("the suppressor needs equal lists of at least six slopes and currents")
+    if not (min(slopes) < 0 < max(slopes)):
+        raise ValueError("the suppressor needs slopes of both signs")
+    scale = 1e-6
+
+    def bleed_residuals(x):
+        gain, limit = math.exp(x[0]) * scale, math.exp(x[1])
+        return [(clamped_exponential(bleed_standing, gain, limit, s) - bleed_standing - change) / bleed_standing
+                for s, change in zip(slopes, bleed_change)]
+
+    x, bleed_rms = least_squares(bleed_residuals, [math.log(10.0), math.log(5 * bleed_standing)])
+    b_gain, bleed_limit = math.exp(x[0]) * scale, math.exp(x[1])
+    span = max(abs(c) for c in gate_change)
+
+    def gate_residuals(x):
+        a_standing, a_gain, a_limit, b_standing, b_limit = (math.exp(x[0]), math.exp(x[1]) * scale, math.exp(x[2]),
+                                                            math.exp(x[3]), math.exp(x[4]))
+        return [((a_standing - clamped_exponential(a_standing, a_gain, a_limit, -s))
+                 + (clamped_exponential(b_standing, b_gain, b_limit, s) - b_standing) - change) / span
+                for s, change in zip(slopes, gate_change)]
+
+    start = [math.log(0.25e-6), math.log(30.0), math.log(span), math.log(0.25e-6), math.log(span / 3)]
+    x, gate_rms = least_squares(gate_residuals, start)
+    return {"a_standing_a": math.exp(x[0]), "a_gain_s_per_v": math.exp(x[1]) * scale, "a_limit_a": math.exp(x[2]),
+            "b_standing_a": math.exp(x[3]), "b_gain_s_per_v": b_gain, "b_limit_a": math.exp(x[4]),
+            "bleed_standing_a": bleed_standing, "bleed_limit_a": bleed_limit,
+            "suppressor_gate_fit_rms": gate_rms, "suppressor_bleed_fit_rms": bleed_rms}
+
+
+def knee(rows, standing):
+    """Output voltage at which the bleed reaches 1 - 1/e of its standing current."""
+    level = -(1 - math.exp(-1)) * standing
+    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
+        if i0 > level >= i1:
+            return v0 + (v1 - v0) * (level - i0) / (i1 - i0)
+    raise ValueError("the bleed never reaches its knee in the sweep")
+
+
+def lag(real, imaginary, frequency):
+    """Time constant of a single pole from the phase of a response whose low-frequency phase is zero."""
+    return math.tan(-math.atan2(imaginary, real)) / (2 * math.pi * frequency)
+
+
+def fit_ota(input_rows, output_rows, vfb, gate):
+    gm = slope_at(input_rows, vfb, 0.004)
+    rest = interpolate(input_rows, vfb)
+    source = interpolate(input_rows, vfb + 0.25) - rest
+    sink = rest - interpolate(input_rows, vfb - 0.25)
+    conductance = -slope_at(output_rows, gate, 0.01)
+    if gm <= 0 or source <= 0 or sink <= 0 or conductance <= 0:
+        raise ValueError("the error amplifier's curves have the wrong sign")
+    return {"ota_gm_s": gm, "ota_source_a": source, "ota_sink_a": sink, "ota_output_s": conductance}
+
+
+# PARAMETERS AT ONE CORNER
+def header_value(header, pattern, name):
+    found = re.findall(pattern, header)
+    if len(found) != 1:
+        raise ValueError(f"the header gives {name} {len(found)} times")
+    return float(found[0])
+
+
+def extract(folder, header, netlist):
+    folder = Path(folder)
+    vdd = header_value(header, rf"(?mi)^\.param\s+vdd\s*=\s*({NUMBER})\s*$", "vdd")
+    vref = header_value(header, rf"(?mi)^\.param\s+vref\s*=\s*({NUMBER})\s*$", "vref")
+    temp = header_value(header, rf"(?mi)^\.temp\s+({NUMBER})\s*$", "the temperature")
+    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+    omega = 2 * math.pi * FREQUENCY
+
+    point = simulate(folder, "regulation", regulation_deck(header, netlist),
+                     ["vout_light", "gate_light", "vfb_light", "vout_full", "gate_full", "vfb_full",
+                      "feedback_ratio", "pg_ratio"])
+    slope_names = [f"{kind}_{label}{index}" for kind in ("gate", "bleed")
+                   for index in range(len(SLOPES)) for label in ("up", "down")]
+    admittances = [f"{part}({name})" for name in ("gate_admittance", "miller_admittance", "output_admittance",
+                                                  "ota_admittance", "sense_admittance", "suppressor_gate",
+                                                  "suppressor_bleed") for part in ("real", "imag")]
+    core = simulate(folder, "core", core_deck(header, netlist, point, vdd),
+                    ["sense_current", "gate_rest", "bleed_rest"] + slope_names + admittances)
+    cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
+    ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
+    trips = simulate(folder, "pgcomp", pgcomp_deck(header, netlist, vdd), ["trip_rise", "trip_fall"])
+    bias = simulate(folder, "bias", bias_deck(header, netlist, vdd), ["bias_delay"])
+
+    def rows(name):
+        return [(row[0], row[1]) for row in read_table(folder / name, 1)]
+
+    params = {"vdd_v": vdd, "vref_v": vref, "thermal_v": thermal}
+    params |= fit_pass(rows("pass_gate.txt"), rows("pass_drain.txt"), rows("bleed_drain.txt"), vdd,
+                       point["vout_full"], point["gate_full"], thermal)
+    params |= fit_ota(rows("ota_input.txt"), rows("ota_output.txt"), point["vfb_full"], point["gate_full"])
+    params["ota_lag_s"] = lag(core["real(ota_admittance)"], core["imag(ota_admittance)"], FREQUENCY)
+    params["ota_offset_v"] = point["vfb_full"] - vref
+    params["gate_full_v"] = point["gate_full"]
+
+    slopes, gate_change, bleed_change = [], [], []
+    for index, magnitude in enumerate(SLOPES):
+        for sign, label in ((1, "up"), (-1, "down")):
+            slopes.append(sign * magnitude * 1e6)
+            gate_change.append(core[f"gate_{label}{index}"] - core["gate_rest"])
+            bleed_change.append(core["bleed_rest"] - core[f"bleed_{label}{index}"])
+    standing = -interpolate(rows("bleed_drain.txt"), point["vout_full"])
+    params["bleed_knee_v"] = knee(rows("bleed_drain.txt"), standing)
+    params |= fit_suppressor(slopes, gate_change, bleed_change, standing)
+    params["a_lag_s"] = lag(core["imag(suppressor_gate)"], -core["real(suppressor_gate)"], FREQUENCY)
+    params["b_lag_s"] = lag(-core["imag(suppressor_bleed)"], core["real(suppressor_bleed)"], FREQUENCY)
+
+    miller = core["imag(miller_admittance)"] / omega
+    params["miller_f"] = miller
+    params["gate_f"] = -core["imag(gate_admittance)"] / omega - miller
+    params["output_f"] = -(core["imag(output_admittance)"] + cout["imag(cout_admittance)"]
+                           + core["imag(sense_admittance)"]) / omega - miller
+    ratio = point["feedback_ratio"]
+    params["feedback_ratio"] = ratio
+    params["pg_ratio"] = point["pg_ratio"]
+    params["divider_ohm"] = (point["vout_full"] - point["vfb_full"]) / -core["sense_current"] / (1 - ratio)
+    params["ramp_slope_v_per_s"] = ramp["ramp_slope"]
+    params["pg_rise_v"] = trips["trip_rise"]
+    params["pg_fall_v"] = trips["trip_fall"]
+    params["bias_delay_s"] = bias["bias_delay"]
+    params["vout_light_v"] = point["vout_light"]
+    params["vout_full_v"] = point["vout_full"]
+    return params
+
+
+def plusargs(params):
+    return [f"+{name}={value:.9g}" for name, value in sorted(params.items())]

@@ -1,0 +1,208 @@
+// Real-number model of the LDO macro, with its wake-up sequencer.
+`timescale 1ns/1ps
+
+module ldo_model (
+    input  real  vdd,
+    input  real  vref,
+    input  real  ibias,
+    input  real  iload,    // current the domain draws from VOUT
+    input  real  vsense,   // tied to vout at the load
+    input  logic pd,
+    input  logic clk,
+    output real  vout,
+    output logic pg
+);
+
+    localparam real STEP = 1e-9;          // fixed time step, s
+    localparam real IBIAS_NOMINAL = 2e-6;
+    localparam real PULL_UP_S = 1e-3;     // PD pull-up on the pass gate
+
+    // PARAMETERS
+    // Taken from block simulations at one corner (bench/model_parameters.py), as plusargs.
+    real thermal_v;
+    real pass_specific_a, pass_threshold_v, pass_slope_factor, pass_modulation_per_v;
+    real ota_gm_s, ota_source_a, ota_sink_a, ota_output_s, ota_lag_s, ota_offset_v, gate_full_v;
+    real a_standing_a, a_gain_s_per_v, a_limit_a, a_lag_s;
+    real b_standing_a, b_gain_s_per_v, b_limit_a, b_lag_s;
+    real bleed_standing_a, bleed_limit_a, bleed_knee_v;
+    real miller_f, gate_f, output_f, domain_f;
+    real feedback_ratio, pg_ratio, divider_ohm;
+    real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, vref_v, bias_delay_s;
+
+    function automatic real parameter_value(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%g"}, value))
+            $fatal(1, "ldo_model: parameter %s not given", name);
+        return value;
+    endfunction
+
+    initial begin
+        thermal_v             = parameter_value("thermal_v");
+        pass_specific_a       = parameter_value("pass_specific_a");
+        pass_threshold_v      = parameter_value("pass_threshold_v");
+        pass_slope_factor     = parameter_value("pass_slope_factor");
+        pass_modulation_per_v = parameter_value("pass_modulation_per_v");
+        ota_gm_s              = parameter_value("ota_gm_s");
+        ota_source_a          = parameter_value("ota_source_a");
+        ota_sink_a            = parameter_value("ota_sink_a");
+        ota_output_s          = parameter_value("ota_output_s");
+        ota_lag_s             = parameter_value("ota_lag_s");
+        ota_offset_v          = parameter_value("ota_offset_v");
+        gate_full_v           = parameter_value("gate_full_v");
+        a_standing_a          = parameter_value("a_standing_a");
+        a_gain_s_per_v        = parameter_value("a_gain_s_per_v");
+        a_limit_a             = parameter_value("a_limit_a");
+        a_lag_s               = parameter_value("a_lag_s");
+        b_standing_a          = parameter_value("b_standing_a");
+        b_gain_s_per_v        = parameter_value("b_gain_s_per_v");
+        b_limit_a             = parameter_value("b_limit_a");
+        b_lag_s               = parameter_value("b_lag_s");
+        bleed_standing_a      = parameter_value("bleed_standing_a");
+        bleed_limit_a         = parameter_value("bleed_limit_a");
+        bleed_knee_v          = parameter_value("bleed_knee_v");
+        miller_f              = parameter_value("miller_f");
+        gate_f                = parameter_value("gate_f");
+        output_f              = parameter_value("output_f");
+        domain_f              = parameter_value("domain_f");
+        feedback_ratio        = parameter_value("feedback_ratio");
+        pg_ratio              = parameter_value("pg_ratio");
+        divider_ohm           = parameter_value("divider_ohm");
+        ramp_slope_v_per_s    = parameter_value("ramp_slope_v_per_s");
+        pg_rise_v             = parameter_value("pg_rise_v");
+        pg_fall_v             = parameter_value("pg_fall_v");
+        vref_v                = parameter_value("vref_v");
+        bias_delay_s          = parameter_value("bias_delay_s");
+    end
+
+    // SEQUENCER
+    logic pg_raw;
+    logic bias_en;
+    logic ss_release;
+
+    ldo_seq sequencer (
+        .clk        (clk),
+        .pd         (pd),
+        .pg_raw     (pg_raw),
+        .bias_en    (bias_en),
+        .ss_release (ss_release),
+        .pg         (pg)
+    );
+
+    // DEVICE EQUATIONS
+    function automatic real ekv_branch(input real v);
+        real x;
+        x = v / (2.0 * thermal_v);
+        if (x > 40.0)
+            return x * x;
+        return $ln(1.0 + $exp(x)) ** 2;
+    endfunction
+
+    // pass device, forward less reverse current, with channel-length modulation
+    function automatic real pass_current(input real vsg, input real vsd);
+        real pinch;
+        pinch = (vsg - pass_threshold_v) / pass_slope_factor;
+        return pass_specific_a * (ekv_branch(pinch) - ekv_branch(pinch - vsd)) * (1.0 + pass_modulation_per_v * vsd);
+    endfunction
+
+    // weak-inversion current around its standing value, limited softly
+    function automatic real clamped_exponential(input real standing, input real gain, input real limit, input real x);
+        real start;
+        start = 1.0 / (1.0 / standing - 1.0 / limit);
+        return 1.0 / (1.0 / (start * $exp((gain * x > 200.0) ? 200.0 : gain * x)) + 1.0 / limit);
+    endfunction
+
+    function automatic real error_current(input real x);
+        if (x >= 0.0)
+            return ota_source_a * $tanh(x / ota_source_a);
+        return ota_sink_a * $tanh(x / ota_sink_a);
+    endfunction
+
+    // STATE
+    real gate;          // pass gate
+    real bias;          // bias level, 0 to 1
+    real ramp;          // soft-start ramp
+    real ota_current;   // error amplifier output after its lag
+    real slope_a;       // output slope seen by stage A
+    real slope_b;       // output slope seen by stage B
+    real sense_last;
+    real i_pass, i_bleed, i_pull_down, i_pull_up, i_gate, i_out;
+
+    initial begin
+        vout        = 0.0;
+        gate        = 0.0;
+        bias        = 0.0;
+        ramp        = 0.0;
+        ota_current = 0.0;
+        slope_a     = 0.0;
+        slope_b     = 0.0;
+        sense_last  = 0.0;
+        pg_raw      = 1'b0;
+    end
+
+    // one STEP at the 1 ns time unit
+    always #1 begin : time_step
+        real reference, drive, sense_slope, pass_off, bias_target, tap;
+        real gm, gds, j_gate, j_out, a11, a12, a21, a22, det, d_gate, d_out;
+
+
+        // bias and soft-start
+        bias_target = (!pd && bias_en) ? ((ibias > 1.5 * IBIAS_NOMINAL) ? 1.5 : ibias / IBIAS_NOMINAL) : 0.0;
+        if (bias_target == 0.0)
+            bias = 0.0;
+        else
+            bias += (bias_target - bias) * STEP / (bias_delay_s / 2.303);
+        if (pd || !ss_release)
+            ramp = 0.0;
+        else if (ramp < vdd)
+            ramp += bias * ramp_slope_v_per_s * STEP;
+        reference = (ramp < vref) ? ramp : vref;
+
+        // error amplifier with its lag
+        drive = ota_gm_s * (feedback_ratio * vsense - reference - ota_offset_v);
+        ota_current += (bias * error_current(drive) - ota_current) * STEP / ota_lag_s;
+
+        // suppressor: both stages sense the output slope through their differentiators
+        sense_slope = (vsense - sense_last) / STEP;
+        sense_last  = vsense;
+        slope_a += (sense_slope - slope_a) * STEP / a_lag_s;
+        slope_b += (sense_slope - slope_b) * STEP / b_lag_s;
+        i_pull_down = bias * (clamped_exponential(a_standing_a, a_gain_s_per_v, a_limit_a, -slope_a) - a_standing_a);
+        i_pull_up   = bias * (clamped_exponential(b_standing_a, b_gain_s_per_v, b_limit_a, slope_b) - b_standing_a);
+        i_bleed     = bias * clamped_exponential(bleed_standing_a, b_gain_s_per_v, bleed_limit_a, slope_b)
+                      * (1.0 - $exp(-((vout > 0.0) ? vout : 0.0) / bleed_knee_v));
+
+        // pass gate held at VDD from power-down until the ramp is released
+        pass_off = (pd || !ss_release) ? 1.0 : 0.0;
+
+        // node currents
+        i_pass = pass_current(vdd - gate, vdd - vout);
+        i_gate = ota_current - bias * ota_output_s * (gate - gate_full_v) + i_pull_up - i_pull_down
+                 + pass_off * PULL_UP_S * (vdd - gate);
+        i_out  = i_pass - iload - vsense / divider_ohm - i_bleed;
+
+        // linearly implicit step of the gate and output nodes, coupled by the Miller capacitor
+        gm  = (pass_current(vdd - gate + 1e-4, vdd - vout) - i_pass) / 1e-4;
+        gds = (pass_current(vdd - gate, vdd - vout + 1e-4) - i_pass) / 1e-4;
+        j_gate = bias * ota_output_s + pass_off * PULL_UP_S;
+        j_out  = gds + 1.0 / divider_ohm;
+        a11 = (gate_f + miller_f) / STEP + j_gate;
+        a12 = -miller_f / STEP;
+        a21 = -miller_f / STEP + gm;
+        a22 = (output_f + domain_f + miller_f) / STEP + j_out;
+        det = a11 * a22 - a12 * a21;
+        d_gate = (i_gate * a22 - a12 * i_out) / det;
+        d_out  = (a11 * i_out - a21 * i_gate) / det;
+        gate += d_gate;
+        vout += d_out;
+
+        // power-good comparator on the divider tap, trips referred to the reference
+        tap = pg_ratio * vsense - vref;
+        if (bias < 0.5)
+            pg_raw = 1'b0;
+        else if (tap > pg_rise_v - vref_v)
+            pg_raw = 1'b1;
+        else if (tap < pg_fall_v - vref_v)
+            pg_raw = 1'b0;
+    end
+
+endmodule
