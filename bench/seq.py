@@ -11,6 +11,7 @@ MODEL = ROOT / "model" / "ldo_model.sv"
 KIT_CELLS = ROOT / "build" / "rtl" / "kit_cells.v"
 LINT_CONTROL = ROOT / "bench" / "seq_lint.vlt"
 BENCHES = {"seq_tb": "failures", "seq_reset_tb": "unknown_outputs"}
+DOMAIN_F = 10e-12  # the domain's capacitance in transient benches
 
 
 def read_count(log, name):
@@ -89,8 +90,9 @@ def main():
 
     import model_parameters
 
-    parameters = model_parameters.extract(folder, header, netlist)
+    parameters = model_parameters.extract(folder, header, netlist) | {"domain_f": DOMAIN_F}
     plusargs = model_parameters.plusargs(parameters) + bench_arguments(os.environ)
+    (folder / "plusargs.txt").write_text("\n".join(plusargs) + "\n")
     counts = {BENCHES[top]: simulate(folder, top, plusargs) for top in BENCHES}
     for name, count in counts.items():
         print(f"{name} = {count}")

@@ -15,6 +15,7 @@ module seq_tb;
     localparam real     IBIAS     = 2e-6;
     localparam real     VOUT_OFF  = 0.1;  // highest output allowed in power-down
     localparam int      SETTLE    = 50;   // clocks of PD before each wake of the model
+    localparam realtime CLOCK_PHASE = 0.5ns;
 
     typedef enum int {WHOLE, SYNCHRONISER, BIAS_WAIT, RAMP, QUALIFYING, GOOD} phase_t;
     typedef enum int {AFTER_RISE, AFTER_FALL, BEFORE_RISE} release_t;
@@ -33,6 +34,7 @@ module seq_tb;
     real  vout, vsense;
     real  supply;
     int   failures = 0;
+    realtime raw_moved = -1.0;
 
     bit plan [1:MAX_EDGES + 1];  // pg_raw of the lone sequencer, sampled at each edge
     int planned;
@@ -60,12 +62,20 @@ module seq_tb;
     );
 
     // CLOCK AND LOAD
-    // The clock stops in whatever state it has when clock_on falls.
-    always begin
-        #(PERIOD / 2);
-        if (clock_on)
-            clk = ~clk;
+    // Clock edges fall half-way between the model's 1 ns steps, so that pg_raw never moves at an
+    // edge and the bench samples what the synchroniser samples. The clock stops in whatever state
+    // it has when clock_on falls.
+    initial begin
+        #(CLOCK_PHASE);
+        forever begin
+            #(PERIOD / 2);
+            if (clock_on)
+                clk = ~clk;
+        end
     end
+
+    always @(dut.pg_raw)
+        raw_moved = $realtime;
 
     assign vsense = vout;
 
@@ -169,6 +179,7 @@ module seq_tb;
         int         high_run, low_run, pg_rose;
         bit         stopped;
         string      trace;
+        realtime    edge_time;
 
         high_run = 0;
         low_run  = 0;
@@ -195,8 +206,11 @@ module seq_tb;
 
         for (int k = 1; k <= edges && !stopped; k++) begin
             @(posedge clk);
+            edge_time = $realtime;
             raw[k] = model ? dut.pg_raw : lone_pg_raw;
             #(PERIOD / 4);
+            if (model && raw_moved == edge_time)
+                fail($sformatf("%s: pg_raw moved at clock %0d, so its sample is ambiguous", name, k));
             if (!model)
                 lone_pg_raw = planned_level(k + 1);
 
@@ -247,6 +261,7 @@ module seq_tb;
             endcase
         end
 
+        $display("%s: %s", name, trace);
         if (phase != WHOLE && !stopped)
             fail($sformatf("%s: phase %s not reached within %0d clocks", name, phase.name(), edges));
         if (expected_trace != "-" && trace != expected_trace)
