@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import model_parameters
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "ldo_seq.sv"
 MODEL = ROOT / "model" / "ldo_model.sv"
@@ -87,8 +89,6 @@ def main():
             raise FileNotFoundError(f"missing {needed} (kit cell models: make rtl)")
 
     lint(folder)
-
-    import model_parameters
 
     parameters = model_parameters.extract(folder, header, netlist) | {"domain_f": DOMAIN_F}
     plusargs = model_parameters.plusargs(parameters) + bench_arguments(os.environ)
