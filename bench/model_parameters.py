@@ -8,6 +8,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 FREQUENCY = 1e6  # AC point for capacitances and lags
 SLOPES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]  # V/us, both signs
+LAG_SLOPE = 0.3  # V/us, near the output's slope in a 1 us load edge
+SLOPE_START = 0.2e-6
 PG_TAP_CHECK = 16 / 54
 
 
@@ -122,9 +124,9 @@ wrdata pass_drain.txt i(VOUTF)
 alter VOUTF dc = {vout}
 
 * error amplifier
-dc VFBF {vfb - 0.25} {vfb + 0.25} 2m
+dc VFBF {vfb - 0.26} {vfb + 0.26} 2m
 wrdata ota_input.txt i(VGATE)
-dc VGATE {gate - 0.05} {gate + 0.05} 1m
+dc VGATE {gate - 0.06} {gate + 0.06} 1m
 wrdata ota_output.txt i(VGATE)
 
 * capacitances and lags
@@ -147,13 +149,21 @@ alter VFBF ac = 0
 alter VSENF ac = 1
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let sense_admittance = i(VSENF)
-let suppressor_gate = i(VGATE)
-let suppressor_bleed = i(VOUTF)
-print real(sense_admittance) imag(sense_admittance) real(suppressor_gate) imag(suppressor_gate)
-print real(suppressor_bleed) imag(suppressor_bleed)
+print real(sense_admittance) imag(sense_admittance)
 
 * suppressor under steady output slopes
 {slope_runs()}
+
+* suppressor lags: a slope of {LAG_SLOPE} V/us from 0.2 us, each way
+alterparam ramp=1u
+alterparam slope=-{LAG_SLOPE}
+reset
+tran 2n 1.2u
+wrdata lag_down.txt i(VGATE) i(VOUTF)
+alterparam slope={LAG_SLOPE}
+reset
+tran 2n 1.2u
+wrdata lag_up.txt i(VGATE) i(VOUTF)
 .endc
 .end
 """
@@ -283,12 +293,16 @@ def least_squares(residuals, start, iterations=200):
             jacobian.append([(a - b) / step for a, b in zip(residuals(trial), error)])
         normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(len(x))] for i in range(len(x))]
         gradient = [-sum(a * b for a, b in zip(jacobian[i], error)) for i in range(len(x))]
+        largest = max(normal[i][i] for i in range(len(x)))
         for i in range(len(x)):
-            normal[i][i] *= 1 + damping
+            normal[i][i] = normal[i][i] * (1 + damping) + 1e-9 * largest
         delta = solve(normal, gradient)
         trial = [a + b for a, b in zip(x, delta)]
-        trial_error = residuals(trial)
-        trial_cost = sum(r * r for r in trial_error)
+        try:
+            trial_error = residuals(trial)
+            trial_cost = sum(r * r for r in trial_error)
+        except (OverflowError, ZeroDivisionError):
+            trial_cost = math.inf
         if trial_cost < cost:
             x, error, cost = trial, trial_error, trial_cost
             damping = max(damping / 3, 1e-9)
@@ -364,16 +378,16 @@ def fit_suppressor(slopes, gate_change, bleed_change, bleed_standing):
     span = max(abs(c) for c in gate_change)
 
     def gate_residuals(x):
-        a_standing, a_gain, a_limit, b_standing, b_limit = (math.exp(x[0]), math.exp(x[1]) * scale, math.exp(x[2]),
-                                                            math.exp(x[3]), math.exp(x[4]))
-        return [((a_standing - clamped_exponential(a_standing, a_gain, a_limit, -s))
-                 + (clamped_exponential(b_standing, b_gain, b_limit, s) - b_standing) - change) / span
+        standing, a_gain, a_limit, b_limit = math.exp(x[0]), math.exp(x[1]) * scale, math.exp(x[2]), math.exp(x[3])
+        return [((standing - clamped_exponential(standing, a_gain, a_limit, -s))
+                 + (clamped_exponential(standing, b_gain, b_limit, s) - standing) - change) / span
                 for s, change in zip(slopes, gate_change)]
 
-    start = [math.log(0.25e-6), math.log(30.0), math.log(span), math.log(0.25e-6), math.log(span / 3)]
+    # The pass-gate copies of the two stages are drawn to cancel at rest, so they share one standing current.
+    start = [math.log(0.25e-6), math.log(30.0), math.log(span), math.log(span / 3)]
     x, gate_rms = least_squares(gate_residuals, start)
-    return {"a_standing_a": math.exp(x[0]), "a_gain_s_per_v": math.exp(x[1]) * scale, "a_limit_a": math.exp(x[2]),
-            "b_standing_a": math.exp(x[3]), "b_gain_s_per_v": b_gain, "b_limit_a": math.exp(x[4]),
+    return {"copy_standing_a": math.exp(x[0]), "a_gain_s_per_v": math.exp(x[1]) * scale, "a_limit_a": math.exp(x[2]),
+            "b_gain_s_per_v": b_gain, "b_limit_a": math.exp(x[3]),
             "bleed_standing_a": bleed_standing, "bleed_limit_a": bleed_limit,
             "suppressor_gate_fit_rms": gate_rms, "suppressor_bleed_fit_rms": bleed_rms}
 
@@ -385,6 +399,21 @@ def knee(rows, standing):
         if i0 > level >= i1:
             return v0 + (v1 - v0) * (level - i0) / (i1 - i0)
     raise ValueError("the bleed never reaches its knee in the sweep")
+
+
+def settling_time(rows, column, start):
+    """Time from start for a column to cover 1 - 1/e of its change up to the last row: a first-order lag."""
+    before = [row for row in rows if row[0] < start]
+    if not before or rows[-1][0] <= start:
+        raise ValueError("the record does not span the start of the slope")
+    rest, final = before[-1][column], rows[-1][column]
+    if abs(final - rest) < 1e-12:
+        raise ValueError("the current does not move with the slope")
+    level = rest + (1 - math.exp(-1)) * (final - rest)
+    for row in rows:
+        if row[0] > start and (row[column] - level) * (final - rest) >= 0:
+            return row[0] - start
+    raise ValueError("the current never settles")
 
 
 def lag(real, imaginary, frequency):
@@ -425,8 +454,7 @@ def extract(folder, header, netlist):
     slope_names = [f"{kind}_{label}{index}" for kind in ("gate", "bleed")
                    for index in range(len(SLOPES)) for label in ("up", "down")]
     admittances = [f"{part}({name})" for name in ("gate_admittance", "miller_admittance", "output_admittance",
-                                                  "ota_admittance", "sense_admittance", "suppressor_gate",
-                                                  "suppressor_bleed") for part in ("real", "imag")]
+                                                  "ota_admittance", "sense_admittance") for part in ("real", "imag")]
     core = simulate(folder, "core", core_deck(header, netlist, point, vdd),
                     ["sense_current", "gate_rest", "bleed_rest"] + slope_names + admittances)
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
@@ -454,8 +482,12 @@ def extract(folder, header, netlist):
     standing = -interpolate(rows("bleed_drain.txt"), point["vout_full"])
     params["bleed_knee_v"] = knee(rows("bleed_drain.txt"), standing)
     params |= fit_suppressor(slopes, gate_change, bleed_change, standing)
-    params["a_lag_s"] = lag(core["imag(suppressor_gate)"], -core["real(suppressor_gate)"], FREQUENCY)
-    params["b_lag_s"] = lag(-core["imag(suppressor_bleed)"], core["real(suppressor_bleed)"], FREQUENCY)
+    down = read_table(folder / "lag_down.txt", 2)
+    up = read_table(folder / "lag_up.txt", 2)
+    params["gate_down_lag_s"] = settling_time(down, 1, SLOPE_START)
+    params["gate_up_lag_s"] = settling_time(up, 1, SLOPE_START)
+    params["bleed_fall_lag_s"] = settling_time(down, 2, SLOPE_START)
+    params["bleed_rise_lag_s"] = settling_time(up, 2, SLOPE_START)
 
     miller = core["imag(miller_admittance)"] / omega
     params["miller_f"] = miller

@@ -22,9 +22,9 @@ module ldo_model (
     real thermal_v;
     real pass_specific_a, pass_threshold_v, pass_slope_factor, pass_modulation_per_v;
     real ota_gm_s, ota_source_a, ota_sink_a, ota_output_s, ota_lag_s, ota_offset_v, gate_full_v;
-    real a_standing_a, a_gain_s_per_v, a_limit_a, a_lag_s;
-    real b_standing_a, b_gain_s_per_v, b_limit_a, b_lag_s;
-    real bleed_standing_a, bleed_limit_a, bleed_knee_v;
+    real copy_standing_a, a_gain_s_per_v, a_limit_a, b_gain_s_per_v, b_limit_a;
+    real gate_down_lag_s, gate_up_lag_s, bleed_fall_lag_s, bleed_rise_lag_s;
+    real bleed_standing_a, bleed_limit_a, bleed_knee_v, vout_full_v;
     real miller_f, gate_f, output_f, domain_f;
     real feedback_ratio, pg_ratio, divider_ohm;
     real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, vref_v, bias_delay_s;
@@ -49,17 +49,19 @@ module ldo_model (
         ota_lag_s             = parameter_value("ota_lag_s");
         ota_offset_v          = parameter_value("ota_offset_v");
         gate_full_v           = parameter_value("gate_full_v");
-        a_standing_a          = parameter_value("a_standing_a");
+        copy_standing_a       = parameter_value("copy_standing_a");
         a_gain_s_per_v        = parameter_value("a_gain_s_per_v");
         a_limit_a             = parameter_value("a_limit_a");
-        a_lag_s               = parameter_value("a_lag_s");
-        b_standing_a          = parameter_value("b_standing_a");
         b_gain_s_per_v        = parameter_value("b_gain_s_per_v");
         b_limit_a             = parameter_value("b_limit_a");
-        b_lag_s               = parameter_value("b_lag_s");
+        gate_down_lag_s       = parameter_value("gate_down_lag_s");
+        gate_up_lag_s         = parameter_value("gate_up_lag_s");
+        bleed_fall_lag_s      = parameter_value("bleed_fall_lag_s");
+        bleed_rise_lag_s      = parameter_value("bleed_rise_lag_s");
         bleed_standing_a      = parameter_value("bleed_standing_a");
         bleed_limit_a         = parameter_value("bleed_limit_a");
         bleed_knee_v          = parameter_value("bleed_knee_v");
+        vout_full_v           = parameter_value("vout_full_v");
         miller_f              = parameter_value("miller_f");
         gate_f                = parameter_value("gate_f");
         output_f              = parameter_value("output_f");
@@ -111,6 +113,11 @@ module ldo_model (
         return 1.0 / (1.0 / (start * $exp((gain * x > 200.0) ? 200.0 : gain * x)) + 1.0 / limit);
     endfunction
 
+    // the bleed's diode from VOUT lets go below its knee; 1 at the regulated output
+    function automatic real bleed_headroom(input real v);
+        return (1.0 - $exp(-((v > 0.0) ? v : 0.0) / bleed_knee_v)) / (1.0 - $exp(-vout_full_v / bleed_knee_v));
+    endfunction
+
     function automatic real error_current(input real x);
         if (x >= 0.0)
             return ota_source_a * $tanh(x / ota_source_a);
@@ -122,10 +129,10 @@ module ldo_model (
     real bias;          // bias level, 0 to 1
     real ramp;          // soft-start ramp
     real ota_current;   // error amplifier output after its lag
-    real slope_a;       // output slope seen by stage A
-    real slope_b;       // output slope seen by stage B
+    real i_suppressor;  // both stages' pass-gate copies, less their standing currents
+    real i_bleed;       // bleed at the output
     real sense_last;
-    real i_pass, i_bleed, i_pull_down, i_pull_up, i_gate, i_out;
+    real i_pass, i_gate, i_out;
 
     initial begin
         vout        = 0.0;
@@ -133,15 +140,15 @@ module ldo_model (
         bias        = 0.0;
         ramp        = 0.0;
         ota_current = 0.0;
-        slope_a     = 0.0;
-        slope_b     = 0.0;
+        i_suppressor = 0.0;
+        i_bleed     = 0.0;
         sense_last  = 0.0;
         pg_raw      = 1'b0;
     end
 
     // one STEP at the 1 ns time unit
     always #1 begin : time_step
-        real reference, drive, sense_slope, pass_off, bias_target, tap;
+        real reference, drive, sense_slope, pass_off, bias_target, tap, pull_down, pull_up, target;
         real gm, gds, j_gate, j_out, a11, a12, a21, a22, det, d_gate, d_out;
 
 
@@ -161,22 +168,25 @@ module ldo_model (
         drive = ota_gm_s * (feedback_ratio * vsense - reference - ota_offset_v);
         ota_current += (bias * error_current(drive) - ota_current) * STEP / ota_lag_s;
 
-        // suppressor: both stages sense the output slope through their differentiators
+        // suppressor
+        // Each differentiator turns the output slope into a drain voltage, and so into an exponential
+        // current. The lags differ by direction, as the stages slew in one direction and settle in the other.
         sense_slope = (vsense - sense_last) / STEP;
         sense_last  = vsense;
-        slope_a += (sense_slope - slope_a) * STEP / a_lag_s;
-        slope_b += (sense_slope - slope_b) * STEP / b_lag_s;
-        i_pull_down = bias * (clamped_exponential(a_standing_a, a_gain_s_per_v, a_limit_a, -slope_a) - a_standing_a);
-        i_pull_up   = bias * (clamped_exponential(b_standing_a, b_gain_s_per_v, b_limit_a, slope_b) - b_standing_a);
-        i_bleed     = bias * clamped_exponential(bleed_standing_a, b_gain_s_per_v, bleed_limit_a, slope_b)
-                      * (1.0 - $exp(-((vout > 0.0) ? vout : 0.0) / bleed_knee_v));
+        pull_down = clamped_exponential(copy_standing_a, a_gain_s_per_v, a_limit_a, -sense_slope);
+        pull_up   = clamped_exponential(copy_standing_a, b_gain_s_per_v, b_limit_a, sense_slope);
+        target    = bias * (pull_up - pull_down);
+        i_suppressor += (target - i_suppressor) * STEP / ((target < i_suppressor) ? gate_down_lag_s : gate_up_lag_s);
+        target    = bias * clamped_exponential(bleed_standing_a, b_gain_s_per_v, bleed_limit_a, sense_slope)
+                    * bleed_headroom(vout);
+        i_bleed += (target - i_bleed) * STEP / ((target < i_bleed) ? bleed_fall_lag_s : bleed_rise_lag_s);
 
         // pass gate held at VDD from power-down until the ramp is released
         pass_off = (pd || !ss_release) ? 1.0 : 0.0;
 
         // node currents
         i_pass = pass_current(vdd - gate, vdd - vout);
-        i_gate = ota_current - bias * ota_output_s * (gate - gate_full_v) + i_pull_up - i_pull_down
+        i_gate = ota_current - bias * ota_output_s * (gate - gate_full_v) + i_suppressor
                  + pass_off * PULL_UP_S * (vdd - gate);
         i_out  = i_pass - iload - vsense / divider_ohm - i_bleed;
 
