@@ -191,3 +191,17 @@ so in ``signoff/ldo.toml`` it would have given no figure in CI. The power-good b
 divider's schematic, the soft-start bench carries the new ports, and the bleed bench runs from a
 schematic configuration of its own (``bench/bleed.toml``) through ``make bleed``. The second ``make
 crossings`` gave every figure at every corner (doc/crossings.rst).
+
+Model undershoot 21 percent high at the hot slow corner
+-------------------------------------------------------
+The first model missed the 20 % row at ss_1p08V_105C (38.8 mV against 32.1 mV on the transistors,
+21.0 %) and met it at tt_1p20V_27C (9.1 %). Overlaid waveforms showed two causes. The bleed's knee
+factor scaled the standing bleed to 84 % of its measured value at 0.9 V, so the no-load pass gate sat
+6 mV high. The suppressor's lags had been read from the phase of a small-signal AC run at 1 MHz
+(180 to 200 ns), while the bleed lets go in 115 ns and rises in 210 ns under a 0.3 V/us output slope.
+The bleed is now normalised at the regulated output, and each stage's current follows its target with
+the rise and fall lags measured from slope steps on the core through its ports. The model then read
+33.4 mV (3.7 %), and 13.7 % at ss_1p08V_m40C, the worst of the four corners (`signoff sim
+signoff/ldo.toml model` at each corner). A five-parameter fit of the two pass-gate copies was singular
+at ff_1p32V_105C, where the small-slope response is nearly linear. Both copies now share one standing
+current, as they are drawn to cancel at rest, and the fit rejects a step that overflows.

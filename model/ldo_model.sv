@@ -135,15 +135,15 @@ module ldo_model (
     real i_pass, i_gate, i_out;
 
     initial begin
-        vout        = 0.0;
-        gate        = 0.0;
-        bias        = 0.0;
-        ramp        = 0.0;
-        ota_current = 0.0;
+        vout         = 0.0;
+        gate         = 0.0;
+        bias         = 0.0;
+        ramp         = 0.0;
+        ota_current  = 0.0;
         i_suppressor = 0.0;
-        i_bleed     = 0.0;
-        sense_last  = 0.0;
-        pg_raw      = 1'b0;
+        i_bleed      = 0.0;
+        sense_last   = 0.0;
+        pg_raw       = 1'b0;
     end
 
     // one STEP at the 1 ns time unit
@@ -151,13 +151,12 @@ module ldo_model (
         real reference, drive, sense_slope, pass_off, bias_target, tap, pull_down, pull_up, target;
         real gm, gds, j_gate, j_out, a11, a12, a21, a22, det, d_gate, d_out;
 
-
         // bias and soft-start
         bias_target = (!pd && bias_en) ? ((ibias > 1.5 * IBIAS_NOMINAL) ? 1.5 : ibias / IBIAS_NOMINAL) : 0.0;
         if (bias_target == 0.0)
             bias = 0.0;
         else
-            bias += (bias_target - bias) * STEP / (bias_delay_s / 2.303);
+            bias += (bias_target - bias) * STEP / (bias_delay_s / $ln(10.0));  // delay to 90 %
         if (pd || !ss_release)
             ramp = 0.0;
         else if (ramp < vdd)
@@ -168,7 +167,7 @@ module ldo_model (
         drive = ota_gm_s * (feedback_ratio * vsense - reference - ota_offset_v);
         ota_current += (bias * error_current(drive) - ota_current) * STEP / ota_lag_s;
 
-        // suppressor
+        // suppressor stages A and B
         // Each differentiator turns the output slope into a drain voltage, and so into an exponential
         // current. The lags differ by direction, as the stages slew in one direction and settle in the other.
         sense_slope = (vsense - sense_last) / STEP;
