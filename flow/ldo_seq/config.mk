@@ -1,0 +1,43 @@
+DESIGN_DIR   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(DESIGN_DIR)/../..)
+
+export DESIGN_NAME = ldo_seq
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/ldo_seq.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
+
+# CORNERS
+# The flow repairs setup at the slow corner and hold at the fast one in the same session.
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export DIE_AREA    = 0 0 51.84 49.14
+export CORE_AREA   = 4.8 3.78 47.04 45.36
+export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
+export PDN_TCL     = $(DESIGN_DIR)/pdn.tcl
+
+# PLACE
+export PLACE_DENSITY = 0.55
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# The port budgets follow the built tree, so the SDC is read again after it and timing is
+# repaired there instead of inside the stock step.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
+export SEQ_SDC_FILE           = $(SDC_FILE)
+
+# PD gates the clock ahead of the reference pin of the port delays, and report_checks -from
+# never returns on such a port.
+export SKIP_REPORT_METRICS = 1
+
+# ROUTE AND FILL
+export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
+export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL      = 1
