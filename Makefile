@@ -5,6 +5,7 @@ CONFIG := signoff/ldo.toml
 TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
+include mk/flow.mk
 
 .PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra bleed
 
