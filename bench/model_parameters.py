@@ -222,20 +222,19 @@ print ramp_slope
 """
 
 
-def pgcomp_deck(header, netlist, vdd):
+def pgcomp_deck(header, netlist):
     return f"""* model parameters: power-good comparator trips
 {header}
 .include {netlist}
 {BIAS}
-VPGF vpg 0 0.2
+VPGF vpg 0 0.1
 XPG vdd 0 vpg vref pbias pg_raw ldo_pgcomp
 CPG pg_raw 0 5f
 .control
-dc VPGF 0.2 0.3 0.2m
-meas dc trip_rise when v(pg_raw)={vdd / 2} rise=1
-dc VPGF 0.3 0.2 -0.2m
-meas dc trip_fall when v(pg_raw)={vdd / 2} fall=1
-print trip_rise trip_fall
+dc VPGF 0.1 0.4 0.5m
+wrdata pg_up.txt v(pg_raw)
+dc VPGF 0.4 0.1 -0.5m
+wrdata pg_down.txt v(pg_raw)
 .endc
 .end
 """
@@ -392,6 +391,32 @@ def fit_suppressor(slopes, gate_change, bleed_change, bleed_standing):
             "suppressor_gate_fit_rms": gate_rms, "suppressor_bleed_fit_rms": bleed_rms}
 
 
+def crossing(rows, level):
+    """First input at which the output crosses level, or None."""
+    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
+        if (y0 - level) * (y1 - level) <= 0 and y0 != y1:
+            return x0 + (x1 - x0) * (level - y0) / (y1 - y0)
+    return None
+
+
+def power_good_trips(up_rows, down_rows, vdd):
+    """Rising and falling trips of the comparator, at the tap.
+
+    A comparator that never switches in the sweep is given trips that the tap cannot reach, so the model's
+    PG_RAW stays where the transistors leave it.
+    """
+    level = vdd / 2
+    if up_rows[0][1] > level:
+        raise ValueError("the comparator is high at the bottom of its sweep")
+    rise = crossing(up_rows, level)
+    if rise is None:
+        if max(row[1] for row in down_rows) > level:
+            raise ValueError("the comparator switches only in the falling sweep")
+        return {"pg_rise_v": vdd, "pg_fall_v": vdd}
+    fall = crossing(down_rows, level)
+    return {"pg_rise_v": rise, "pg_fall_v": 0.0 if fall is None else fall}
+
+
 def knee(rows, standing):
     """Output voltage at which the bleed reaches 1 - 1/e of its standing current."""
     level = -(1 - math.exp(-1)) * standing
@@ -459,7 +484,7 @@ def extract(folder, header, netlist):
                     ["sense_current", "gate_rest", "bleed_rest"] + slope_names + admittances)
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
     ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
-    trips = simulate(folder, "pgcomp", pgcomp_deck(header, netlist, vdd), ["trip_rise", "trip_fall"])
+    simulate(folder, "pgcomp", pgcomp_deck(header, netlist), [])
     bias = simulate(folder, "bias", bias_deck(header, netlist, vdd), ["bias_delay"])
 
     def rows(name):
@@ -499,8 +524,7 @@ def extract(folder, header, netlist):
     params["pg_ratio"] = point["pg_ratio"]
     params["divider_ohm"] = (point["vout_full"] - point["vfb_full"]) / -core["sense_current"] / (1 - ratio)
     params["ramp_slope_v_per_s"] = ramp["ramp_slope"]
-    params["pg_rise_v"] = trips["trip_rise"]
-    params["pg_fall_v"] = trips["trip_fall"]
+    params |= power_good_trips(rows("pg_up.txt"), rows("pg_down.txt"), vdd)
     params["bias_delay_s"] = bias["bias_delay"]
     params["vout_light_v"] = point["vout_light"]
     params["vout_full_v"] = point["vout_full"]

@@ -196,3 +196,29 @@ def test_step_deck_keeps_the_bench_and_takes_the_corner():
     assert str(model.ROOT / "ip/ldo_top.spice") in deck
     assert str(model.ROOT / "bench/inputs.sp") in deck
     assert "ILOAD vout 0 pwl(0 0 15u 0 16u 0.5m 30u 0.5m 31u 0)" in deck
+
+
+# POWER-GOOD TRIPS
+def comparator(rising_at, falling_at, vdd=1.2):
+    up = [(0.1 + 0.001 * i, vdd if 0.1 + 0.001 * i > rising_at else 0.0) for i in range(301)]
+    down = [(0.4 - 0.001 * i, vdd if 0.4 - 0.001 * i > falling_at else 0.0) for i in range(301)]
+    return up, down
+
+
+def test_trips_are_read_in_each_direction():
+    up, down = comparator(0.2505, 0.2235)
+    trips = mp.power_good_trips(up, down, 1.2)
+    assert trips["pg_rise_v"] == pytest.approx(0.2505, abs=0.001)
+    assert trips["pg_fall_v"] == pytest.approx(0.2235, abs=0.001)
+    assert mp.crossing([(0.0, 1.0), (1.0, 0.0)], 0.25) == pytest.approx(0.75)
+
+
+def test_a_comparator_that_never_rises_keeps_the_tap_below_its_trips():
+    up, down = comparator(9.0, 9.0)
+    assert mp.power_good_trips(up, down, 1.2) == {"pg_rise_v": 1.2, "pg_fall_v": 1.2}
+
+
+def test_a_comparator_high_at_the_start_fails():
+    up, down = comparator(0.0, 0.0)
+    with pytest.raises(ValueError):
+        mp.power_good_trips(up, down, 1.2)
