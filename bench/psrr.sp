@@ -18,5 +18,6 @@ let rejection = -db(v(vout))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_1m_db find rejection at=1meg
 meas ac psrr_worst_db min rejection
+wrdata psrr.txt rejection
 .endc
 .end

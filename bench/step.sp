@@ -12,6 +12,7 @@ CDOM vout 0 {cload}
 ILOAD vout 0 pwl(0 0 15u 0 16u 0.5m 30u 0.5m 31u 0)
 
 .control
+save all @iload[current]
 tran 2n 45u
 meas tran idle_v find v(vout) at=14.9u
 meas tran low_v min v(vout) from=15u to=29u
@@ -32,5 +33,6 @@ meas tran rise_back min v(vout) from=high_t to=rise_end
 let ringing_load_pct = 100*max(fall_back - full_v, 0)/(idle_v - low_v)
 let ringing_release_pct = 100*max(idle_v - rise_back, 0)/(high_v - full_v)
 print ringing_load_pct ringing_release_pct
+wrdata step.txt v(vout) @iload[current]
 .endc
 .end

@@ -27,5 +27,6 @@ meas tran release_rise when v(ss_release)={vdd/2} rise=1
 meas tran glitch_v max v(vout) from=pd_fall to=release_rise
 let glitch_mv = 1000*glitch_v
 print glitch_mv
+wrdata wake.txt v(pd) v(vout) v(pg)
 .endc
 .end

@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+import loop_margin
+import mismatch_table
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+SIZE = (9, 5)  # inches at 100 dpi
+DPI = 100
+
+
+# RUN FOLDERS
+
+def netlist_words(runs):
+    """What the run simulated for the core, from the netlists that signoff wrote beside the runs."""
+    folder = Path(runs) / "netlists"
+    extracted, schematic = folder / "ldo_core.spice", folder / "ldo_core.schematic.spice"
+    if extracted.exists():
+        if "extracted" not in extracted.read_text().split("\n", 1)[0]:
+            raise ValueError(f"{extracted}: not an extraction")
+        return "core extracted"
+    if schematic.exists():
+        return "schematic"
+    raise FileNotFoundError(f"{folder}: no netlist of ldo_core")
+
+
+def parameters(name, corner):
+    """Parameters of a run folder named CORNER or CORNER_NAME_VALUE..., or None for another corner."""
+    if name == corner:
+        return {}
+    if not name.startswith(corner + "_"):
+        return None
+    words = name[len(corner) + 1:].split("_")
+    if len(words) % 2:
+        raise ValueError(f"{name}: unpaired parameter")
+    return {words[index]: float(words[index + 1]) for index in range(0, len(words), 2)}
+
+
+def run_folder(runs, bench, corner, **wanted):
+    """The one run of a bench at a corner whose parameters include the wanted values."""
+    found = []
+    for folder in sorted((Path(runs) / "spec" / bench).glob(f"{corner}*")):
+        given = parameters(folder.name, corner)
+        if given is not None and all(given.get(key) == value for key, value in wanted.items()):
+            found.append(folder)
+    if len(found) != 1:
+        raise FileNotFoundError(f"{runs}: {len(found)} runs of {bench} at {corner} {wanted or ''}")
+    return found[0]
+
+
+def printed(folder, name):
+    """A figure that the deck printed once into run.log."""
+    log = (Path(folder) / "run.log").read_text()
+    values = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})(?:\s|$)", log)
+    if len(values) != 1:
+        raise ValueError(f"{folder}: {name} printed {len(values)} times")
+    return float(values[0])
+
+
+def read_columns(path, count):
+    """Scale and values of a wrdata file of count vectors, each row scale, value, scale, value, ..."""
+    scale, values = [], [[] for _ in range(count)]
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise ValueError(f"{path}:{number}: expected {2 * count} columns, found {len(words)}")
+        row = [float(word) for word in words]
+        if not all(map(math.isfinite, row)) or any(row[index] != row[0] for index in range(0, 2 * count, 2)):
+            raise ValueError(f"{path}:{number}: garbled row")
+        if scale and row[0] <= scale[-1]:
+            raise ValueError(f"{path}:{number}: scale does not rise")
+        scale.append(row[0])
+        for column, value in zip(values, row[1::2]):
+            column.append(value)
+    if len(scale) < 2:
+        raise ValueError(f"{path}: no data")
+    return scale, values
+
+
+# FIGURES
+
+def figure(rows=1, ratios=None):
+    drawing, axes = plt.subplots(rows, 1, sharex=True, figsize=SIZE, height_ratios=ratios, squeeze=False)
+    return drawing, list(axes[:, 0])
+
+
+def finish(drawing, axes, title, note, target):
+    axes[0].set_title(title, fontsize=11)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    drawing.text(0.01, 0.01, note, fontsize=7, color="dimgray")
+    drawing.tight_layout(rect=(0, 0.03, 1, 1))
+    drawing.savefig(target, dpi=DPI)
+    plt.close(drawing)
+
+
+def microseconds(time):
+    return [value * 1e6 for value in time]
+
+
+# CURVES
+
+def step_curve(runs, corners, note, target):
+    drawing, (upper, lower) = figure(2, [3, 1])
+    for colour, corner in zip(COLOURS, corners):
+        folder = run_folder(runs, "step", corner, cload=1e-11)
+        time, (vout, load) = read_columns(folder / "step.txt", 2)
+        label = (f"{corner}: {printed(folder, 'undershoot_mv'):.1f} mV under, "
+                 f"{printed(folder, 'overshoot_mv'):.1f} mV over")
+        upper.plot(microseconds(time), vout, color=colour, linewidth=1, label=label)
+        lower.plot(microseconds(time), [1e3 * value for value in load], color=colour, linewidth=1)
+    upper.set_ylabel("VOUT (V)")
+    upper.legend(fontsize=8, loc="upper left")
+    lower.set_ylabel("load (mA)")
+    lower.set_xlabel("time (us)")
+    finish(drawing, [upper, lower], "Load transient, 0 to 0.5 mA and back in 1 us, 10 pF", note, target)
+
+
+def line_curve(runs, corners, note, target):
+    drawing, (upper, lower) = figure(2, [3, 1])
+    for colour, corner in zip(COLOURS, corners):
+        folder = run_folder(runs, "line", corner)
+        time, (vdd, vout) = read_columns(folder / "line.txt", 2)
+        label = (f"{corner}: {printed(folder, 'line_up_mv'):+.1f} mV up, "
+                 f"{printed(folder, 'line_down_mv'):+.1f} mV down")
+        upper.plot(microseconds(time), vout, color=colour, linewidth=1, label=label)
+        lower.plot(microseconds(time), vdd, color=colour, linewidth=1)
+    upper.set_ylabel("VOUT (V)")
+    upper.legend(fontsize=8, loc="upper left")
+    lower.set_ylabel("VDD (V)")
+    lower.set_xlabel("time (us)")
+    finish(drawing, [upper, lower], "Line transient, VDD 1.08 to 1.32 V and back in 1 us, 0.5 mA, 10 pF",
+           note, target)
+
+
+def worst_corner(margins):
+    """The corner with the least phase margin of any of its loads."""
+    return min(margins, key=lambda corner: min(margins[corner].values()))
+
+
+LOADS = {0.0: ("no load", "--"), 5e-4: ("0.5 mA", "-")}
+
+
+def loop_curve(runs, corners, note, target):
+    sweeps, margins = {}, {}
+    for corner in corners:
+        for load in LOADS:
+            rows = loop_margin.read(run_folder(runs, "loop", corner, cload=1e-11, iload=load) / "loop.txt")
+            sweeps[corner, load] = rows
+            margins.setdefault(corner, {})[load] = loop_margin.margins(rows)["pm_deg"]
+    typical, worst = corners[0], worst_corner(margins)
+    drawing, (gain, phase) = figure(2, [1, 1])
+    for colour, corner in zip(COLOURS, dict.fromkeys([typical, worst])):
+        for load, (words, style) in LOADS.items():
+            rows = sweeps[corner, load]
+            frequency = [row[0] for row in rows]
+            label = f"{corner}, {words}: {margins[corner][load]:.1f} deg margin"
+            gain.semilogx(frequency, [20 * math.log10(abs(row[1])) for row in rows], color=colour,
+                          linestyle=style, linewidth=1, label=label)
+            phase.semilogx(frequency, loop_margin.unwrapped(rows), color=colour, linestyle=style, linewidth=1)
+    gain.axhline(0, color="black", linewidth=0.5)
+    phase.axhline(-180, color="black", linewidth=0.5)
+    gain.set_ylabel("loop gain (dB)")
+    gain.legend(fontsize=8, loc="lower left")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    title = f"Loop gain, 10 pF, typical and least-margin corner of {len(corners)}"
+    finish(drawing, [gain, phase], title, note, target)
+
+
+def psrr_curve(runs, corners, note, target):
+    drawing, (axis,) = figure()
+    for colour, corner in zip(COLOURS, corners):
+        folder = run_folder(runs, "psrr", corner, iload=5e-4)
+        frequency, (rejection,) = read_columns(folder / "psrr.txt", 1)
+        label = f"{corner}: {printed(folder, 'psrr_10k_db'):.1f} dB at 10 kHz"
+        axis.semilogx(frequency, rejection, color=colour, linewidth=1, label=label)
+    axis.axvline(1e4, color="black", linewidth=0.5)
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.legend(fontsize=8, loc="lower left")
+    finish(drawing, [axis], "Supply rejection, 0.5 mA, 10 pF", note, target)
+
+
+def wake_curve(runs, corners, note, target):
+    drawing, (output, good, down) = figure(3, [3, 1, 1])
+    for colour, corner in zip(COLOURS, corners):
+        folder = run_folder(runs, "wake", corner)
+        time, (pd, vout, pg) = read_columns(folder / "wake.txt", 3)
+        label = f"{corner}: PG {printed(folder, 't_pg_us'):.2f} us after PD"
+        output.plot(microseconds(time), vout, color=colour, linewidth=1, label=label)
+        good.plot(microseconds(time), pg, color=colour, linewidth=1)
+        down.plot(microseconds(time), pd, color=colour, linewidth=1)
+    output.set_ylabel("VOUT (V)")
+    output.legend(fontsize=8, loc="lower right")
+    good.set_ylabel("PG (V)")
+    down.set_ylabel("PD (V)")
+    down.set_xlabel("time (us)")
+    finish(drawing, [output, good, down], "Wake-up from power-down, 1.8 kOhm load, 10 pF", note, target)
+
+
+def mismatch_curve(runs, corners, note, target, samples):
+    if len(corners) != 1:
+        raise ValueError("the histogram takes one corner")
+    corner = corners[0]
+    found, failed, seeds = mismatch_table.read_corner(Path(runs), corner, samples)
+    if failed:
+        raise ValueError(f"{corner}: samples {failed} gave no figures")
+    errors = [sample["vout_error_mv"] for sample in found.values()]
+    summary = mismatch_table.summary(found)
+    drawing, (axis,) = figure()
+    axis.hist(errors, bins=range(-30, 31), color="tab:blue", alpha=0.8, label=f"{len(errors)} samples")
+    spread = f"3 sigma, {summary['low_mv']:.1f} to {summary['high_mv']:.1f} mV"
+    for value, label in ((summary["low_mv"], spread), (summary["high_mv"], None)):
+        axis.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=label)
+    limit = mismatch_table.ERROR_LIMIT_MV
+    for value, label in ((-limit, f"limit, {limit} mV"), (limit, None)):
+        axis.axvline(value, color="black", linewidth=1, label=label)
+    axis.set_xlim(-30, 30)
+    axis.set_xlabel("output error against the nominal models (mV)")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=8, loc="upper left")
+    title = f"Untrimmed output error at {corner}, 0.5 mA"
+    finish(drawing, [axis], title, f"{note}, {mismatch_table.seed_words(seeds)}", target)
+
+
+CURVES = {"step": step_curve, "line": line_curve, "loop": loop_curve, "psrr": psrr_curve, "wake": wake_curve}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("curve", choices=[*CURVES, "mismatch"])
+    parser.add_argument("runs", help="folder that signoff sim or signoff run wrote")
+    parser.add_argument("target")
+    parser.add_argument("--corners", required=True, help="comma-separated, typical first")
+    parser.add_argument("--note", required=True, help="how the runs were made")
+    parser.add_argument("--samples", type=int, default=200)
+    given = parser.parse_args(arguments)
+    corners = given.corners.split(",")
+    note = f"{given.note}, {netlist_words(given.runs)}"
+    if given.curve == "mismatch":
+        mismatch_curve(given.runs, corners, note, given.target, given.samples)
+    else:
+        CURVES[given.curve](given.runs, corners, note, given.target)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,3 @@
+* ldo_core, extracted by Magic
+.subckt ldo_core VDD VSS VOUT
+.ends
