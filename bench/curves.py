@@ -130,9 +130,11 @@ def step_curve(runs, corners, note, target):
 
 def line_curve(runs, corners, note, target):
     drawing, (upper, lower) = figure(2, [3, 1])
+    supply = []
     for colour, corner in zip(COLOURS, corners):
         folder = run_folder(runs, "line", corner)
         time, (vdd, vout) = read_columns(folder / "line.txt", 2)
+        supply += [min(vdd), max(vdd)]
         label = (f"{corner}: {printed(folder, 'line_up_mv'):+.1f} mV up, "
                  f"{printed(folder, 'line_down_mv'):+.1f} mV down")
         upper.plot(microseconds(time), vout, color=colour, linewidth=1, label=label)
@@ -141,8 +143,8 @@ def line_curve(runs, corners, note, target):
     upper.legend(fontsize=8, loc="upper left")
     lower.set_ylabel("VDD (V)")
     lower.set_xlabel("time (us)")
-    finish(drawing, [upper, lower], "Line transient, VDD 1.08 to 1.32 V and back in 1 us, 0.5 mA, 10 pF",
-           note, target)
+    title = f"Line transient, VDD {min(supply):.2f} to {max(supply):.2f} V and back in 1 us, 0.5 mA, 10 pF"
+    finish(drawing, [upper, lower], title, note, target)
 
 
 def worst_corner(margins):

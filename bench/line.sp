@@ -3,8 +3,8 @@ LDO line transient, supply 1.08 to 1.32 V and back with 1 us edges at full load
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS
-* The supply runs over its whole range at every corner, so the corner's own vdd is not used here.
-VDD vdd 0 pwl(0 1.08 15u 1.08 16u 1.32 30u 1.32 31u 1.08)
+* from the corner's vdd to vdd_high and back, 1.08 and 1.32 V in bench/line.toml
+VDD vdd 0 pwl(0 {vdd} 15u {vdd} 16u {vdd_high} 30u {vdd_high} 31u {vdd})
 .include inputs.sp
 
 * SEQUENCER OUTPUTS

@@ -3,6 +3,7 @@
 CURVES_OUT     := build/curves
 CURVES_DOC     := doc/curves
 CURVES_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_105C,ff_1p32V_105C
+CURVES_LINE_CORNERS := tt_27C,ss_m40C,ss_105C,ff_105C
 CURVES_JOBS    := 2
 CURVES_MISMATCH_CORNER  := ss_1p08V_m40C
 CURVES_MISMATCH_SAMPLES := 200
@@ -29,10 +30,11 @@ curves-step: all
 	$(call curves_sim,step,$(CONFIG),--corner $(CURVES_CORNERS))
 	$(call curves_plot,step,$(CURVES_OUT)/step,$(CURVES_CORNERS),signoff sim $(CONFIG) step)
 
-# The line bench has a configuration of its own outside signoff/, so CI does not run it.
+# The line bench has a configuration of its own outside signoff/, so CI does not run it. Its corners
+# start at the bottom of the supply range.
 curves-line: all
-	$(call curves_sim,line,bench/line.toml,--corner $(CURVES_CORNERS))
-	$(call curves_plot,line,$(CURVES_OUT)/line,$(CURVES_CORNERS),signoff sim bench/line.toml line)
+	$(call curves_sim,line,bench/line.toml,--corner $(CURVES_LINE_CORNERS))
+	$(call curves_plot,line,$(CURVES_OUT)/line,$(CURVES_LINE_CORNERS),signoff sim bench/line.toml line)
 
 curves-loop: all
 	$(call curves_sim,loop,$(CONFIG),--corner $(CURVES_CORNERS) $(CURVES_LOOP_AT))

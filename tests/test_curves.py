@@ -166,3 +166,24 @@ def test_mismatch_plot_refuses_a_failed_sample(tmp_path):
     write_sample(tmp_path, "ss_1p08V_m40C", 3, 0.0, text="vout_v = 0.9\nvout_error_mv = garbled\n")
     with pytest.raises(ValueError):
         curves.main(arguments[:-1] + ["3"])
+
+
+@pytest.mark.parametrize("curve, folder, count, figures", [
+    ("step", "tt_1p20V_27C_cload_1e-11", 2, ("undershoot_mv", "overshoot_mv")),
+    ("line", "tt_1p20V_27C", 2, ("line_up_mv", "line_down_mv")),
+    ("wake", "tt_1p20V_27C", 3, ("t_pg_us",)),
+])
+def test_time_plots(tmp_path, curve, folder, count, figures):
+    shutil.copytree(RUN / "netlists", tmp_path / "netlists")
+    run = tmp_path / "spec" / curve / folder
+    run.mkdir(parents=True)
+    rows = [[time * 1e-6] + [0.9 + column / 10 for column in range(count)] for time in range(5)]
+    (run / f"{curve}.txt").write_text("".join(" ".join(f"{row[0]:e} {value:e}" for value in row[1:]) + "\n"
+                                              for row in rows))
+    (run / "run.log").write_text("".join(f"{name} = 1.5\n" for name in figures))
+    arguments = [curve, str(tmp_path), str(tmp_path / "plot.png"), "--corners", "tt_1p20V_27C", "--note", "test"]
+    curves.main(arguments)
+    check_picture(tmp_path / "plot.png")
+    (run / "run.log").write_text("")
+    with pytest.raises(ValueError):
+        curves.main(arguments)
