@@ -111,7 +111,7 @@ def test_worst_corner_in_both_orders(first, second):
 def check_picture(path):
     picture = matplotlib.image.imread(path)
     assert picture.shape[0] <= 500 and picture.shape[1] <= 900
-    assert path.stat().st_size < 100_000
+    assert path.stat().st_size < 60_000
 
 
 def test_psrr_plot(tmp_path):
