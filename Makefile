@@ -7,6 +7,7 @@ TYPICAL := tt_1p20V_27C
 include mk/logic.mk
 include mk/flow.mk
 include mk/seq.mk
+include mk/curves.mk
 
 .PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra bleed
 
