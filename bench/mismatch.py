@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice_run import read_values, simulate
 
 STEP_V = 0.01  # supply step of the regulation test
 WINDOW_V = (0.85, 0.95)
 REGULATION_V = 1e-3
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def nominal_header(text):
@@ -23,14 +23,6 @@ def nominal_header(text):
     return "\n".join(lines) + "\n"
 
 
-def read_values(log, names):
-    found = {}
-    for name in names:
-        matches = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", log)
-        if len(matches) != 1:
-            raise ValueError(f"{name}: expected one value in the simulator output, found {len(matches)}")
-        found[name] = float(matches[0])
-    return found
 
 
 def figures(sample, nominal):
@@ -84,15 +76,6 @@ meas dc pg_fall when v(pg_raw)={{vdd/2}} fall=1
 """
 
 
-def simulate(folder, name, text, names):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted", log):
-        raise RuntimeError(f"ngspice failed on {path}")
-    return read_values(log, names)
 
 
 def main():

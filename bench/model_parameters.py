@@ -1,29 +1,18 @@
 #!/usr/bin/env python3
 import math
 import re
-import subprocess
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from spice_run import NUMBER, read_values, simulate
+
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 FREQUENCY = 1e6  # AC point for capacitances and lags
 SLOPES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]  # V/us, both signs
 LAG_SLOPE = 0.3  # V/us, near the output's slope in a 1 us load edge
 SLOPE_START = 0.2e-6
-PG_TAP_CHECK = 16 / 54
 
 
-# SIMULATION
-def read_values(log, names):
-    found = {}
-    for name in names:
-        matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
-        if len(matches) != 1:
-            raise ValueError(f"{name}: expected one value in the simulator output, found {len(matches)}")
-        found[name] = float(matches[0])
-    return found
-
-
+# SIMULATOR OUTPUT
 def read_table(path, columns):
     """Rows of a wrdata file: x and one value for each vector, pairs of columns."""
     rows = []
@@ -40,15 +29,6 @@ def read_table(path, columns):
     return rows
 
 
-def simulate(folder, name, text, names):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted", log):
-        raise RuntimeError(f"ngspice failed on {path}")
-    return read_values(log, names)
 
 
 # DECKS

@@ -147,12 +147,12 @@ Two commands on a fresh machine with the kit and tools installed:
 | `make test` | runs the unit tests, the own rule script on the core, then `signoff run` on `signoff/ldo_core.toml` and `signoff/ldo.toml` |
 
 The project needs these tools: ngspice 45 with d_cosim and Icarus's ivlng module, Icarus Verilog,
-Yosys with read_slang, KLayout's Python module in the kit's Python (`PYTHON_EXE`, by default
-`/opt/eda/bin/python3`), Magic and netgen for extraction and LVS, the IHP SG13G2 kit under `PDK_ROOT`,
-and `signoff`, the project's sign-off command. The Makefile builds `build/venv` from `PYTHON_EXE` with
-pytest and matplotlib, and `.ci/run` uses the same. The last line that `signoff run` prints is its
-verdict, and only `SIGNOFF PASS` is signed off. For `signoff/ldo.toml` it ends `SIGNOFF OPEN` today,
-because the items in `signoff/pending` are not built yet.
+Verilator for lint, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (by
+default `/opt/orfs/flow`, platform ihp-sg13g2), KLayout's Python module in the kit's Python
+(`PYTHON_EXE`, by default `/opt/eda/bin/python3`), Magic and netgen for extraction and LVS, the IHP
+SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The Makefile builds
+`build/venv` from `PYTHON_EXE` with pytest and matplotlib, and `.ci/run` uses the same. The last line
+that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off.
 
 Other targets record what is too long for CI:
 
@@ -163,6 +163,9 @@ Other targets record what is too long for CI:
 | `make bleed` | the standing bleed and its ratio at the four corners, on the schematic (`bench/bleed.toml`), into `doc/bleed.rst` |
 | `make study-suppressor` | the step at typical with and without the suppressor (a study patch), on the schematic |
 | `make bench-times` | CPU time of each bench at one corner |
+| `make curves` | the datasheet's curves into `doc/curves/`, with the core extracted: load and line transients, PSRR and wake-up at four corners, loop gain at typical and the least-margin corner, and the output error of 200 mismatch samples at ss_1p08V_m40C (run without -j; about 31 CPU-minutes on two cores) |
+| `make seq` | the sequencer's testbench, reset test and lint at tt_1p20V_27C |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its route violations and slack |
 | `make rules` | the own LU.b and wide-metal figures of the drawn core |
 
 ## Layout of the repository
@@ -172,13 +175,15 @@ Other targets record what is too long for CI:
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` is written by `ldo_divider.py` |
 | `layout/` | the core's layout script, the own LU.b and wide-metal rule script, and the picture script |
 | `rtl/` | `ldo_seq.sv`, the wake-up sequencer |
-| `syn/`, `mk/` | synthesis of the sequencer to the kit's cells, and its make rules |
-| `bench/` | ngspice decks, the mismatch command, the loop-margin script, the table writers, and the bleed bench's own configuration |
+| `model/` | `ldo_model.sv`, the real-number model of the macro, and its load-step testbench |
+| `flow/` | the sequencer through the stock OpenROAD flow: `run.py`, its timing script and the design's flow settings |
+| `syn/`, `mk/` | synthesis of the sequencer to the kit's cells, and the make rules of the logic, flow, sequencer bench and curves |
+| `bench/` | ngspice decks, the mismatch, model and sequencer commands with the model's parameter extraction, the sequencer's testbenches, the loop-margin script, the table writers, the curve script, and the own configurations of the bleed and line benches |
 | `signoff/` | the configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
 | `crossings/` | the configuration of the range crossings, outside CI, and its table writer |
 | `tests/` | unit tests of the measurement and rule scripts; `tests/cases/faults/` holds the planted faults |
 | `study/` | the suppressor study patch |
-| `doc/` | design review, design failures, the crossings, mismatch and bleed tables, plots |
+| `doc/` | the datasheet and its curves, design review, design failures, the crossings, mismatch and bleed tables, plots |
 
 ## Benches
 
@@ -195,6 +200,10 @@ Other targets record what is too long for CI:
 | core | `ldo_core` alone at 1.08 V and 0.5 mA, with bias currents from kit-device diodes, the ramp from a kit PMOS and cmim, and VREF through 50 kOhm |
 | bias, pgcomp, softstart | block benches for the crossings: tail and NBIAS currents over supply, the power-good trips from a slow sweep of the divider, the ramp's hold, slope and release |
 | bleed | the bleed and its diode current by device probe, on the schematic |
+| model | `bench/model.py`: the model's parameters from block runs at the corner (`bench/model_parameters.py`), the transistor step bench, and the model's step in Icarus; the model's undershoot error against the transistors, and its own undershoot and overshoot |
+| seq | `bench/seq.py`: Verilator lint of `rtl/`, the model's parameters at tt_1p20V_27C, the self-checking testbench around `ldo_seq` and the model (`bench/seq_tb.sv`), and the Icarus reset test (`bench/seq_reset_tb.sv`) |
+| flow | `flow/run.py`: the stock OpenROAD flow to a routed and filled layout, then timing at the slow and the fast corner, each alone with a 5 % derate; route violations and the worst of setup and hold slack at each |
+| line | the supply from 1.08 to 1.32 V and back with 1 us edges at 0.5 mA and 10 pF, in its own configuration `bench/line.toml` outside CI; the signed peak deviation from the level before each edge (`line_up_mv`, `line_down_mv`) and the settled change (`line_regulation_mv`) |
 
 Benches drive VREF through 50 kOhm with 1 pF, IBIAS from a current source with 20 MOhm and 0.5 pF, and
 CLK and PD through 1 kOhm with 0.5 ns edges. Every bench of `signoff/ldo.toml` simulates the core from
@@ -207,3 +216,5 @@ with estimated wire loads.
 |---|---|---|
 | `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` |
 | `substrate_tie_missing` | the NMOS row's substrate tie left out of `layout/ldo_core.py` | kit DRC, and LU.b in `make rules` (`signoff/ldo_core.toml`) |
+| `bias_branch_one_unit` | two of the three NBIAS units of the PBIAS branch lost from `ip/ldo_bias.spice`, so every PMOS bias unit carries a third of its current | the own row `model_own_undershoot` (the model's undershoot held to 60 mV) in `signoff/ldo.toml`; the model follows the slip and stays within 20 % of the transistors |
+| `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench) in `signoff/ldo.toml` |
