@@ -1,0 +1,351 @@
+Capless 0.9 V LDO for SG13G2
+============================
+
+The macro turns a 1.08 to 1.32 V supply into 0.9 V for an always-on digital domain, with up to 0.5 mA
+of load and no external capacitor. A PMOS pass device is driven by a PMOS-input current-mirror OTA and
+Miller compensated by a cmim capacitor. A spike suppressor senses the output through two RC
+differentiators. On undershoot, stage A pulls the pass gate down. On overshoot, stage B lifts the pass
+gate and turns on a bleed transistor at the output. Both act faster than the main loop. A
+SystemVerilog sequencer, supplied from VDD like the rest, brings the regulator up from power-down and
+qualifies power good.
+
+Block diagram
+-------------
+
+::
+
+   VREF ──► ldo_softstart ramp ─┐
+   VREF ───────────────────────►│ ldo_ota ├──► GATE ──► ldo_pass ──┬──► VOUT ── domain (0 to 0.5 mA)
+          VFB (15/54 of VSENSE)─►│         │      ▲   ▲  C_M cmim ──┤      │
+                                                  │   │            ldo_cout  VSENSE (tied to VOUT at the load)
+   ldo_suppressor: C_B from VSENSE ─► stage A ────┘   │  (pull-down)
+                   C_B from VSENSE ─► stage B ────────┘  (pull-up) and bleed NMOS at VOUT
+   ldo_divider (54 rppd units) ─► VFB, VPG
+   ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
+   ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
+   ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
+
+The OTA, the suppressor, the divider and the pass device form the drawn core (``ldo_core``, 26284 um2).
+The bias, soft-start, power-good comparator and output capacitor are schematic blocks, and the
+sequencer is synthesised to the kit's standard cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V, also the sequencer's supply
+   * - VSS
+     - ground
+     -
+   * - VOUT
+     - output
+     - 0.9 V, 0 to 0.5 mA
+   * - VSENSE
+     - input
+     - output sense, tied to VOUT at the load
+   * - VREF
+     - input
+     - 250 mV reference, up to 50 kOhm source impedance
+   * - IBIAS
+     - input
+     - 2 uA into the pin, sunk to VSS by the bias diode
+   * - PD
+     - input
+     - power-down, active high, asynchronous, VDD logic
+   * - CLK
+     - input
+     - 10 MHz, VDD logic
+   * - PG
+     - output
+     - power good, VDD logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - Reference VREF
+     - 250 mV, source impedance up to 50 kOhm
+   * - Bias current into IBIAS
+     - 2 uA, with the pin at up to VDD - 0.29 V
+   * - Clock
+     - 10 MHz
+   * - Load current
+     - 0 to 0.5 mA, edges of 1 us or slower
+   * - Capacitance of the domain at VOUT
+     - 10 to 100 pF
+
+Electrical characteristics
+--------------------------
+
+The figures below are the least, typical (tt_1p20V_27C) and greatest over the specification's four
+corners: tt_1p20V_27C, ss_1p08V_m40C (wcs passives), ss_1p08V_105C and ff_1p32V_105C (bcs passives).
+A row that the specification gives at one corner has only that value. "Extracted" means the core
+simulated from its extraction (capacitance only) with the other blocks as schematics, as in every
+bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figures are from the `.ci/run` named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Netlist, run
+   * - Output voltage
+     - VDD 1.08 V, 0.5 mA
+     - 0.8984
+     - 0.8990
+     - 0.9001
+     - V
+     - extracted, ``dc``
+   * - Output voltage
+     - VDD 1.08 V, no load
+     - 0.9041
+     - 0.9059
+     - 0.9090
+     - V
+     - extracted, ``dc``
+   * - Untrimmed output error, 3 sigma of 200 samples
+     - ss_1p08V_m40C, 0.5 mA
+     - -12.3
+     -
+     - 11.7
+     - mV
+     - extracted, ``mismatch``
+   * - Undershoot
+     - 0 to 0.5 mA in 1 us, 10 pF
+     - 17.6
+     - 21.5
+     - 32.1
+     - mV
+     - extracted, ``step``
+   * - Overshoot
+     - 0.5 mA to 0 in 1 us, 10 pF
+     - 30.5
+     - 37.2
+     - 54.7
+     - mV
+     - extracted, ``step``
+   * - Line transient, rising supply
+     - 1.08 to 1.32 V in 1 us, 0.5 mA, 10 pF
+     - 51.0
+     - 56.2
+     - 60.4
+     - mV
+     - extracted, ``make curves`` on commit 9d95e06
+   * - Line transient, falling supply
+     - 1.32 to 1.08 V in 1 us, 0.5 mA, 10 pF
+     - -69.7
+     - -68.3
+     - -67.1
+     - mV
+     - extracted, ``make curves`` on commit 9d95e06
+   * - Line regulation, settled
+     - 1.08 to 1.32 V, 0.5 mA
+     - 1.46
+     - 1.46
+     - 1.66
+     - mV
+     - extracted, ``make curves`` on commit 9d95e06
+   * - Phase margin, least over every 0 dB crossing
+     - 0, 10 uA, 0.1 mA, 0.5 mA; 10 and 100 pF
+     - 60.6
+     - 68.6
+     - 116.2
+     - deg
+     - extracted, ``loop``
+   * - Gain margin
+     - same
+     - 15.3
+     - 15.6
+     - 34.4
+     - dB
+     - extracted, ``loop``
+   * - PSRR
+     - 10 kHz, 0.5 mA
+     - 32.7
+     - 33.5
+     - 33.9
+     - dB
+     - extracted, ``psrr``
+   * - Quiescent current
+     - tt_1p20V_27C, no load, clock running
+     -
+     - 51.8
+     -
+     - uA
+     - extracted, ``iq``
+   * - Power-down supply current
+     - ff_1p32V_105C, clock running
+     -
+     -
+     - 1.39
+     - uA
+     - extracted, ``pd``
+   * - PD falling to PG rising
+     - 0.5 mA (1.8 kOhm), 10 pF
+     - 4.50
+     - 5.30
+     - 5.40
+     - us
+     - extracted, ``wake``
+   * - Output error at and after PG
+     - against the settled output
+     - 0.20
+     - 0.20
+     - 0.46
+     - %
+     - extracted, ``wake``
+   * - Power-good rising trip, at VOUT
+     -
+     - 0.843
+     - 0.845
+     - 0.846
+     - V
+     - schematic comparator, extracted divider, ``model``
+   * - Power-good falling trip, at VOUT
+     -
+     - 0.747
+     - 0.754
+     - 0.762
+     - V
+     - schematic comparator, extracted divider, ``model``
+   * - Model undershoot against the transistors
+     - as the undershoot row
+     - 1.4
+     - 6.9
+     - 13.7
+     - %
+     - model against extracted, ``model``
+
+The power-down current holds the pass device's leakage, the bias and comparator switches and the
+sequencer's gated clock. The quiescent current holds everything but the external bias current,
+including the sequencer at 10 MHz.
+
+Sequencer
+---------
+
+PD is synchronised in two clocks, which set BIAS_EN. SS_RELEASE follows 8 clocks later, and PG after
+PG_RAW has been high for 16 clocks. PG falls after PG_RAW has been low for 8 clocks. PD clears every
+output at once, without a clock. In the testbench around the model at tt_1p20V_27C, BIAS_EN rises 2
+clocks after PD falls, SS_RELEASE at 10 and PG at 46 (``seq`` bench).
+
+The stock OpenROAD flow places and routes the sequencer in 51.84 x 49.14 um with 49 cells and fill
+(``flow`` bench). Timing is checked with one corner's Liberty loaded at a time and a 5 % derate on
+cell and net delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Route violations
+     - 0
+   * - Worst setup or hold slack, slow corner (1.08 V, 125 C)
+     - 0.409 ns
+   * - Worst setup or hold slack, fast corner (1.32 V, -40 C)
+     - 0.139 ns
+
+Main curves
+-----------
+
+Every curve is written by ``make curves`` from its own ``signoff sim`` runs, with the core
+extracted, and names its commit at the foot. The curves here are from commit 9d95e06.
+
+.. figure:: curves/step.png
+
+   Load transient at the four corners.
+
+.. figure:: curves/line.png
+
+   Line transient at 0.5 mA at the four corners. The falling supply edge gives the larger excursion.
+
+.. figure:: curves/loop.png
+
+   Loop gain and phase at no load and at 0.5 mA, typical and the corner with the least margin at
+   10 pF.
+
+.. figure:: curves/psrr.png
+
+   Supply rejection at 0.5 mA. It falls to about -1 dB near 4 to 5 MHz at every corner.
+
+.. figure:: curves/wake.png
+
+   Wake-up from power-down with the sequencer, PD falling at 1 us.
+
+.. figure:: curves/mismatch.png
+
+   Untrimmed output error of 200 mismatch samples at ss_1p08V_m40C.
+
+.. figure:: layout.png
+
+   The drawn core, from ``layout/ldo_core.py``.
+
+Integration notes
+-----------------
+
+- PD must be held high while VDD ramps. The chip's power-on reset normally does this. The sequencer
+  is reset by PD and its clock is gated off, so every output stays low until PD falls, and the pass
+  gate is held at VDD.
+- The IBIAS pin sits on a cascoded NMOS diode. The bias source must deliver 2 uA with the pin up to
+  0.79 V at 1.08 V, ss and -40 C, which leaves it 0.29 V below VDD (``make crossings``, bias table,
+  schematic).
+- VSENSE must be tied to VOUT at the load. The divider, both suppressor differentiators and the loop
+  sense there, and about 2.5 pF of differentiator and divider capacitance hangs on it.
+- The load-step figures assume 0 to 0.5 mA with 1 us edges into 10 pF of domain capacitance. Faster
+  edges are not characterised. The line figures assume the supply stepped between 1.08 and 1.32 V with
+  1 us edges at 0.5 mA.
+- PG rises once the output has passed the comparator's rising trip and the sequencer has seen it for
+  16 clocks. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high.
+- When PD rises at no load, the pass gate is pulled to VDD and the Miller capacitor lifts VOUT to about
+  1.0 V for about 150 ns at ss, 1.08 V and -40 C before the load discharges it. This stays below the
+  lowest supply, and no row covers it.
+- The sequencer's layout from the stock flow brings its supplies out as TopMetal1 straps with no ring,
+  which the macro's top level connects from above.
+- The noise of the macro was not simulated, and no figure here covers it.
+
+Real-number model
+-----------------
+
+``model/ldo_model.sv`` is a real-number SystemVerilog model of the whole macro with the sequencer
+inside. It runs at a fixed 1 ns step in Icarus, and takes its parameters as plusargs from
+``bench/model_parameters.py``, which simulates the blocks at one corner: the core through its ports
+(pass device sweeps, the OTA's transfer and output curves, capacitances by AC, the suppressor under
+steady output slopes and slope steps), and the bias, soft-start, power-good and output-capacitor
+blocks alone. Its equations are these:
+
+- The pass device is an EKV transistor, forward less reverse current, with channel-length modulation,
+  so its gm and gds follow the current and it enters triode at low dropout.
+- The OTA is a transconductance limited by tanh to its own source and sink currents, with an output
+  conductance and a first-order lag. It regulates to the lower of VREF and the soft-start ramp.
+- Each suppressor stage turns the output slope into an exponential current around its standing value,
+  limited softly at its measured clamp. Stage A's pull-down and stage B's pull-up act on the pass gate,
+  and the bleed moves both ways around its standing current. Each current follows its target with the
+  rise and fall lags measured on the core.
+- The gate and output nodes are coupled by the Miller capacitor and are stepped together, linearly
+  implicitly.
+- The bias level rises after BIAS_EN with the block's measured delay, the ramp rises at its measured
+  slope after SS_RELEASE, and power good compares the divider tap with its two measured trips.
+
+The model is held to the transistors on the undershoot of the load step at every corner, within 20 %.
+It is valid for load edges of about 1 us at the supply of the corner whose parameters it was given.
+The supply reaches it only through the pass device, so it gives no supply rejection of the OTA or the
+bias. Mismatch and noise are not in it. During a supply ramp it keeps its outputs in the right state
+(power-down, PG low), but its currents there are not fitted.
