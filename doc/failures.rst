@@ -205,3 +205,19 @@ the rise and fall lags measured from slope steps on the core through its ports. 
 signoff/ldo.toml model` at each corner). A five-parameter fit of the two pass-gate copies was singular
 at ff_1p32V_105C, where the small-slope response is nearly linear. Both copies now share one standing
 current, as they are drawn to cancel at rest, and the fit rejects a step that overflows.
+
+Planted bias fault voided the model bench instead of failing it
+----------------------------------------------------------------
+With the PBIAS branch at a third of its current, the power-good comparator never switched in its
+sweep at ff_1p32V_105C, the trip measures failed, and the model bench stopped without a figure. The
+faults check then read an error at that corner rather than a row going from met to missed. The
+extraction now takes the trips from the swept output, and a comparator that never rises is given
+trips that the tap cannot reach, so the model keeps PG_RAW low as the transistors do. Under the fault
+the model then gives 58.6 mV at ff_1p32V_105C and 68.9 mV at ss_1p08V_105C (transistors 52.4 and
+61.7 mV), and the own 60 mV row on the model catches it.
+
+Stock power grid stopped the sequencer's flow
+---------------------------------------------
+The platform's grid, with its ring and 75.6 um straps, does not fit a core of about 42 by 42 um, and
+the flow stopped in the grid step (PDN-0185). The design's own grid script keeps the Metal1 rails and
+lifts them to TopMetal1 straps at a 15 um pitch, which are the supply pins of the sequencer's layout.
