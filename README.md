@@ -25,13 +25,14 @@ The OTA, the suppressor, the divider and the pass device form `ldo_core`, which 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 3cbbbc0 with an empty HOME (11 min 6 s
-of wall time on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml` and `signoff/ldo.toml`.
-The run ends `SIGNOFF PASS ldo_core` and `SIGNOFF OPEN ldo`, open only in the items of
-`signoff/pending`. Later commits change only this README. The worst value over the corners that
-each row names is given, with the corner where it occurs. In every bench of the macro the core (OTA,
-suppressor, divider, pass device) is simulated from its extraction, capacitance only, and the bias,
-soft-start, power-good and output-capacitance blocks from their schematics with estimated wire loads.
+Every figure below is from `.ci/run` on a clean clone of commit c25e7a7 with an empty HOME (13 min
+47 s of wall time and 61 CPU-minutes on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml`
+and `signoff/ldo.toml`. Both end `SIGNOFF PASS`, with nothing in `signoff/pending`. Later commits
+change only documents. The worst value over the corners that each row names is given, with the corner
+where it occurs. In every bench of the macro the core (OTA, suppressor, divider, pass device) is
+simulated from its extraction, capacitance only, and the bias, soft-start, power-good and
+output-capacitance blocks from their schematics with estimated wire loads. The datasheet
+(doc/datasheet.rst) gives the least, typical and greatest figures of the same run.
 
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
@@ -53,13 +54,21 @@ soft-start, power-good and output-capacitance blocks from their schematics with 
 | Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | extracted core |
 | PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 32.7 dB | ss_1p08V_105C | extracted core |
 | Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 21.5 mV | tt_1p20V_27C | extracted core |
-| Model undershoot against transistors (`model_undershoot`) | within 20 % | not measured | | model not built |
-| Sequencer bench and reset test (`logic_bench`, `logic_reset`) | none | not measured | | bench not built |
-| Sequencer flow, routing and slack (`flow_routing`, `flow_slack_slow`, `flow_slack_fast`) | none, 0 ns | not measured | | flow not built |
+| Model undershoot against transistors (`model_undershoot`) | within 20 % | 1.4 to 13.7 % | ss_1p08V_m40C | model against extracted core |
+| Model's own undershoot (`model_own_undershoot`, own row) | at most 60 mV | 15.2 to 33.3 mV | ss_1p08V_105C | model |
+| Sequencer testbench failures around the model (`logic_bench`) | none | 0 | tt_1p20V_27C | RTL and model |
+| Sequencer outputs unknown after reset in Icarus (`logic_reset`) | none | 0 | tt_1p20V_27C | RTL and model |
+| Sequencer route violations in the stock flow (`flow_routing`) | none | 0 | | routed layout |
+| Worst setup or hold slack, slow corner, 5 % derate (`flow_slack_slow`) | at least 0 ns | 0.409 ns (hold) | sg13g2 slow Liberty | routed layout |
+| Worst setup or hold slack, fast corner, 5 % derate (`flow_slack_fast`) | at least 0 ns | 0.139 ns (hold) | sg13g2 fast Liberty | routed layout |
 
-Stretch rows are printed and gate nothing. The open rows stand in `signoff/pending`. Both planted faults
-were caught in the same run: `feedback_tap_low` by `vout_1v08` (0.962 to 0.964 V) and
-`substrate_tie_missing` by the kit's LU.b rule (18 places) and by the own rule script.
+Stretch rows are printed and gate nothing. The model figures compare the model's load step with the
+transistor step bench, both run by the `model` bench at each corner (transistors 17.6 to 32.1 mV,
+model 15.2 to 33.3 mV). Every planted fault was caught in the same run: `feedback_tap_low` by
+`vout_1v08` (0.962 to 0.964 V), `bias_branch_one_unit` by the own row on the model's undershoot
+(68.9 mV at ss_1p08V_105C, with the transistors at 61.7 mV and the model within 1.6 to 13.2 % of them
+at every corner), `drop_filter_off_by_one` by `logic_bench` (6 failures), and `substrate_tie_missing`
+by the kit's LU.b rule and by the own rule script.
 
 Outside CI, `make crossings` ran the regulator and block benches at nine crossings of process, supply,
 temperature and passives, and every run met every row (doc/crossings.rst). The least phase margin
@@ -88,7 +97,8 @@ undershoot at the same corner (CI run above).
 CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
 `make bench-times` on commit b19d43a and this machine (8 cores, one thread for each ngspice run), with
 the core extracted. The iq bench was measured again on commit 3c19ce9 after its simulator option
-changed. Later commits leave the benches and circuits as they were.
+changed, and the model, seq and flow benches the same way on commit 74334ab. Later commits leave the benches and
+circuits as they were.
 
 | Bench | Corner | Runs in CI | CPU for one corner |
 |---|---|---|---|
@@ -101,6 +111,9 @@ changed. Later commits leave the benches and circuits as they were.
 | top | tt_1p20V_27C | 4 | 89.2 s |
 | pd | ff_1p32V_105C | 1 | 116.7 s |
 | mismatch | ss_1p08V_m40C (2 samples) | 200 | 13.1 s |
+| model | tt_1p20V_27C | 4 | 97.0 s |
+| seq | tt_1p20V_27C | 1 | 38.2 s |
+| flow | none (its own slow and fast Liberty) | 1 | 54.4 s |
 
 The iq and pd decks are the longest because the synthesised sequencer's 10 MHz clock runs through the
 kit's transistor-level cells, and the iq deck, at one corner, sets the length of the CI run.
@@ -114,6 +127,12 @@ The plot is written by `make typical` from the top bench at tt_1p20V_27C, with t
 The kit's density rules run only on cells marked for them and its antenna rules are not run, as
 `signoff` notes. Extraction takes wiring capacitance only, no wire resistance. The noise of the macro
 was not simulated, and no row asks for it.
+
+The sequencer's routed layout is judged only by the flow's own figures (route violations and slack).
+`signoff/ldo.toml` is of kind models, so it runs no DRC or LVS on that layout and does not judge its
+SDC. The flow's `make drc` with the kit's minimal deck was run once by hand on commit 7340949 and gave
+14 markers, all density rules over the whole die and none geometric. Both timing corners use the
+platform's one set of extraction rules, with no separate minimum and maximum RC.
 
 ## Layout of the core
 
@@ -136,6 +155,18 @@ tracks above it, and a net that two rows share runs on a Metal4 vertical beside 
 | Core alone, extracted, output at 1.08 V and 0.5 mA (`core_vout_1v08`, 0.875 to 0.925 V) | 0.8983 to 0.8999 V, worst at ss_1p08V_m40C | same |
 | LU.b, N+ within 20 um of a substrate tie (own script) | no violation; 18 N+ areas, worst point 3.0 um from a tie | `make rules` |
 | Wide-metal spacing, Metal1 to TopMetal2 (own script) | no violation on any layer | `make rules` |
+
+## Model and sequencer
+
+`model/ldo_model.sv` is a real-number SystemVerilog model of the whole macro, with `ldo_seq` inside,
+for chip simulation in Icarus. It takes its parameters as plusargs, which `bench/model_parameters.py`
+extracts from block runs at one corner (the drawn core through its ports GATE, VFB, VOUT and VSENSE,
+and the schematic bias, soft-start, power-good and output-capacitor blocks). The `model` bench does
+this at every corner and compares the model's load step with the transistors'. Its equations and
+limits are in the datasheet. The `seq` bench runs the sequencer's self-checking testbench around the
+model at tt_1p20V_27C, with the exact clock counts of the wake-up, the qualification and the drop
+filter, PD in every phase and PD held through a supply ramp, and the reset test. The `flow` bench
+takes the sequencer through the kit's stock OpenROAD flow (`flow/run.py`).
 
 ## Use
 
