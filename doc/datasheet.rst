@@ -315,7 +315,7 @@ Integration notes
 - PG rises once the output has passed the comparator's rising trip and the sequencer has seen it for
   16 clocks. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high.
 - When PD rises at no load, the pass gate is pulled to VDD and the Miller capacitor lifts VOUT to about
-  1.0 V for about 150 ns at ss, 1.08 V and -40 C before the load discharges it. This stays below the
+  1.0 V for about 150 ns at ss, 1.08 V and -40 C (design review, extracted core). This stays below the
   lowest supply, and no row covers it.
 - The sequencer's layout from the stock flow brings its supplies out as TopMetal1 straps with no ring,
   which the macro's top level connects from above.
