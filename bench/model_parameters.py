@@ -9,6 +9,7 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 FREQUENCY = 1e6  # AC point for capacitances and lags
 SLOPES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]  # V/us, both signs
 LAG_SLOPE = 0.3  # V/us, near the output's slope in a 1 us load edge
+OVERDRIVE = 0.01  # V past a power-good trip for its delay
 SLOPE_START = 0.2e-6
 
 
@@ -149,12 +150,17 @@ wrdata lag_up.txt i(VGATE) i(VOUTF)
 """
 
 
+def ramp_time(magnitude):
+    """Length of the steady-slope ramp at magnitude V/us: at least 0.4 us, at most 0.3 V of travel."""
+    return min(max(0.4e-6, 0.05 / (magnitude * 1e6)), 0.3 / (magnitude * 1e6))
+
+
 def slope_runs():
     lines = []
     for index, magnitude in enumerate(SLOPES):
         for sign, label in ((1, "up"), (-1, "down")):
             slope = sign * magnitude
-            ramp = min(max(0.4e-6, 0.05 / (magnitude * 1e6)), 0.3 / (magnitude * 1e6))
+            ramp = ramp_time(magnitude)
             end = 0.2e-6 + ramp
             lines += [
                 f"alterparam slope={slope}",
@@ -220,20 +226,51 @@ wrdata pg_down.txt v(pg_raw)
 """
 
 
-def bias_deck(header, netlist, vdd):
-    """Bias enabled at 1 us: the time for PBIAS to settle."""
-    text = BIAS.replace("VBE bias_en 0 {vdd}", "VBE bias_en 0 pwl(0 0 1u 0 1.001u {vdd})")
+def pgcomp_delay_deck(header, netlist, vdd, rise, fall):
+    """Response to a 10 mV overdrive past each trip, from well below the falling trip."""
+    low, high = fall - 0.02, rise + OVERDRIVE
+    below = fall - OVERDRIVE
+    return f"""* model parameters: power-good comparator delays
+{header}
+.include {netlist}
+{BIAS}
+VPGF vpg 0 pwl(0 {low} 1u {low} 1.001u {high} 3u {high} 3.001u {below})
+XPG vdd 0 vpg vref pbias pg_raw ldo_pgcomp
+CPG pg_raw 0 5f
+.control
+tran 1n 5u
+meas tran rise_at when v(pg_raw)={vdd / 2} rise=1 td=1u
+meas tran fall_at when v(pg_raw)={vdd / 2} fall=1 td=3u
+let rise_delay = rise_at - 1u
+let fall_delay = fall_at - 3u
+print rise_delay fall_delay
+.endc
+.end
+"""
+
+
+def bias_deck(header, netlist, top, vdd):
+    """Bias enabled at 1 us in the whole macro, so that PBIAS carries every gate on it."""
     return f"""* model parameters: bias start-up
 {header}
 .include {netlist}
-{text}
-CPB pbias 0 50f
-CNB nbias 0 30f
+.include {top}
+VDD vdd 0 {{vdd}}
+VREFS vref 0 {{vref}}
+IBIAS vdd ibias 2u
+RIB vdd ibias 20meg
+VPD pd 0 0
+VBE bias_en 0 pwl(0 0 1u 0 1.001u {{vdd}})
+VSR ss_release 0 0
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+RLOAD vout 0 1.8k
+CDOM vout 0 10p
+CPG pg_raw 0 5f
 .control
 tran 2n 4u
-meas tran pbias_final find v(pbias) at=3.99u
+meas tran pbias_final find v(xdut.pbias) at=3.99u
 let settled = {vdd} - 0.9*({vdd} - pbias_final)
-meas tran bias_settled when v(pbias)=settled fall=1 td=1u
+meas tran bias_settled when v(xdut.pbias)=settled fall=1 td=1u
 let bias_delay = bias_settled - 1u
 print bias_delay
 .endc
@@ -465,7 +502,8 @@ def extract(folder, header, netlist):
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
     ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
     simulate(folder, "pgcomp", pgcomp_deck(header, netlist), [])
-    bias = simulate(folder, "bias", bias_deck(header, netlist, vdd), ["bias_delay"])
+    top = Path(__file__).resolve().parent.parent / "ip/ldo_top.spice"
+    bias = simulate(folder, "bias", bias_deck(header, netlist, top, vdd), ["bias_delay"])
 
     def rows(name):
         return [(row[0], row[1]) for row in read_table(folder / name, 1)]
@@ -478,6 +516,13 @@ def extract(folder, header, netlist):
     params["ota_offset_v"] = point["vfb_full"] - vref
     params["gate_full_v"] = point["gate_full"]
 
+    down = read_table(folder / "lag_down.txt", 2)
+    up = read_table(folder / "lag_up.txt", 2)
+    params["gate_down_lag_s"] = settling_time(down, 1, SLOPE_START)
+    params["gate_up_lag_s"] = settling_time(up, 1, SLOPE_START)
+    params["bleed_fall_lag_s"] = settling_time(down, 2, SLOPE_START)
+    params["bleed_rise_lag_s"] = settling_time(up, 2, SLOPE_START)
+
     slopes, gate_change, bleed_change = [], [], []
     for index, magnitude in enumerate(SLOPES):
         for sign, label in ((1, "up"), (-1, "down")):
@@ -487,12 +532,6 @@ def extract(folder, header, netlist):
     standing = -interpolate(rows("bleed_drain.txt"), point["vout_full"])
     params["bleed_knee_v"] = knee(rows("bleed_drain.txt"), standing)
     params |= fit_suppressor(slopes, gate_change, bleed_change, standing)
-    down = read_table(folder / "lag_down.txt", 2)
-    up = read_table(folder / "lag_up.txt", 2)
-    params["gate_down_lag_s"] = settling_time(down, 1, SLOPE_START)
-    params["gate_up_lag_s"] = settling_time(up, 1, SLOPE_START)
-    params["bleed_fall_lag_s"] = settling_time(down, 2, SLOPE_START)
-    params["bleed_rise_lag_s"] = settling_time(up, 2, SLOPE_START)
 
     miller = core["imag(miller_admittance)"] / omega
     params["miller_f"] = miller
@@ -505,6 +544,14 @@ def extract(folder, header, netlist):
     params["divider_ohm"] = (point["vout_full"] - point["vfb_full"]) / -core["sense_current"] / (1 - ratio)
     params["ramp_slope_v_per_s"] = ramp["ramp_slope"]
     params |= power_good_trips(rows("pg_up.txt"), rows("pg_down.txt"), vdd)
+    if params["pg_rise_v"] < vdd:
+        delays = simulate(folder, "pgcomp_delay",
+                          pgcomp_delay_deck(header, netlist, vdd, params["pg_rise_v"], params["pg_fall_v"]),
+                          ["rise_delay", "fall_delay"])
+        params["pg_rise_delay_s"] = delays["rise_delay"]
+        params["pg_fall_delay_s"] = delays["fall_delay"]
+    else:
+        params["pg_rise_delay_s"] = params["pg_fall_delay_s"] = 0.0
     params["bias_delay_s"] = bias["bias_delay"]
     params["vout_light_v"] = point["vout_light"]
     params["vout_full_v"] = point["vout_full"]

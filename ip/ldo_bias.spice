@@ -24,7 +24,7 @@ XM12 NBIAS enable reference VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 XM13 NBIAS disable VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamp only, no current when off
 
 * PBIAS BRANCH
-* The branch runs 3 uA into three unit diodes, rather than 1 uA into one, to slew the 1.3 pF of
+* The branch runs 3 uA into three unit diodes, rather than 1 uA into one, to slew the 0.45 pF of
 * distributed PBIAS gates and settle within 0.35 us after BIAS_EN.
 XM14 mirror NBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NBIAS unit, 1 uA
 XM15 mirror NBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NBIAS unit, 1 uA
@@ -33,7 +33,7 @@ XM17 PBIAS IBIAS mirror VSS sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.
 XM18 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PBIAS unit, 1 uA
 XM19 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PBIAS unit, 1 uA
 XM20 PBIAS PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PBIAS unit, 1 uA
-XM21 PBIAS enable VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls 1.3 pF to VDD in under 10 ns
+XM21 PBIAS enable VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls 0.45 pF to VDD in under 10 ns
 
 * wire loads
 C1 bias_off VSS 1f

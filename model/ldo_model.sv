@@ -27,7 +27,7 @@ module ldo_model (
     real bleed_standing_a, bleed_limit_a, bleed_knee_v, vout_full_v;
     real miller_f, gate_f, output_f, domain_f;
     real feedback_ratio, pg_ratio, divider_ohm;
-    real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, vref_v, bias_delay_s;
+    real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, pg_rise_delay_s, pg_fall_delay_s, vref_v, bias_delay_s;
 
     function automatic real parameter_value(input string name);
         real value;
@@ -72,6 +72,8 @@ module ldo_model (
         ramp_slope_v_per_s    = parameter_value("ramp_slope_v_per_s");
         pg_rise_v             = parameter_value("pg_rise_v");
         pg_fall_v             = parameter_value("pg_fall_v");
+        pg_rise_delay_s       = parameter_value("pg_rise_delay_s");
+        pg_fall_delay_s       = parameter_value("pg_fall_delay_s");
         vref_v                = parameter_value("vref_v");
         bias_delay_s          = parameter_value("bias_delay_s");
     end
@@ -133,6 +135,8 @@ module ldo_model (
     real i_bleed;       // bleed at the output
     real sense_last;
     real i_pass, i_gate, i_out;
+    logic pg_decision;  // comparator state before its response time
+    real  pg_waited;
 
     initial begin
         vout         = 0.0;
@@ -144,6 +148,8 @@ module ldo_model (
         i_bleed      = 0.0;
         sense_last   = 0.0;
         pg_raw       = 1'b0;
+        pg_decision  = 1'b0;
+        pg_waited    = 0.0;
     end
 
     // one STEP at the 1 ns time unit
@@ -205,13 +211,25 @@ module ldo_model (
         vout += d_out;
 
         // power-good comparator on the divider tap, trips referred to the reference
+        // PG_RAW follows a decision that has lasted the comparator's response time.
         tap = pg_ratio * vsense - vref;
-        if (bias < 0.5)
-            pg_raw = 1'b0;
-        else if (tap > pg_rise_v - vref_v)
-            pg_raw = 1'b1;
+        if (tap > pg_rise_v - vref_v)
+            pg_decision = 1'b1;
         else if (tap < pg_fall_v - vref_v)
-            pg_raw = 1'b0;
+            pg_decision = 1'b0;
+        if (bias < 0.5) begin
+            pg_decision = 1'b0;
+            pg_raw      = 1'b0;
+            pg_waited   = 0.0;
+        end else if (pg_decision == pg_raw) begin
+            pg_waited = 0.0;
+        end else begin
+            pg_waited += STEP;
+            if (pg_waited >= (pg_decision ? pg_rise_delay_s : pg_fall_delay_s)) begin
+                pg_raw    = pg_decision;
+                pg_waited = 0.0;
+            end
+        end
     end
 
 endmodule

@@ -222,3 +222,9 @@ def test_a_comparator_high_at_the_start_fails():
     up, down = comparator(0.0, 0.0)
     with pytest.raises(ValueError):
         mp.power_good_trips(up, down, 1.2)
+
+
+def test_ramps_are_long_and_short_enough():
+    assert mp.ramp_time(0.01) == pytest.approx(5e-6)
+    assert mp.ramp_time(0.3) == pytest.approx(0.4e-6)
+    assert mp.ramp_time(1.0) == pytest.approx(0.3e-6)
