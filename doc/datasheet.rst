@@ -223,7 +223,7 @@ bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figure
    * - Power-good falling trip, at VOUT
      -
      - 0.747
-     - 0.754
+     - 0.753
      - 0.762
      - V
      - schematic comparator, extracted divider, ``model``
@@ -236,8 +236,9 @@ bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figure
      - model against extracted, ``model``
 
 The power-down current holds the pass device's leakage, the bias and comparator switches and the
-sequencer's gated clock. The quiescent current holds everything but the external bias current,
-including the sequencer at 10 MHz.
+sequencer's gated clock. It leaves out the external 2 uA into IBIAS, which keeps flowing in power-down
+because the bias diode has no switch. The quiescent current likewise holds everything but the external
+bias current, including the sequencer at 10 MHz.
 
 Sequencer
 ---------
@@ -245,7 +246,9 @@ Sequencer
 PD is synchronised in two clocks, which set BIAS_EN. SS_RELEASE follows 8 clocks later, and PG after
 PG_RAW has been high for 16 clocks. PG falls after PG_RAW has been low for 8 clocks. PD clears every
 output at once, without a clock. In the testbench around the model at tt_1p20V_27C, BIAS_EN rises 2
-clocks after PD falls, SS_RELEASE at 10 and PG at 46 (``seq`` bench).
+clocks after PD falls, SS_RELEASE at 10 and PG at 48 (``seq`` bench, model). On the transistors with
+the sequencer in d_cosim, PG comes 5.30 us (53 clocks) after PD falls at the same corner (``wake``
+bench, extracted).
 
 The stock OpenROAD flow places and routes the sequencer in 51.84 x 49.14 um with 49 cells and fill
 (``flow`` bench). Timing is checked with one corner's Liberty loaded at a time and a 5 % derate on
@@ -341,10 +344,14 @@ blocks alone. Its equations are these:
   rise and fall lags measured on the core.
 - The gate and output nodes are coupled by the Miller capacitor and are stepped together, linearly
   implicitly.
-- The bias level rises after BIAS_EN with the block's measured delay, the ramp rises at its measured
-  slope after SS_RELEASE, and power good compares the divider tap with its two measured trips.
+- The bias level rises after BIAS_EN with its measured delay in the whole macro, the ramp rises at its
+  measured slope after SS_RELEASE, and power good compares the divider tap with its two measured trips
+  and follows after the comparator's measured response time.
 
 The model is held to the transistors on the undershoot of the load step at every corner, within 20 %.
+It also prints its own time from PD falling to PG, which is 4.5 to 4.9 us over the four corners against
+4.5 to 5.4 us on the transistors. The transistors show a dip of about 45 mV at the end of the ramp,
+which the model does not, so the model reaches power good up to 0.5 us early.
 It is valid for load edges of about 1 us at the supply of the corner whose parameters it was given.
 The supply reaches it only through the pass device, so it gives no supply rejection of the OTA or the
 bias. Mismatch and noise are not in it. During a supply ramp it keeps its outputs in the right state

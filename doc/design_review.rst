@@ -197,3 +197,67 @@ unless the column says schematic.
      - No change. The figure is printed in the crossings table so that the chip's bias source can be held
        to it.
      - ``make crossings``, bias table
+
+Review of the model, the sequencer's testbench, the flow and the datasheet
+--------------------------------------------------------------------------
+A reviewer with no part in this work read the model, its parameter extraction, the sequencer's
+testbenches, the flow script and the datasheet against the CI run of commit c25e7a7, and worked cases
+through them in its own folder: every model parameter halved and doubled at ss_1p08V_105C, the model's
+wake-up on the wake bench's conditions at the four corners, 13 mutations of ``rtl/ldo_seq.sv`` through
+both testbenches, the derate and the corner Liberty in the flow's timing, and each datasheet figure
+against the run. It found no binding row broken. Its findings and what was done are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The model's power-good comparator switched in the step in which the tap crossed its trip. The
+       transistor comparator takes 177 ns for a 10 mV overdrive and 283 ns at the wake's slope, so the
+       model reached PG 0.15 to 0.75 us before the transistors.
+     - misleads the model's wake-up
+     - The extraction measures the rising and falling response to a 10 mV overdrive, and the model's
+       PG_RAW follows a decision that has lasted that long. The model's wake-up is now 4.5 to 4.9 us
+       against 4.5 to 5.4 us on the transistors. The rest of the gap is a 45 mV dip at the end of the
+       ramp that the transistors show and the model does not.
+     - ``model`` bench, ``t_pg_us`` (printed, no row)
+   * - The datasheet gave PG at 46 clocks from the model beside 5.30 us (53 clocks) from the
+       transistors, without saying which is which.
+     - misleads
+     - The datasheet names the source of each.
+     - doc/datasheet.rst
+   * - The bias delay was taken from the bias block with only its wire loads on PBIAS and NBIAS (27 ns at
+       tt), while the macro's gates make it 65 ns. The bias block's comments gave the PBIAS load as 1.3 pF,
+       where the gates and wiring come to about 0.45 pF.
+     - low, the 8-clock bias wait dominates
+     - The delay is measured in ``ldo_top`` with the sequencer's pins held, and the comments give 0.45 pF.
+     - ``model`` bench
+   * - The suppressor's points at 0.7 and 1 V/us are taken at the end of ramps of 0.4 and 0.3 us, shorter
+       than three of the stages' lags (150 to 215 ns), and the model applies its lag on top. The fit of
+       the two pass-gate copies is poorly determined there (standing current 0.35 or 1.15 uA at
+       ss_1p08V_105C with or without those points) while the undershoot moves by less than 1 %.
+     - low
+     - No change. Taking every point back to its steady value through the measured lag made the model's
+       suppressor stronger and raised the worst model error from 13.7 to 17.8 % (ss_1p08V_m40C), so the
+       stages settle faster than one lag after their first 100 ns, and the points are kept as measured.
+     - ``model`` bench at the four corners
+   * - The datasheet's typical falling power-good trip read 0.754 V, where 0.22325 V over the tap ratio of
+       0.296297 is 0.7535 V.
+     - cosmetic
+     - Corrected to 0.753 V.
+     - doc/datasheet.rst
+   * - The datasheet's power-down current leaves out the external 2 uA into IBIAS, which keeps flowing in
+       power-down because the bias diode has no switch.
+     - misleads the integrator
+     - The datasheet says so beside the figure.
+     - doc/datasheet.rst
+
+The reviewer found the model's signs, units and implicit step sound, every parameter read and used,
+the model following the planted bias fault within 1.6 to 13.2 % of the transistors, and every RTL
+mutation caught by the testbench except two that change no output (the clock gate's enable tied high
+and the PG_RAW synchroniser without a reset). In the flow it found the derate applied (a clock-gate arc
+of 0.1406 ns at launch and 0.1272 ns at capture), one Liberty loaded at a time, the worst of setup and
+hold taken, and no way for a failed flow to print a passing figure.
