@@ -231,7 +231,7 @@ Other targets record what is too long for CI:
 | core | `ldo_core` alone at 1.08 V and 0.5 mA, with bias currents from kit-device diodes, the ramp from a kit PMOS and cmim, and VREF through 50 kOhm |
 | bias, pgcomp, softstart | block benches for the crossings: tail and NBIAS currents over supply, the power-good trips from a slow sweep of the divider, the ramp's hold, slope and release |
 | bleed | the bleed and its diode current by device probe, on the schematic |
-| model | `bench/model.py`: the model's parameters from block runs at the corner (`bench/model_parameters.py`), the transistor step bench, and the model's step in Icarus; the model's undershoot error against the transistors, and its own undershoot and overshoot |
+| model | `bench/model.py`: the model's parameters from block runs at the corner (`bench/model_parameters.py`), the transistor step bench, and the model's step and wake-up in Icarus; the model's undershoot error against the transistors, its own undershoot and overshoot, and its time from PD falling to PG |
 | seq | `bench/seq.py`: Verilator lint of `rtl/`, the model's parameters at tt_1p20V_27C, the self-checking testbench around `ldo_seq` and the model (`bench/seq_tb.sv`), and the Icarus reset test (`bench/seq_reset_tb.sv`) |
 | flow | `flow/run.py`: the stock OpenROAD flow to a routed and filled layout, then timing at the slow and the fast corner, each alone with a 5 % derate; route violations and the worst of setup and hold slack at each |
 | line | the supply from 1.08 to 1.32 V and back with 1 us edges at 0.5 mA and 10 pF, in its own configuration `bench/line.toml` outside CI; the signed peak deviation from the level before each edge (`line_up_mv`, `line_down_mv`) and the settled change (`line_regulation_mv`) |
