@@ -65,14 +65,18 @@ def main():
     (folder / "parameters.txt").write_text("\n".join(model_parameters.plusargs(params)) + "\n")
     transistor = model_parameters.simulate(folder, "step", step_deck(header, netlist), STEP_FIGURES)
     model = run_model(folder, params | {"domain_f": DOMAIN_F}, "ldo_model_step", STEP_FIGURES)
-    wake = run_model(folder, params | {"domain_f": DOMAIN_F}, "ldo_model_wake", ["t_pg_us"])
+    wake = run_model(folder, params | {"domain_f": DOMAIN_F}, "ldo_model_wake", ["pg_seen"])
+    if wake["pg_seen"]:
+        wake |= model_parameters.read_values((folder / "ldo_model_wake.log").read_text(), ["t_pg_us"])
 
     print(f"undershoot_error_pct = {error_pct(model['undershoot_mv'], transistor['undershoot_mv']):.4g}")
     print(f"overshoot_error_pct = {error_pct(model['overshoot_mv'], transistor['overshoot_mv']):.4g}")
     for name in STEP_FIGURES:
         print(f"{name} = {model[name]:.4g}")
         print(f"transistor_{name} = {transistor[name]:.4g}")
-    print(f"t_pg_us = {wake['t_pg_us']:.4g}")
+    print(f"pg_seen = {wake['pg_seen']:.0f}")
+    if wake["pg_seen"]:
+        print(f"t_pg_us = {wake['t_pg_us']:.4g}")
 
 
 if __name__ == "__main__":

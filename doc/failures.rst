@@ -221,3 +221,13 @@ Stock power grid stopped the sequencer's flow
 The platform's grid, with its ring and 75.6 um straps, does not fit a core of about 42 by 42 um, and
 the flow stopped in the grid step (PDN-0185). The design's own grid script keeps the Metal1 rails and
 lifts them to TopMetal1 straps at a 15 um pitch, which are the supply pins of the sequencer's layout.
+
+Model wake-up stopped the model bench under the bias fault
+----------------------------------------------------------
+When the model bench first printed the model's own wake-up time, its testbench stopped with an error
+if PG had not risen within 12 us. Under the planted bias fault the comparator never switches at
+ff_1p32V_105C, so the bench gave no figure there and the faults check failed in CI on commit
+61d2cb9 (an error, not a missed row). A power good that never comes is a result of the circuit: the
+testbench now prints ``pg_seen`` (0 or 1) and the time only when PG rose. Under the fault the model
+bench gives ``pg_seen = 0`` at ff_1p32V_105C and 68.9 mV of undershoot at ss_1p08V_105C, which the
+own 60 mV row catches.

@@ -42,14 +42,17 @@ module ldo_model_wake;
     end
 
     // MEASURE
+    // A power good that never comes is a result of the circuit, so it is reported, not a stop.
     initial begin
         @(posedge pg);
+        $display("pg_seen = 1");
         $display("t_pg_us = %.4f", ($realtime - pd_fall) / 1000.0);
         $finish;
     end
 
     initial begin
-        #12000 $fatal(1, "ldo_model_wake: no power good within 12 us");
+        #12000 $display("pg_seen = 0");
+        $finish;
     end
 
 endmodule
