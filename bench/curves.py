@@ -14,8 +14,8 @@ from PIL import Image
 
 import loop_margin
 import mismatch_table
+from spice_run import NUMBER, read_wrdata
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 SIZE = (9, 5)  # inches at 100 dpi
 DPI = 100
@@ -70,25 +70,14 @@ def printed(folder, name):
 
 
 def read_columns(path, count):
-    """Scale and values of a wrdata file of count vectors, each row scale, value, scale, value, ..."""
-    scale, values = [], [[] for _ in range(count)]
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * count:
-            raise ValueError(f"{path}:{number}: expected {2 * count} columns, found {len(words)}")
-        row = [float(word) for word in words]
-        if not all(map(math.isfinite, row)) or any(row[index] != row[0] for index in range(0, 2 * count, 2)):
-            raise ValueError(f"{path}:{number}: garbled row")
-        if scale and row[0] <= scale[-1]:
-            raise ValueError(f"{path}:{number}: scale does not rise")
-        scale.append(row[0])
-        for column, value in zip(values, row[1::2]):
-            column.append(value)
-    if len(scale) < 2:
+    """Scale and values of a wrdata file of count vectors, the scale rising."""
+    rows = read_wrdata(path, count)
+    for number, (before, after) in enumerate(zip(rows, rows[1:]), 2):
+        if after[0] <= before[0]:
+            raise ValueError(f"{path}: scale does not rise at data row {number}")
+    if len(rows) < 2:
         raise ValueError(f"{path}: no data")
-    return scale, values
+    return [row[0] for row in rows], [[row[index] for row in rows] for index in range(1, count + 1)]
 
 
 # FIGURES

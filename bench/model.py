@@ -8,10 +8,10 @@ from pathlib import Path
 import model_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-DOMAIN_F = 10e-12  # the step bench's domain capacitance
+DOMAIN_F = 10e-12  # the domain's capacitance in the transient benches
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-MODEL_SOURCES = [ROOT / "model/ldo_model.sv", ROOT / "rtl/ldo_seq.sv", ROOT / "build/rtl/kit_cells.v",
-                 KIT_VERILOG / "sg13g2_udp.v"]
+KIT_MODELS = [ROOT / "build/rtl/kit_cells.v", KIT_VERILOG / "sg13g2_udp.v"]
+MODEL_SOURCES = [ROOT / "model/ldo_model.sv", ROOT / "rtl/ldo_seq.sv", *KIT_MODELS]
 STEP_FIGURES = ["undershoot_mv", "overshoot_mv"]
 
 
@@ -37,23 +37,29 @@ def error_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
-def run_model(folder, params, top, figures):
-    for source in MODEL_SOURCES:
+def run(command, log, cwd=None):
+    done = subprocess.run([str(word) for word in command], capture_output=True, text=True, cwd=cwd)
+    output = done.stdout + done.stderr
+    log.write_text(" ".join(map(str, command)) + "\n" + output)
+    return done.returncode, output
+
+
+def run_testbench(folder, testbench, plusargs):
+    """Compiles a testbench with the model, the sequencer and the kit's cell models, runs it in folder,
+    and returns what it printed."""
+    for source in [testbench] + MODEL_SOURCES:
         if not source.exists():
             raise FileNotFoundError(f"{source} is missing (make rtl builds the kit cell models)")
+    top = testbench.stem
     image = folder / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)]
-                              + [str(source) for source in MODEL_SOURCES + [ROOT / f"model/{top}.sv"]],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {compiled.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(image)] + model_parameters.plusargs(params),
-                          capture_output=True, text=True, cwd=folder)
-    log = done.stdout + done.stderr
-    (folder / f"{top}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", log):
-        raise RuntimeError(f"the model's run {top} failed")
-    return model_parameters.read_values(log, figures)
+    returncode, output = run(["iverilog", "-g2012", "-s", top, "-o", image, testbench, *MODEL_SOURCES],
+                             folder / f"{top}_compile.log")
+    if returncode != 0 or re.search(r"(?mi)\b(error|sorry)\b", output):
+        raise RuntimeError(f"iverilog failed on {top}, see {folder / top}_compile.log")
+    returncode, output = run(["vvp", "-n", image, *plusargs], folder / f"{top}.log", cwd=folder)
+    if returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", output):
+        raise RuntimeError(f"{top} failed, see {folder / top}.log")
+    return output
 
 
 def main():
@@ -64,10 +70,13 @@ def main():
     params = model_parameters.extract(folder, header, netlist)
     (folder / "parameters.txt").write_text("\n".join(model_parameters.plusargs(params)) + "\n")
     transistor = model_parameters.simulate(folder, "step", step_deck(header, netlist), STEP_FIGURES)
-    model = run_model(folder, params | {"domain_f": DOMAIN_F}, "ldo_model_step", STEP_FIGURES)
-    wake = run_model(folder, params | {"domain_f": DOMAIN_F}, "ldo_model_wake", ["pg_seen"])
+    plusargs = model_parameters.plusargs(params | {"domain_f": DOMAIN_F})
+    model = model_parameters.read_values(run_testbench(folder, ROOT / "model/ldo_model_step.sv", plusargs),
+                                         STEP_FIGURES)
+    wake_log = run_testbench(folder, ROOT / "model/ldo_model_wake.sv", plusargs)
+    wake = model_parameters.read_values(wake_log, ["pg_seen"])
     if wake["pg_seen"]:
-        wake |= model_parameters.read_values((folder / "ldo_model_wake.log").read_text(), ["t_pg_us"])
+        wake |= model_parameters.read_values(wake_log, ["t_pg_us"])
 
     print(f"undershoot_error_pct = {error_pct(model['undershoot_mv'], transistor['undershoot_mv']):.4g}")
     print(f"overshoot_error_pct = {error_pct(model['overshoot_mv'], transistor['overshoot_mv']):.4g}")

@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from spice_run import NUMBER, read_values, simulate
+from spice_run import NUMBER, read_values, read_wrdata, simulate
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 FREQUENCY = 1e6  # AC point for capacitances and lags
@@ -15,21 +15,10 @@ SLOPE_START = 0.2e-6
 
 # SIMULATOR OUTPUT
 def read_table(path, columns):
-    """Rows of a wrdata file: x and one value for each vector, pairs of columns."""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * columns:
-            raise ValueError(f"{path}: expected {2 * columns} columns, found {len(fields)}")
-        values = [float(field) for field in fields]
-        rows.append([values[0]] + values[1::2])
+    rows = read_wrdata(path, columns)
     if len(rows) < 3:
         raise ValueError(f"{path}: too few rows")
     return rows
-
-
 
 
 # DECKS

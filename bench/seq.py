@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import model
 import model_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "ldo_seq.sv"
-MODEL = ROOT / "model" / "ldo_model.sv"
-KIT_CELLS = ROOT / "build" / "rtl" / "kit_cells.v"
 LINT_CONTROL = ROOT / "bench" / "seq_lint.vlt"
 BENCHES = {"seq_tb": "failures", "seq_reset_tb": "unknown_outputs"}
-DOMAIN_F = 10e-12  # the domain's capacitance in transient benches
 
 
 def read_count(log, name):
@@ -39,41 +36,19 @@ def bench_arguments(environment):
     return [f"+bench_vdd={vdd:.6g}", f"+bench_vref={vref:.6g}"]
 
 
-def run(command, log, folder):
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    output = done.stdout + done.stderr
-    log.write_text(" ".join(map(str, command)) + "\n" + output)
-    return done.returncode, output
-
-
-def kit_verilog():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-
-
 def lint(folder):
     # The RTL is linted as simulated and as synthesised.
     for name, defines in (("lint", []), ("lint_synthesis", ["-DSYNTHESIS"])):
         command = ["verilator", "--lint-only", "-Wall", *defines, "--top-module", "ldo_seq",
-                   LINT_CONTROL, RTL, KIT_CELLS, kit_verilog() / "sg13g2_udp.v"]
-        returncode, output = run(command, folder / f"{name}.log", folder)
+                   LINT_CONTROL, RTL, *model.KIT_MODELS]
+        returncode, output = model.run(command, folder / f"{name}.log", folder)
         if not lint_clean(returncode, output):
             sys.stderr.write(output)
             raise RuntimeError(f"Verilator lint is not clean, see {folder / name}.log")
 
 
 def simulate(folder, top, plusargs):
-    image = folder / f"{top}.vvp"
-    sources = [ROOT / "bench" / f"{top}.sv", RTL, MODEL, KIT_CELLS, kit_verilog() / "sg13g2_udp.v"]
-    returncode, output = run(["iverilog", "-g2012", "-s", top, "-o", image, *sources],
-                             folder / f"{top}_compile.log", folder)
-    if returncode != 0 or re.search(r"(?mi)\b(error|sorry)\b", output):
-        sys.stderr.write(output)
-        raise RuntimeError(f"iverilog failed on {top}")
-
-    returncode, output = run(["vvp", "-n", image, *plusargs], folder / f"{top}.log", folder)
-    if returncode != 0:
-        sys.stderr.write(output)
-        raise RuntimeError(f"{top} stopped with exit code {returncode}")
+    output = model.run_testbench(folder, ROOT / "bench" / f"{top}.sv", plusargs)
     for line in output.splitlines():
         if line.startswith(("FAIL", "UNKNOWN")):
             print(line, file=sys.stderr)
@@ -84,13 +59,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for needed in (RTL, MODEL, KIT_CELLS, LINT_CONTROL):
+    for needed in [LINT_CONTROL] + model.MODEL_SOURCES:
         if not needed.is_file():
             raise FileNotFoundError(f"missing {needed} (kit cell models: make rtl)")
 
     lint(folder)
 
-    parameters = model_parameters.extract(folder, header, netlist) | {"domain_f": DOMAIN_F}
+    parameters = model_parameters.extract(folder, header, netlist) | {"domain_f": model.DOMAIN_F}
     plusargs = model_parameters.plusargs(parameters) + bench_arguments(os.environ)
     (folder / "plusargs.txt").write_text("\n".join(plusargs) + "\n")
     counts = {BENCHES[top]: simulate(folder, top, plusargs) for top in BENCHES}
