@@ -246,12 +246,12 @@ Sequencer
 PD is synchronised in two clocks, which set BIAS_EN. SS_RELEASE follows 8 clocks later, and PG after
 PG_RAW has been high for 16 clocks. PG falls after PG_RAW has been low for 8 clocks. PD clears every
 output at once, without a clock. In the testbench around the model at tt_1p20V_27C, BIAS_EN rises 2
-clocks after PD falls, SS_RELEASE at 10 and PG at 48 (``seq`` bench, model). On the transistors with
+clocks after PD falls, SS_RELEASE at 10 and PG at 48 (``seq`` bench in the same CI run, model). On the transistors with
 the sequencer in d_cosim, PG comes 5.30 us (53 clocks) after PD falls at the same corner (``wake``
 bench, extracted).
 
 The stock OpenROAD flow places and routes the sequencer in 51.84 x 49.14 um with 49 cells and fill
-(``flow`` bench). Timing is checked with one corner's Liberty loaded at a time and a 5 % derate on
+(``flow`` bench in the same CI run, routed layout). Timing is checked with one corner's Liberty loaded at a time and a 5 % derate on
 cell and net delays.
 
 .. list-table::
@@ -350,7 +350,7 @@ blocks alone. Its equations are these:
 
 The model is held to the transistors on the undershoot of the load step at every corner, within 20 %.
 It also prints its own time from PD falling to PG, which is 4.5 to 4.9 us over the four corners against
-4.5 to 5.4 us on the transistors. The transistors show a dip of about 45 mV at the end of the ramp,
+4.5 to 5.4 us on the transistors with the core extracted (``model`` and ``wake`` benches, same CI run). The transistors show a dip of about 45 mV at the end of the ramp,
 which the model does not, so the model reaches power good up to 0.5 us early.
 It is valid for load edges of about 1 us at the supply of the corner whose parameters it was given.
 The supply reaches it only through the pass device, so it gives no supply rejection of the OTA or the

@@ -216,12 +216,14 @@ against the run. It found no binding row broken. Its findings and what was done 
      - Fix, or the reason for none
      - Covered by
    * - The model's power-good comparator switched in the step in which the tap crossed its trip. The
-       transistor comparator takes 177 ns for a 10 mV overdrive and 283 ns at the wake's slope, so the
-       model reached PG 0.15 to 0.75 us before the transistors.
+       schematic comparator takes 177 ns for a 10 mV overdrive and 283 ns at the wake's slope at
+       tt_1p20V_27C, so the model reached PG 0.15 to 0.75 us before the transistors (wake bench, core
+       extracted).
      - misleads the model's wake-up
      - The extraction measures the rising and falling response to a 10 mV overdrive, and the model's
        PG_RAW follows a decision that has lasted that long. The model's wake-up is now 4.5 to 4.9 us
-       against 4.5 to 5.4 us on the transistors. The rest of the gap is a 45 mV dip at the end of the
+       against 4.5 to 5.4 us on the transistors with the core extracted (``model`` and ``wake`` benches,
+       CI run of f5e772d). The rest of the gap is a 45 mV dip at the end of the
        ramp that the transistors show and the model does not.
      - ``model`` bench, ``t_pg_us`` (printed, no row)
    * - The datasheet gave PG at 46 clocks from the model beside 5.30 us (53 clocks) from the
@@ -230,7 +232,7 @@ against the run. It found no binding row broken. Its findings and what was done 
      - The datasheet names the source of each.
      - doc/datasheet.rst
    * - The bias delay was taken from the bias block with only its wire loads on PBIAS and NBIAS (27 ns at
-       tt), while the macro's gates make it 65 ns. The bias block's comments gave the PBIAS load as 1.3 pF,
+       tt), while the macro's gates make it 65 ns (``ldo_top`` with the core extracted). The bias block's comments gave the PBIAS load as 1.3 pF,
        where the gates and wiring come to about 0.45 pF.
      - low, the 8-clock bias wait dominates
      - The delay is measured in ``ldo_top`` with the sequencer's pins held, and the comments give 0.45 pF.
@@ -241,8 +243,10 @@ against the run. It found no binding row broken. Its findings and what was done 
        ss_1p08V_105C with or without those points) while the undershoot moves by less than 1 %.
      - low
      - No change. Taking every point back to its steady value through the measured lag made the model's
-       suppressor stronger and raised the worst model error from 13.7 to 17.8 % (ss_1p08V_m40C), so the
-       stages settle faster than one lag after their first 100 ns, and the points are kept as measured.
+       suppressor stronger and raised the worst model error from 13.7 to 17.8 % (ss_1p08V_m40C,
+       ``signoff sim`` of the model bench on db619a8 with the correction applied and not committed, core
+       extracted), so the stages settle faster than one lag after their first 100 ns, and the points are
+       kept as measured.
      - ``model`` bench at the four corners
    * - The datasheet's typical falling power-good trip read 0.754 V, where 0.22325 V over the tap ratio of
        0.296297 is 0.7535 V.

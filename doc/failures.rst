@@ -194,15 +194,16 @@ crossings`` gave every figure at every corner (doc/crossings.rst).
 
 Model undershoot 21 percent high at the hot slow corner
 -------------------------------------------------------
-The first model missed the 20 % row at ss_1p08V_105C (38.8 mV against 32.1 mV on the transistors,
-21.0 %) and met it at tt_1p20V_27C (9.1 %). Overlaid waveforms showed two causes. The bleed's knee
+The first model missed the 20 % row at ss_1p08V_105C (38.8 mV against 32.1 mV on the transistors
+with the core extracted, 21.0 %) and met it at tt_1p20V_27C (9.1 %), in `signoff sim signoff/ldo.toml
+model` on commit 69a86ed. Overlaid waveforms showed two causes. The bleed's knee
 factor scaled the standing bleed to 84 % of its measured value at 0.9 V, so the no-load pass gate sat
 6 mV high. The suppressor's lags had been read from the phase of a small-signal AC run at 1 MHz
 (180 to 200 ns), while the bleed lets go in 115 ns and rises in 210 ns under a 0.3 V/us output slope.
 The bleed is now normalised at the regulated output, and each stage's current follows its target with
 the rise and fall lags measured from slope steps on the core through its ports. The model then read
 33.4 mV (3.7 %), and 13.7 % at ss_1p08V_m40C, the worst of the four corners (`signoff sim
-signoff/ldo.toml model` at each corner). A five-parameter fit of the two pass-gate copies was singular
+signoff/ldo.toml model` at each corner on commit 952fd8a, core extracted). A five-parameter fit of the two pass-gate copies was singular
 at ff_1p32V_105C, where the small-slope response is nearly linear. Both copies now share one standing
 current, as they are drawn to cancel at rest, and the fit rejects a step that overflows.
 
@@ -214,7 +215,8 @@ faults check then read an error at that corner rather than a row going from met 
 extraction now takes the trips from the swept output, and a comparator that never rises is given
 trips that the tap cannot reach, so the model keeps PG_RAW low as the transistors do. Under the fault
 the model then gives 58.6 mV at ff_1p32V_105C and 68.9 mV at ss_1p08V_105C (transistors 52.4 and
-61.7 mV), and the own 60 mV row on the model catches it.
+61.7 mV with the core extracted, faults check of the CI run of f5e772d), and the own 60 mV row on the
+model catches it.
 
 Stock power grid stopped the sequencer's flow
 ---------------------------------------------
@@ -228,6 +230,6 @@ When the model bench first printed the model's own wake-up time, its testbench s
 if PG had not risen within 12 us. Under the planted bias fault the comparator never switches at
 ff_1p32V_105C, so the bench gave no figure there and the faults check failed in CI on commit
 61d2cb9 (an error, not a missed row). A power good that never comes is a result of the circuit: the
-testbench now prints ``pg_seen`` (0 or 1) and the time only when PG rose. Under the fault the model
-bench gives ``pg_seen = 0`` at ff_1p32V_105C and 68.9 mV of undershoot at ss_1p08V_105C, which the
-own 60 mV row catches.
+testbench now prints ``pg_seen`` (0 or 1) and the time only when PG rose. In the CI run of
+f5e772d the model bench under the fault gives ``pg_seen = 0`` at ff_1p32V_105C and 68.9 mV of model
+undershoot at ss_1p08V_105C, which the own 60 mV row catches.
