@@ -96,7 +96,7 @@ The figures below are the least, typical (tt_1p20V_27C) and greatest over the sp
 corners: tt_1p20V_27C, ss_1p08V_m40C (wcs passives), ss_1p08V_105C and ff_1p32V_105C (bcs passives).
 A row that the specification gives at one corner has only that value. "Extracted" means the core
 simulated from its extraction (capacitance only) with the other blocks as schematics, as in every
-bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figures are from ``.ci/run`` on a clean clone of commit f5e772d.
+bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figures are from ``.ci/run`` on a clean clone of commit 2876ade.
 
 .. list-table::
    :header-rows: 1

@@ -25,8 +25,8 @@ The OTA, the suppressor, the divider and the pass device form `ldo_core`, which 
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit f5e772d with an empty HOME (14 min
-10 s of wall time and 61 CPU-minutes on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml`
+Every figure below is from `.ci/run` on a clean clone of commit 2876ade with an empty HOME (13 min
+36 s of wall time and 61 CPU-minutes on 8 cores), which runs `signoff run` on `signoff/ldo_core.toml`
 and `signoff/ldo.toml`. Both end `SIGNOFF PASS`, with nothing in `signoff/pending`. Later commits
 change only documents. The worst value over the corners that each row names is given, with the corner
 where it occurs. In every bench of the macro the core (OTA, suppressor, divider, pass device) is
