@@ -31,12 +31,19 @@ DEVICE_GAP = 1.3
 ROW_GAP = 1.0
 
 
-class Core:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("ldo_core")
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+class Block:
+    """One named cell of rows, channels and verticals, drawn into a shared layout."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.top = self.layout.create_cell(name)
         self.terminals = []        # (net, x, y) of one row, each lifted by a riser to its track
         self.channels = []         # {net: (track y, width, [x, ...])}
         self.blocked = []
@@ -220,8 +227,8 @@ class Core:
             self.label(TEXT[3], net, min(xs), track_y)
 
 
-def draw(path):
-    core = Core()
+def draw(layout):
+    core = Block(layout, "ldo_core")
     x0 = 2.0
 
     # SUPPRESSOR RESISTORS AND CAPACITORS
@@ -329,11 +336,12 @@ def draw(path):
     core.channel(top)
 
     core.verticals(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"])
-    core.layout.write(str(path))
     return core
 
 
 if __name__ == "__main__":
     target = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/layout/ldo_core.gds")
     target.parent.mkdir(parents=True, exist_ok=True)
-    draw(target)
+    layout = new_layout()
+    draw(layout)
+    layout.write(str(target))
