@@ -188,7 +188,7 @@ class Block:
         """Keep Metal4 verticals out of this area (a capacitor's plates)."""
         self.blocked.append((x1, x2, y1, y2))
 
-    def verticals(self, ports):
+    def verticals(self):
         """A Metal4 vertical for each net found in several channels, placed near the net's leftmost
         riser and clear of the other verticals and of the capacitors; tracks are run to it."""
         placed = list(self.risers)
@@ -222,9 +222,21 @@ class Block:
         for tracks in self.channels:
             for net, (track_y, width, xs) in tracks.items():
                 self.box(METAL[3], min(xs) - 0.3, track_y - width / 2, max(xs) + 0.3, track_y + width / 2)
+
+    def pins(self, ports, side=None):
+        """A Metal3 label for each port on its lowest track; with a side, the track is first run out to
+        that edge of the cell and labelled there."""
+        box = self.top.dbbox()
         for net in ports:
-            track_y, width, xs = reach[net][0]
-            self.label(TEXT[3], net, min(xs), track_y)
+            track_y, width, xs = next(tracks[net] for tracks in self.channels if net in tracks)
+            if side == "left":
+                self.box(METAL[3], box.left, track_y - width / 2, min(xs), track_y + width / 2)
+                self.label(TEXT[3], net, box.left + 0.15, track_y)
+            elif side == "right":
+                self.box(METAL[3], max(xs), track_y - width / 2, box.right, track_y + width / 2)
+                self.label(TEXT[3], net, box.right - 0.15, track_y)
+            else:
+                self.label(TEXT[3], net, min(xs), track_y)
 
 
 def draw(layout):
@@ -335,7 +347,8 @@ def draw(layout):
     core.substrate_tie(0.0, x0 + (units + 2) * 2.0, tie_y)
     core.channel(top)
 
-    core.verticals(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"])
+    core.verticals()
+    core.pins(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"])
     return core
 
 
