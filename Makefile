@@ -23,9 +23,12 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install --quiet pytest matplotlib
 	touch $@
 
-netlists: ip/ldo_divider.spice
+netlists: ip/ldo_divider.spice ip/ldo_bias.spice
 
 ip/ldo_divider.spice: ip/ldo_divider.py
+	$(PYTHON_EXE) $<
+
+ip/ldo_bias.spice: ip/ldo_bias.py
 	$(PYTHON_EXE) $<
 
 # LAYOUT
