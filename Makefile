@@ -32,15 +32,20 @@ ip/ldo_bias.spice: ip/ldo_bias.py
 	$(PYTHON_EXE) $<
 
 # LAYOUT
-# The core's GDS is drawn by its script and never committed.
-layout: build/layout/ldo_core.gds
+# The GDS files are drawn by their scripts and never committed.
+layout: build/layout/ldo_core.gds build/layout/ldo_top.gds
 
 build/layout/ldo_core.gds: layout/ldo_core.py ip/ldo_divider.py
 	$(PYTHON_EXE) layout/ldo_core.py $@
 
+build/layout/ldo_top.gds: layout/ldo_top.py layout/ldo_core.py ip/ldo_bias.py
+	$(PYTHON_EXE) layout/ldo_top.py $@
+
 # LU.b and the wide-metal spacing rules, measured by our own script
-rules: build/layout/ldo_core.gds
-	$(PYTHON_EXE) layout/rules.py $< ldo_core
+rules: build/layout/ldo_core.gds build/layout/ldo_top.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/ldo_core.gds ldo_core
+	$(PYTHON_EXE) layout/rules.py build/layout/ldo_top.gds ldo_bias
+	$(PYTHON_EXE) layout/rules.py build/layout/ldo_top.gds ldo_cout
 
 doc/layout.png: build/layout/ldo_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

@@ -197,14 +197,14 @@ Other targets record what is too long for CI:
 | `make curves` | the datasheet's curves into `doc/curves/`, with the core extracted: load and line transients, PSRR and wake-up at four corners, loop gain at typical and the least-margin corner, and the output error of 200 mismatch samples at ss_1p08V_m40C (run without -j; about 31 CPU-minutes on two cores) |
 | `make seq` | the sequencer's testbench, reset test and lint at tt_1p20V_27C |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its route violations and slack |
-| `make rules` | the own LU.b and wide-metal figures of the drawn core |
+| `make rules` | the own LU.b and wide-metal figures of the drawn core, `ldo_bias` and `ldo_cout` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` is written by `ldo_divider.py` |
-| `layout/` | the core's layout script, the own LU.b and wide-metal rule script, and the picture script |
+| `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` and `ldo_bias.spice` are written by `ldo_divider.py` and `ldo_bias.py` |
+| `layout/` | the layout scripts of the core and of the small blocks (`ldo_top.py`), the own LU.b and wide-metal rule script, and the picture script |
 | `rtl/` | `ldo_seq.sv`, the wake-up sequencer |
 | `model/` | `ldo_model.sv`, the real-number model of the macro, and its load-step testbench |
 | `flow/` | the sequencer through the stock OpenROAD flow: `run.py`, its timing script and the design's flow settings |
@@ -247,5 +247,5 @@ with estimated wire loads.
 |---|---|---|
 | `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` |
 | `substrate_tie_missing` | the NMOS row's substrate tie left out of `layout/ldo_core.py` | kit DRC, and LU.b in `make rules` (`signoff/ldo_core.toml`) |
-| `bias_branch_one_unit` | two of the three NBIAS units of the PBIAS branch lost from `ip/ldo_bias.spice`, so every PMOS bias unit carries a third of its current | the own row `model_own_undershoot` (the model's undershoot held to 60 mV) in `signoff/ldo.toml`; the model follows the slip and stays within 20 % of the transistors |
+| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | the own row `model_own_undershoot` (the model's undershoot held to 60 mV) in `signoff/ldo.toml`; the model follows the slip and stays within 20 % of the transistors |
 | `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench) in `signoff/ldo.toml` |
