@@ -38,13 +38,4 @@ XN5 PGB O2 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XP6 PG_RAW PGB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one flip-flop D pin
 XN6 PG_RAW PGB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one flip-flop D pin
 
-* wire loads
-CW1 ST VSS 2f
-CW2 S1 VSS 2f
-CW3 S2 VSS 2f
-CW4 DA VSS 2f
-CW5 O1 VSS 3f
-CW6 H VSS 2f
-CW7 O2 VSS 3f
-CW8 PGB VSS 2f
 .ends ldo_pgcomp

@@ -23,10 +23,4 @@ XMRP2 RUN SSB RUN_STACK VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 XMON PASS_OFF RUN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one inverter in ldo_pass
 XMOP PASS_OFF RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the nmos for mobility
 
-* wire loads
-CW1 VRAMP VSS 5f
-CW2 SSB VSS 2f
-CW3 RUN VSS 1f
-CW4 RUN_STACK VSS 1f
-CW5 PASS_OFF VSS 2f
 .ends ldo_softstart

@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ldo_core import (  # noqa: E402
+    ACTIV, CONT, DEVICE_GAP, GATPOLY, METAL, NWELL, PSD, ROOT, Block, new_layout,
+)
+
+
+# NARROW DEVICES
+def narrow_mos(block, kind, w, l, nets, x, y):
+    """Kit MOS of one finger of 0.3 um or less, wired from the PCell's own Activ and poly. The PCell widens
+    the ends of a narrower finger to 0.3 um squares, so the gate bar sits low on the poly end cap, 0.08 um
+    above the squares (Gat.d)."""
+    source, gate, drain = nets
+    cell = block.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}, x, y)
+    active = cell.dbbox_per_layer(block.layout.layer(*ACTIV))
+    poly = cell.dbbox_per_layer(block.layout.layer(*GATPOLY))
+
+    # gate bar and contact
+    bar_low, bar_high = y + 0.38, y + 0.74
+    pad_x, pad_y = x - 0.57, y + 0.56
+    block.box(GATPOLY, pad_x - 0.15, bar_low, x + poly.right, bar_high)
+    block.square(CONT, pad_x, pad_y, 0.16)
+    block.box(METAL[1], pad_x - 0.15, pad_y - 0.18, pad_x + 0.15, pad_y + 0.18)
+    block.via(1, pad_x, pad_y)
+    block.terminals.append((gate, pad_x, pad_y))
+
+    # source and drain squares
+    # Each gets more Metal1 than the via pad, since the pad and the PCell's square alone are under M1.d.
+    for net, strip_x in ((source, x + 0.15), (drain, x + active.right - 0.15)):
+        block.box(METAL[1], strip_x - 0.15, y - 0.03, strip_x + 0.15, y + 0.33)
+        block.via(1, strip_x, y + 0.15)
+        block.terminals.append((net, strip_x, y + 0.15))
+    return x + active.right, bar_high + 0.05
+
+
+def place_row(block, devices, x, y):
+    """As Block.row, with single fingers of 0.3 um or less drawn by narrow_mos."""
+    top = y
+    for kind, w, l, ng, nets in devices:
+        draw = narrow_mos if ng == 1 and w <= 0.3 else None
+        if draw:
+            x, height = draw(block, kind, w, l, nets, x + DEVICE_GAP, y)
+        else:
+            x, height = block.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
+        top = max(top, height)
+    return x, top
+
+
+def pmos_well_from(block, left, tie_y, row_y, right, top):
+    """As Block.pmos_well, for a PMOS row that starts at `left` rather than at the cell's edge."""
+    block.well_tie(left, right + 1.0, tie_y)
+    block.box(NWELL, left, tie_y - 0.5, right + 1.0, top + 0.3)
+    block.box(PSD, left + 0.5, row_y - 0.3, right + 0.2, top)
+
+
+# POWER-GOOD COMPARATOR
+def draw_pgcomp(layout):
+    block = Block(layout, "ldo_pgcomp")
+    x0 = 2.0
+    pmos_dummy = ("pmos", 10, 2, 1, ("VDD", "VDD", "VDD"))
+    load_dummy = ("nmos", 2, 10, 1, ("VSS", "VSS", "VSS"))
+
+    # INPUT PAIR AND BIAS UNITS
+    # XM1 and XM2 in halves, ABBA between dummies, so that VREF and VPG stay short on the lowest channel
+    well_y = 0.5
+    y = well_y + 2.2
+    half = {"A": ("S1", "VREF", "DA"), "B": ("S2", "VPG", "O1")}
+    row = [pmos_dummy] + [("pmos", 10, 2, 1, half[side]) for side in "ABBA"] + [pmos_dummy]
+    row += [
+        ("pmos", 2, 2, 1, ("VDD", "PBIAS", "ST")),   # XMT
+        ("pmos", 2, 2, 1, ("VDD", "PBIAS", "H")),    # XMH
+        ("pmos", 1, 2, 1, ("VDD", "PBIAS", "O2")),   # XMP
+        ("pmos", 2, 0.13, 1, ("H", "PGB", "S1")),    # XMS1
+        ("pmos", 0.3, 1, 1, ("H", "VSS", "ST")),     # XMS2
+    ]
+    x, top = place_row(block, row, x0, y)
+    block.pmos_well(well_y, y, x, top)
+    block.channel(top)
+
+    # DEGENERATION RESISTORS
+    # XRA and XRB side by side between dummies, in a column left of the NMOS rows; the lower heads go to
+    # the first NMOS channel and the upper ones to the channel nearest above them
+    resistor_y = block.y + 1.0
+    resistor_nets = ["VSS", "S1", "S2", "VSS"]
+    upper = []
+    for index, net in enumerate(resistor_nets):
+        heads, resistor_top = block.resistor(x0 + index * 1.6, resistor_y, w=0.5, l=46)
+        block.terminals.append((net, *heads[0]))
+        block.via(1, *heads[0])
+        block.via(1, *heads[1])
+        upper.append(("VSS" if net == "VSS" else "ST", *heads[1]))
+    rows_x = x0 + len(resistor_nets) * 1.6 + 1.5
+
+    # NMOS LOADS AND PULL-DOWN STACK
+    # the four loads as a cross-quad over two rows between dummies (stack 1 at the upper left and lower
+    # right), then the 60 um pull-down stack, the gain stage and the buffer's NMOS
+    rows = [
+        [load_dummy,
+         ("nmos", 2, 10, 1, ("N1", "DA", "DA")),    # XN1A
+         ("nmos", 2, 10, 1, ("N2", "DA", "O1")),    # XN2A
+         load_dummy],
+        [load_dummy,
+         ("nmos", 2, 10, 1, ("VSS", "DA", "N2")),   # XN2B
+         ("nmos", 2, 10, 1, ("VSS", "DA", "N1")),   # XN1B
+         load_dummy],
+        [("nmos", 0.4, 8, 1, ("VSS", "O1", "O2")),  # XN3
+         ("nmos", 0.15, 10, 1, ("L1", "PBIAS", "O2")),   # XL1
+         ("nmos", 0.15, 10, 1, ("L2", "PBIAS", "L1")),   # XL2
+         ("nmos", 0.15, 10, 1, ("L3", "PBIAS", "L2"))],  # XL3
+        [("nmos", 0.15, 10, 1, ("L4", "PBIAS", "L3")),   # XL4
+         ("nmos", 0.15, 10, 1, ("L5", "PBIAS", "L4")),   # XL5
+         ("nmos", 0.15, 10, 1, ("VSS", "PBIAS", "L5")),  # XL6
+         ("nmos", 0.5, 0.5, 1, ("VSS", "O2", "PGB")),    # XN5
+         ("nmos", 0.5, 0.5, 1, ("VSS", "PGB", "PG_RAW"))],  # XN6
+    ]
+    for devices in rows:
+        tie_y = block.y
+        y = tie_y + 2.0
+        x, top = place_row(block, devices, rows_x, y)
+        block.substrate_tie(rows_x - 1.0, x + 1.0, tie_y)
+        if upper and (top + 1.0 > resistor_top or devices is rows[-1]):
+            block.terminals += upper
+            upper = []
+        block.channel(max(top, resistor_top) if devices is rows[-1] else top)
+
+    # OUTPUT BUFFER PMOS
+    # apart from the input pair, so that PG_RAW runs far from VPG and VREF
+    well_y = block.y
+    y = well_y + 2.2
+    row = [
+        ("pmos", 1, 0.5, 1, ("VDD", "O2", "PGB")),       # XP5
+        ("pmos", 1, 0.5, 1, ("VDD", "PGB", "PG_RAW")),   # XP6
+    ]
+    x, top = place_row(block, row, x0, y)
+    block.pmos_well(well_y, y, x, top)
+    block.channel(top)
+
+    block.verticals()
+    block.pins(["VDD", "VSS", "VPG", "VREF", "PBIAS", "PG_RAW"], "right")
+    return block
+
+
+# SOFT START
+def draw_softstart(layout):
+    block = Block(layout, "ldo_softstart")
+    x0 = 1.0
+    side = 36.0
+    rows_x = x0 + side + 2.0
+
+    # DISCHARGE AND HOLD LOGIC
+    tie_y = 0.5
+    y = tie_y + 2.0
+    row = [
+        ("nmos", 0.5, 0.13, 1, ("VSS", "SS_RELEASE", "SSB")),  # XMIN
+        ("nmos", 1, 0.13, 1, ("VSS", "SSB", "VRAMP")),         # XMD1
+        ("nmos", 1, 0.13, 1, ("VSS", "PD", "VRAMP")),          # XMD2
+        ("nmos", 0.5, 0.13, 1, ("VSS", "PD", "RUN")),          # XMRN1
+        ("nmos", 0.5, 0.13, 1, ("VSS", "SSB", "RUN")),         # XMRN2
+        ("nmos", 0.5, 0.13, 1, ("VSS", "RUN", "PASS_OFF")),    # XMON
+    ]
+    x, top = place_row(block, row, rows_x, y)
+    block.substrate_tie(rows_x - 1.0, x + 1.0, tie_y)
+    block.channel(top)
+
+    # CHARGE DEVICE AND PMOS LOGIC
+    well_y = block.y
+    y = well_y + 2.2
+    row = [
+        ("pmos", 1, 2, 1, ("VDD", "PBIAS", "VRAMP")),          # XMC
+        ("pmos", 1, 0.13, 1, ("VDD", "SS_RELEASE", "SSB")),    # XMIP
+        ("pmos", 1, 0.13, 1, ("VDD", "PD", "RUN_STACK")),      # XMRP1
+        ("pmos", 1, 0.13, 1, ("RUN_STACK", "SSB", "RUN")),     # XMRP2
+        ("pmos", 1, 0.13, 1, ("VDD", "RUN", "PASS_OFF")),      # XMOP
+    ]
+    x, top = place_row(block, row, rows_x, y)
+    pmos_well_from(block, rows_x - 1.0, well_y, y, x, top)
+    block.channel(top)
+
+    # RAMP CAPACITOR
+    # left of the rows; its plates come up to a channel of their own above it
+    x, height = block.capacitor(("VRAMP", "VSS"), x0, 1.0, side)
+    block.channel(max(height, block.y - 1.0))
+
+    block.verticals()
+    block.pins(["VDD", "VSS", "PBIAS", "PD", "SS_RELEASE", "VRAMP", "PASS_OFF"], "right")
+    return block
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/layout/ldo_top.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout = new_layout()
+    for draw in (draw_pgcomp, draw_softstart):
+        cell = draw(layout).top
+        box = cell.dbbox()
+        print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um")
+    layout.write(str(target))
