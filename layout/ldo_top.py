@@ -65,20 +65,22 @@ def draw_pgcomp(layout):
     load_dummy = ("nmos", 2, 10, 1, ("VSS", "VSS", "VSS"))
 
     # INPUT PAIR AND BIAS UNITS
-    # XM1 and XM2 in halves, ABBA between dummies, so that VREF and VPG stay short on the lowest channel
+    # XM1 and XM2 in halves, ABBA between dummies, at the right end of a row that ends under the NMOS
+    # rows' right end, so that VREF and VPG run a short way to their pins
     well_y = 0.5
     y = well_y + 2.2
+    row_x = 18.0
     half = {"A": ("S1", "VREF", "DA"), "B": ("S2", "VPG", "O1")}
-    row = [pmos_dummy] + [("pmos", 10, 2, 1, half[side]) for side in "ABBA"] + [pmos_dummy]
-    row += [
+    row = [
         ("pmos", 2, 2, 1, ("VDD", "PBIAS", "ST")),   # XMT
         ("pmos", 2, 2, 1, ("VDD", "PBIAS", "H")),    # XMH
         ("pmos", 1, 2, 1, ("VDD", "PBIAS", "O2")),   # XMP
-        ("pmos", 2, 0.13, 1, ("H", "PGB", "S1")),    # XMS1
         ("pmos", 0.3, 1, 1, ("H", "VSS", "ST")),     # XMS2
+        ("pmos", 2, 0.13, 1, ("H", "PGB", "S1")),    # XMS1
     ]
-    x, top = place_row(block, row, x0, y)
-    block.pmos_well(well_y, y, x, top)
+    row += [pmos_dummy] + [("pmos", 10, 2, 1, half[side]) for side in "ABBA"] + [pmos_dummy]
+    x, top = place_row(block, row, row_x, y)
+    pmos_well_from(block, row_x - 1.0, well_y, y, x, top)
     block.channel(top)
 
     # DEGENERATION RESISTORS
@@ -97,7 +99,7 @@ def draw_pgcomp(layout):
 
     # NMOS LOADS AND PULL-DOWN STACK
     # the four loads as a cross-quad over two rows between dummies (stack 1 at the upper left and lower
-    # right), then the 60 um pull-down stack, the gain stage and the buffer's NMOS
+    # right), then the 60 um pull-down stack, the gain stage and the output buffer
     rows = [
         [load_dummy,
          ("nmos", 2, 10, 1, ("N1", "DA", "DA")),    # XN1A
@@ -117,27 +119,27 @@ def draw_pgcomp(layout):
          ("nmos", 0.5, 0.5, 1, ("VSS", "O2", "PGB")),    # XN5
          ("nmos", 0.5, 0.5, 1, ("VSS", "PGB", "PG_RAW"))],  # XN6
     ]
-    for devices in rows:
+    # the buffer's PMOS get a well of their own at the end of the last row, so that PG_RAW stays in
+    # the top channel, far from VPG and VREF
+    buffer = [
+        ("pmos", 1, 0.5, 1, ("VDD", "O2", "PGB")),       # XP5
+        ("pmos", 1, 0.5, 1, ("VDD", "PGB", "PG_RAW")),   # XP6
+    ]
+    for index, devices in enumerate(rows):
+        last = index == len(rows) - 1
         tie_y = block.y
         y = tie_y + 2.0
         x, top = place_row(block, devices, rows_x, y)
         block.substrate_tie(rows_x - 1.0, x + 1.0, tie_y)
-        if upper and (top + 1.0 > resistor_top or devices is rows[-1]):
+        if last:
+            well_x = x + 3.3
+            x, well_top = place_row(block, buffer, well_x, y)
+            pmos_well_from(block, well_x - 1.0, tie_y, y, x, well_top)
+            top = max(top, well_top)
+        if upper and (top + 1.0 > resistor_top or last):
             block.terminals += upper
             upper = []
-        block.channel(max(top, resistor_top) if devices is rows[-1] else top)
-
-    # OUTPUT BUFFER PMOS
-    # apart from the input pair, so that PG_RAW runs far from VPG and VREF
-    well_y = block.y
-    y = well_y + 2.2
-    row = [
-        ("pmos", 1, 0.5, 1, ("VDD", "O2", "PGB")),       # XP5
-        ("pmos", 1, 0.5, 1, ("VDD", "PGB", "PG_RAW")),   # XP6
-    ]
-    x, top = place_row(block, row, x0, y)
-    block.pmos_well(well_y, y, x, top)
-    block.channel(top)
+        block.channel(max(top, resistor_top) if last else top)
 
     block.verticals()
     block.pins(["VDD", "VSS", "VPG", "VREF", "PBIAS", "PG_RAW"], "right")
