@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ldo_core import (  # noqa: E402
-    ACTIV, CONT, DEVICE_GAP, GATPOLY, METAL, NWELL, PSD, ROOT, Block, new_layout,
+    ACTIV, CONT, DEVICE_GAP, GATPOLY, METAL, NWELL, PSD, ROOT, ROW_GAP, Block, new_layout,
 )
 
 
@@ -41,9 +41,8 @@ def place_row(block, devices, x, y):
     """As Block.row, with single fingers of 0.3 um or less drawn by narrow_mos."""
     top = y
     for kind, w, l, ng, nets in devices:
-        draw = narrow_mos if ng == 1 and w <= 0.3 else None
-        if draw:
-            x, height = draw(block, kind, w, l, nets, x + DEVICE_GAP, y)
+        if ng == 1 and w <= 0.3:
+            x, height = narrow_mos(block, kind, w, l, nets, x + DEVICE_GAP, y)
         else:
             x, height = block.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
         top = max(top, height)
@@ -51,7 +50,9 @@ def place_row(block, devices, x, y):
 
 
 def pmos_well_from(block, left, tie_y, row_y, right, top):
-    """As Block.pmos_well, for a PMOS row that starts at `left` rather than at the cell's edge."""
+    """As Block.pmos_well, for a PMOS row that starts at `left` rather than at the cell's edge. A tie's
+    riser sits 1 um in from its strip's left end, so rows here start 1 um right of their ties to keep the
+    riser clear of the first gate contact."""
     block.well_tie(left, right + 1.0, tie_y)
     block.box(NWELL, left, tie_y - 0.5, right + 1.0, top + 0.3)
     block.box(PSD, left + 0.5, row_y - 0.3, right + 0.2, top)
@@ -136,7 +137,7 @@ def draw_pgcomp(layout):
             x, well_top = place_row(block, buffer, well_x, y)
             pmos_well_from(block, well_x - 1.0, tie_y, y, x, well_top)
             top = max(top, well_top)
-        if upper and (top + 1.0 > resistor_top or last):
+        if upper and (top + ROW_GAP > resistor_top or last):
             block.terminals += upper
             upper = []
         block.channel(max(top, resistor_top) if last else top)
@@ -185,7 +186,7 @@ def draw_softstart(layout):
     # RAMP CAPACITOR
     # left of the rows; its plates come up to a channel of their own above it
     x, height = block.capacitor(("VRAMP", "VSS"), x0, 1.0, side)
-    block.channel(max(height, block.y - 1.0))
+    block.channel(max(height, block.y - ROW_GAP))
 
     block.verticals()
     block.pins(["VDD", "VSS", "PBIAS", "PD", "SS_RELEASE", "VRAMP", "PASS_OFF"], "right")
