@@ -1,6 +1,6 @@
 BEGIN {
     count = split(corners, order, ",")
-    split("bleed_ua bleed_full_ua diode_ua bleed_ratio", wanted, " ")
+    split("bleed_ua bleed_full_ua diode_ua bleed_ratio pass_margin_mv", wanted, " ")
 }
 
 /^bleed [^ ]+: / {
@@ -29,7 +29,7 @@ END {
             print "bleed table: " order[i] " printed " seen[order[i]] + 0 " times" > "/dev/stderr"
             exit 1
         }
-        for (j = 1; j <= 4; j++)
+        for (j = 1; j <= 5; j++)
             if (!((order[i], wanted[j]) in value)) {
                 print "bleed table: no " wanted[j] " at " order[i] > "/dev/stderr"
                 exit 1
@@ -43,15 +43,16 @@ END {
     print ""
     print "Current of the suppressor's bleed transistor (XMBL) and of its reference diode (XMBN), read by"
     print "device probe from the schematic with the output settled at 0.5 mA and at no load. The ratio is"
-    print "the bleed over the diode at no load."
+    print "the bleed over the diode at no load. The last column is the source-drain voltage of one pass"
+    print "finger at 0.5 mA less its saturation voltage (vdss)."
     print ""
-    rule = "================  ==============  ==============  ==========  ====="
+    rule = "================  ==============  ==============  ==========  =====  ================"
     print rule
-    printf "%-16s  %-14s  %-14s  %-10s  %s\n", "Corner", "No load (uA)", "0.5 mA (uA)", "Diode (uA)", "Ratio"
+    printf "%-16s  %-14s  %-14s  %-10s  %-5s  %s\n", "Corner", "No load (uA)", "0.5 mA (uA)", "Diode (uA)", "Ratio", "Pass margin (mV)"
     print rule
     for (i = 1; i <= count; i++) {
         c = order[i]
-        printf "%-16s  %-14.1f  %-14.1f  %-10.2f  %.1f\n", c, value[c, "bleed_ua"], value[c, "bleed_full_ua"], value[c, "diode_ua"], value[c, "bleed_ratio"]
+        printf "%-16s  %-14.1f  %-14.1f  %-10.2f  %-5.1f  %.1f\n", c, value[c, "bleed_ua"], value[c, "bleed_full_ua"], value[c, "diode_ua"], value[c, "bleed_ratio"], value[c, "pass_margin_mv"]
     }
     print rule
 }

@@ -28,6 +28,7 @@ POWER_TRACK = 2.0         # VDD and VOUT carry 0.5 mA
 RISER = 0.2
 POWER_NETS = {"VDD": POWER_TRACK, "VOUT": POWER_TRACK}
 DEVICE_GAP = 1.3
+PASS_UNITS = 12
 ROW_GAP = 1.0
 
 
@@ -257,8 +258,8 @@ def draw(layout):
     core.channel(max(top, height))
 
     # NMOS ROW
-    # suppressor stages first, beside their resistors, then the OTA mirrors common-centroid
-    # (M5 and M6 halves outside the diodes) between dummies
+    # suppressor stages first, beside their resistors, then the OTA mirrors between dummies, the
+    # diode halves inside the M6 and M5 halves so that all four centre on the middle of the row
     tie_y = core.y
     y = core.y + 2.0
     row = [
@@ -272,11 +273,14 @@ def draw(layout):
         ("nmos", 12, 1, 12, ("VSS", "XSUP_BLG", "XSUP_BLD")),  # MBL
         ("nmos", 12, 0.13, 6, ("XSUP_BLD", "VOUT", "VOUT")),   # MBC
         ("nmos", 0.5, 0.13, 1, ("VSS", "PD", "XPASS_PDB")),    # MPDN
+        ("nmos", 2, 0.13, 1, ("VSS", "PD", "VOUT")),           # MPD, output pull-down
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5A
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6A
-        ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "XOTA_DFB")),    # M3
-        ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DREF")),  # M4
+        ("nmos", 1, 8, 1, ("VSS", "XOTA_DFB", "XOTA_DFB")),    # M3A
+        ("nmos", 1, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DREF")),  # M4A
+        ("nmos", 1, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DREF")),  # M4B
+        ("nmos", 1, 8, 1, ("VSS", "XOTA_DFB", "XOTA_DFB")),    # M3B
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6B
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5B
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
@@ -300,15 +304,15 @@ def draw(layout):
         ("pmos", 1, 0.13, 1, ("VDD", "PD", "XPASS_PDB")),      # MPDP
         ("pmos", 4, 0.13, 1, ("VDD", "XPASS_PDB", "GATE")),    # power-down pull-up
     ]
-    row += [("pmos", 10, 2, 1, ("VDD", "VDD", "VDD"))]
-    row += [("pmos", 10, 2, 1, pair[side]) for side in "ABCCBA"]
-    row += [("pmos", 10, 2, 1, ("VDD", "VDD", "VDD"))]
+    row += [("pmos", 20, 1, 2, ("VDD", "VDD", "VDD"))]
+    row += [("pmos", 20, 1, 2, pair[side]) for side in "ABCCBA"]
+    row += [("pmos", 20, 1, 2, ("VDD", "VDD", "VDD"))]
     row += [("pmos", 2, 2, 1, ("VDD", "PBIAS", "XOTA_TAIL"))] * 4
     row += [
-        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7A
-        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "GATE")),       # M8A
-        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "GATE")),       # M8B
-        ("pmos", 8, 4, 1, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7B
+        ("pmos", 16, 4, 2, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7A
+        ("pmos", 16, 4, 2, ("VDD", "XOTA_DMIR", "GATE")),       # M8A
+        ("pmos", 16, 4, 2, ("VDD", "XOTA_DMIR", "GATE")),       # M8B
+        ("pmos", 16, 4, 2, ("VDD", "XOTA_DMIR", "XOTA_DMIR")),  # M7B
     ]
     x, top = core.row(row, x0, y)
     core.pmos_well(well_y, y, x, top)
@@ -317,9 +321,9 @@ def draw(layout):
     # PASS ARRAY AND MILLER CAPACITOR
     well_y = core.y
     y = core.y + 2.2
-    x, top = core.row([("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"))] * 8, x0, y)
+    x, top = core.row([("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"))] * PASS_UNITS, x0, y)
     core.pmos_well(well_y, y, x, top)
-    x, height = core.capacitor(("GATE", "VOUT"), x + 4.0, well_y, 50.0)
+    x, height = core.capacitor(("GATE", "VOUT"), x + 4.0, well_y, 52.0)
     core.channel(max(top, height))
 
     # DIVIDER
@@ -348,7 +352,7 @@ def draw(layout):
     core.channel(top)
 
     core.verticals()
-    core.pins(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"])
+    core.pins(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"], "left")
     return core
 
 
