@@ -33,21 +33,30 @@ ip/ldo_bias.spice: ip/ldo_bias.py
 
 # LAYOUT
 # The GDS files are drawn by their scripts and never committed.
-layout: build/layout/ldo_core.gds build/layout/ldo_top.gds
+layout: build/layout/ldo_core.gds build/layout/ldo_top.gds build/layout/ldo_top.lef
 
 build/layout/ldo_core.gds: layout/ldo_core.py ip/ldo_divider.py
 	$(PYTHON_EXE) layout/ldo_core.py $@
 
-build/layout/ldo_top.gds: layout/ldo_top.py layout/ldo_core.py ip/ldo_bias.py
+build/layout/ldo_top.gds: layout/ldo_top.py layout/ldo_core.py ip/ldo_bias.py ip/ldo_divider.py
 	$(PYTHON_EXE) layout/ldo_top.py $@
+
+# The abstract is written from the GDS; lef/ldo_top.lef is its committed copy, held equal by signoff.
+build/layout/ldo_top.lef: build/layout/ldo_top.gds layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $< $@
+
+lef/ldo_top.lef: build/layout/ldo_top.lef
+	cp $< $@
 
 # LU.b and the wide-metal spacing rules, measured by our own script
 rules: build/layout/ldo_core.gds build/layout/ldo_top.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/ldo_core.gds ldo_core
-	$(PYTHON_EXE) layout/rules.py build/layout/ldo_top.gds ldo_bias
-	$(PYTHON_EXE) layout/rules.py build/layout/ldo_top.gds ldo_cout
+	$(PYTHON_EXE) layout/rules.py build/layout/ldo_top.gds ldo_top
 
 doc/layout.png: build/layout/ldo_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+doc/macro.png: build/layout/ldo_top.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 # MAIN JOB

@@ -1,5 +1,4 @@
 LDO standing bleed of the suppressor, settled at full load and at no load
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS

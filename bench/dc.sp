@@ -1,5 +1,4 @@
 LDO output and OTA tail headroom, settled at full load and at no load
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS

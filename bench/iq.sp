@@ -1,5 +1,4 @@
 LDO quiescent current at no load, synthesised sequencer with its clock running
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * the macro's own supply is measured; the bias current comes from outside

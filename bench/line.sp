@@ -1,5 +1,4 @@
 LDO line transient, supply 1.08 to 1.32 V and back with 1 us edges at full load
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS

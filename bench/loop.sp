@@ -1,5 +1,4 @@
 LDO loop gain by Tian's method, probe between VOUT and VSENSE
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS

@@ -1,5 +1,4 @@
 LDO supply current in power-down, synthesised sequencer with its clock running
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 VDD vdd 0 {vdd}

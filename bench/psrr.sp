@@ -1,5 +1,4 @@
 LDO supply rejection at full load
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS

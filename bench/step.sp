@@ -1,5 +1,4 @@
 LDO load step, 0 to 0.5 mA and back with 1 us edges
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 * SUPPLY AND INPUTS

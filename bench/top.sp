@@ -1,5 +1,4 @@
 LDO whole circuit with the sequencer: wake, load steps, no load and power-down
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 VDD vdd 0 {vdd}

@@ -1,5 +1,4 @@
 LDO wake-up from power-down to power good at full load, sequencer in the loop
-.include ../ip/ldo_core.spice
 .include ../ip/ldo_top.spice
 
 VDD vdd 0 {vdd}

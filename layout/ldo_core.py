@@ -49,6 +49,7 @@ class Block:
         self.channels = []         # {net: (track y, width, [x, ...])}
         self.blocked = []
         self.risers = []           # Metal4 risers of capacitors: (x, width, low, high)
+        self.ports = {}            # {net: (track y, width)} of the labelled ports
         self.y = 0.0
 
     # PRIMITIVES
@@ -230,6 +231,7 @@ class Block:
         box = self.top.dbbox()
         for net in ports:
             track_y, width, xs = next(tracks[net] for tracks in self.channels if net in tracks)
+            self.ports[net] = (track_y, width)
             if side == "left":
                 self.box(METAL[3], box.left, track_y - width / 2, min(xs), track_y + width / 2)
                 self.label(TEXT[3], net, box.left + 0.15, track_y)

@@ -6,11 +6,31 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "ip")]
 
+import klayout.db as db  # noqa: E402
 import ldo_bias  # noqa: E402
 import ldo_core  # noqa: E402
 from ldo_core import (  # noqa: E402
-    ACTIV, CONT, DEVICE_GAP, GATPOLY, METAL, NWELL, POWER_NETS, POWER_TRACK, PSD, ROW_GAP, Block, new_layout,
+    ACTIV, CONT, DEVICE_GAP, GATPOLY, METAL, NWELL, POWER_NETS, POWER_TRACK, PSD, ROW_GAP, TEXT, TRACK_SPACE, VIA,
+    VIA_SIZE, Block, new_layout,
 )
+
+# MACRO FLOORPLAN (um)
+# The small blocks stand in one column with their ports on its right edge, the core stands to the right
+# with its ports on its left edge, and a channel of Metal4 verticals between them joins the two. Ports
+# of the column reach the verticals on Metal3, those of the core on Metal5, so the two sides never
+# cross. Every port of the macro is a vertical run down to the bottom edge.
+BOTTOM = 3.0              # clear of the pins along the bottom edge
+BLOCK_GAP = 3.0
+STACK = 1.0               # Metal5 to Metal3 via stack, this far left of the core's edge
+PIN_DEPTH = 1.0
+VIA_PITCH = 0.48
+CHANNEL = [                # left to right; the bias lines sit between VSS and VDD, away from the rest
+    ("VSS", 3.0), ("NBIAS", 0.3), ("PBIAS", 0.3), ("VDD", 3.0), ("IBIAS", 0.3), ("BIAS_EN", 0.3), ("PD", 0.3),
+    ("SS_RELEASE", 0.3), ("PG_RAW", 0.3), ("VREF", 0.3), ("VSENSE", 0.3), ("VPG", 0.3), ("VRAMP", 0.3),
+    ("PASS_OFF", 0.3), ("VOUT", 3.0),
+]
+PINS = ["VDD", "VSS", "VOUT", "VSENSE", "VREF", "IBIAS", "PD", "BIAS_EN", "SS_RELEASE", "PG_RAW"]
+CORE_NETS = {"PD": "PASS_OFF"}   # the core's power-down pin is driven by the soft-start block
 
 @contextmanager
 def wide(*nets):
@@ -297,10 +317,101 @@ def draw_softstart(layout):
     return block
 
 
+# MACRO
+def via_array(cell, lower, x1, y1, x2, y2):
+    """Vias from metal `lower` up, as many as fit in the overlap of two wires, at least one."""
+    layer = cell.shapes(cell.layout().layer(*VIA[lower]))
+    margin = VIA_SIZE / 2 + 0.06
+    columns = max(1, int((x2 - x1 - 2 * margin) / VIA_PITCH) + 1)
+    rows = max(1, int((y2 - y1 - 2 * margin) / VIA_PITCH) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * VIA_PITCH, y0 + row * VIA_PITCH
+            layer.insert(db.DBox(x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2))
+
+
+def draw(layout):
+    core = ldo_core.draw(layout)
+    column = [draw_cout(layout), draw_bias(layout), draw_softstart(layout), draw_pgcomp(layout)]
+    top = layout.create_cell("ldo_top")
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(block, x, y):
+        top.insert(db.DCellInstArray(block.top.cell_index(), db.DTrans(db.DVector(x, y))))
+        return {net: (track_y + y, width) for net, (track_y, width) in block.ports.items()}
+
+    # COLUMN
+    column_right = max(block.top.dbbox().width() for block in column)
+    left, y = [], BOTTOM
+    for block in column:
+        frame = block.top.dbbox()
+        ports = place(block, column_right - frame.right, y - frame.bottom)
+        left += [(net, port_y, width) for net, (port_y, width) in ports.items()]
+        y += frame.height() + BLOCK_GAP
+
+    # CHANNEL AND CORE
+    verticals, x = {}, column_right + 1.5
+    for net, width in CHANNEL:
+        verticals[net] = (x + width / 2, width)
+        x += width + TRACK_SPACE
+    frame = core.top.dbbox()
+    core_left = x + STACK + 1.0
+    ports = place(core, core_left - frame.left, BOTTOM - frame.bottom)
+    right = [(CORE_NETS.get(net, net), port_y, width) for net, (port_y, width) in ports.items()
+             if CORE_NETS.get(net, net) in verticals]
+
+    for net, (vertical_x, vertical_width) in verticals.items():
+        ends = [(port_y, width) for name, port_y, width in left + right if name == net]
+        low = 0.0 if net in PINS else min(port_y - width / 2 for port_y, width in ends) - 0.3
+        high = max(port_y + width / 2 for port_y, width in ends) + 0.3
+        x1, x2 = vertical_x - vertical_width / 2, vertical_x + vertical_width / 2
+        box(METAL[4], x1, low, x2, high)
+        label_y = PIN_DEPTH / 2 if net in PINS else (low + high) / 2
+        top.shapes(layout.layer(*TEXT[4])).insert(db.DText(net, db.DTrans(db.DVector(vertical_x, label_y))))
+
+        # column ports on Metal3
+        for name, port_y, width in left:
+            if name == net:
+                box(METAL[3], column_right, port_y - width / 2, x2, port_y + width / 2)
+                via_array(top, 3, x1, port_y - width / 2, x2, port_y + width / 2)
+
+        # core ports on Metal5, down a via stack to the core's Metal3 port
+        for name, port_y, width in right:
+            if name == net:
+                height = max(width, 0.3)
+                y1, y2 = port_y - height / 2, port_y + height / 2
+                stack = core_left - STACK - 0.5
+                box(METAL[5], x1, y1, stack + STACK, y2)
+                via_array(top, 4, x1, y1, x2, y2)
+                box(METAL[4], stack, y1, stack + STACK, y2)
+                via_array(top, 4, stack, y1, stack + STACK, y2)
+                via_array(top, 3, stack, y1, stack + STACK, y2)
+                box(METAL[3], stack, y1, core_left + 0.1, y2)
+    return top
+
+
+def pin_boxes(layout):
+    """Each port of the macro: its net, layer and the rectangle at the bottom edge, in um."""
+    top = layout.cell("ldo_top")
+    boxes = []
+    for shape in top.shapes(layout.layer(*TEXT[4])).each():
+        if shape.is_text() and shape.text_string in PINS:
+            x = shape.dtext.x
+            for wire in top.shapes(layout.layer(*METAL[4])).each():
+                wire_box = wire.dbox
+                if wire_box.left <= x <= wire_box.right and wire_box.bottom == 0.0:
+                    boxes.append((shape.text_string, "Metal4",
+                                  db.DBox(wire_box.left, 0.0, wire_box.right, PIN_DEPTH)))
+    return boxes
+
+
 if __name__ == "__main__":
     target = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/layout/ldo_top.gds")
     target.parent.mkdir(parents=True, exist_ok=True)
     layout = new_layout()
-    for draw in (draw_bias, draw_cout, draw_pgcomp, draw_softstart):
-        draw(layout)
+    draw(layout)
     layout.write(str(target))
