@@ -11,7 +11,8 @@ XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
 * LOAD
 * full load until 20 us, then none; each level is read after it has settled
 CDOM vout 0 10p
-ILOAD vout 0 pwl(0 {iload} 20u {iload} 21u 0)
+VSINK vout sink 0
+ILOAD sink 0 pwl(0 {iload} 20u {iload} 21u 0)
 
 .control
 tran 10n 50u
@@ -20,7 +21,10 @@ meas tran tail_v find v(xdut.xcore.xota_tail) at=19.9u
 meas tran vdd_v find v(vdd) at=19.9u
 meas tran vout_noload_v find v(vout) at=49.9u
 meas tran drift_v pp v(vout) from=45u to=50u
+meas tran load_a find i(VSINK) at=19.9u
 let tail_headroom_v = vdd_v - tail_v
-print tail_headroom_v
+* output change from full load to none, in V/A, which is mV/mA
+let load_regulation_mv_ma = (vout_noload_v - vout_v)/load_a
+print tail_headroom_v load_regulation_mv_ma
 .endc
 .end
