@@ -66,11 +66,21 @@ typical: all
 	$(PYTHON) bench/plot_top.py build/signoff/ldo.sim.top/spec/top/$(TYPICAL)/top_wave.txt doc/top_typical.png
 
 # TESTS
+# The three configurations run side by side, each printing its report when it ends. The drawn core and
+# the drawn macro take one core each, the macro's benches all the cores there are.
+CORES ?= $(shell nproc)
+SIGNOFF_RUNS := signoff-ldo_core signoff-ldo_top signoff-ldo
+.PHONY: $(SIGNOFF_RUNS)
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
-	signoff run signoff/ldo_core.toml
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory -j 3 --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-ldo_core signoff-ldo_top: signoff-%:
+	signoff run signoff/$*.toml -j 1
+
+signoff-ldo:
+	signoff run $(CONFIG) -j $(CORES)
 
 clean:
 	rm -rf build
