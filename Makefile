@@ -1,4 +1,5 @@
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ldo.toml
