@@ -19,8 +19,17 @@ CDOM vout 0 10p
 .control
 tran 2n 20u
 meas tran supply_a avg i(VMEAS) from=15u to=20u
-meas tran vout_v find v(vout) at=19.9u
+meas tran vout_low_v min v(vout) from=15u to=20u
+meas tran vout_high_v max v(vout) from=15u to=20u
+print vout_low_v vout_high_v
+
+* A macro that did not wake up draws little, so the current is printed only while the output is
+* regulated, and the row reads no figure otherwise.
 let iq_ua = supply_a*1e6
-print iq_ua
+if vout_low_v ge 0.85 & vout_high_v le 0.95
+  print iq_ua
+else
+  echo iq: output not regulated from 15 to 20 us, so no quiescent current
+end
 .endc
 .end
