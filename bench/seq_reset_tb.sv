@@ -2,14 +2,19 @@
 
 module seq_reset_tb;
 
-    localparam realtime PERIOD = 100ns;
-    localparam int      CASES  = 3;
-    localparam int      LEVELS = 7;
-    localparam real     IBIAS  = 2e-6;
+    localparam realtime PERIOD   = 100ns;
+    localparam int      CASES    = 3;
+    localparam int      LEVELS   = 6;
+    localparam int      HELD     = 50;  // clocks with PD high
+    localparam int      RELEASED = 40;  // clocks after PD falls
+    localparam int      RAW_LOW  = 12;  // clocks after PD falls before the lone pg_raw rises
+    localparam real     IBIAS    = 2e-6;
 
-    logic clk = 1'b0;
-    real  supply = 0.0;
-    real  vref   = 0.0;
+    logic clk     = 1'b0;
+    logic pd      = 1'b1;
+    logic pg_raw  = 1'bx;
+    real  supply  = 0.0;
+    real  vref    = 0.0;
     int   unknown = 0;
 
     always #(PERIOD / 2) clk = ~clk;
@@ -17,11 +22,12 @@ module seq_reset_tb;
     // clock running, stopped low, stopped high
     wire  [CASES - 1:0]  clocks = {1'b1, 1'b0, clk};
     wire  [LEVELS - 1:0] levels [0:CASES - 1];
-    bit   [LEVELS - 1:0] reported [0:CASES - 1];
+    real                 outputs [0:CASES - 1];
+    bit   [LEVELS:0]     reported [0:CASES - 1];
 
     // DEVICES
-    // PD is high from time zero. pg_raw of the lone sequencer is unknown, as from an unpowered
-    // comparator, and must not reach the outputs.
+    // pg_raw of the lone sequencer is unknown while PD is high, as from an unpowered comparator, and
+    // must not reach the outputs. Once PD falls it is driven low, and high after RAW_LOW clocks.
     for (genvar index = 0; index < CASES; index++) begin : held
         logic lone_bias_en, lone_ss_release, lone_pg;
         logic pg;
@@ -29,8 +35,8 @@ module seq_reset_tb;
 
         ldo_seq lone (
             .clk        (clocks[index]),
-            .pd         (1'b1),
-            .pg_raw     (1'bx),
+            .pd         (pd),
+            .pg_raw     (pg_raw),
             .bias_en    (lone_bias_en),
             .ss_release (lone_ss_release),
             .pg         (lone_pg)
@@ -42,14 +48,14 @@ module seq_reset_tb;
             .ibias  (IBIAS),
             .iload  (0.0),
             .vsense (vout),
-            .pd     (1'b1),
+            .pd     (pd),
             .clk    (clocks[index]),
             .vout   (vout),
             .pg     (pg)
         );
 
-        assign levels[index] = {lone_bias_en, lone_ss_release, lone_pg,
-                                dut.bias_en, dut.ss_release, dut.pg, pg};
+        assign levels[index] = {lone_bias_en, lone_ss_release, lone_pg, dut.bias_en, dut.ss_release, pg};
+        always @(vout) outputs[index] = vout;
     end
 
     // CHECKS
@@ -63,28 +69,36 @@ module seq_reset_tb;
 
     function automatic string level_name(input int bit_index);
         case (bit_index)
-            6:       level_name = "ldo_seq bias_en";
-            5:       level_name = "ldo_seq ss_release";
-            4:       level_name = "ldo_seq pg";
-            3:       level_name = "model's sequencer bias_en";
-            2:       level_name = "model's sequencer ss_release";
-            1:       level_name = "model's sequencer pg";
+            6:       level_name = "model's VOUT";
+            5:       level_name = "ldo_seq bias_en";
+            4:       level_name = "ldo_seq ss_release";
+            3:       level_name = "ldo_seq pg";
+            2:       level_name = "model's sequencer bias_en";
+            1:       level_name = "model's sequencer ss_release";
             default: level_name = "model's PG";
         endcase
     endfunction
 
+    task automatic report_unknown(input int index, input int bit_index, input string value);
+        if (!reported[index][bit_index]) begin
+            reported[index][bit_index] = 1'b1;
+            unknown++;
+            $display("UNKNOWN at %0t: %s, %s is %s", $realtime, case_name(index), level_name(bit_index), value);
+        end
+    endtask
+
+    // VOUT is unknown when it is not a number.
     task automatic check_known;
         logic level;
-        for (int index = 0; index < CASES; index++)
+        for (int index = 0; index < CASES; index++) begin
             for (int bit_index = 0; bit_index < LEVELS; bit_index++) begin
                 level = levels[index][bit_index];
-                if (level !== 1'b0 && level !== 1'b1 && !reported[index][bit_index]) begin
-                    reported[index][bit_index] = 1'b1;
-                    unknown++;
-                    $display("UNKNOWN at %0t: %s, %s is %b", $realtime, case_name(index),
-                             level_name(bit_index), level);
-                end
+                if (level !== 1'b0 && level !== 1'b1)
+                    report_unknown(index, bit_index, $sformatf("%b", level));
             end
+            if (outputs[index] != outputs[index])
+                report_unknown(index, LEVELS, "not a number");
+        end
     endtask
 
     initial begin
@@ -96,12 +110,29 @@ module seq_reset_tb;
         for (int index = 0; index < CASES; index++)
             reported[index] = '0;
 
+        // PD held from time zero
         #(PERIOD / 4);
         check_known;
-        repeat (50) begin
+        repeat (HELD) begin
             #(PERIOD);
             check_known;
         end
+
+        // PD released a quarter period before a rising edge, with every clock as it was
+        pd     = 1'b0;
+        pg_raw = 1'b0;
+        for (int clock = 1; clock <= RELEASED; clock++) begin
+            #(PERIOD);
+            if (clock == RAW_LOW)
+                pg_raw = 1'b1;
+            check_known;
+        end
+
+        // The phase must have moved the running sequencers, or it checked nothing.
+        if (held[0].lone_pg !== 1'b1 || held[0].dut.ss_release !== 1'b1)
+            $fatal(1, "the running sequencers did not wake within %0d clocks of PD falling", RELEASED);
+        if (held[1].lone_bias_en !== 1'b0 || held[2].lone_bias_en !== 1'b0)
+            $fatal(1, "a sequencer with its clock stopped moved after PD fell");
 
         $display("unknown_outputs = %0d", unknown);
         $finish;

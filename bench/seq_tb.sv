@@ -93,7 +93,7 @@ module seq_tb;
     endtask
 
     function automatic logic [2:0] outputs(input bit model);
-        outputs = model ? {dut.bias_en, dut.ss_release, dut.pg} : {lone_bias_en, lone_ss_release, lone_pg};
+        outputs = model ? {dut.bias_en, dut.ss_release, pg} : {lone_bias_en, lone_ss_release, lone_pg};
     endfunction
 
     function automatic string output_name(input int index);
@@ -125,8 +125,6 @@ module seq_tb;
         for (int index = 2; index >= 0; index--)
             if (levels[index] !== 1'b0)
                 fail($sformatf("%s: %s is %b, expected 0", where, output_name(index), levels[index]));
-        if (model && pg !== 1'b0)
-            fail($sformatf("%s: the model's PG is %b, expected 0", where, pg));
     endtask
 
     // POWER-DOWN
@@ -238,11 +236,6 @@ module seq_tb;
                              $sformatf("%s%s%0d", output_name(index), levels[index] ? "+" : "-", k)};
             end
             previous = levels;
-            if (model && pg !== levels[0] && !reported[3]) begin
-                reported[3] = 1'b1;
-                fail($sformatf("%s: the model's PG is %b after clock %0d, its sequencer's pg %b",
-                               name, pg, k, levels[0]));
-            end
             if (model && raw[k] && !expected[1] && !reported[4]) begin
                 reported[4] = 1'b1;
                 fail($sformatf("%s: pg_raw is high at clock %0d, before ss_release", name, k));
@@ -291,10 +284,6 @@ module seq_tb;
                     reported[index] = 1'b1;
                     fail($sformatf("supply ramp: %s is %b at VDD %.3f V", output_name(index), levels[index], vdd));
                 end
-            if (pg !== 1'b0 && !reported[3]) begin
-                reported[3] = 1'b1;
-                fail($sformatf("supply ramp: the model's PG is %b at VDD %.3f V", pg, vdd));
-            end
             if (!(vout < VOUT_OFF) && !reported[4]) begin
                 reported[4] = 1'b1;
                 fail($sformatf("supply ramp: VOUT is %g V at VDD %.3f V", vout, vdd));
