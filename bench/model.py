@@ -8,17 +8,45 @@ from pathlib import Path
 import model_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-DOMAIN_F = 10e-12  # the domain's capacitance in the transient benches
+STEP_DECK = ROOT / "bench/step.sp"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 KIT_MODELS = [ROOT / "build/rtl/kit_cells.v", KIT_VERILOG / "sg13g2_udp.v"]
 MODEL_SOURCES = [ROOT / "model/ldo_model.sv", ROOT / "rtl/ldo_seq.sv", *KIT_MODELS]
 STEP_FIGURES = ["undershoot_mv", "overshoot_mv"]
 
 
-def step_deck(header, netlist):
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with an optional scale suffix (10p, 1e-11, 2.2meg)."""
+    found = re.fullmatch(rf"\s*({model_parameters.NUMBER})(meg|[fpnumkgt])?\s*", text, re.I)
+    if not found:
+        raise ValueError(f"{text!r} is not a number")
+    return float(found.group(1)) * SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+
+
+def domain_capacitance(environment, deck):
+    """Load capacitance of the step: the row's cload when signoff passes one, else the step deck's default."""
+    if "SIGNOFF_CLOAD" in environment:
+        where, value = "SIGNOFF_CLOAD", environment["SIGNOFF_CLOAD"]
+    else:
+        defaults = re.findall(r"(?mi)^\.param\s+cload\s*=\s*(\S+)", deck)
+        if len(defaults) != 1:
+            raise ValueError(f"no row sets cload and the step deck gives {len(defaults)} defaults for it")
+        where, value = "the step deck's .param cload", defaults[0]
+    capacitance = spice_number(value)
+    if not 0 < capacitance < 1e-6:
+        raise ValueError(f"{where} = {value} is no load capacitance")
+    return capacitance
+
+
+def step_deck(header, netlist, cload):
     """The transistor step bench with this corner's header and cells, as signoff would run it."""
     lines = []
-    for line in (ROOT / "bench/step.sp").read_text().splitlines()[1:]:
+    for line in STEP_DECK.read_text().splitlines()[1:]:
+        if re.match(r"(?i)\s*\.end\s*$", line):
+            continue
         include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
         if include and include.group(1).startswith("../ip/"):
             if include.group(1) != "../ip/ldo_top.spice":
@@ -27,7 +55,9 @@ def step_deck(header, netlist):
             line = f".include {(ROOT / 'bench' / include.group(1)).resolve()}"
         lines.append(line)
     body = "\n".join(lines)
-    return f"* transistor load step for the model's comparison\n{header}\n.param cload={DOMAIN_F}\n.include {netlist}\n{body}\n"
+    # The last .param wins, so the load goes after the deck's own default.
+    return (f"* transistor load step for the model's comparison\n{header}\n.include {netlist}\n{body}\n"
+            f".param cload={cload:.6g}\n.end\n")
 
 
 def error_pct(model, transistor):
@@ -66,11 +96,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    cload = domain_capacitance(os.environ, STEP_DECK.read_text())
 
     params = model_parameters.extract(folder, header, netlist)
     (folder / "parameters.txt").write_text("\n".join(model_parameters.plusargs(params)) + "\n")
-    transistor = model_parameters.simulate(folder, "step", step_deck(header, netlist), STEP_FIGURES)
-    plusargs = model_parameters.plusargs(params | {"domain_f": DOMAIN_F})
+    transistor = model_parameters.simulate(folder, "step", step_deck(header, netlist, cload), STEP_FIGURES)
+    plusargs = model_parameters.plusargs(params | {"domain_f": cload})
     model = model_parameters.read_values(run_testbench(folder, ROOT / "model/ldo_model_step.sv", plusargs),
                                          STEP_FIGURES)
     wake_log = run_testbench(folder, ROOT / "model/ldo_model_wake.sv", plusargs)
@@ -89,4 +120,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        main()
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"model: {error}")

@@ -9,6 +9,10 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 FREQUENCY = 1e6  # AC point for capacitances and lags
 SLOPES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]  # V/us, both signs
 LAG_SLOPE = 0.3  # V/us, near the output's slope in a 1 us load edge
+LAG_RAMP = 2e-6  # about ten of the slowest lag, 0.6 V of travel at VSENSE
+MODEL_STEP = 1e-9  # fixed time step of model/ldo_model.sv
+SETTLED = 0.02  # largest share of a lag's change left in the last fifth of its record
+PULL_UP_SPAN = 0.1  # V below VDD over which the pass-gate pull-up is fitted
 OVERDRIVE = 0.01  # V past a power-good trip for its delay
 SLOPE_START = 0.2e-6
 
@@ -70,7 +74,8 @@ def core_deck(header, netlist, point, vdd):
 {BIAS}
 .param vout0={vout} gate0={gate} vfb0={vfb} slope=0.1 ramp=1u
 VRAMP vramp 0 {{vdd}}
-XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb ldo_core
+VPASSOFF pass_off 0 0
+XDUT vdd 0 vout vsense vref vramp pass_off pbias nbias vpg gate vfb ldo_core
 VOUTF vout 0 {{vout0}}
 VSENF vsense 0 pwl(0 {{vout0}} 0.2u {{vout0}} {{0.2u + ramp}} {{vout0 + slope*1e6*ramp}})
 VGATE gate 0 {{gate0}}
@@ -92,6 +97,14 @@ alter VGATE dc = {gate}
 dc VOUTF {vout - 0.15} {vdd - 0.005} 5m
 wrdata pass_drain.txt i(VOUTF)
 alter VOUTF dc = {vout}
+
+* pass-gate pull-up, the gate current with PD high less that with PD low
+alter VPASSOFF dc = {vdd}
+dc VGATE {vdd - 2 * PULL_UP_SPAN:.6g} {vdd} 5m
+wrdata pull_up_on.txt i(VGATE)
+alter VPASSOFF dc = 0
+dc VGATE {vdd - 2 * PULL_UP_SPAN:.6g} {vdd} 5m
+wrdata pull_up_off.txt i(VGATE)
 
 * error amplifier
 dc VFBF {vfb - 0.26} {vfb + 0.26} 2m
@@ -125,14 +138,14 @@ print real(sense_admittance) imag(sense_admittance)
 {slope_runs()}
 
 * suppressor lags: a slope of {LAG_SLOPE} V/us from 0.2 us, each way
-alterparam ramp=1u
+alterparam ramp={LAG_RAMP:.4g}
 alterparam slope=-{LAG_SLOPE}
 reset
-tran 2n 1.2u
+tran 2n {SLOPE_START + LAG_RAMP:.4g}
 wrdata lag_down.txt i(VGATE) i(VOUTF)
 alterparam slope={LAG_SLOPE}
 reset
-tran 2n 1.2u
+tran 2n {SLOPE_START + LAG_RAMP:.4g}
 wrdata lag_up.txt i(VGATE) i(VOUTF)
 .endc
 .end
@@ -406,45 +419,97 @@ def crossing(rows, level):
 
 
 def power_good_trips(up_rows, down_rows, vdd):
-    """Rising and falling trips of the comparator, at the tap.
-
-    A comparator that never switches in the sweep is given trips that the tap cannot reach, so the model's
-    PG_RAW stays where the transistors leave it.
-    """
+    """Rising and falling trips of the comparator, at the tap."""
     level = vdd / 2
     if up_rows[0][1] > level:
-        raise ValueError("the comparator is high at the bottom of its sweep")
+        raise ValueError("the power-good comparator is high at the bottom of its sweep")
     rise = crossing(up_rows, level)
     if rise is None:
-        if max(row[1] for row in down_rows) > level:
-            raise ValueError("the comparator switches only in the falling sweep")
-        return {"pg_rise_v": vdd, "pg_fall_v": vdd}
+        raise ValueError(f"the power-good comparator does not switch as VPG rises from {up_rows[0][0]:.3g} "
+                         f"to {up_rows[-1][0]:.3g} V, so the model has no trips and PG is never judged")
     fall = crossing(down_rows, level)
-    return {"pg_rise_v": rise, "pg_fall_v": 0.0 if fall is None else fall}
+    if fall is None:
+        raise ValueError(f"the power-good comparator rises at {rise:.4g} V but does not fall as VPG falls "
+                         f"to {down_rows[-1][0]:.3g} V")
+    return {"pg_rise_v": rise, "pg_fall_v": fall}
 
 
-def knee(rows, standing):
-    """Output voltage at which the bleed reaches 1 - 1/e of its standing current."""
-    level = -(1 - math.exp(-1)) * standing
-    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
-        if i0 > level >= i1:
-            return v0 + (v1 - v0) * (level - i0) / (i1 - i0)
-    raise ValueError("the bleed never reaches its knee in the sweep")
+def logistic(x):
+    return 1 / (1 + math.exp(-x)) if x > -200 else 0.0
+
+
+def bleed_curve(v, vout, standing, half, width, slope):
+    """Bleed current at the output voltage v: a threshold-type turn-on times a linear output conductance,
+    equal to the standing current at vout."""
+    return (standing * logistic((v - half) / width) / logistic((vout - half) / width)
+            * max(1 + slope * (v - vout), 0.0))
+
+
+def fit_bleed(rows, vout, standing):
+    """Turn-on voltage, width and output slope of the bleed from its drain sweep, weighted by ratio so that
+    the region below its threshold counts as much as the regulated output."""
+    if not standing > 0:
+        raise ValueError(f"standing bleed of {standing} A")
+    points = [(v, -current) for v, current in rows if -current > 0.002 * standing]
+    if len(points) < 20 or max(v for v, _ in points) < vout:
+        raise ValueError("too few points on the bleed's curve")
+
+    def residuals(x):
+        return [math.log(max(bleed_curve(v, vout, standing, x[0], math.exp(x[1]), x[2]), 1e-30) / current)
+                for v, current in points]
+
+    x, rms = least_squares(residuals, [vout / 2, math.log(0.04), 0.5])
+    fit = {"bleed_half_v": x[0], "bleed_width_v": math.exp(x[1]), "bleed_slope_per_v": x[2], "bleed_fit_rms": rms}
+    if not (0 < fit["bleed_half_v"] < vout and rms < 0.3):
+        raise ValueError(f"the bleed's curve has no threshold below the output (fit {fit})")
+    return fit
+
+
+def fit_pull_up(on_rows, off_rows, vdd):
+    """Conductance of the pass-gate pull-up, from the gate current with PD high less that with PD low,
+    over the last PULL_UP_SPAN below VDD."""
+    points = []
+    for vg, current in on_rows:
+        if 0.002 < vdd - vg <= PULL_UP_SPAN + 1e-9:
+            points.append((vdd - vg, current - interpolate(off_rows, vg)))
+    if len(points) < 10:
+        raise ValueError("too few points on the pull-up's curve")
+    conductance = sum(v * i for v, i in points) / sum(v * v for v, _ in points)
+    if not conductance > 0:
+        raise ValueError(f"the pass-gate pull-up conducts {conductance:.3g} S, so PD does not pull the gate up")
+    return conductance
 
 
 def settling_time(rows, column, start):
-    """Time from start for a column to cover 1 - 1/e of its change up to the last row: a first-order lag."""
+    """Time from start for a column to cover 1 - 1/e of its change up to the last row: a first-order lag.
+    The record must end settled, so that the last row stands for the final value."""
     before = [row for row in rows if row[0] < start]
-    if not before or rows[-1][0] <= start:
+    after = [row for row in rows if row[0] > start]
+    if not before or len(after) < 10:
         raise ValueError("the record does not span the start of the slope")
     rest, final = before[-1][column], rows[-1][column]
-    if abs(final - rest) < 1e-12:
+    change = final - rest
+    if abs(change) < 1e-12:
         raise ValueError("the current does not move with the slope")
-    level = rest + (1 - math.exp(-1)) * (final - rest)
-    for row in rows:
-        if row[0] > start and (row[column] - level) * (final - rest) >= 0:
-            return row[0] - start
+    tail = [row for row in after if row[0] >= rows[-1][0] - 0.2 * (rows[-1][0] - start)]
+    if max(abs(row[column] - final) for row in tail) > SETTLED * abs(change):
+        raise ValueError(f"the current is still moving at the end of the record ({rows[-1][0]:.3g} s)")
+    level = rest + (1 - math.exp(-1)) * change
+    previous = before[-1]
+    for row in after:
+        if (row[column] - level) * change >= 0:
+            share = (level - previous[column]) / (row[column] - previous[column])
+            return previous[0] + share * (row[0] - previous[0]) - start
+        previous = row
     raise ValueError("the current never settles")
+
+
+def checked_time(name, value, shortest=2 * MODEL_STEP):
+    """A lag or delay that the model can step through: finite and at least two model steps."""
+    if not (math.isfinite(value) and value >= shortest):
+        raise ValueError(f"{name} of {value:.4g} s is negative or under {shortest:.3g} s, "
+                         f"which the model's {MODEL_STEP:.0e} s step cannot follow")
+    return value
 
 
 def lag(real, imaginary, frequency):
@@ -482,6 +547,20 @@ def extract(folder, header, netlist):
     point = simulate(folder, "regulation", regulation_deck(header, netlist),
                      ["vout_light", "gate_light", "vfb_light", "vout_full", "gate_full", "vfb_full",
                       "feedback_ratio", "pg_ratio"])
+
+    def rows(name):
+        return [(row[0], row[1]) for row in read_table(folder / name, 1)]
+
+    # The comparator goes first, since a model without its trips is of no use.
+    simulate(folder, "pgcomp", pgcomp_deck(header, netlist), [])
+    params = {"vdd_v": vdd, "vref_v": vref, "thermal_v": thermal}
+    params |= power_good_trips(rows("pg_up.txt"), rows("pg_down.txt"), vdd)
+    delays = simulate(folder, "pgcomp_delay",
+                      pgcomp_delay_deck(header, netlist, vdd, params["pg_rise_v"], params["pg_fall_v"]),
+                      ["rise_delay", "fall_delay"])
+    params["pg_rise_delay_s"] = checked_time("the power-good rise delay", delays["rise_delay"])
+    params["pg_fall_delay_s"] = checked_time("the power-good fall delay", delays["fall_delay"])
+
     slope_names = [f"{kind}_{label}{index}" for kind in ("gate", "bleed")
                    for index in range(len(SLOPES)) for label in ("up", "down")]
     admittances = [f"{part}({name})" for name in ("gate_admittance", "miller_admittance", "output_admittance",
@@ -490,27 +569,23 @@ def extract(folder, header, netlist):
                     ["sense_current", "gate_rest", "bleed_rest"] + slope_names + admittances)
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
     ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
-    simulate(folder, "pgcomp", pgcomp_deck(header, netlist), [])
     top = Path(__file__).resolve().parent.parent / "ip/ldo_top.spice"
     bias = simulate(folder, "bias", bias_deck(header, netlist, top, vdd), ["bias_delay"])
 
-    def rows(name):
-        return [(row[0], row[1]) for row in read_table(folder / name, 1)]
-
-    params = {"vdd_v": vdd, "vref_v": vref, "thermal_v": thermal}
     params |= fit_pass(rows("pass_gate.txt"), rows("pass_drain.txt"), rows("bleed_drain.txt"), vdd,
                        point["vout_full"], point["gate_full"], thermal)
+    params["pull_up_s"] = fit_pull_up(rows("pull_up_on.txt"), rows("pull_up_off.txt"), vdd)
     params |= fit_ota(rows("ota_input.txt"), rows("ota_output.txt"), point["vfb_full"], point["gate_full"])
-    params["ota_lag_s"] = lag(core["real(ota_admittance)"], core["imag(ota_admittance)"], FREQUENCY)
+    params["ota_lag_s"] = checked_time("the error amplifier's lag",
+                                       lag(core["real(ota_admittance)"], core["imag(ota_admittance)"], FREQUENCY))
     params["ota_offset_v"] = point["vfb_full"] - vref
     params["gate_full_v"] = point["gate_full"]
 
     down = read_table(folder / "lag_down.txt", 2)
     up = read_table(folder / "lag_up.txt", 2)
-    params["gate_down_lag_s"] = settling_time(down, 1, SLOPE_START)
-    params["gate_up_lag_s"] = settling_time(up, 1, SLOPE_START)
-    params["bleed_fall_lag_s"] = settling_time(down, 2, SLOPE_START)
-    params["bleed_rise_lag_s"] = settling_time(up, 2, SLOPE_START)
+    for name, record, column in (("gate_down_lag_s", down, 1), ("gate_up_lag_s", up, 1),
+                                 ("bleed_fall_lag_s", down, 2), ("bleed_rise_lag_s", up, 2)):
+        params[name] = checked_time(name, settling_time(record, column, SLOPE_START))
 
     slopes, gate_change, bleed_change = [], [], []
     for index, magnitude in enumerate(SLOPES):
@@ -519,7 +594,7 @@ def extract(folder, header, netlist):
             gate_change.append(core[f"gate_{label}{index}"] - core["gate_rest"])
             bleed_change.append(core["bleed_rest"] - core[f"bleed_{label}{index}"])
     standing = -interpolate(rows("bleed_drain.txt"), point["vout_full"])
-    params["bleed_knee_v"] = knee(rows("bleed_drain.txt"), standing)
+    params |= fit_bleed(rows("bleed_drain.txt"), point["vout_full"], standing)
     params |= fit_suppressor(slopes, gate_change, bleed_change, standing)
 
     miller = core["imag(miller_admittance)"] / omega
@@ -532,16 +607,7 @@ def extract(folder, header, netlist):
     params["pg_ratio"] = point["pg_ratio"]
     params["divider_ohm"] = (point["vout_full"] - point["vfb_full"]) / -core["sense_current"] / (1 - ratio)
     params["ramp_slope_v_per_s"] = ramp["ramp_slope"]
-    params |= power_good_trips(rows("pg_up.txt"), rows("pg_down.txt"), vdd)
-    if params["pg_rise_v"] < vdd:
-        delays = simulate(folder, "pgcomp_delay",
-                          pgcomp_delay_deck(header, netlist, vdd, params["pg_rise_v"], params["pg_fall_v"]),
-                          ["rise_delay", "fall_delay"])
-        params["pg_rise_delay_s"] = delays["rise_delay"]
-        params["pg_fall_delay_s"] = delays["fall_delay"]
-    else:
-        params["pg_rise_delay_s"] = params["pg_fall_delay_s"] = 0.0
-    params["bias_delay_s"] = bias["bias_delay"]
+    params["bias_delay_s"] = checked_time("the bias delay", bias["bias_delay"])
     params["vout_light_v"] = point["vout_light"]
     params["vout_full_v"] = point["vout_full"]
     return params

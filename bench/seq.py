@@ -65,7 +65,8 @@ def main():
 
     lint(folder)
 
-    parameters = model_parameters.extract(folder, header, netlist) | {"domain_f": model.DOMAIN_F}
+    cload = model.domain_capacitance(os.environ, model.STEP_DECK.read_text())
+    parameters = model_parameters.extract(folder, header, netlist) | {"domain_f": cload}
     plusargs = model_parameters.plusargs(parameters) + bench_arguments(os.environ)
     (folder / "plusargs.txt").write_text("\n".join(plusargs) + "\n")
     counts = {BENCHES[top]: simulate(folder, top, plusargs) for top in BENCHES}
@@ -74,4 +75,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        main()
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"seq: {error}")

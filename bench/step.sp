@@ -8,6 +8,8 @@ VDD vdd 0 {vdd}
 .include held.sp
 
 XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+* The rows set their own load. The model bench takes this default.
+.param cload=10p
 CDOM vout 0 {cload}
 ILOAD vout 0 pwl(0 0 15u 0 16u 0.5m 30u 0.5m 31u 0)
 

@@ -14,8 +14,9 @@ module ldo_model (
 );
 
     localparam real STEP = 1e-9;          // fixed time step, s
-    localparam real IBIAS_NOMINAL = 2e-6;
-    localparam real PULL_UP_S = 1e-3;     // PD pull-up on the pass gate
+    localparam real IBIAS_NOMINAL = 2e-6; // IBIAS of every block run that gives the parameters
+    localparam real BIAS_LIMIT = 1.5;     // highest bias level, in IBIAS_NOMINAL
+    localparam real PG_ENABLE = 0.5;      // bias level below which PG_RAW is held low
 
     // PARAMETERS
     // Taken from block simulations at one corner (bench/model_parameters.py), as plusargs.
@@ -24,7 +25,8 @@ module ldo_model (
     real ota_gm_s, ota_source_a, ota_sink_a, ota_output_s, ota_lag_s, ota_offset_v, gate_full_v;
     real copy_standing_a, a_gain_s_per_v, a_limit_a, b_gain_s_per_v, b_limit_a;
     real gate_down_lag_s, gate_up_lag_s, bleed_fall_lag_s, bleed_rise_lag_s;
-    real bleed_standing_a, bleed_limit_a, bleed_knee_v, vout_full_v;
+    real bleed_standing_a, bleed_limit_a, bleed_half_v, bleed_width_v, bleed_slope_per_v, vout_full_v;
+    real pull_up_s;
     real miller_f, gate_f, output_f, domain_f;
     real feedback_ratio, pg_ratio, divider_ohm;
     real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, pg_rise_delay_s, pg_fall_delay_s, vref_v, bias_delay_s;
@@ -60,7 +62,10 @@ module ldo_model (
         bleed_rise_lag_s      = parameter_value("bleed_rise_lag_s");
         bleed_standing_a      = parameter_value("bleed_standing_a");
         bleed_limit_a         = parameter_value("bleed_limit_a");
-        bleed_knee_v          = parameter_value("bleed_knee_v");
+        bleed_half_v          = parameter_value("bleed_half_v");
+        bleed_width_v         = parameter_value("bleed_width_v");
+        bleed_slope_per_v     = parameter_value("bleed_slope_per_v");
+        pull_up_s             = parameter_value("pull_up_s");
         vout_full_v           = parameter_value("vout_full_v");
         miller_f              = parameter_value("miller_f");
         gate_f                = parameter_value("gate_f");
@@ -115,9 +120,17 @@ module ldo_model (
         return 1.0 / (1.0 / (start * $exp((gain * x > 200.0) ? 200.0 : gain * x)) + 1.0 / limit);
     endfunction
 
-    // the bleed's diode from VOUT lets go below its knee; 1 at the regulated output
+    function automatic real logistic(input real x);
+        return (x < -200.0) ? 0.0 : 1.0 / (1.0 + $exp(-x));
+    endfunction
+
+    // The bleed's diode from VOUT turns it off below about a threshold, and its drain conductance
+    // tilts it above. The factor is 1 at the regulated output.
     function automatic real bleed_headroom(input real v);
-        return (1.0 - $exp(-((v > 0.0) ? v : 0.0) / bleed_knee_v)) / (1.0 - $exp(-vout_full_v / bleed_knee_v));
+        real tilt;
+        tilt = 1.0 + bleed_slope_per_v * (v - vout_full_v);
+        return logistic((v - bleed_half_v) / bleed_width_v) / logistic((vout_full_v - bleed_half_v) / bleed_width_v)
+               * ((tilt > 0.0) ? tilt : 0.0);
     endfunction
 
     function automatic real error_current(input real x);
@@ -158,7 +171,9 @@ module ldo_model (
         real gm, gds, j_gate, j_out, a11, a12, a21, a22, det, d_gate, d_out;
 
         // bias and soft-start
-        bias_target = (!pd && bias_en) ? ((ibias > 1.5 * IBIAS_NOMINAL) ? 1.5 : ibias / IBIAS_NOMINAL) : 0.0;
+        // The bias follows IBIAS in proportion, held at BIAS_LIMIT. That limit is assumed, not measured,
+        // and keeps the parameters taken at IBIAS_NOMINAL from being stretched further.
+        bias_target = (!pd && bias_en) ? ((ibias > BIAS_LIMIT * IBIAS_NOMINAL) ? BIAS_LIMIT : ibias / IBIAS_NOMINAL) : 0.0;
         if (bias_target == 0.0)
             bias = 0.0;
         else
@@ -192,13 +207,13 @@ module ldo_model (
         // node currents
         i_pass = pass_current(vdd - gate, vdd - vout);
         i_gate = ota_current - bias * ota_output_s * (gate - gate_full_v) + i_suppressor
-                 + pass_off * PULL_UP_S * (vdd - gate);
+                 + pass_off * pull_up_s * (vdd - gate);
         i_out  = i_pass - iload - vsense / divider_ohm - i_bleed;
 
         // linearly implicit step of the gate and output nodes, coupled by the Miller capacitor
         gm  = (pass_current(vdd - gate + 1e-4, vdd - vout) - i_pass) / 1e-4;
         gds = (pass_current(vdd - gate, vdd - vout + 1e-4) - i_pass) / 1e-4;
-        j_gate = bias * ota_output_s + pass_off * PULL_UP_S;
+        j_gate = bias * ota_output_s + pass_off * pull_up_s;
         j_out  = gds + 1.0 / divider_ohm;
         a11 = (gate_f + miller_f) / STEP + j_gate;
         a12 = -miller_f / STEP;
@@ -211,13 +226,14 @@ module ldo_model (
         vout += d_out;
 
         // power-good comparator on the divider tap, trips referred to the reference
-        // PG_RAW follows a decision that has lasted the comparator's response time.
+        // PG_RAW follows a decision that has lasted the comparator's response time. Below PG_ENABLE
+        // the PBIAS-gated pull-down of ldo_pgcomp holds it low. The level is assumed, not measured.
         tap = pg_ratio * vsense - vref;
         if (tap > pg_rise_v - vref_v)
             pg_decision = 1'b1;
         else if (tap < pg_fall_v - vref_v)
             pg_decision = 1'b0;
-        if (bias < 0.5) begin
+        if (bias < PG_ENABLE) begin
             pg_decision = 1'b0;
             pg_raw      = 1'b0;
             pg_waited   = 0.0;

@@ -156,11 +156,102 @@ def test_lag_of_a_single_pole():
     assert mp.lag(lead.real, lead.imag, frequency) == pytest.approx(-tau, rel=1e-6)
 
 
-def test_knee_of_the_bleed():
-    rows = [(0.01 * i, -20e-6 * (1 - math.exp(-0.01 * i / 0.3))) for i in range(120)]
-    assert mp.knee(rows, 20e-6) == pytest.approx(0.3, rel=0.01)
+BLEED = {"half": 0.42, "width": 0.037, "slope": 0.55}
+
+
+def bleed_rows(vout=0.9, standing=22e-6, vdd=1.2):
+    return [(0.005 * i, -mp.bleed_curve(0.005 * i, vout, standing, BLEED["half"], BLEED["width"], BLEED["slope"]))
+            for i in range(int(vdd / 0.005))]
+
+
+def test_bleed_fit_recovers_a_known_curve():
+    fit = mp.fit_bleed(bleed_rows(), 0.9, 22e-6)
+    assert fit["bleed_half_v"] == pytest.approx(BLEED["half"], abs=0.002)
+    assert fit["bleed_width_v"] == pytest.approx(BLEED["width"], rel=0.02)
+    assert fit["bleed_slope_per_v"] == pytest.approx(BLEED["slope"], rel=0.02)
+    assert fit["bleed_fit_rms"] < 0.01
+
+
+def test_bleed_curve_has_a_threshold_and_meets_the_standing_current():
+    at = {v: mp.bleed_curve(v, 0.9, 22e-6, BLEED["half"], BLEED["width"], BLEED["slope"]) for v in (0.0, 0.3, 0.9)}
+    assert at[0.9] == pytest.approx(22e-6)
+    assert at[0.3] == pytest.approx(22e-6 / (1 + math.exp(0.12 / 0.037)) * (1 - 0.6 * 0.55), rel=0.01)
+    assert at[0.0] < 1e-9
+
+
+def test_bleed_fit_refuses_a_curve_without_a_threshold():
     with pytest.raises(ValueError):
-        mp.knee([(0.0, 0.0), (1.0, -1e-6)], 20e-6)
+        mp.fit_bleed([(v, -current) for v, current in bleed_rows()], 0.9, 22e-6)
+    with pytest.raises(ValueError):
+        mp.fit_bleed(bleed_rows()[:150], 0.9, 22e-6)
+    with pytest.raises(ValueError):
+        mp.fit_bleed(bleed_rows(), 0.9, 0.0)
+    flat = [(0.005 * i, -22e-6) for i in range(240)]
+    with pytest.raises(ValueError):
+        mp.fit_bleed(flat, 0.9, 22e-6)
+
+
+def pull_up_rows(conductance, vdd=1.2):
+    """Gate current with PD high and with PD low: an OTA sink of 8 uA and a triode pull-up."""
+    gates = [vdd - 0.2 + 0.005 * i for i in range(41)]
+    off = [(vg, -8e-6) for vg in gates]
+    on = [(vg, -8e-6 + conductance * (vdd - vg) * (1 - (vdd - vg) / 1.7)) for vg in gates]
+    return on, off
+
+
+def test_pull_up_conductance_near_vdd():
+    on, off = pull_up_rows(2e-3)
+    assert mp.fit_pull_up(on, off, 1.2) == pytest.approx(2e-3 * (1 - 0.075 / 1.7), rel=0.01)
+
+
+def test_pull_up_with_the_wrong_sign_or_no_points_fails():
+    on, off = pull_up_rows(-2e-3)
+    with pytest.raises(ValueError):
+        mp.fit_pull_up(on, off, 1.2)
+    on, off = pull_up_rows(2e-3)
+    with pytest.raises(ValueError):
+        mp.fit_pull_up(on[:20], off, 1.2)
+
+
+# LAGS
+def first_order(tau, start=mp.SLOPE_START, end=mp.SLOPE_START + mp.LAG_RAMP, rest=1e-6, final=-5e-6, step=2e-9):
+    rows = []
+    for i in range(int(round(end / step)) + 1):
+        t = i * step
+        value = rest if t <= start else final + (rest - final) * math.exp(-(t - start) / tau)
+        rows.append([t, value, -value])
+    return rows
+
+
+def test_settling_time_of_a_first_order_step():
+    for tau in (20e-9, 150e-9, 400e-9):
+        rows = first_order(tau)
+        assert mp.settling_time(rows, 1, mp.SLOPE_START) == pytest.approx(tau, rel=0.015)
+        assert mp.settling_time(rows, 2, mp.SLOPE_START) == pytest.approx(tau, rel=0.015)
+
+
+def test_settling_time_refuses_a_record_that_has_not_settled():
+    with pytest.raises(ValueError):
+        mp.settling_time(first_order(400e-9, end=mp.SLOPE_START + 1e-6), 1, mp.SLOPE_START)
+
+
+def test_settling_time_refuses_garbled_or_missing_records():
+    with pytest.raises(ValueError):
+        mp.settling_time([[t * 2e-9, 1e-6] for t in range(1000)], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError):
+        mp.settling_time(first_order(100e-9)[150:], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError):
+        mp.settling_time(first_order(100e-9)[:105], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError):
+        mp.settling_time([], 1, mp.SLOPE_START)
+
+
+def test_lags_under_two_model_steps_fail():
+    assert mp.checked_time("lag", 2e-9) == 2e-9
+    assert mp.checked_time("lag", 215e-9) == 215e-9
+    for value in (-36e-9, 0.0, 1.5e-9, math.nan, math.inf):
+        with pytest.raises(ValueError):
+            mp.checked_time("lag", value)
 
 
 def test_interpolation_outside_the_sweep_fails():
@@ -190,12 +281,42 @@ def test_error_needs_a_positive_transistor_figure():
 
 
 def test_step_deck_keeps_the_bench_and_takes_the_corner():
-    deck = model.step_deck("* header\n.param vdd=1.2", "/run/cells.spice")
+    deck = model.step_deck("* header\n.param vdd=1.2", "/run/cells.spice", 1e-11)
     assert ".param vdd=1.2" in deck and ".include /run/cells.spice" in deck
     assert "ldo_core.spice" not in deck
     assert str(model.ROOT / "ip/ldo_top.spice") in deck
     assert str(model.ROOT / "bench/inputs.sp") in deck
     assert "ILOAD vout 0 pwl(0 0 15u 0 16u 0.5m 30u 0.5m 31u 0)" in deck
+    assert deck.rstrip().endswith(".param cload=1e-11\n.end")
+    assert deck.lower().count("\n.end\n") == 1
+
+
+# LOAD CAPACITANCE
+def test_spice_numbers_with_suffixes():
+    assert model.spice_number("10p") == pytest.approx(1e-11)
+    assert model.spice_number("1e-11") == pytest.approx(1e-11)
+    assert model.spice_number("2.2MEG") == pytest.approx(2.2e6)
+    assert model.spice_number("0.1u") == pytest.approx(1e-7)
+    for garbled in ("", "p", "ten", "10 p", "10q", "1e-11x"):
+        with pytest.raises(ValueError):
+            model.spice_number(garbled)
+
+
+def test_load_comes_from_the_row_or_the_step_deck():
+    deck = model.STEP_DECK.read_text()
+    assert model.domain_capacitance({}, deck) == pytest.approx(1e-11)
+    assert model.domain_capacitance({"SIGNOFF_CLOAD": "1e-10"}, deck) == pytest.approx(1e-10)
+    assert model.domain_capacitance({"SIGNOFF_CLOAD": "4p"}, "") == pytest.approx(4e-12)
+
+
+def test_a_missing_or_garbled_load_fails():
+    with pytest.raises(ValueError):
+        model.domain_capacitance({}, "CDOM vout 0 {cload}\n")
+    with pytest.raises(ValueError):
+        model.domain_capacitance({}, ".param cload=10p\n.param cload=20p\n")
+    for value in ("", "-1e-11", "0", "1", "ten"):
+        with pytest.raises(ValueError):
+            model.domain_capacitance({"SIGNOFF_CLOAD": value}, ".param cload=10p\n")
 
 
 # POWER-GOOD TRIPS
@@ -213,9 +334,14 @@ def test_trips_are_read_in_each_direction():
     assert mp.crossing([(0.0, 1.0), (1.0, 0.0)], 0.25) == pytest.approx(0.75)
 
 
-def test_a_comparator_that_never_rises_keeps_the_tap_below_its_trips():
+def test_a_comparator_that_never_switches_fails():
     up, down = comparator(9.0, 9.0)
-    assert mp.power_good_trips(up, down, 1.2) == {"pg_rise_v": 1.2, "pg_fall_v": 1.2}
+    with pytest.raises(ValueError, match="does not switch"):
+        mp.power_good_trips(up, down, 1.2)
+    up, _ = comparator(0.2505, 0.2235)
+    _, down = comparator(0.2505, 0.0)
+    with pytest.raises(ValueError, match="does not fall"):
+        mp.power_good_trips(up, down, 1.2)
 
 
 def test_a_comparator_high_at_the_start_fails():
