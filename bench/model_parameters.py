@@ -491,6 +491,9 @@ def settling_time(rows, column, start):
     change = final - rest
     if abs(change) < 1e-12:
         raise ValueError("the current does not move with the slope")
+    peak = max((row[column] - rest) / change for row in after)
+    if peak > 1 + SETTLED:
+        raise ValueError(f"the current peaks at {peak:.3g} times its final change, so it is no first-order lag")
     tail = [row for row in after if row[0] >= rows[-1][0] - 0.2 * (rows[-1][0] - start)]
     if max(abs(row[column] - final) for row in tail) > SETTLED * abs(change):
         raise ValueError(f"the current is still moving at the end of the record ({rows[-1][0]:.3g} s)")
@@ -585,7 +588,10 @@ def extract(folder, header, netlist):
     up = read_table(folder / "lag_up.txt", 2)
     for name, record, column in (("gate_down_lag_s", down, 1), ("gate_up_lag_s", up, 1),
                                  ("bleed_fall_lag_s", down, 2), ("bleed_rise_lag_s", up, 2)):
-        params[name] = checked_time(name, settling_time(record, column, SLOPE_START))
+        try:
+            params[name] = checked_time(name, settling_time(record, column, SLOPE_START))
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
 
     slopes, gate_change, bleed_change = [], [], []
     for index, magnitude in enumerate(SLOPES):

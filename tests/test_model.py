@@ -235,6 +235,15 @@ def test_settling_time_refuses_a_record_that_has_not_settled():
         mp.settling_time(first_order(400e-9, end=mp.SLOPE_START + 1e-6), 1, mp.SLOPE_START)
 
 
+def test_settling_time_refuses_a_response_that_peaks():
+    rows = first_order(100e-9)
+    for row in rows:
+        if row[0] > mp.SLOPE_START:
+            row[1] += -12e-6 * math.exp(-(row[0] - mp.SLOPE_START) / 600e-9) * (1 - math.exp(-(row[0] - mp.SLOPE_START) / 50e-9))
+    with pytest.raises(ValueError, match="peaks"):
+        mp.settling_time(rows, 1, mp.SLOPE_START)
+
+
 def test_settling_time_refuses_garbled_or_missing_records():
     with pytest.raises(ValueError):
         mp.settling_time([[t * 2e-9, 1e-6] for t in range(1000)], 1, mp.SLOPE_START)
