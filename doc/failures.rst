@@ -233,3 +233,30 @@ ff_1p32V_105C, so the bench gave no figure there and the faults check failed in 
 testbench now prints ``pg_seen`` (0 or 1) and the time only when PG rose. In the CI run of
 f5e772d the model bench under the fault gives ``pg_seen = 0`` at ff_1p32V_105C and 68.9 mV of model
 undershoot at ss_1p08V_105C, which the own 60 mV row catches.
+
+Model bench passed with no power good
+-------------------------------------
+When the power-good comparator did not switch in its sweep, the extraction gave it trips at VDD and
+no delay, and the model bench exited normally with ``pg_seen = 0``, a figure that no row judged. The
+extraction now stops with a message when the comparator does not rise or does not fall in its sweep,
+and the own row ``model_pg_seen`` holds ``pg_seen`` to 1 at every corner.
+
+Under the planted bias fault the comparator's output stays below 0.1 mV as VPG rises to 0.4 V at
+ff_1p32V_105C. At ss_1p08V_105C the pass-gate current under a falling output slope peaks at 2.6 times
+its final change and decays over about 1 us, which no first-order lag describes. The model bench now stops at both corners
+(``signoff sim signoff/ldo.toml model --corner ss_1p08V_105C,ff_1p32V_105C -j 2`` in a patched copy),
+and signoff reads every model row as an error there, which the faults check does not count as a
+catch. The fault is now aimed at the transistor ``overshoot`` row, since the step bench holds the
+sequencer's outputs and needs no power good. It misses that row at ss_1p08V_105C with 78.3 mV
+against 60 mV.
+
+Model bleed drew current from 0 V
+---------------------------------
+The model scaled the standing bleed by 1 - exp(-VOUT/knee), which is already half its value at
+0.3 V, so the model bled 12.1 uA there against 0.5 uA in the transistors' drain sweep (tt_1p20V_27C).
+The bleed's diode from VOUT keeps it off below a threshold. The model now takes a logistic turn-on
+times a linear drain conductance, fitted by ratio to the whole sweep and equal to the standing bleed
+at the regulated output. At 0.3 V it reads 0.48, 0.005, 0.56 and 6.8 uA against 0.50, 0.003, 0.62
+and 6.3 uA at tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_105C and ff_1p32V_105C, and it is unchanged at
+0.9 V. The model's undershoot error over the four corners moved from 1.4 to 13.7 % to 1.3 to 14.2 %
+(``signoff sim signoff/ldo.toml model``, core extracted).
