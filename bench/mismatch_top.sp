@@ -1,5 +1,4 @@
 * Operating point of the macro with the sequencer outputs held, for the mismatch command
-.include ../ip/ldo_top.spice
 
 VDD vdd 0 {vdd}
 VREFS vrefs 0 {vref}

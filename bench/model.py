@@ -49,8 +49,7 @@ def step_deck(header, netlist, cload):
             continue
         include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
         if include and include.group(1).startswith("../ip/"):
-            if include.group(1) != "../ip/ldo_top.spice":
-                continue
+            continue
         if include:
             line = f".include {(ROOT / 'bench' / include.group(1)).resolve()}"
         lines.append(line)

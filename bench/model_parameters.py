@@ -251,12 +251,11 @@ print rise_delay fall_delay
 """
 
 
-def bias_deck(header, netlist, top, vdd):
+def bias_deck(header, netlist, vdd):
     """Bias enabled at 1 us in the whole macro, so that PBIAS carries every gate on it."""
     return f"""* model parameters: bias start-up
 {header}
 .include {netlist}
-.include {top}
 VDD vdd 0 {{vdd}}
 VREFS vref 0 {{vref}}
 IBIAS vdd ibias 2u
@@ -572,8 +571,7 @@ def extract(folder, header, netlist):
                     ["sense_current", "gate_rest", "bleed_rest"] + slope_names + admittances)
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
     ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
-    top = Path(__file__).resolve().parent.parent / "ip/ldo_top.spice"
-    bias = simulate(folder, "bias", bias_deck(header, netlist, top, vdd), ["bias_delay"])
+    bias = simulate(folder, "bias", bias_deck(header, netlist, vdd), ["bias_delay"])
 
     params |= fit_pass(rows("pass_gate.txt"), rows("pass_drain.txt"), rows("bleed_drain.txt"), vdd,
                        point["vout_full"], point["gate_full"], thermal)

@@ -292,8 +292,7 @@ def test_error_needs_a_positive_transistor_figure():
 def test_step_deck_keeps_the_bench_and_takes_the_corner():
     deck = model.step_deck("* header\n.param vdd=1.2", "/run/cells.spice", 1e-11)
     assert ".param vdd=1.2" in deck and ".include /run/cells.spice" in deck
-    assert "ldo_core.spice" not in deck
-    assert str(model.ROOT / "ip/ldo_top.spice") in deck
+    assert "ldo_core.spice" not in deck and "ldo_top.spice" not in deck
     assert str(model.ROOT / "bench/inputs.sp") in deck
     assert "ILOAD vout 0 pwl(0 0 15u 0 16u 0.5m 30u 0.5m 31u 0)" in deck
     assert deck.rstrip().endswith(".param cload=1e-11\n.end")
