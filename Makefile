@@ -110,17 +110,18 @@ bleed: netlists
 # BENCH CPU TIME
 # CPU seconds of one signoff sim of each bench at one corner (mismatch: two samples), children included.
 BENCH_CORNERS := dc:$(TYPICAL) step:$(TYPICAL) loop:$(TYPICAL) psrr:$(TYPICAL) iq:$(TYPICAL) \
-    wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C mismatch:ss_1p08V_m40C model:$(TYPICAL) seq:$(TYPICAL) \
-    flow:$(TYPICAL)
+    wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C kick:$(TYPICAL) mismatch:ss_1p08V_m40C model:$(TYPICAL) \
+    seq:$(TYPICAL) flow:$(TYPICAL) macro:$(TYPICAL)
 bench-times: all
 	@for entry in $(BENCH_CORNERS); do \
 	    bench=$${entry%%:*}; corner=$${entry#*:}; \
 	    extra=$$( [ $$bench = mismatch ] && echo "--samples 2" ); \
+	    config=$$( [ $$bench = macro ] && echo signoff/ldo_top.toml || echo $(CONFIG) ); \
 	    $(PYTHON) -c 'import resource, subprocess, sys; \
 	        subprocess.run(sys.argv[1:], stdout=subprocess.DEVNULL, check=True); \
 	        usage = resource.getrusage(resource.RUSAGE_CHILDREN); \
 	        print(f"{sys.argv[4]:10s} {sys.argv[6]:16s} {usage.ru_utime + usage.ru_stime:8.1f} s")' \
-	        signoff sim $(CONFIG) $$bench --corner $$corner $$extra; \
+	        signoff sim $$config $$bench --corner $$corner $$extra; \
 	done
 
 # RANGE CROSSINGS

@@ -24,16 +24,16 @@ DPI = 100
 # RUN FOLDERS
 
 def netlist_words(runs):
-    """What the run simulated for the core, from the netlists that signoff wrote beside the runs."""
+    """What the run simulated for the macro, from the netlists that signoff wrote beside the runs."""
     folder = Path(runs) / "netlists"
-    extracted, schematic = folder / "ldo_core.spice", folder / "ldo_core.schematic.spice"
+    extracted, schematic = folder / "ldo_top.spice", folder / "ldo_top.schematic.spice"
     if extracted.exists():
         if "extracted" not in extracted.read_text().split("\n", 1)[0]:
             raise ValueError(f"{extracted}: not an extraction")
-        return "core extracted"
+        return "macro extracted"
     if schematic.exists():
         return "schematic"
-    raise FileNotFoundError(f"{folder}: no netlist of ldo_core")
+    raise FileNotFoundError(f"{folder}: no netlist of ldo_top")
 
 
 def parameters(name, corner):

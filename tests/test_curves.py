@@ -87,13 +87,13 @@ def test_figure_printed_twice_fails(tmp_path):
 
 
 def test_netlist_words(tmp_path):
-    assert curves.netlist_words(RUN) == "core extracted"
+    assert curves.netlist_words(RUN) == "macro extracted"
     (tmp_path / "netlists").mkdir()
     with pytest.raises(FileNotFoundError):
         curves.netlist_words(tmp_path)
-    (tmp_path / "netlists" / "ldo_core.schematic.spice").write_text(".subckt ldo_core VDD\n.ends\n")
+    (tmp_path / "netlists" / "ldo_top.schematic.spice").write_text(".subckt ldo_top VDD\n.ends\n")
     assert curves.netlist_words(tmp_path) == "schematic"
-    (tmp_path / "netlists" / "ldo_core.spice").write_text(".subckt ldo_core VDD\n.ends\n")
+    (tmp_path / "netlists" / "ldo_top.spice").write_text(".subckt ldo_top VDD\n.ends\n")
     with pytest.raises(ValueError):
         curves.netlist_words(tmp_path)
 

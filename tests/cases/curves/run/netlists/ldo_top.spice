@@ -1,0 +1,3 @@
+* ldo_top, extracted by Magic
+.subckt ldo_top VDD VSS VOUT
+.ends
