@@ -3,6 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ldo.toml
+COMMIT = $(shell git rev-parse --short HEAD)
 TYPICAL := tt_1p20V_27C
 
 include mk/logic.mk
@@ -142,7 +143,7 @@ crossings: all
 	    run=$(CROSSINGS_OUT)/$$0.$$1; \
 	    /usr/bin/time -f "%U %S" -o $$run.cpu signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --out $$run \
 	        > $$run.log 2>&1; echo $$? > $$run.rc; echo "$$0 $$1: exit $$(cat $$run.rc)"'
-	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
+	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst $(COMMIT)
 
 # EXTRA MISMATCH
 # The CI mismatch command with 200 samples at the typical and the fast corner. Two processes keep the
@@ -155,4 +156,4 @@ mismatch-extra: all
 	rm -rf $(MISMATCH_OUT) && mkdir -p $(MISMATCH_OUT)
 	-/usr/bin/time -f "%U %S" -o $(MISMATCH_OUT).cpu \
 	    signoff sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
-	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu doc/mismatch.rst
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu doc/mismatch.rst $(COMMIT)

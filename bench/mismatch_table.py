@@ -78,7 +78,7 @@ def seed_words(seeds):
     return "seeds " + ", ".join(map(str, seeds))
 
 
-def document(results, count, cpu_seconds):
+def document(results, count, cpu_seconds, commit):
     corners = list(results)
     seeds = {seed_words(result[2]) for result in results.values()}
     lines = [
@@ -95,8 +95,8 @@ def document(results, count, cpu_seconds):
             f"Sample n takes seed n at every corner ({'; '.join(sorted(seeds))}). The binding mismatch rows "
             "stand at ss_1p08V_m40C and run in CI. These corners are outside CI, and the specification's "
             f"{ERROR_LIMIT_MV} mV bound is quoted for comparison. Every figure on this page is from "
-            "``make mismatch-extra``, with the core from its extraction (capacitance only) and the other "
-            "blocks from their schematics."),
+            f"``make mismatch-extra`` on commit {commit}, with the drawn macro (``ldo_top``) from its flat "
+            "extraction, capacitance only."),
         "",
         "Output error",
         "------------",
@@ -152,13 +152,13 @@ def document(results, count, cpu_seconds):
 
 
 def main(arguments):
-    if len(arguments) != 5:
-        raise SystemExit("usage: mismatch_table.py RUNS CORNERS SAMPLES CPU_FILE OUTPUT")
-    runs, corners, count, cpu_file, output = arguments
+    if len(arguments) != 6:
+        raise SystemExit("usage: mismatch_table.py RUNS CORNERS SAMPLES CPU_FILE OUTPUT COMMIT")
+    runs, corners, count, cpu_file, output, commit = arguments
     count = int(count)
     results = {corner: read_corner(Path(runs), corner, count) for corner in corners.split(",")}
     cpu_seconds = sum(map(float, Path(cpu_file).read_text().split()[-2:]))
-    Path(output).write_text(document(results, count, cpu_seconds))
+    Path(output).write_text(document(results, count, cpu_seconds, commit))
 
 
 if __name__ == "__main__":

@@ -131,7 +131,7 @@ def limit(row):
     return f"at least {row['min']}{unit}" if "min" in row else f"at most {row['max']}{unit}"
 
 
-def document(config, figures, misses, failures, cpu):
+def document(config, figures, misses, failures, cpu, commit):
     corners = config["corner"]
     rows_by_name = {row["name"]: row for row in config.get("spec", [])}
     missed_rows = {(bench, corner, rows_by_name[name]["figure"].split(".")[1])
@@ -145,10 +145,10 @@ def document(config, figures, misses, failures, cpu):
         paragraph(
             "The regulator and its bias, power-good and soft-start blocks were simulated once at each "
             "crossing of process, supply, temperature and passives below, outside CI. Every figure on this "
-            "page was written by ``make crossings`` through ``signoff sim`` on ``crossings/ldo.toml``, with "
-            "the core (OTA, suppressor, divider and pass device) from its extraction, capacitance only, and "
-            "the other blocks from their schematics. A figure marked missed fails a row of that "
-            "configuration, and a run "
+            f"page was written by ``make crossings`` on commit {commit} through ``signoff sim`` on "
+            "``crossings/ldo.toml``, with the drawn macro (``ldo_top``) from its flat extraction, "
+            "capacitance only, and each block bench on its block's cell of the same layout, extracted alone. "
+            "A figure marked missed fails a row of that configuration, and a run "
             "that gave no figure is listed under Misses with the reason that signoff printed."),
         "",
         "Corners",
@@ -203,14 +203,14 @@ def document(config, figures, misses, failures, cpu):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        raise SystemExit("usage: table.py CONFIG RUNS OUTPUT")
-    config_path, folder, output = arguments
+    if len(arguments) != 4:
+        raise SystemExit("usage: table.py CONFIG RUNS OUTPUT COMMIT")
+    config_path, folder, output, commit = arguments
     config = tomllib.loads(Path(config_path).read_text())
     benches = list(dict.fromkeys(bench for columns in TABLES.values() for bench, *_ in columns))
     corners = [corner["name"] for corner in config["corner"]]
     figures, misses, failures, cpu = read_runs(Path(folder), benches, corners)
-    Path(output).write_text(document(config, figures, misses, failures, cpu))
+    Path(output).write_text(document(config, figures, misses, failures, cpu, commit))
 
 
 if __name__ == "__main__":

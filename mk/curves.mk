@@ -9,7 +9,8 @@ CURVES_MISMATCH_CORNER  := ss_1p08V_m40C
 CURVES_MISMATCH_SAMPLES := 200
 CURVES_MISMATCH_RUN     ?=   # a signoff run or sim folder with these samples, in place of the own run
 CURVES_LOOP_AT := --at iload=0,5e-4 --at cload=1e-11
-CURVES_COMMIT  = $(shell git describe --always --dirty)
+# The curves themselves and the documents are left out of the dirty test, since make curves writes them.
+CURVES_COMMIT  = $(shell git describe --always)$(shell git diff --quiet HEAD -- . ':!doc' || echo -dirty)
 
 # bench, configuration, further arguments of signoff sim
 curves_sim = mkdir -p $(CURVES_OUT) $(CURVES_DOC) && \
