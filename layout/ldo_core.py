@@ -1,11 +1,20 @@
 #!/usr/bin/env python3
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python"), str(ROOT / "ip")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+# and deletes them, so two layout scripts at once (parallel fault builds) would race. Each process
+# gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ldo_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
