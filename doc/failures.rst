@@ -247,8 +247,11 @@ its final change and decays over about 1 us, which no first-order lag describes.
 (``signoff sim signoff/ldo.toml model --corner ss_1p08V_105C,ff_1p32V_105C -j 2`` in a patched copy),
 and signoff reads every model row as an error there, which the faults check does not count as a
 catch. The fault is now aimed at the transistor ``overshoot`` row, since the step bench holds the
-sequencer's outputs and needs no power good. It misses that row at ss_1p08V_105C with 78.3 mV
-against 60 mV.
+sequencer's outputs and needs no power good. With the macro drawn it misses that row at
+ss_1p08V_105C with 72.9 mV against 60 mV (``signoff sim signoff/ldo.toml step`` at the four corners
+in a patched copy, circuits of commit 9b48033). A slip in the power-good tap of the divider
+(``power_good_tap_low``) now moves a figure of the model instead: the model's power good never comes
+at any corner, and ``model_pg_seen`` reads 0.
 
 Model bleed drew current from 0 V
 ---------------------------------
@@ -260,3 +263,51 @@ at the regulated output. At 0.3 V it reads 0.48, 0.005, 0.56 and 6.8 uA against 
 and 6.3 uA at tt_1p20V_27C, ss_1p08V_m40C, ss_1p08V_105C and ff_1p32V_105C, and it is unchanged at
 0.9 V. The model's undershoot error over the four corners moved from 1.4 to 13.7 % to 1.3 to 14.2 %
 (``signoff sim signoff/ldo.toml model``, core extracted).
+
+Overshoot on a load release above the 45 mV aim
+-----------------------------------------------
+With the core extracted the overshoot reached 54.7 mV at ss_1p08V_105C, and 30 mismatch samples of
+the step there spread to 57.9 mV. We aimed at 45 mV at every corner with at least 55 degrees of phase
+margin and no more quiescent current. A larger output capacitor showed where the overshoot comes
+from: 400 and 800 um2 of gate capacitance at VOUT in place of 100 um2 moved it from 53.3 mV to 53.1
+and 52.8 mV (schematic, ``step`` at ss_1p08V_105C). After a 1 us release the pass gate has to ramp up
+by about 0.17 V, and the OTA, integrating into C_M, needs an error of C_M (dV/dt) / (beta gm) at its
+input to do so. The overshoot follows C_M over gm and the gate's swing, not the output capacitance.
+
+Attempts, each with the step at ss_1p08V_105C and the least phase margin over the loop bench's 32
+points at the four corners (ss_1p08V_m40C, 100 pF, 0.1 mA in every case):
+
+1. C_M from 3.75 to 3.0 pF: 48.1 mV and 56.7 degrees on the schematic, against 53.3 mV and 67.7
+   degrees before. The extraction had cost 7 degrees, so this would have ended near 50 degrees.
+   Not kept.
+2. Input pair from 20u/2u to 40u/1u a side (the same area, so the same offset, and gm/Id up from 16
+   to 22 at 105 C), with twelve pass units in place of eight, which lowers the gate's swing: 45.4 mV
+   and 62.5 degrees on the schematic, then 46.2 mV and 53.5 degrees with the core extracted. Not kept
+   as it stood, since the margin fell below 55 degrees.
+3. The same with C_M at 4.06 pF (52 um square): 48.0 mV and 57.7 degrees with the core extracted.
+   Kept, with the pull-up mirror doubled to 32u for the saturation margin at ff (48.1 mV and 58.3
+   degrees, ``signoff sim signoff/ldo.toml step`` and ``loop`` at the four corners on commit 1e9080d).
+
+Sixteen pass units gave 44.0 mV against 44.8 mV for twelve on the schematic, for a third more pass
+area and leakage, and were not kept. The worst overshoot is now 48.1 mV on the extracted macro
+(down from 54.7 mV), which misses the 45 mV aim by about 3 mV and keeps 11.9 mV to the
+specification's 60 mV. The quiescent current at ff_1p32V_105C reads 58.3 uA as before (``iq`` at
+ff_1p32V_105C on commit 8462da7, macro extracted).
+
+Mismatch sample 44 stopped in the power-good sweep
+--------------------------------------------------
+With the whole macro extracted, the CI mismatch command failed on one of 200 samples at
+ss_1p08V_m40C (seed 44, ``make curves`` on commit c1dcbcb): the DC sweep of VSENSE stopped at 0.84 V,
+the comparator's switching point, with the time step collapsed at node vref. The same deck ran
+through with a gmin of 1e-15 S, as the iq deck did before, and gave trips of 0.8398 and 0.7428 V. The
+trips deck of ``bench/mismatch.py`` now sets that gmin, and the first 45 samples at that corner then
+ran through (``signoff sim signoff/ldo.toml mismatch --corner ss_1p08V_m40C --samples 45``).
+
+Parallel fault builds raced in the kit's PCell library
+------------------------------------------------------
+The first CI run of the drawn macro (commit 11387d1) failed in the faults check: the build of
+``power_good_tap_low`` stopped while loading the kit's PCell library, with
+``/tmp/via_stack_code_pre.py`` missing. The library writes its preprocessed modules to fixed names in
+the temporary folder and deletes them after loading, and the fault builds, which draw both GDS files,
+ran side by side. Each layout script now points the temporary folder at one of its own before it
+loads the library, and eight scripts started at once all finished.

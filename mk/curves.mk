@@ -49,7 +49,7 @@ curves-wake: all
 	$(call curves_sim,wake,$(CONFIG),--corner $(CURVES_CORNERS))
 	$(call curves_plot,wake,$(CURVES_OUT)/wake,$(CURVES_CORNERS),signoff sim $(CONFIG) wake)
 
-# 200 samples take about 13 CPU seconds each, some 22 minutes on two cores.
+# 200 samples take about 15 CPU seconds each, some 26 minutes on two cores.
 curves-mismatch: all
 ifeq ($(strip $(CURVES_MISMATCH_RUN)),)
 	$(call curves_sim,mismatch,$(CONFIG),--corner $(CURVES_MISMATCH_CORNER) --samples $(CURVES_MISMATCH_SAMPLES))
