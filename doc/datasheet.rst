@@ -25,12 +25,18 @@ Block diagram
    ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
    ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
 
-The OTA, the suppressor, the divider and the pass device form the drawn core (``ldo_core``, 26284 um2).
-The bias, soft-start, power-good comparator and output capacitor are schematic blocks, and the
-sequencer is synthesised to the kit's standard cells.
+The analog macro ``ldo_top`` is drawn whole, 240.25 by 227.11 um (54563 um2): the core (``ldo_core``:
+OTA, suppressor, divider and pass device) and the bias, soft-start, power-good comparator and output
+capacitor, each a named cell of one GDS, with the top wiring. Its LEF is ``lef/ldo_top.lef``. The
+sequencer ``ldo_seq`` is synthesised to the kit's standard cells and placed beside the macro by the
+chip. When PASS_OFF is high (power-down and the bias wait), the pass gate is held at VDD and VOUT is
+pulled to VSS.
 
 Pins
 ----
+
+Every pin of ``ldo_top`` lies on Metal4 at the macro's bottom edge (positions in the README and the
+LEF). BIAS_EN, SS_RELEASE and PG_RAW connect to ``ldo_seq``, and PD goes to both.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +46,13 @@ Pins
      - Description
    * - VDD
      - supply
-     - 1.08 to 1.32 V, also the sequencer's supply
+     - 1.08 to 1.32 V, also the sequencer's supply; 3 um strap
    * - VSS
      - ground
-     -
+     - 3 um strap
    * - VOUT
      - output
-     - 0.9 V, 0 to 0.5 mA
+     - 0.9 V, 0 to 0.5 mA; 3 um strap
    * - VSENSE
      - input
      - output sense, tied to VOUT at the load
@@ -59,12 +65,14 @@ Pins
    * - PD
      - input
      - power-down, active high, asynchronous, VDD logic
-   * - CLK
+   * - BIAS_EN, SS_RELEASE
      - input
-     - 10 MHz, VDD logic
-   * - PG
+     - from ``ldo_seq``
+   * - PG_RAW
      - output
-     - power good, VDD logic
+     - power-good comparator, to ``ldo_seq``
+
+``ldo_seq`` takes CLK (10 MHz, VDD logic), PD and PG_RAW, and gives PG (power good, VDD logic).
 
 Operating conditions
 --------------------
@@ -94,9 +102,12 @@ Electrical characteristics
 
 The figures below are the least, typical (tt_1p20V_27C) and greatest over the specification's four
 corners: tt_1p20V_27C, ss_1p08V_m40C (wcs passives), ss_1p08V_105C and ff_1p32V_105C (bcs passives).
-A row that the specification gives at one corner has only that value. "Extracted" means the core
-simulated from its extraction (capacitance only) with the other blocks as schematics, as in every
-bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figures are from ``.ci/run`` on a clean clone of commit 2876ade.
+A row that the specification gives at one corner has only that value, and the power-good trips are
+taken over the nine crossings of ``make crossings``, with tt_1p20V_27C as typical. "Extracted" means
+the whole analog macro simulated from its one flat extraction (capacitance only), top wiring included,
+as in every bench of ``signoff/ldo.toml``. The sequencer runs as RTL in d_cosim, or as the kit's cells
+in SPICE in the iq and pd decks. Unless the last column says otherwise, the figures are from
+``.ci/run`` on a clean clone of commit 66569ef.
 
 .. list-table::
    :header-rows: 1
@@ -110,85 +121,92 @@ bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figure
      - Netlist, run
    * - Output voltage
      - VDD 1.08 V, 0.5 mA
-     - 0.8984
-     - 0.8990
-     - 0.9001
+     - 0.8985
+     - 0.8989
+     - 0.8996
      - V
      - extracted, ``dc``
    * - Output voltage
      - VDD 1.08 V, no load
-     - 0.9041
-     - 0.9059
-     - 0.9090
+     - 0.9022
+     - 0.9035
+     - 0.9055
      - V
+     - extracted, ``dc``
+   * - Load regulation
+     - VDD 1.08 V, no load to 0.5 mA
+     - 7.1
+     - 9.1
+     - 13.8
+     - mV/mA
      - extracted, ``dc``
    * - Untrimmed output error, 3 sigma of 200 samples
      - ss_1p08V_m40C, 0.5 mA
-     - -12.3
+     - -9.7
      -
-     - 11.7
+     - 10.0
      - mV
      - extracted, ``mismatch``
    * - Undershoot
      - 0 to 0.5 mA in 1 us, 10 pF
-     - 17.6
-     - 21.5
-     - 32.1
+     - 14.8
+     - 19.3
+     - 31.8
      - mV
      - extracted, ``step``
    * - Overshoot
      - 0.5 mA to 0 in 1 us, 10 pF
-     - 30.5
-     - 37.2
-     - 54.7
+     - 25.4
+     - 32.3
+     - 48.1
      - mV
      - extracted, ``step``
    * - Line transient, rising supply
      - 1.08 to 1.32 V in 1 us, 0.5 mA, 10 pF
-     - 51.0
-     - 56.2
-     - 60.4
+     - 37.7
+     - 44.6
+     - 50.4
      - mV
-     - extracted, ``make curves`` on commit 9d95e06
+     - extracted, ``make curves`` on commit c1dcbcb
    * - Line transient, falling supply
      - 1.32 to 1.08 V in 1 us, 0.5 mA, 10 pF
-     - -69.7
-     - -68.3
-     - -67.1
+     - -62.1
+     - -59.6
+     - -57.8
      - mV
-     - extracted, ``make curves`` on commit 9d95e06
+     - extracted, ``make curves`` on commit c1dcbcb
    * - Line regulation, settled
      - 1.08 to 1.32 V, 0.5 mA
-     - 1.46
-     - 1.46
-     - 1.66
+     - 0.99
+     - 1.04
+     - 1.21
      - mV
-     - extracted, ``make curves`` on commit 9d95e06
+     - extracted, ``make curves`` on commit c1dcbcb
    * - Phase margin, least over every 0 dB crossing
      - 0, 10 uA, 0.1 mA, 0.5 mA; 10 and 100 pF
-     - 60.6
-     - 68.6
-     - 116.2
+     - 58.3
+     - 67.0
+     - 116.5
      - deg
      - extracted, ``loop``
    * - Gain margin
      - same
-     - 15.3
      - 15.6
-     - 34.4
+     - 15.9
+     - 35.3
      - dB
      - extracted, ``loop``
    * - PSRR
      - 10 kHz, 0.5 mA
-     - 32.7
-     - 33.5
-     - 33.9
+     - 35.1
+     - 36.0
+     - 36.0
      - dB
      - extracted, ``psrr``
    * - Quiescent current
      - tt_1p20V_27C, no load, clock running
      -
-     - 51.8
+     - 52.2
      -
      - uA
      - extracted, ``iq``
@@ -196,42 +214,49 @@ bench of ``signoff/ldo.toml``. Unless the last column says otherwise, the figure
      - ff_1p32V_105C, clock running
      -
      -
-     - 1.39
+     - 1.57
      - uA
      - extracted, ``pd``
+   * - Highest output after PD rises
+     - no load, 10 pF
+     - 0.902
+     - 0.904
+     - 0.906
+     - V
+     - extracted, ``kick``
    * - PD falling to PG rising
      - 0.5 mA (1.8 kOhm), 10 pF
-     - 4.50
-     - 5.30
-     - 5.40
+     - 4.20
+     - 4.20
+     - 5.00
      - us
      - extracted, ``wake``
    * - Output error at and after PG
      - against the settled output
-     - 0.20
-     - 0.20
-     - 0.46
+     - 0.10
+     - 0.47
+     - 0.55
      - %
      - extracted, ``wake``
    * - Power-good rising trip, at VOUT
-     -
+     - nine crossings
      - 0.843
      - 0.845
-     - 0.846
+     - 0.848
      - V
-     - schematic comparator, extracted divider, ``model``
+     - extracted, ``make crossings`` on commit c1dcbcb
    * - Power-good falling trip, at VOUT
-     -
-     - 0.747
+     - nine crossings
+     - 0.743
      - 0.753
-     - 0.762
+     - 0.765
      - V
-     - schematic comparator, extracted divider, ``model``
+     - extracted, ``make crossings`` on commit c1dcbcb
    * - Model undershoot against the transistors
      - as the undershoot row
-     - 1.4
-     - 6.9
-     - 13.7
+     - 1.8
+     - 1.8
+     - 15.4
      - %
      - model against extracted, ``model``
 
@@ -246,9 +271,9 @@ Sequencer
 PD is synchronised in two clocks, which set BIAS_EN. SS_RELEASE follows 8 clocks later, and PG after
 PG_RAW has been high for 16 clocks. PG falls after PG_RAW has been low for 8 clocks. PD clears every
 output at once, without a clock. In the testbench around the model at tt_1p20V_27C, BIAS_EN rises 2
-clocks after PD falls, SS_RELEASE at 10 and PG at 48 (``seq`` bench in the same CI run, model). On the transistors with
-the sequencer in d_cosim, PG comes 5.30 us (53 clocks) after PD falls at the same corner (``wake``
-bench, extracted).
+clocks after PD falls, SS_RELEASE at 10 and PG at 45 (``seq`` bench in the same CI run, model). On
+the transistors with the sequencer in d_cosim, PG comes 4.20 us (42 clocks) after PD falls at the
+same corner (``wake`` bench, extracted).
 
 The stock OpenROAD flow places and routes the sequencer in 51.84 x 49.14 um with 49 cells and fill
 (``flow`` bench in the same CI run, routed layout). Timing is checked with one corner's Liberty loaded at a time and a 5 % derate on
@@ -269,8 +294,9 @@ cell and net delays.
 Main curves
 -----------
 
-Every curve is written by ``make curves`` from its own ``signoff sim`` runs, with the core
-extracted, and names its commit at the foot. The curves here are from commit 9d95e06.
+Every curve is written by ``make curves`` from its own ``signoff sim`` runs, with the macro
+extracted, and names its commit at the foot. The curves here are from commit c1dcbcb, except the
+mismatch histogram, which plots the 200 samples of the CI run of commit 66569ef.
 
 .. figure:: curves/step.png
 
@@ -297,9 +323,10 @@ extracted, and names its commit at the foot. The curves here are from commit 9d9
 
    Untrimmed output error of 200 mismatch samples at ss_1p08V_m40C.
 
-.. figure:: layout.png
+.. figure:: macro.png
 
-   The drawn core, from ``layout/ldo_core.py``.
+   The drawn macro, from ``layout/ldo_top.py``: the small blocks in a column on the left, the channel of
+   Metal4 verticals, and the core on the right, with every pin on the bottom edge.
 
 Integration notes
 -----------------
@@ -317,11 +344,17 @@ Integration notes
   1 us edges at 0.5 mA.
 - PG rises once the output has passed the comparator's rising trip and the sequencer has seen it for
   16 clocks. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high.
-- When PD rises at no load, the pass gate is pulled to VDD and the Miller capacitor lifts VOUT to about
-  1.0 V for about 150 ns at ss, 1.08 V and -40 C (design review, extracted core). This stays below the
-  lowest supply, and no row covers it.
+- When PD rises, PASS_OFF turns on a pull-down on VOUT one inverter ahead of the pass gate's pull-up,
+  so the Miller capacitor's kick is absorbed. At no load the output stays at or below 0.906 V
+  (``kick`` bench), where it reached 1.009 V at ss, 1.08 V and -40 C without the pull-down. VOUT is
+  held at VSS throughout power-down and the bias wait, and the domain is discharged by the macro.
+- The output rises by 7.1 to 13.8 mV/mA as the load falls (load regulation, above). The OTA's finite
+  gain (36 to 43 dB) over the gate's swing from full load to none sets it.
+- The macro's pins are on Metal4 at its bottom edge, and its LEF obstructs Metal1 to TopMetal1 over
+  the whole macro, less the pin strip on Metal4. Route VDD, VSS and VOUT to the 3 um pins with wires
+  of at least that width.
 - The sequencer's layout from the stock flow brings its supplies out as TopMetal1 straps with no ring,
-  which the macro's top level connects from above.
+  which the chip's top level connects from above.
 - The noise of the macro was not simulated, and no figure here covers it.
 
 Real-number model
@@ -329,10 +362,12 @@ Real-number model
 
 ``model/ldo_model.sv`` is a real-number SystemVerilog model of the whole macro with the sequencer
 inside. It runs at a fixed 1 ns step in Icarus, and takes its parameters as plusargs from
-``bench/model_parameters.py``, which simulates the blocks at one corner: the core through its ports
-(pass device sweeps, the OTA's transfer and output curves, capacitances by AC, the suppressor under
+``bench/model_parameters.py``, which simulates the blocks at one corner, each from its own cell of
+the macro's layout, extracted: the core through its ports (pass device sweeps, the pass gate's
+pull-up with PD high, the OTA's transfer and output curves, capacitances by AC, the suppressor under
 steady output slopes and slope steps), and the bias, soft-start, power-good and output-capacitor
-blocks alone. Its equations are these:
+blocks alone. The domain capacitance is the step row's. The extraction stops when the comparator does
+not switch or a stage's response is no first-order lag. Its equations are these:
 
 - The pass device is an EKV transistor, forward less reverse current, with channel-length modulation,
   so its gm and gds follow the current and it enters triode at low dropout.
@@ -340,7 +375,8 @@ blocks alone. Its equations are these:
   conductance and a first-order lag. It regulates to the lower of VREF and the soft-start ramp.
 - Each suppressor stage turns the output slope into an exponential current around its standing value,
   limited softly at its measured clamp. Stage A's pull-down and stage B's pull-up act on the pass gate,
-  and the bleed moves both ways around its standing current. Each current follows its target with the
+  and the bleed moves both ways around its standing current. Below its diode's threshold the bleed
+  turns off along a fitted logistic curve. Each current follows its target with the
   rise and fall lags measured on the core.
 - The gate and output nodes are coupled by the Miller capacitor and are stepped together, linearly
   implicitly.
@@ -348,10 +384,11 @@ blocks alone. Its equations are these:
   measured slope after SS_RELEASE, and power good compares the divider tap with its two measured trips
   and follows after the comparator's measured response time.
 
-The model is held to the transistors on the undershoot of the load step at every corner, within 20 %.
-It also prints its own time from PD falling to PG, which is 4.5 to 4.9 us over the four corners against
-4.5 to 5.4 us on the transistors with the core extracted (``model`` and ``wake`` benches, same CI run). The transistors show a dip of about 45 mV at the end of the ramp,
-which the model does not, so the model reaches power good up to 0.5 us early.
+The model is held to the transistors on the undershoot of the load step at every corner, within 20 %,
+and its power good must come. It also prints its own time from PD falling to PG, which is 4.23 to
+4.43 us over the four corners against 4.20 to 5.00 us on the transistors with the macro extracted
+(``model`` and ``wake`` benches, same CI run), so the model reaches power good up to 0.6 us early
+(ff_1p32V_105C). No row holds the model's wake-up time.
 It is valid for load edges of about 1 us at the supply of the corner whose parameters it was given.
 The supply reaches it only through the pass device, so it gives no supply rejection of the OTA or the
 bias. Mismatch and noise are not in it. During a supply ramp it keeps its outputs in the right state

@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any design work, and each fault below was worked
 through a concrete case. This table keeps each finding, what was done about it, and the bench and
 figure that now cover it. The figures in the first column are the worked cases of that review, on the
-plan and the schematic. The benches in the last column now run on the extracted core, and their
+plan and the schematic. The benches in the last column now run on the extracted macro, and their
 figures are in the README's results table.
 
 .. list-table::
@@ -265,3 +265,125 @@ mutation caught by the testbench except two that change no output (the clock gat
 and the PG_RAW synchroniser without a reset). In the flow it found the derate applied (a clock-gate arc
 of 0.1406 ns at launch and 0.1272 ns at capture), one Liberty loaded at a time, the worst of setup and
 hold taken, and no way for a failed flow to print a passing figure.
+
+Review of the landed macro, and the drawn macro
+-----------------------------------------------
+The landed macro was read again from its netlists, its CI figures and 30 fixed-seed mismatch runs of
+the step, before the whole analog macro was drawn. Each finding below got a run of its own, named in
+the last column. "CI run" means ``.ci/run`` on a clean clone of commit 66569ef with the macro extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The pass device at ss_1p08V_105C and 0.5 mA: one finger has 0.180 V across it against a vdss of
+       0.189 V, at the triode edge, and the DC loop gain there was the lowest of the four corners.
+       ldo_pass's comment claimed saturation at ss, -40 C only.
+     - risks loop gain and PSRR at that corner
+     - No width or length gives the 30 mV that was asked for. At 105 C the finger's vdss does not fall
+       below about 0.18 V: 10 units gave -1.7 mV of margin, 12 units 3.6 mV, 8 units at 0.13 um 3.4 mV
+       and at 0.15 um -1.1 mV (operating points on the schematic, ``signoff sim`` of a probe deck at the
+       four corners on the circuits of commit 4635650, with a probe deck not kept in the repository). The array is now twelve units, kept for the overshoot
+       below, with 5.7, 57.8, 152.6 and 244.9 mV of margin at ss_1p08V_105C, ss_1p08V_m40C,
+       tt_1p20V_27C and ff_1p32V_105C. The rows at that corner keep their margin: ``vout_1v08`` reads 0.8996 V there (0.875 to 0.925 V), the PSRR at 10 kHz 35.1 dB (stretch row, 30 dB), and the undershoot and overshoot 31.8 and 48.1 mV (60 mV), all in the CI run.
+       The comment now states the knee.
+     - ``make bleed`` on commit c1dcbcb (doc/bleed.rst, last column); ``dc`` and ``psrr`` in the CI run
+   * - The OTA's NMOS row put the diodes M3 and M4 at slots 3 and 4 while M5 and M6 centred at 3.5, so a
+       gradient along the row added to the offset. The layout script and the README called it
+       common-centroid.
+     - misleads, risks offset
+     - M3 and M4 are now two 1u/8u halves each, and the row reads dummy, M5A, M6A, M3A, M4A, M4B, M3B,
+       M6B, M5B, dummy, so all four centre at its middle.
+     - LVS of ``ldo_core`` and ``ldo_top``; ``mismatch`` in the CI run (3 sigma -9.7 to 10.0 mV, -12.3 to 11.7 mV before)
+   * - Load regulation was not printed: the output at no load sat 6.1 to 10.4 mV above its value at 0.5
+       mA, about 12 to 21 mV/mA.
+     - misleads the integrator
+     - The dc bench prints ``load_regulation_mv_ma``. Operating points show where it comes from: the
+       gate moves 0.12 to 0.17 V from no load to full load, and the OTA, with 40 to 43 dB of DC gain at
+       both ends, needs that swing over its gain at its input, divided by the feedback ratio at VOUT.
+       The pass device's own gain does not enter. At ff_1p32V_105C and no load the OTA's gain fell to
+       31 dB, because its pull-up had only the pass device's VSG across it and sat at its knee. The
+       pull-up mirror is now 32u in all, which holds 36 dB there. The figure is 7.1 to 13.8 mV/mA over the four
+       corners (typical 9.1 mV/mA).
+     - ``dc`` bench in the CI run; datasheet
+   * - Comments stated the wrong region: the input pair in weak inversion (gm/Id 16 to 23), XMY and XMA1
+       in weak inversion, XMBC's VGS at 0.45 V (0.39 to 0.56 V over the corners), and XM8A's margin
+       (15 mV at ff, 1.32 V, 105 C, no load).
+     - misleads
+     - Corrected from operating points of the schematic at the four corners (commit 1e9080d): the new
+       40u/1u pair at gm/Id 22 to 33, XMY 12 to 17, XMA1 17 to 26 (moderate inversion), XMBC 0.39 to
+       0.56 V, XM8A 27 mV above vdss with the 32u mirror. The pull-up was sized again as above.
+     - the probe deck of the first row, on the schematic, not kept
+   * - PD rising at no load kicked VOUT to 1.009 V at ss_1p08V_m40C (0.951 to 1.009 V over the corners)
+       through the Miller capacitor, with only the divider to discharge it.
+     - low, for the domain
+     - A 2u/0.13u NMOS in ldo_pass pulls VOUT down while PASS_OFF is high. PASS_OFF drives it one
+       inverter ahead of the pass gate's pull-up. The new ``kick`` bench powers down at no load, and
+       the own row ``powerdown_kick`` holds the highest output to 0.95 V, the top of the output window.
+       It reads 0.902 to 0.906 V over the four corners. The power-down current rose from 1.39 to 1.57 uA with the larger pass array.
+     - ``kick`` bench and ``powerdown_kick`` row in the CI run, at every corner
+   * - Overshoot margin: 54.7 mV at ss_1p08V_105C against 60 mV, and 30 fixed-seed samples there spread
+       to 57.9 mV (3 sigma near 59 mV).
+     - risks the overshoot row over mismatch
+     - Input pair 40u/1u (same area), twelve pass units and C_M of 4.06 pF, after three recorded
+       attempts (doc/failures.rst). The worst overshoot is 48.1 mV at ss_1p08V_105C in the CI run (54.7 mV before), and 30 fixed-seed samples at
+       ss_1p08V_105C spread from 44.7 to 52.1 mV (sigma 1.5 mV, commit c1dcbcb). The 45 mV aim is
+       missed by about 3 mV. The least phase margin is 58.3 degrees at ss_1p08V_m40C, 100 pF and 0.1 mA (60.6 before), and 52.9 degrees at the ff, 1.32 V, -40 C, wcs crossing as before (``make crossings`` on commit c1dcbcb), and the quiescent current at ff_1p32V_105C
+       stays at 58.3 uA.
+     - ``step`` and ``loop`` in the CI run; ``signoff sim signoff/ldo.toml step --corner ss_1p08V_105C
+       --samples 30`` on commit c1dcbcb; ``iq`` at ff_1p32V_105C on commit 8462da7
+   * - The model's power good was never judged: a comparator that did not switch got trips at VDD, and
+       the model bench exited normally with ``pg_seen = 0`` (ff_1p32V_105C under the bias fault).
+     - misleads the model
+     - The extraction stops when the comparator does not rise or fall in its sweep, and the own row
+       ``model_pg_seen`` holds ``pg_seen`` to 1 at every corner. Under the bias fault the model bench
+       now stops, so that fault is caught by the transistor overshoot row (72.9 mV at ss_1p08V_105C,
+       patched copy). A new slip in the divider's power-good tap (``power_good_tap_low``) keeps the
+       comparator working and is caught by the model's own row, ``pg_seen = 0`` at every corner.
+     - ``model`` bench in the CI run; the faults check
+   * - Typed-in model constants: a 1 mS pass-gate pull-up (1.5 to 2.5 mS measured) and a 10 pF domain
+       not tied to the step row.
+     - misleads the model
+     - The pull-up is fitted from a gate sweep of the core with PD high less PD low, 1.29 to 2.46 mS
+       over the corners (commit 95c681e, core extracted). The domain capacitance comes from the row's
+       cload or the step deck's own default, and anything else fails. IBIAS_NOMINAL, the bias clamp and
+       the comparator's enable level carry comments that say what each is.
+     - ``model`` bench; unit tests in tests/test_model.py
+   * - The model's bleed drew 12.1 uA at VOUT = 0.30 V against 0.5 uA on the transistors (tt).
+     - misleads the model at start-up
+     - A logistic turn-on times a drain conductance, fitted to the drain sweep: 0.48 uA at 0.3 V (tt),
+       within 0.91 to 1.31 of the transistors at the four corners and unchanged at 0.9 V.
+     - ``model`` bench; doc/failures.rst
+   * - A negative or very short lag made the model print nan, and 1 us lag runs read 348 ns for a
+       400 ns lag.
+     - misleads the model
+     - Lags that are negative, under two model steps, unsettled or peaking fail the extraction. The runs
+       are 2 us long, and ``settling_time`` has a known-answer test at 20, 150 and 400 ns.
+     - tests/test_model.py; ``model`` bench
+   * - The reset test held PD high for the whole run, and both testbenches compared PG with itself.
+     - misleads ``logic_reset``
+     - The reset test releases PD with the clock running and checks every output for 40 clocks. The
+       self-comparisons are gone. A model VOUT forced to nan is reported as an unknown output, and
+       ``drop_filter_off_by_one`` still gives 6 failures.
+     - ``seq`` bench in the CI run
+   * - The iq deck did not check that the regulator woke, so a dead macro would read low and pass.
+     - misleads ``quiescent``
+     - The deck prints the output, and gives no ``iq_ua`` unless VOUT stays within 0.85 to 0.95 V over
+       the measured interval.
+     - ``iq`` bench in the CI run; tests/test_iq_deck.py
+   * - ``make typical`` in a fresh clone with no PDK_ROOT stopped with a missing kit path.
+     - misleads the user
+     - The Makefile defaults PDK_ROOT to /opt/pdk, as .ci/run does.
+     - ``env -u PDK_ROOT make -n typical``
+   * - The macro's benches need ldo_top's flat extraction with the top wiring, while the model's block
+       runs need the blocks alone (design review of the plan, finding 13).
+     - blocks four rows and a fault if missed
+     - ldo_top and its five blocks are listed in ``signoff/ldo.toml`` with the same GDS, each block a
+       named cell of it. A run's ``cells.spice`` holds one flat ``ldo_top`` for the macro decks, and the
+       dc deck's probe of the OTA's tail becomes ``xdut.xcore_xota_tail``. The model and seq commands
+       ran before landing, on the extracted blocks.
+     - ``signoff sim signoff/ldo.toml dc`` and ``model``; the CI run
