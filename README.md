@@ -31,8 +31,10 @@ synthesised logic on VDD beside the macro.
 Every figure below is from `.ci/run` on a clean clone of commit 66569ef with an empty HOME (24 min
 53 s of wall time and 123 CPU-minutes on 8 cores, with `make bench-times` running beside it for its
 first half), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and
-`signoff/ldo.toml` side by side. All three end `SIGNOFF PASS`, with nothing in `signoff/pending`.
-Later commits change only documents and plots. The worst value over the corners that each row names
+`signoff/ldo.toml` side by side. All three end `SIGNOFF PASS`. Later commits change only documents
+and plots, and add to `signoff/pending` the parts of the specification that are not built yet: the
+2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and the
+digitally trimmed reference input. Those rows belong to no configuration run here. The worst value over the corners that each row names
 is given, with the corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one
 flat extraction (capacitance only, by Magic within `signoff`), top wiring included. The sequencer
 runs as RTL in d_cosim, or as the kit's cells in SPICE in the iq and pd decks. The datasheet
