@@ -51,9 +51,10 @@ def new_layout():
 class Block:
     """One named cell of rows, channels and verticals, drawn into a shared layout."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, wide=()):
         self.layout = layout
         self.top = self.layout.create_cell(name)
+        self.power = POWER_NETS | {net: POWER_TRACK for net in wide}  # track width of each wide net
         self.terminals = []        # (net, x, y) of one row, each lifted by a riser to its track
         self.channels = []         # {net: (track y, width, [x, ...])}
         self.blocked = []
@@ -109,11 +110,41 @@ class Block:
             self.terminals.append((source if index % 2 == 0 else drain, strip_x, strip_y))
         return x + right, y + finger + 0.75
 
+    def narrow_mos(self, kind, w, l, nets, x, y):
+        """Kit MOS of one finger of 0.3 um or less, wired from the PCell's own Activ and poly. The PCell widens
+        the ends of a narrower finger to 0.3 um squares, so the gate bar sits low on the poly end cap, 0.08 um
+        above the squares (Gat.d)."""
+        source, gate, drain = nets
+        cell = self.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}, x, y)
+        active = cell.dbbox_per_layer(self.layout.layer(*ACTIV))
+        poly = cell.dbbox_per_layer(self.layout.layer(*GATPOLY))
+
+        # gate bar and contact
+        bar_low, bar_high = y + 0.38, y + 0.74
+        pad_x, pad_y = x - 0.57, y + 0.56
+        self.box(GATPOLY, pad_x - 0.15, bar_low, x + poly.right, bar_high)
+        self.square(CONT, pad_x, pad_y, 0.16)
+        self.box(METAL[1], pad_x - 0.15, pad_y - 0.18, pad_x + 0.15, pad_y + 0.18)
+        self.via(1, pad_x, pad_y)
+        self.terminals.append((gate, pad_x, pad_y))
+
+        # source and drain squares
+        # Each gets more Metal1 than the via pad, since the pad and the PCell's square alone are under M1.d.
+        for net, strip_x in ((source, x + 0.15), (drain, x + active.right - 0.15)):
+            self.box(METAL[1], strip_x - 0.15, y - 0.03, strip_x + 0.15, y + 0.33)
+            self.via(1, strip_x, y + 0.15)
+            self.terminals.append((net, strip_x, y + 0.15))
+        return x + active.right, bar_high + 0.05
+
     def row(self, devices, x, y):
-        """MOS devices (kind, w, l, ng, nets) side by side from x; returns the right edge and the top."""
+        """MOS devices (kind, w, l, ng, nets) side by side from x; returns the right edge and the top.
+        A single finger of 0.3 um or less is drawn by narrow_mos."""
         top = y
         for kind, w, l, ng, nets in devices:
-            x, height = self.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
+            if ng == 1 and w <= 0.3:
+                x, height = self.narrow_mos(kind, w, l, nets, x + DEVICE_GAP, y)
+            else:
+                x, height = self.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
             top = max(top, height)
         return x, top
 
@@ -164,19 +195,21 @@ class Block:
         self.terminals.append(("VDD", x1 + 1.0, y + 0.5))
         self.via(1, x1 + 1.0, y + 0.5)
 
-    def pmos_well(self, tie_y, row_y, right, top):
-        """One NWell and one pSD over a PMOS row, with its ntap strip below the devices."""
-        self.well_tie(0.0, right + 1.0, tie_y)
-        self.box(NWELL, 0.0, tie_y - 0.5, right + 1.0, top + 0.3)
-        self.box(PSD, 0.5, row_y - 0.3, right + 0.2, top)
+    def pmos_well(self, tie_y, row_y, right, top, left=0.0):
+        """One NWell and one pSD over a PMOS row from `left`, with its ntap strip below the devices. A tie's
+        riser sits 1 um in from its strip's left end, so a row that starts inside the cell starts 1 um
+        right of its tie to keep the riser clear of the first gate contact."""
+        self.well_tie(left, right + 1.0, tie_y)
+        self.box(NWELL, left, tie_y - 0.5, right + 1.0, top + 0.3)
+        self.box(PSD, left + 0.5, row_y - 0.3, right + 0.2, top)
 
     # CHANNELS
     def channel(self, row_top):
         """Metal3 tracks above a row, one for each net of the row, and Metal2 (or stacked) risers to them."""
-        nets = sorted({terminal[0] for terminal in self.terminals}, key=lambda net: (net not in POWER_NETS, net))
+        nets = sorted({terminal[0] for terminal in self.terminals}, key=lambda net: (net not in self.power, net))
         tracks, y = {}, row_top + ROW_GAP
         for net in nets:
-            width = POWER_NETS.get(net, TRACK)
+            width = self.power.get(net, TRACK)
             tracks[net] = (y + width / 2, width, [])
             y += width + TRACK_SPACE
         for terminal in self.terminals:
@@ -211,7 +244,7 @@ class Block:
             rows = reach[net]
             if len(rows) == 1:
                 continue
-            width = POWER_NETS.get(net, TRACK)
+            width = self.power.get(net, TRACK)
             low, high = min(y for y, _, _ in rows) - 0.5, max(y for y, _, _ in rows) + 0.5
             x = min(min(xs) for _, _, xs in rows) + width / 2
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -9,10 +8,7 @@ sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "ip")]
 import klayout.db as db  # noqa: E402
 import ldo_bias  # noqa: E402
 import ldo_core  # noqa: E402
-from ldo_core import (  # noqa: E402
-    ACTIV, CONT, DEVICE_GAP, GATPOLY, METAL, NWELL, POWER_NETS, POWER_TRACK, PSD, ROW_GAP, TEXT, TRACK_SPACE, VIA,
-    VIA_SIZE, Block, new_layout,
-)
+from ldo_core import METAL, ROW_GAP, TEXT, TRACK_SPACE, VIA, VIA_SIZE, Block, new_layout  # noqa: E402
 
 # MACRO FLOORPLAN (um)
 # The small blocks stand in one column with their ports on its right edge, the core stands to the right
@@ -31,19 +27,6 @@ CHANNEL = [                # left to right; the bias lines sit between VSS and V
 ]
 PINS = ["VDD", "VSS", "VOUT", "VSENSE", "VREF", "IBIAS", "PD", "BIAS_EN", "SS_RELEASE", "PG_RAW"]
 CORE_NETS = {"PD": "PASS_OFF"}   # the core's power-down pin is driven by the soft-start block
-
-@contextmanager
-def wide(*nets):
-    """Tracks and verticals of these nets at the power width while a block is drawn. ldo_core reads
-    POWER_NETS as a module global, so the entries are added in place and taken out again afterwards."""
-    saved = dict(POWER_NETS)
-    POWER_NETS.update({net: POWER_TRACK for net in nets})
-    try:
-        yield
-    finally:
-        POWER_NETS.clear()
-        POWER_NETS.update(saved)
-
 
 def centroid(counts):
     """Unit labels in a palindrome: each label's pairs mirrored about the middle, odd units in the middle."""
@@ -122,64 +105,14 @@ def draw_bias(layout):
 
 # OUTPUT CAPACITOR
 def draw_cout(layout):
-    cout = Block(layout, "ldo_cout")
-    with wide("VSS"):
-        tie_y = 1.0
-        x, top = cout.row([("nmos", 10, 10, 1, ("VSS", "VOUT", "VSS"))], 2.0, tie_y + 2.0)
-        cout.substrate_tie(0.0, x + 1.0, tie_y)
-        cout.channel(top)
-        cout.verticals()
-        cout.pins(["VOUT", "VSS"], "right")
+    cout = Block(layout, "ldo_cout", wide=["VSS"])
+    tie_y = 1.0
+    x, top = cout.row([("nmos", 10, 10, 1, ("VSS", "VOUT", "VSS"))], 2.0, tie_y + 2.0)
+    cout.substrate_tie(0.0, x + 1.0, tie_y)
+    cout.channel(top)
+    cout.verticals()
+    cout.pins(["VOUT", "VSS"], "right")
     return cout
-
-
-# NARROW DEVICES
-def narrow_mos(block, kind, w, l, nets, x, y):
-    """Kit MOS of one finger of 0.3 um or less, wired from the PCell's own Activ and poly. The PCell widens
-    the ends of a narrower finger to 0.3 um squares, so the gate bar sits low on the poly end cap, 0.08 um
-    above the squares (Gat.d)."""
-    source, gate, drain = nets
-    cell = block.pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": 1}, x, y)
-    active = cell.dbbox_per_layer(block.layout.layer(*ACTIV))
-    poly = cell.dbbox_per_layer(block.layout.layer(*GATPOLY))
-
-    # gate bar and contact
-    bar_low, bar_high = y + 0.38, y + 0.74
-    pad_x, pad_y = x - 0.57, y + 0.56
-    block.box(GATPOLY, pad_x - 0.15, bar_low, x + poly.right, bar_high)
-    block.square(CONT, pad_x, pad_y, 0.16)
-    block.box(METAL[1], pad_x - 0.15, pad_y - 0.18, pad_x + 0.15, pad_y + 0.18)
-    block.via(1, pad_x, pad_y)
-    block.terminals.append((gate, pad_x, pad_y))
-
-    # source and drain squares
-    # Each gets more Metal1 than the via pad, since the pad and the PCell's square alone are under M1.d.
-    for net, strip_x in ((source, x + 0.15), (drain, x + active.right - 0.15)):
-        block.box(METAL[1], strip_x - 0.15, y - 0.03, strip_x + 0.15, y + 0.33)
-        block.via(1, strip_x, y + 0.15)
-        block.terminals.append((net, strip_x, y + 0.15))
-    return x + active.right, bar_high + 0.05
-
-
-def place_row(block, devices, x, y):
-    """As Block.row, with single fingers of 0.3 um or less drawn by narrow_mos."""
-    top = y
-    for kind, w, l, ng, nets in devices:
-        if ng == 1 and w <= 0.3:
-            x, height = narrow_mos(block, kind, w, l, nets, x + DEVICE_GAP, y)
-        else:
-            x, height = block.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
-        top = max(top, height)
-    return x, top
-
-
-def pmos_well_from(block, left, tie_y, row_y, right, top):
-    """As Block.pmos_well, for a PMOS row that starts at `left` rather than at the cell's edge. A tie's
-    riser sits 1 um in from its strip's left end, so rows here start 1 um right of their ties to keep the
-    riser clear of the first gate contact."""
-    block.well_tie(left, right + 1.0, tie_y)
-    block.box(NWELL, left, tie_y - 0.5, right + 1.0, top + 0.3)
-    block.box(PSD, left + 0.5, row_y - 0.3, right + 0.2, top)
 
 
 # POWER-GOOD COMPARATOR
@@ -204,8 +137,8 @@ def draw_pgcomp(layout):
         ("pmos", 2, 0.13, 1, ("H", "PGB", "S1")),    # XMS1
     ]
     row += [pmos_dummy] + [("pmos", 10, 2, 1, half[side]) for side in "ABBA"] + [pmos_dummy]
-    x, top = place_row(block, row, row_x, y)
-    pmos_well_from(block, row_x - 1.0, well_y, y, x, top)
+    x, top = block.row(row, row_x, y)
+    block.pmos_well(well_y, y, x, top, left=row_x - 1.0)
     block.channel(top)
 
     # DEGENERATION RESISTORS
@@ -254,12 +187,12 @@ def draw_pgcomp(layout):
         last = index == len(rows) - 1
         tie_y = block.y
         y = tie_y + 2.0
-        x, top = place_row(block, devices, rows_x, y)
+        x, top = block.row(devices, rows_x, y)
         block.substrate_tie(rows_x - 1.0, x + 1.0, tie_y)
         if last:
             well_x = x + 3.3
-            x, well_top = place_row(block, buffer, well_x, y)
-            pmos_well_from(block, well_x - 1.0, tie_y, y, x, well_top)
+            x, well_top = block.row(buffer, well_x, y)
+            block.pmos_well(tie_y, y, x, well_top, left=well_x - 1.0)
             top = max(top, well_top)
         if upper and (top + ROW_GAP > resistor_top or last):
             block.terminals += upper
@@ -289,7 +222,7 @@ def draw_softstart(layout):
         ("nmos", 0.5, 0.13, 1, ("VSS", "SSB", "RUN")),         # XMRN2
         ("nmos", 0.5, 0.13, 1, ("VSS", "RUN", "PASS_OFF")),    # XMON
     ]
-    x, top = place_row(block, row, rows_x, y)
+    x, top = block.row(row, rows_x, y)
     block.substrate_tie(rows_x - 1.0, x + 1.0, tie_y)
     block.channel(top)
 
@@ -303,8 +236,8 @@ def draw_softstart(layout):
         ("pmos", 1, 0.13, 1, ("RUN_STACK", "SSB", "RUN")),     # XMRP2
         ("pmos", 1, 0.13, 1, ("VDD", "RUN", "PASS_OFF")),      # XMOP
     ]
-    x, top = place_row(block, row, rows_x, y)
-    pmos_well_from(block, rows_x - 1.0, well_y, y, x, top)
+    x, top = block.row(row, rows_x, y)
+    block.pmos_well(well_y, y, x, top, left=rows_x - 1.0)
     block.channel(top)
 
     # RAMP CAPACITOR
@@ -392,21 +325,6 @@ def draw(layout):
                 via_array(top, 3, stack, y1, stack + STACK, y2)
                 box(METAL[3], stack, y1, core_left + 0.1, y2)
     return top
-
-
-def pin_boxes(layout):
-    """Each port of the macro: its net, layer and the rectangle at the bottom edge, in um."""
-    top = layout.cell("ldo_top")
-    boxes = []
-    for shape in top.shapes(layout.layer(*TEXT[4])).each():
-        if shape.is_text() and shape.text_string in PINS:
-            x = shape.dtext.x
-            for wire in top.shapes(layout.layer(*METAL[4])).each():
-                wire_box = wire.dbox
-                if wire_box.left <= x <= wire_box.right and wire_box.bottom == 0.0:
-                    boxes.append((shape.text_string, "Metal4",
-                                  db.DBox(wire_box.left, 0.0, wire_box.right, PIN_DEPTH)))
-    return boxes
 
 
 if __name__ == "__main__":
