@@ -105,7 +105,7 @@ BLEED_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_105C,ff_1p32V_105C
 bleed: netlists
 	mkdir -p build
 	signoff sim bench/bleed.toml bleed --corner $(BLEED_CORNERS) -j 2 --out build/bleed > build/bleed.log
-	awk -v corners=$(BLEED_CORNERS) -f bench/bleed_table.awk build/bleed.log > build/bleed.rst
+	awk -v corners=$(BLEED_CORNERS) -v commit=$(COMMIT) -f bench/bleed_table.awk build/bleed.log > build/bleed.rst
 	mv build/bleed.rst doc/bleed.rst
 
 # BENCH CPU TIME

@@ -24,6 +24,10 @@ END {
     # every corner once, with all four figures, or no table
     if (failed)
         exit 1
+    if (commit == "") {
+        print "bleed table: no commit given" > "/dev/stderr"
+        exit 1
+    }
     for (i = 1; i <= count; i++) {
         if (seen[order[i]] != 1) {
             print "bleed table: " order[i] " printed " seen[order[i]] + 0 " times" > "/dev/stderr"
@@ -42,9 +46,9 @@ END {
     print "=============="
     print ""
     print "Current of the suppressor's bleed transistor (XMBL) and of its reference diode (XMBN), read by"
-    print "device probe from the schematic with the output settled at 0.5 mA and at no load. The ratio is"
-    print "the bleed over the diode at no load. The last column is the source-drain voltage of one pass"
-    print "finger at 0.5 mA less its saturation voltage (vdss)."
+    print "device probe from the schematic on commit " commit ", with the output settled at 0.5 mA and at"
+    print "no load. The ratio is the bleed over the diode at no load. The last column is the source-drain"
+    print "voltage of one pass finger at 0.5 mA less its saturation voltage (vdss)."
     print ""
     rule = "================  ==============  ==============  ==========  =====  ================"
     print rule

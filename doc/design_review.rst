@@ -291,7 +291,7 @@ the last column. "CI run" means ``.ci/run`` on a clean clone of commit 66569ef w
        below, with 5.7, 57.8, 152.6 and 244.9 mV of margin at ss_1p08V_105C, ss_1p08V_m40C,
        tt_1p20V_27C and ff_1p32V_105C. The rows at that corner keep their margin: ``vout_1v08`` reads 0.8996 V there (0.875 to 0.925 V), the PSRR at 10 kHz 35.1 dB (stretch row, 30 dB), and the undershoot and overshoot 31.8 and 48.1 mV (60 mV), all in the CI run.
        The comment now states the knee.
-     - ``make bleed`` on commit c1dcbcb (doc/bleed.rst, last column); ``dc`` and ``psrr`` in the CI run
+     - ``make bleed`` on commit 98fb681 (doc/bleed.rst, last column); ``dc`` and ``psrr`` in the CI run
    * - The OTA's NMOS row put the diodes M3 and M4 at slots 3 and 4 while M5 and M6 centred at 3.5, so a
        gradient along the row added to the offset. The layout script and the README called it
        common-centroid.
