@@ -82,8 +82,9 @@ there is 52.9 degrees, at ff, 1.32 V, -40 C with wcs passives, and the worst ove
 1.08 V, 105 C. `make mismatch-extra` ran 200 samples at tt_1p20V_27C and ff_1p32V_105C (3 sigma of
 -10.4 to 10.8 mV, doc/mismatch.rst), and `make bleed` gives a standing bleed of 18.3 to 25.6 uA and
 the pass finger's saturation margin at full load (doc/bleed.rst). The crossings and mismatch ran on
-commit c1dcbcb and the bleed table on 98fb681, whose circuits and layout are those of commit 66569ef. Thirty fixed-seed samples of the step at
-ss_1p08V_105C on the same commit gave an overshoot of 44.7 to 52.1 mV (sigma 1.5 mV).
+commit c1dcbcb and the bleed table on 98fb681, whose circuits and layout are those of commit 66569ef.
+Thirty fixed-seed samples of the step at ss_1p08V_105C on commit c1dcbcb gave an overshoot of 44.7 to
+52.1 mV (sigma 1.5 mV).
 
 ### Suppressor at the typical corner
 
