@@ -34,7 +34,10 @@ first half), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_t
 `signoff/ldo.toml` side by side. All three end `SIGNOFF PASS`. Later commits change only documents
 and plots, and add to `signoff/pending` the parts of the specification that are not built yet: the
 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and the
-digitally trimmed reference input. Those rows belong to no configuration run here. The worst value over the corners that each row names
+digitally trimmed reference input. Those rows belong to no configuration run here. A last `.ci/run`
+on a clean clone of commit aea1808 in /tmp with an empty HOME (20 min 36 s, 107 CPU-minutes, nothing
+else running) gave the same three `SIGNOFF PASS` verdicts and the same figures. Its lock check was
+N/A there, with no ../shared beside the clone; `signoff lock` in the working tree gives LOCK PASS. The worst value over the corners that each row names
 is given, with the corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one
 flat extraction (capacitance only, by Magic within `signoff`), top wiring included. The sequencer
 runs as RTL in d_cosim, or as the kit's cells in SPICE in the iq and pd decks. The datasheet
