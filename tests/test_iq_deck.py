@@ -1,26 +1,33 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-DECK = Path(__file__).resolve().parents[1] / "bench/iq.sp"
+import standin
+
+# SUPPLY
+# 50 uA on average from 15 to 20 us, after a start-up draw of 500 uA that the window must leave out
+STARTUP = "pwl(0 500u 14u 500u 15u 40u 17u 40u 18u 60u 20u 60u)"
 
 
-def run_control(tmp_path, vout, supply_ohms):
-    """The iq deck's control block on a stand-in macro: a resistor on the measured supply and a held output."""
-    control = re.search(r"(?ms)^\.control$.*?^\.endc$", DECK.read_text())
-    assert control, "bench/iq.sp has no control block"
-    deck = tmp_path / "iq.sp"
-    deck.write_text(f"iq control block on a stand-in\nVDD vdd 0 1.2\nVMEAS vdd vmacro 0\nRQ vmacro 0 {supply_ohms}\n"
-                    f"VOUT vout 0 {vout}\n.option num_threads=1\n{control.group(0)}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+def circuit(vout, supply="RQ vmacro 0 24k", output=True):
+    lines = ["VDD vdd 0 1.2", "VMEAS vdd vmacro 0", supply]
+    if output:
+        lines.append(f"VOUT vout 0 {vout}")
+    return "\n".join(lines)
 
 
+def run(tmp_path, vout, supply="RQ vmacro 0 24k", output=True):
+    return standin.run(tmp_path, "iq.sp", circuit(vout, supply, output))
+
+
+def excursion(low, high, low_first):
+    """Output at 0 V until 14 us, then 0.9 V with a dip to low and a peak to high inside 15 to 20 us."""
+    first, second = (low, high) if low_first else (high, low)
+    return (f"pwl(0 0 14u 0 14.5u 0.9 16u 0.9 16.5u {first} 17u 0.9 "
+            f"18u 0.9 18.5u {second} 19u 0.9 20u 0.9)")
+
+
+# HELD OUTPUT
 def test_current_is_printed_while_the_output_is_regulated(tmp_path):
-    printed = run_control(tmp_path, 0.9, "24k")
+    printed = run(tmp_path, 0.9).clean()
     assert printed["iq_ua"] == pytest.approx(50.0, rel=1e-3)
     assert printed["vout_low_v"] == pytest.approx(0.9)
     assert printed["vout_high_v"] == pytest.approx(0.9)
@@ -28,6 +35,42 @@ def test_current_is_printed_while_the_output_is_regulated(tmp_path):
 
 def test_no_current_when_the_output_is_not_regulated(tmp_path):
     for vout in (0.0, 0.84, 0.96):
-        printed = run_control(tmp_path, vout, "24k")
+        printed = run(tmp_path, vout).printed
         assert "iq_ua" not in printed
         assert printed["vout_low_v"] == pytest.approx(vout, abs=1e-9)
+
+
+# MOVING OUTPUT
+@pytest.mark.parametrize("low_first", [True, False])
+def test_low_and_high_read_the_known_dip_and_peak(tmp_path, low_first):
+    printed = run(tmp_path, excursion(0.87, 0.93, low_first)).clean()
+    assert printed["vout_low_v"] == pytest.approx(0.87, abs=1e-6)
+    assert printed["vout_high_v"] == pytest.approx(0.93, abs=1e-6)
+    assert printed["iq_ua"] == pytest.approx(50.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+@pytest.mark.parametrize("low, high", [(0.84, 0.93), (0.87, 0.96)], ids=["dip_below", "peak_above"])
+def test_no_current_when_one_side_leaves_the_band(tmp_path, low, high, low_first):
+    printed = run(tmp_path, excursion(low, high, low_first)).printed
+    assert printed["vout_low_v"] == pytest.approx(low, abs=1e-6)
+    assert printed["vout_high_v"] == pytest.approx(high, abs=1e-6)
+    assert "iq_ua" not in printed
+
+
+def test_current_is_averaged_over_the_window_alone(tmp_path):
+    printed = run(tmp_path, excursion(0.87, 0.93, True), supply=f"IQ vmacro 0 {STARTUP}").clean()
+    assert printed["iq_ua"] == pytest.approx(50.0, rel=1e-3)
+
+
+# GARBLED STAND-INS
+def test_no_current_without_an_output(tmp_path):
+    done = run(tmp_path, 0.9, output=False)
+    assert "iq_ua" not in done.printed
+    assert "vout_low_v" not in done.printed
+
+
+def test_no_current_without_a_supply_current(tmp_path):
+    circuit_text = "VDD vdd 0 1.2\nVOUT vout 0 0.9"
+    done = standin.run(tmp_path, "iq.sp", circuit_text)
+    assert "iq_ua" not in done.printed
