@@ -40,15 +40,27 @@ Nsg13_lv_nmos d g s b standin_diode
 .subckt finger d g s b
 Nsg13_lv_pmos d g s b standin_pass
 .ends
+.subckt sense_finger d g s b
+Nsg13_lv_pmos d g s b standin_diode
+.ends
 .subckt suppressor
 {newline.join(suppressor)}
 .ends
 .subckt pass vdd
 {newline.join(finger_lines)}
 .ends
+* the gate clamp and its sense finger, 4 uA and 3 uA with the sense node at 0.35 V until 20 us
+.subckt clamp vdd
+VCD cd 0 pwl(0 0 10u 0.4 20u 0.4 21u 0.2)
+XMC cd cd 0 0 diode
+VSENSE sense 0 pwl(0 0 10u 0.35 20u 0.35 21u 0.3)
+VSD sd 0 pwl(0 1.2 10u 0.9 20u 0.9 21u 1.1)
+XMS sd sense vdd vdd sense_finger
+.ends
 .subckt core vdd
 XSUP suppressor
 XPASS vdd pass
+XCLAMP vdd clamp
 .ends
 .subckt top vdd
 XCORE vdd core
