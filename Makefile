@@ -11,7 +11,7 @@ include mk/flow.mk
 include mk/seq.mk
 include mk/curves.mk
 
-.PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra bleed
+.PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra mismatch-drop bleed
 
 all: venv netlists layout rtl syn
 
@@ -146,14 +146,30 @@ crossings: all
 	$(PYTHON) crossings/table.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst $(COMMIT)
 
 # EXTRA MISMATCH
-# The CI mismatch command with 200 samples at the typical and the fast corner. Two processes keep the
-# job within three cores when the crossings run beside it. A failed row still leaves its samples, so
-# the table is written whatever signoff returns, and a missing sample fails the table.
-MISMATCH_CORNERS := $(TYPICAL),ff_1p32V_105C
+# The CI mismatch command with 200 samples at the typical corner, the fast corner and the slow hot
+# corner, where the pass device has the least margin. Two processes keep the job within three cores
+# when the crossings run beside it. A failed row still leaves its samples, so the table is written
+# whatever signoff returns, and a missing sample fails the table.
+MISMATCH_CORNERS := $(TYPICAL),ff_1p32V_105C,ss_1p08V_105C
 MISMATCH_SAMPLES := 200
 MISMATCH_OUT := build/signoff/mismatch-extra
 mismatch-extra: all
 	rm -rf $(MISMATCH_OUT) && mkdir -p $(MISMATCH_OUT)
 	-/usr/bin/time -f "%U %S" -o $(MISMATCH_OUT).cpu \
 	    signoff sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
-	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu doc/mismatch.rst $(COMMIT)
+	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu \
+	    doc/mismatch.rst $(COMMIT) "each corner's own supply"
+
+# WIRING DROP
+# The same 200 samples at ss_1p08V_105C with the supply 2 mV low, the drop that the VDD and VOUT
+# wiring may take at full load, so that every sample is seen regulating with that much less headroom.
+DROP_CORNER := ss_1p08V_105C
+DROP_VDD := 1.078
+DROP_OUT := build/signoff/mismatch-drop
+mismatch-drop: all
+	rm -rf $(DROP_OUT) && mkdir -p $(DROP_OUT)
+	-/usr/bin/time -f "%U %S" -o $(DROP_OUT).cpu \
+	    signoff sim $(CONFIG) mismatch --corner $(DROP_CORNER) --at vdd=$(DROP_VDD) --samples $(MISMATCH_SAMPLES) \
+	    -j 2 --out $(DROP_OUT)
+	$(PYTHON) bench/mismatch_table.py $(DROP_OUT) $(DROP_CORNER) $(MISMATCH_SAMPLES) $(DROP_OUT).cpu \
+	    doc/mismatch_drop.rst $(COMMIT) "a supply of $(DROP_VDD) V, 2 mV below the corner's"

@@ -1,6 +1,6 @@
 BEGIN {
     count = split(corners, order, ",")
-    split("bleed_ua bleed_full_ua diode_ua bleed_ratio pass_margin_mv", wanted, " ")
+    wanted_count = split("bleed_ua bleed_full_ua diode_ua bleed_ratio pass_margin_mv clamp_ua", wanted, " ")
 }
 
 /^bleed [^ ]+: / {
@@ -21,7 +21,7 @@ BEGIN {
 }
 
 END {
-    # every corner once, with all four figures, or no table
+    # every corner once, with all its figures, or no table
     if (failed)
         exit 1
     if (commit == "") {
@@ -33,7 +33,7 @@ END {
             print "bleed table: " order[i] " printed " seen[order[i]] + 0 " times" > "/dev/stderr"
             exit 1
         }
-        for (j = 1; j <= 5; j++)
+        for (j = 1; j <= wanted_count; j++)
             if (!((order[i], wanted[j]) in value)) {
                 print "bleed table: no " wanted[j] " at " order[i] > "/dev/stderr"
                 exit 1
@@ -48,15 +48,17 @@ END {
     print "Current of the suppressor's bleed transistor (XMBL) and of its reference diode (XMBN), read by"
     print "device probe from the schematic on commit " commit ", with the output settled at 0.5 mA and at"
     print "no load. The ratio is the bleed over the diode at no load. The last column is the source-drain"
-    print "voltage of one pass finger at 0.5 mA less its saturation voltage (vdss)."
+    print "voltage of one pass finger at 0.5 mA less its saturation voltage (vdss), and the current that the"
+    print "gate clamp (ldo_clamp) puts into the pass gate at 0.5 mA, its feedforward sources less its sinks"
+    print "and its dropout pull-up. The schematic carries no wire loads in this run."
     print ""
-    rule = "================  ==============  ==============  ==========  =====  ================"
+    rule = "================  ==============  ==============  ==========  =====  ================  ================"
     print rule
-    printf "%-16s  %-14s  %-14s  %-10s  %-5s  %s\n", "Corner", "No load (uA)", "0.5 mA (uA)", "Diode (uA)", "Ratio", "Pass margin (mV)"
+    printf "%-16s  %-14s  %-14s  %-10s  %-5s  %-16s  %s\n", "Corner", "No load (uA)", "0.5 mA (uA)", "Diode (uA)", "Ratio", "Pass margin (mV)", "Clamp (uA)"
     print rule
     for (i = 1; i <= count; i++) {
         c = order[i]
-        printf "%-16s  %-14.1f  %-14.1f  %-10.2f  %-5.1f  %.1f\n", c, value[c, "bleed_ua"], value[c, "bleed_full_ua"], value[c, "diode_ua"], value[c, "bleed_ratio"], value[c, "pass_margin_mv"]
+        printf "%-16s  %-14.1f  %-14.1f  %-10.2f  %-5.1f  %-16.1f  %.3f\n", c, value[c, "bleed_ua"], value[c, "bleed_full_ua"], value[c, "diode_ua"], value[c, "bleed_ratio"], value[c, "pass_margin_mv"], value[c, "clamp_ua"]
     }
     print rule
 }

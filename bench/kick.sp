@@ -24,7 +24,7 @@ CDOM vout 0 10p
 
 .control
 save v(vout) v(pd)
-tran 1n 9u
+tran 1n 9.01u
 meas tran settled_v find v(vout) at=7.99u
 meas tran vout_peak_v max v(vout) from=8u to=9u
 meas tran vout_end_v find v(vout) at=9u

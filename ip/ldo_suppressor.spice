@@ -9,7 +9,7 @@ XMA2 DA XA VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMA3 DA XA VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA4 DA XA VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAL DA PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one bias unit
-XMPG GATE DA VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit of MA: 0.25 uA, cancelled by MPU at rest
+XMPG GATE DA VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one unit of MA: 0.28 to 0.41 uA over the corners, cancelled by MPU at rest
 
 * STAGE B: OVERSHOOT TURNS THE BLEED ON
 * PMOS twin of stage A, so that its output falls on overshoot and MB can mirror MY

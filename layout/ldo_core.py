@@ -299,7 +299,8 @@ def draw(layout):
         core.via(1, x, head_y)
     x, height = core.capacitor(("VSENSE", "XSUP_XA"), x0 + 34.0, y, 36.5)
     x, height = core.capacitor(("VSENSE", "XSUP_XB"), x + 4.0, y, 36.5)
-    core.channel(max(top, height))
+    x, height_f = core.capacitor(("XCLAMP_FEED", "VSS"), x + 4.0, y, 36.0)  # clamp feedforward
+    core.channel(max(top, height, height_f))
 
     # NMOS ROW
     # suppressor stages first, beside their resistors, then the OTA mirrors between dummies, the
@@ -318,6 +319,12 @@ def draw(layout):
         ("nmos", 12, 0.13, 6, ("XSUP_BLD", "VOUT", "VOUT")),   # MBC
         ("nmos", 0.5, 0.13, 1, ("VSS", "PD", "XPASS_PDB")),    # MPDN
         ("nmos", 2, 0.13, 1, ("VSS", "PD", "VOUT")),           # MPD, output pull-down
+        ("nmos", 0.4, 2, 1, ("VSS", "NBIAS", "XCLAMP_HEAD")),  # clamp MN1
+        ("nmos", 0.4, 2, 1, ("VSS", "NBIAS", "XCLAMP_DETECT")),  # clamp MN2
+        ("nmos", 0.4, 8, 1, ("VSS", "NBIAS", "XCLAMP_FEED")),  # clamp MFN
+    ]
+    row += [("nmos", 0.4, 8, 1, ("VSS", "NBIAS", "GATE"))] * 4  # clamp MFC
+    row += [
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5A
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6A
@@ -347,7 +354,12 @@ def draw(layout):
         ("pmos", 3, 1, 1, ("VDD", "XSUP_DB", "XSUP_BLG")),     # MB
         ("pmos", 1, 0.13, 1, ("VDD", "PD", "XPASS_PDB")),      # MPDP
         ("pmos", 4, 0.13, 1, ("VDD", "XPASS_PDB", "GATE")),    # power-down pull-up
+        ("pmos", 4, 1, 1, ("VOUT", "XCLAMP_HEAD", "XCLAMP_HEAD")),  # clamp MQ1
+        ("pmos", 0.5, 1, 1, ("VDD", "XCLAMP_HEAD", "XCLAMP_DETECT")),  # clamp MQ2
+        ("pmos", 1, 1, 1, ("VDD", "XCLAMP_DETECT", "GATE")),   # clamp MC
+        ("pmos", 1, 1, 1, ("VDD", "XCLAMP_FEED", "XCLAMP_FEED")),  # clamp MFA
     ]
+    row += [("pmos", 1, 1, 1, ("VDD", "XCLAMP_FEED", "GATE"))] * 4  # clamp MFB
     row += [("pmos", 20, 1, 2, ("VDD", "VDD", "VDD"))]
     row += [("pmos", 20, 1, 2, pair[side]) for side in "ABCCBA"]
     row += [("pmos", 20, 1, 2, ("VDD", "VDD", "VDD"))]

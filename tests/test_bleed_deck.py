@@ -40,8 +40,16 @@ Nsg13_lv_nmos d g s b standin_diode
 .subckt finger d g s b
 Nsg13_lv_pmos d g s b standin_pass
 .ends
-.subckt sense_finger d g s b
-Nsg13_lv_pmos d g s b standin_diode
+.model standin_small standin_fet gds=1e-7
+.model standin_feed standin_fet gds=1e-7
+.subckt small d g s b
+Nsg13_lv_pmos d g s b standin_small
+.ends
+.subckt feed d g s b
+Nsg13_lv_pmos d g s b standin_feed
+.ends
+.subckt feed_sink d g s b
+Nsg13_lv_nmos d g s b standin_feed
 .ends
 .subckt suppressor
 {newline.join(suppressor)}
@@ -49,13 +57,22 @@ Nsg13_lv_pmos d g s b standin_diode
 .subckt pass vdd
 {newline.join(finger_lines)}
 .ends
-* the gate clamp and its sense finger, 4 uA and 3 uA with the sense node at 0.35 V until 20 us
+* the gate clamp: its pull-up 0.05 uA, four feedforward sources of 0.5 uA against four sinks of 0.48 uA,
+* the detector at 1.15 V until 20 us
 .subckt clamp vdd
-VCD cd 0 pwl(0 0 10u 0.4 20u 0.4 21u 0.2)
-XMC cd cd 0 0 diode
-VSENSE sense 0 pwl(0 0 10u 0.35 20u 0.35 21u 0.3)
-VSD sd 0 pwl(0 1.2 10u 0.9 20u 0.9 21u 1.1)
-XMS sd sense vdd vdd sense_finger
+VPU pu 0 pwl(0 0 10u -0.5 20u -0.5 21u -1)
+XMC pu pu 0 0 small
+VFS fs 0 pwl(0 0 10u -5 20u -5 21u -9)
+XMFB1 fs fs 0 0 feed
+XMFB2 fs fs 0 0 feed
+XMFB3 fs fs 0 0 feed
+XMFB4 fs fs 0 0 feed
+VFK fk 0 pwl(0 0 10u 4.8 20u 4.8 21u 2)
+XMFC1 fk fk 0 0 feed_sink
+XMFC2 fk fk 0 0 feed_sink
+XMFC3 fk fk 0 0 feed_sink
+XMFC4 fk fk 0 0 feed_sink
+VDETECT detect 0 pwl(0 0 10u 1.15 20u 1.15 21u 0.3)
 .ends
 .subckt core vdd
 XSUP suppressor
@@ -89,6 +106,13 @@ def test_bleed_and_diode_currents(tmp_path, fet):
     assert printed["bleed_ua"] == pytest.approx(20.0, abs=1e-4)
     assert printed["diode_ua"] == pytest.approx(2.0, abs=1e-5)
     assert printed["bleed_ratio"] == pytest.approx(10.0, rel=1e-5)
+
+
+def test_clamp_current_into_the_gate(tmp_path, fet):
+    printed = run(tmp_path, fet).clean()
+    assert printed["feedforward_ua"] == pytest.approx(2.0, abs=1e-6)
+    assert printed["clamp_ua"] == pytest.approx(0.05 + 2.0 - 1.92, abs=1e-6)
+    assert printed["detect_v"] == pytest.approx(1.15, abs=1e-9)
 
 
 # GARBLED STAND-INS

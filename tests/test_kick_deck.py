@@ -32,9 +32,6 @@ def test_peak_after_the_pd_edge(tmp_path, first, second):
     assert printed["vout_end_v"] == pytest.approx(END_V, abs=1e-6)
 
 
-# The end value is read at 9 us, the last time point of the transient. On this output the last
-# point lands one rounding step short of 9 us, the measure fails and the print gives no figure.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="vout_end_v is read at=9u, the stop time, which ngspice can miss by one rounding step")
 def test_end_value_at_the_stop_time(tmp_path):
     printed = standin.run(tmp_path, "kick.sp", circuit(output(0.93, 0.92, "8.6u 0.9 8.8u 0.9 9u 0.89"))).clean()
     assert printed["vout_peak_v"] == pytest.approx(0.93, abs=1e-6)
