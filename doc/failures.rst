@@ -311,3 +311,33 @@ The first CI run of the drawn macro (commit 11387d1) failed in the faults check:
 the temporary folder and deletes them after loading, and the fault builds, which draw both GDS files,
 ran side by side. Each layout script now points the temporary folder at one of its own before it
 loads the library, and eight scripts started at once all finished.
+
+Brown-out: the output followed the returning supply
+---------------------------------------------------
+A supply dip below dropout (from the corner's VDD to 0.90 V in 1 us, 5 us there and back in 1 us) drove
+the pass gate toward VSS, and when the supply came back the output followed it: 0.978 V at full load
+and 0.988 V at no load on the schematic at ss_1p08V_105C (brownout deck, commit 73af596 with the deck
+added). Each attempt below was run with the brownout deck at that corner, and at all four corners
+where it says so, on the schematic with the attempt's circuit, which is not kept.
+
+1. A current limit from a sense finger (0.5u/0.2u, 1/600 of the array) against two NBIAS units, with
+   an NMOS follower lifting the gate once the finger outran them. Full load came down to 0.952 V,
+   but no load stayed at 0.988 V. At no load the gate never came near the full-load level (VSG 0.48 V
+   at the end of the dip against 0.31 V regulating), so the limit never acted, and the output rose
+   with the supply until the OTA had slewed the gate back. Not kept.
+2. A headroom detector in place of the limit: a diode from VOUT and an eighth-size copy from VDD
+   compare the pass device's headroom against about 0.1 V and lift the gate below it, so the gate
+   waits at its regulating level in the dip. The slow corners came to 0.922 to 0.937 V, but the fast
+   and typical ones still reached 0.969 and 1.002 V (ff_1p32V_105C, full load and no load) and 0.948
+   and 0.967 V (tt_1p20V_27C). Once regulation resumed the supply kept rising at 0.3 to 0.42 V/us, and
+   the OTA could charge C_M at that rate only with about 75 mV of error at VOUT (2 uA at a gm near 100
+   uS and a feedback ratio of 0.278). Kept, as the first half of the clamp.
+3. A supply feedforward beside the detector: a diode-connected PMOS with 1.94 pF from its gate to VSS
+   lags a rising VDD, and four copies of it put four times the capacitor's current into the gate,
+   while matched NMOS copies cancel their standing current. With 0.4 uA standing, every corner and
+   both loads met 0.95 V (0.921 V worst, ff_1p32V_105C, no load), but the copies' standing error at
+   the gate, a few tenths of a uA at no load, raised the load regulation at ff_1p32V_105C from 13.8 to
+   24.6 mV/mA on the extracted macro. With 0.1 uA standing the error fell to 0.013 to 0.019 uA at full
+   load (doc/bleed.rst), the load regulation to 8.4 to 15.8 mV/mA, and the worst peak rose to 0.933 V
+   on the extracted macro (``signoff sim signoff/ldo.toml dc`` and ``brownout`` on the circuits of
+   commit 4fa49db). Kept.
