@@ -7,14 +7,25 @@ from spice_run import NUMBER, read_values, read_wrdata, simulate
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 FREQUENCY = 1e6  # AC point for capacitances and lags
-SLOPES = [0.01, 0.03, 0.1, 0.2, 0.4, 0.7, 1.0]  # V/us, both signs
+# Above about 0.5 V/us a stage's bias unit can no longer carry C_B's current, so its node drifts and
+# no steady current exists (stage A at ss_1p08V_m40C). The table stops at 0.4 V/us for that reason.
+SLOPES = [0.01, 0.03, 0.06, 0.1, 0.2, 0.3, 0.4]  # V/us, both signs
+RAMP_LAGS = 6  # slope ramp, in the slowest suppressor lag
 LAG_SLOPE = 0.3  # V/us, near the output's slope in a 1 us load edge
 LAG_RAMP = 2e-6  # ten times the slowest lag, 0.6 V of travel at VSENSE
 MODEL_STEP = 1e-9  # fixed time step of model/ldo_model.sv
-SETTLED = 0.02  # largest share of a lag's change left in the last fifth of its record
+SETTLED = 0.02  # largest share of a change still moving in the last fifth of its record
 PULL_UP_SPAN = 0.1  # V below VDD over which the pass-gate pull-up is fitted
 OVERDRIVE = 0.01  # V past a power-good trip for its delay
 SLOPE_START = 0.2e-6
+SLOPE_HOLD = 0.05e-6  # rest before each steady-slope ramp, which starts from its operating point
+
+# FIT BOUNDS
+# About three times the worst of the four corners. A corner whose curves no longer take the model's
+# shape then stops the extraction instead of handing the model skewed parameters.
+PASS_FIT_LIMIT = 0.05  # rms of the log current ratio
+GATE_FIT_LIMIT = 0.03  # rms in the largest gate change
+BLEED_SLOPE_FIT_LIMIT = 0.2  # rms in the standing bleed
 
 
 # SIMULATOR OUTPUT
@@ -65,27 +76,32 @@ print vout_full gate_full vfb_full feedback_ratio pg_ratio
 """
 
 
-def core_deck(header, netlist, point, vdd):
-    """Every port of the core held at the full-load operating point, then swept or stepped one at a time."""
-    vout, gate, vfb = point["vout_full"], point["gate_full"], point["vfb_full"]
-    return f"""* model parameters: the core through its ports
+def core_ports(title, header, netlist, point, sense):
+    """The core with every port held at the full-load operating point, VSENSE driven by the given source."""
+    return f"""* {title}
 {header}
 .include {netlist}
 {BIAS}
-.param vout0={vout} gate0={gate} vfb0={vfb} slope=0.1 ramp=1u
+.param vout0={point["vout_full"]} gate0={point["gate_full"]} vfb0={point["vfb_full"]} slope=0.1 ramp=1u
 VRAMP vramp 0 {{vdd}}
 VPASSOFF pass_off 0 0
 XDUT vdd 0 vout vsense vref vramp pass_off pbias nbias vpg gate vfb ldo_core
 VOUTF vout 0 {{vout0}}
-VSENF vsense 0 pwl(0 {{vout0}} 0.2u {{vout0}} {{0.2u + ramp}} {{vout0 + slope*1e6*ramp}})
+{sense}
 VGATE gate 0 {{gate0}}
 VFBF vfb 0 {{vfb0}}
-.control
+"""
+
+
+def core_deck(header, netlist, point, vdd):
+    """Every port of the core held at the full-load operating point, then swept or stepped one at a time."""
+    vout, gate, vfb = point["vout_full"], point["gate_full"], point["vfb_full"]
+    sense = (f"VSENF vsense 0 pwl(0 {{vout0}} {SLOPE_START:.4g} {{vout0}} "
+             f"{{{SLOPE_START:.4g} + ramp}} {{vout0 + slope*1e6*ramp}})")
+    return core_ports("model parameters: the core through its ports", header, netlist, point, sense) + f""".control
 op
 let sense_current = i(VSENF)
-let gate_rest = i(VGATE)
-let bleed_rest = i(VOUTF)
-print sense_current gate_rest bleed_rest
+print sense_current
 
 * pass device and standing bleed
 dc VGATE {gate - 0.25} {vdd} 5m
@@ -134,9 +150,6 @@ ac lin 1 {FREQUENCY} {FREQUENCY}
 let sense_admittance = i(VSENF)
 print real(sense_admittance) imag(sense_admittance)
 
-* suppressor under steady output slopes
-{slope_runs()}
-
 * suppressor lags: a slope of {LAG_SLOPE} V/us from 0.2 us, each way
 alterparam ramp={LAG_RAMP:.4g}
 alterparam slope=-{LAG_SLOPE}
@@ -152,27 +165,27 @@ wrdata lag_up.txt i(VGATE) i(VOUTF)
 """
 
 
-def ramp_time(magnitude):
-    """Length of the steady-slope ramp at magnitude V/us: at least 0.4 us, at most 0.3 V of travel."""
-    return min(max(0.4e-6, 0.05 / (magnitude * 1e6)), 0.3 / (magnitude * 1e6))
+def slope_deck(header, netlist, point, ramp):
+    """Steady output slopes of each sign, each ramp centred on the operating point."""
+    sense = (f"VSENF vsense 0 pwl(0 {{vout0 - slope*0.5e6*ramp}} {SLOPE_HOLD:.4g} {{vout0 - slope*0.5e6*ramp}} "
+             f"{{{SLOPE_HOLD:.4g} + ramp}} {{vout0 + slope*0.5e6*ramp}})")
+    lines = [core_ports("model parameters: the suppressor under steady output slopes", header, netlist, point, sense),
+             ".control", f"alterparam ramp={ramp:.4g}"]
+    for name, slope in slope_runs():
+        lines += [f"alterparam slope={slope / 1e6:.6g}", "reset", f"tran 2n {SLOPE_HOLD + ramp:.4g}",
+                  f"wrdata {name}.txt i(VGATE) i(VOUTF)"]
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
 def slope_runs():
-    lines = []
-    for index, magnitude in enumerate(SLOPES):
-        for sign, label in ((1, "up"), (-1, "down")):
-            slope = sign * magnitude
-            ramp = ramp_time(magnitude)
-            end = 0.2e-6 + ramp
-            lines += [
-                f"alterparam slope={slope}",
-                f"alterparam ramp={ramp:.4g}",
-                "reset",
-                f"tran 2n {end:.4g}",
-                f"meas tran gate_{label}{index} find i(VGATE) at={end - 4e-9:.4g}",
-                f"meas tran bleed_{label}{index} find i(VOUTF) at={end - 4e-9:.4g}",
-            ]
-    return "\n".join(lines)
+    """Record name and slope (V/s) of each steady-slope run."""
+    return [(f"slope_{label}{index}", sign * magnitude * 1e6)
+            for index, magnitude in enumerate(SLOPES) for sign, label in ((1, "up"), (-1, "down"))]
+
+
+def slope_ramp(lags):
+    """Length of every steady-slope ramp: RAMP_LAGS of the slowest suppressor lag."""
+    return RAMP_LAGS * max(lags)
 
 
 def cout_deck(header, netlist, vout):
@@ -367,8 +380,16 @@ def fit_pass(gate_rows, drain_rows, off_rows, vdd, vout, gate, thermal):
                 for vsg, vsd, current in points]
 
     x, rms = least_squares(residuals, [math.log(1e-4), 0.35, 1.3, 0.3])
-    return {"pass_specific_a": math.exp(x[0]), "pass_threshold_v": x[1], "pass_slope_factor": x[2],
-            "pass_modulation_per_v": x[3], "pass_fit_rms": rms}
+    fit = {"pass_specific_a": math.exp(x[0]), "pass_threshold_v": x[1], "pass_slope_factor": x[2],
+           "pass_modulation_per_v": x[3], "pass_fit_rms": rms}
+    bounded("pass_fit_rms", rms, PASS_FIT_LIMIT)
+    return fit
+
+
+def bounded(name, rms, limit):
+    if not rms <= limit:
+        raise ValueError(f"{name} of {rms:.4g} is over its bound of {limit:g}, so the curve does not take "
+                         f"the model's shape")
 
 
 def clamped_exponential(standing, gain, limit, x):
@@ -401,12 +422,26 @@ def fit_suppressor(slopes, gate_change, bleed_change, bleed_standing):
                 for s, change in zip(slopes, gate_change)]
 
     # The pass-gate copies of the two stages are drawn to cancel at rest, so they share one standing current.
-    start = [math.log(0.25e-6), math.log(30.0), math.log(span), math.log(span / 3)]
-    x, gate_rms = least_squares(gate_residuals, start)
+    # The fit has local minima with stage B's limit under its own data, so it starts from several points.
+    starts = [[math.log(standing), math.log(gain), math.log(span), math.log(span * share)]
+              for standing in (0.25e-6, 1e-6) for gain in (10.0, 30.0) for share in (0.1, 0.3)]
+    x, gate_rms = min((least_squares(gate_residuals, start) for start in starts), key=lambda fit: fit[1])
+    bounded("suppressor_gate_fit_rms", gate_rms, GATE_FIT_LIMIT)
+    bounded("suppressor_bleed_fit_rms", bleed_rms, BLEED_SLOPE_FIT_LIMIT)
     return {"copy_standing_a": math.exp(x[0]), "a_gain_s_per_v": math.exp(x[1]) * scale, "a_limit_a": math.exp(x[2]),
             "b_gain_s_per_v": b_gain, "b_limit_a": math.exp(x[3]),
             "bleed_standing_a": bleed_standing, "bleed_limit_a": bleed_limit,
             "suppressor_gate_fit_rms": gate_rms, "suppressor_bleed_fit_rms": bleed_rms}
+
+
+def monotonic(name, slopes, changes):
+    """Refuses a slope table whose current steps back as the slope rises. Saturated points sit within
+    solver noise of each other, so a step back within the settling allowance passes."""
+    table = sorted(zip(slopes, changes))
+    for (slope, change), (next_slope, next_change) in zip(table, table[1:]):
+        if next_change < change - SETTLED * max(abs(change), abs(next_change)):
+            raise ValueError(f"the {name} current steps back from {change:.4g} A at {slope / 1e6:.3g} V/us "
+                             f"to {next_change:.4g} A at {next_slope / 1e6:.3g} V/us")
 
 
 def crossing(rows, level):
@@ -479,6 +514,27 @@ def fit_pull_up(on_rows, off_rows, vdd):
     return conductance
 
 
+def tail_movement(rows, column, start):
+    """Largest distance of a column from its last row over the last fifth of the record after start."""
+    tail = [row for row in rows if row[0] >= rows[-1][0] - 0.2 * (rows[-1][0] - start)]
+    return max(abs(row[column] - rows[-1][column]) for row in tail)
+
+
+def steady_change(rows, column, start):
+    """Change of a column from its value before start to its last row, which must be steady: the last
+    fifth of the record moves by at most SETTLED of that change."""
+    before = [row for row in rows if row[0] < start]
+    after = [row for row in rows if row[0] > start]
+    if not before or len(after) < 10:
+        raise ValueError("the record does not span the start of the slope")
+    change = rows[-1][column] - before[-1][column]
+    if abs(change) < 1e-12:
+        raise ValueError("the current does not move with the slope")
+    if tail_movement(rows, column, start) > SETTLED * abs(change):
+        raise ValueError(f"the current is still moving at the end of the ramp ({rows[-1][0]:.3g} s)")
+    return change
+
+
 def settling_time(rows, column, start):
     """Time from start for a column to cover 1 - 1/e of its change up to the last row: a first-order lag.
     The record must end settled, so that the last row stands for the final value."""
@@ -493,8 +549,7 @@ def settling_time(rows, column, start):
     peak = max((row[column] - rest) / change for row in after)
     if peak > 1 + SETTLED:
         raise ValueError(f"the current peaks at {peak:.3g} times its final change, so it is no first-order lag")
-    tail = [row for row in after if row[0] >= rows[-1][0] - 0.2 * (rows[-1][0] - start)]
-    if max(abs(row[column] - final) for row in tail) > SETTLED * abs(change):
+    if tail_movement(rows, column, start) > SETTLED * abs(change):
         raise ValueError(f"the current is still moving at the end of the record ({rows[-1][0]:.3g} s)")
     level = rest + (1 - math.exp(-1)) * change
     previous = before[-1]
@@ -563,12 +618,10 @@ def extract(folder, header, netlist):
     params["pg_rise_delay_s"] = checked_time("the power-good rise delay", delays["rise_delay"])
     params["pg_fall_delay_s"] = checked_time("the power-good fall delay", delays["fall_delay"])
 
-    slope_names = [f"{kind}_{label}{index}" for kind in ("gate", "bleed")
-                   for index in range(len(SLOPES)) for label in ("up", "down")]
     admittances = [f"{part}({name})" for name in ("gate_admittance", "miller_admittance", "output_admittance",
                                                   "ota_admittance", "sense_admittance") for part in ("real", "imag")]
     core = simulate(folder, "core", core_deck(header, netlist, point, vdd),
-                    ["sense_current", "gate_rest", "bleed_rest"] + slope_names + admittances)
+                    ["sense_current"] + admittances)
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
     ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
     bias = simulate(folder, "bias", bias_deck(header, netlist, vdd), ["bias_delay"])
@@ -591,12 +644,19 @@ def extract(folder, header, netlist):
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None
 
+    lags = [params[name] for name in ("gate_down_lag_s", "gate_up_lag_s", "bleed_fall_lag_s", "bleed_rise_lag_s")]
+    simulate(folder, "slopes", slope_deck(header, netlist, point, slope_ramp(lags)), [])
     slopes, gate_change, bleed_change = [], [], []
-    for index, magnitude in enumerate(SLOPES):
-        for sign, label in ((1, "up"), (-1, "down")):
-            slopes.append(sign * magnitude * 1e6)
-            gate_change.append(core[f"gate_{label}{index}"] - core["gate_rest"])
-            bleed_change.append(core["bleed_rest"] - core[f"bleed_{label}{index}"])
+    for name, slope in slope_runs():
+        record = read_table(folder / f"{name}.txt", 2)
+        try:
+            gate_change.append(steady_change(record, 1, SLOPE_HOLD))
+            bleed_change.append(-steady_change(record, 2, SLOPE_HOLD))
+        except ValueError as error:
+            raise ValueError(f"{name} at {slope / 1e6:.3g} V/us: {error}") from None
+        slopes.append(slope)
+    monotonic("gate", slopes, gate_change)
+    monotonic("bleed", slopes, bleed_change)
     standing = -interpolate(rows("bleed_drain.txt"), point["vout_full"])
     params |= fit_bleed(rows("bleed_drain.txt"), point["vout_full"], standing)
     params |= fit_suppressor(slopes, gate_change, bleed_change, standing)

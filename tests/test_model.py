@@ -327,6 +327,8 @@ def test_a_missing_or_garbled_load_fails():
             model.domain_capacitance({"SIGNOFF_CLOAD": value}, ".param cload=10p\n")
 
 
+
+
 # POWER-GOOD TRIPS
 def comparator(rising_at, falling_at, vdd=1.2):
     up = [(0.1 + 0.001 * i, vdd if 0.1 + 0.001 * i > rising_at else 0.0) for i in range(301)]
@@ -358,7 +360,107 @@ def test_a_comparator_high_at_the_start_fails():
         mp.power_good_trips(up, down, 1.2)
 
 
-def test_ramps_are_long_and_short_enough():
-    assert mp.ramp_time(0.01) == pytest.approx(5e-6)
-    assert mp.ramp_time(0.3) == pytest.approx(0.4e-6)
-    assert mp.ramp_time(1.0) == pytest.approx(0.3e-6)
+def test_slope_ramp_is_six_of_the_slowest_lags():
+    assert mp.slope_ramp([150e-9, 231e-9, 90e-9, 200e-9]) == pytest.approx(6 * 231e-9)
+    assert mp.slope_ramp([231e-9, 90e-9, 150e-9, 20e-9]) == pytest.approx(6 * 231e-9)
+    assert mp.slope_ramp([20e-9, 90e-9, 150e-9, 231e-9]) == pytest.approx(6 * 231e-9)
+
+
+def test_slope_deck_runs_every_slope_over_one_centred_ramp():
+    point = {"vout_full": 0.9, "gate_full": 0.73, "vfb_full": 0.25}
+    deck = mp.slope_deck("* header", "/run/cells.spice", point, 1.1e-6)
+    runs = mp.slope_runs()
+    assert len(runs) == 2 * len(mp.SLOPES) and len({name for name, _ in runs}) == len(runs)
+    assert sorted(slope for _, slope in runs) == sorted(sign * m * 1e6 for m in mp.SLOPES for sign in (1, -1))
+    assert deck.count("alterparam ramp=1.1e-06") == 1
+    assert deck.count("tran 2n 1.15e-06") == len(runs)
+    for name, slope in runs:
+        assert f"alterparam slope={slope / 1e6:.6g}\nreset\ntran 2n 1.15e-06\nwrdata {name}.txt" in deck
+    assert ("pwl(0 {vout0 - slope*0.5e6*ramp} 5e-08 {vout0 - slope*0.5e6*ramp} {5e-08 + ramp} "
+            "{vout0 + slope*0.5e6*ramp})") in deck
+
+
+# STEADY SLOPES
+def slope_record(tau, ramp, rest=1e-6, final=-5e-6, step=2e-9):
+    """A first-order approach from rest toward final after SLOPE_START, over one ramp."""
+    return first_order(tau, end=mp.SLOPE_START + ramp, rest=rest, final=final, step=step)
+
+
+def test_steady_change_of_a_ramp_five_lags_long():
+    change = mp.steady_change(slope_record(200e-9, 1e-6), 1, mp.SLOPE_START)
+    assert change == pytest.approx(-6e-6 * (1 - math.exp(-5)), rel=1e-3)
+    assert mp.steady_change(slope_record(200e-9, 1e-6), 2, mp.SLOPE_START) == pytest.approx(-change)
+
+
+def test_a_ramp_that_has_not_settled_fails():
+    with pytest.raises(ValueError, match="still moving"):
+        mp.steady_change(slope_record(200e-9, 0.6e-6), 1, mp.SLOPE_START)
+    # a stage that slews and then collapses, as stage A does at 0.7 V/us
+    rows = slope_record(100e-9, 1.2e-6)
+    for row in rows:
+        if row[0] > 0.6e-6:
+            row[1] *= math.exp(-(row[0] - 0.6e-6) / 300e-9)
+    with pytest.raises(ValueError, match="still moving"):
+        mp.steady_change(rows, 1, mp.SLOPE_START)
+
+
+def test_a_steady_record_without_rest_or_change_fails():
+    with pytest.raises(ValueError):
+        mp.steady_change(slope_record(200e-9, 1e-6)[150:], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError):
+        mp.steady_change(slope_record(200e-9, 1e-6)[:105], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError, match="does not move"):
+        mp.steady_change(slope_record(200e-9, 1e-6, rest=1e-6, final=1e-6), 1, mp.SLOPE_START)
+
+
+def test_a_monotonic_table_passes_in_any_order():
+    slopes, gate, bleed = suppressor_data()
+    mp.monotonic("gate", slopes, gate)
+    mp.monotonic("bleed", slopes, bleed)
+    mp.monotonic("gate", slopes[::-1], gate[::-1])
+    # saturated points a little apart, within the settling allowance
+    mp.monotonic("bleed", [-0.4e6, -0.3e6, -0.2e6], [-18.290e-6, -18.295e-6, -17.95e-6])
+
+
+def test_a_table_that_steps_back_fails():
+    # gate falling at ss_1p08V_m40C from ramps shorter than the lags
+    slopes = [-1.0e6, -0.7e6, -0.4e6, 0.4e6]
+    gate = [-15.56e-6, -18.15e-6, -9.0e-6, 2.0e-6]
+    with pytest.raises(ValueError, match="steps back"):
+        mp.monotonic("gate", slopes, gate)
+    with pytest.raises(ValueError, match="steps back"):
+        mp.monotonic("gate", slopes[::-1], gate[::-1])
+    with pytest.raises(ValueError, match="steps back"):
+        mp.monotonic("bleed", [0.1e6, 0.2e6], [20e-6, 19.3e-6])
+
+
+# FIT BOUNDS
+def test_a_fit_error_within_its_bound_passes_and_over_it_fails():
+    mp.bounded("fit", 0.049, 0.05)
+    mp.bounded("fit", 0.05, 0.05)
+    for rms in (0.051, 0.5, math.nan, math.inf):
+        with pytest.raises(ValueError, match="over its bound"):
+            mp.bounded("fit", rms, 0.05)
+
+
+def test_pass_fit_over_its_bound_fails():
+    vdd, vout, gate = 1.2, 0.9, 0.7
+    off = [(0.005 * i, 0.0) for i in range(240)]
+    # a device whose current doubles every 50 mV of drain voltage takes no EKV shape
+    gate_rows = [(gate - 0.25 + 0.005 * i, pass_current(vdd - (gate - 0.25 + 0.005 * i), vdd - vout))
+                 for i in range(100)]
+    drain_rows = [(vout - 0.15 + 0.005 * i, 1e-4 * 2 ** ((0.15 - 0.005 * i) / 0.05)) for i in range(85)]
+    with pytest.raises(ValueError, match="pass_fit_rms"):
+        mp.fit_pass(gate_rows, drain_rows, off, vdd, vout, gate, THERMAL)
+
+
+def test_suppressor_fit_over_its_bounds_fails():
+    slopes, gate, bleed = suppressor_data()
+    # stage B's lift of the gate turned into a pull-down
+    bent = [change if slope < 0 else -change for slope, change in zip(slopes, gate)]
+    with pytest.raises(ValueError, match="suppressor_gate_fit_rms"):
+        mp.fit_suppressor(slopes, bent, bleed, SUPPRESSOR["bleed"])
+    # a bleed that rises with both signs of slope
+    folded = [abs(change) for change in bleed]
+    with pytest.raises(ValueError, match="suppressor_bleed_fit_rms"):
+        mp.fit_suppressor(slopes, gate, folded, SUPPRESSOR["bleed"])
