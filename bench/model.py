@@ -9,10 +9,12 @@ import model_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_DECK = ROOT / "bench/step.sp"
+KICK_DECK = ROOT / "bench/kick.sp"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 KIT_MODELS = [ROOT / "build/rtl/kit_cells.v", KIT_VERILOG / "sg13g2_udp.v"]
 MODEL_SOURCES = [ROOT / "model/ldo_model.sv", ROOT / "rtl/ldo_seq.sv", *KIT_MODELS]
 STEP_FIGURES = ["undershoot_mv", "overshoot_mv"]
+KICK_FIGURES = ["kick_settled_v", "kick_peak_v", "kick_end_v"]
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -38,6 +40,17 @@ def domain_capacitance(environment, deck):
     capacitance = spice_number(value)
     if not 0 < capacitance < 1e-6:
         raise ValueError(f"{where} = {value} is no load capacitance")
+    return capacitance
+
+
+def kick_domain(deck):
+    """Domain capacitance of the transistor kick bench, so that the model is kicked into the same load."""
+    found = re.findall(r"(?mi)^CDOM\s+vout\s+0\s+(\S+)\s*$", deck)
+    if len(found) != 1:
+        raise ValueError(f"the kick deck gives {len(found)} domain capacitors")
+    capacitance = spice_number(found[0])
+    if not 0 < capacitance < 1e-6:
+        raise ValueError(f"the kick deck's CDOM of {found[0]} is no load capacitance")
     return capacitance
 
 
@@ -107,6 +120,9 @@ def main():
     wake = model_parameters.read_values(wake_log, ["pg_seen"])
     if wake["pg_seen"]:
         wake |= model_parameters.read_values(wake_log, ["t_pg_us"])
+    kick_plusargs = model_parameters.plusargs(params | {"domain_f": kick_domain(KICK_DECK.read_text())})
+    kick = model_parameters.read_values(run_testbench(folder, ROOT / "model/ldo_model_kick.sv", kick_plusargs),
+                                        KICK_FIGURES)
 
     print(f"undershoot_error_pct = {error_pct(model['undershoot_mv'], transistor['undershoot_mv']):.4g}")
     print(f"overshoot_error_pct = {error_pct(model['overshoot_mv'], transistor['overshoot_mv']):.4g}")
@@ -116,6 +132,8 @@ def main():
     print(f"pg_seen = {wake['pg_seen']:.0f}")
     if wake["pg_seen"]:
         print(f"t_pg_us = {wake['t_pg_us']:.4g}")
+    for name in KICK_FIGURES:
+        print(f"{name} = {kick[name]:.5g}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ SLOPE_HOLD = 0.05e-6  # rest before each steady-slope ramp, which starts from it
 # About three times the worst of the four corners. A corner whose curves no longer take the model's
 # shape then stops the extraction instead of handing the model skewed parameters.
 PASS_FIT_LIMIT = 0.05  # rms of the log current ratio
+PULL_DOWN_FIT_LIMIT = 0.06  # rms of the log current ratio
 GATE_FIT_LIMIT = 0.03  # rms in the largest gate change
 BLEED_SLOPE_FIT_LIMIT = 0.2  # rms in the standing bleed
 
@@ -109,6 +110,12 @@ wrdata pass_gate.txt i(VOUTF)
 alter VGATE dc = {vdd}
 dc VOUTF 0 {vdd - 0.005} 5m
 wrdata bleed_drain.txt i(VOUTF)
+
+* output pull-down, the output current with PD high less that with PD low, pass device off
+alter VPASSOFF dc = {vdd}
+dc VOUTF 0 {vdd - 0.005} 5m
+wrdata pull_down_on.txt i(VOUTF)
+alter VPASSOFF dc = 0
 alter VGATE dc = {gate}
 dc VOUTF {vout - 0.15} {vdd - 0.005} 5m
 wrdata pass_drain.txt i(VOUTF)
@@ -392,6 +399,36 @@ def bounded(name, rms, limit):
                          f"the model's shape")
 
 
+def pull_down_curve(v, specific, pinch, modulation, thermal):
+    """NMOS with its gate at VDD: forward less reverse current at drain voltage v."""
+    return ekv(pinch, v, specific, 0.0, 1.0, modulation, thermal)
+
+
+def fit_pull_down(on_rows, off_rows, thermal):
+    """Pinch-off voltage, specific current and output slope of the output pull-down, from the output
+    current with PD low less that with PD high."""
+    points = [(vo, interpolate(off_rows, vo) - current) for vo, current in on_rows if vo > 0.01]
+    if len(points) < 20:
+        raise ValueError("too few points on the pull-down's curve")
+    for vo, pulled in points:
+        if not pulled > 0:
+            raise ValueError(f"PD does not pull the output down at {vo:.3g} V ({pulled:.3g} A)")
+    largest = max(current for _, current in points)
+    start_pinch = 0.4
+
+    def residuals(x):
+        return [math.log(max(pull_down_curve(v, math.exp(x[0]), x[1], x[2], thermal), 1e-30) / current)
+                for v, current in points]
+
+    x, rms = least_squares(residuals, [math.log(largest / (start_pinch / (2 * thermal)) ** 2), start_pinch, 0.3])
+    fit = {"pull_down_specific_a": math.exp(x[0]), "pull_down_pinch_v": x[1], "pull_down_modulation_per_v": x[2],
+           "pull_down_fit_rms": rms}
+    if not fit["pull_down_pinch_v"] > 0:
+        raise ValueError(f"the pull-down's fit has no channel (fit {fit})")
+    bounded("pull_down_fit_rms", rms, PULL_DOWN_FIT_LIMIT)
+    return fit
+
+
 def clamped_exponential(standing, gain, limit, x):
     """A weak-inversion current around its standing value, exp(gain*x), limited softly at limit."""
     start = 1 / (1 / standing - 1 / limit)
@@ -629,6 +666,7 @@ def extract(folder, header, netlist):
     params |= fit_pass(rows("pass_gate.txt"), rows("pass_drain.txt"), rows("bleed_drain.txt"), vdd,
                        point["vout_full"], point["gate_full"], thermal)
     params["pull_up_s"] = fit_pull_up(rows("pull_up_on.txt"), rows("pull_up_off.txt"), vdd)
+    params |= fit_pull_down(rows("pull_down_on.txt"), rows("bleed_drain.txt"), thermal)
     params |= fit_ota(rows("ota_input.txt"), rows("ota_output.txt"), point["vfb_full"], point["gate_full"])
     params["ota_lag_s"] = checked_time("the error amplifier's lag",
                                        lag(core["real(ota_admittance)"], core["imag(ota_admittance)"], FREQUENCY))

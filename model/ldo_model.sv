@@ -26,7 +26,7 @@ module ldo_model (
     real copy_standing_a, a_gain_s_per_v, a_limit_a, b_gain_s_per_v, b_limit_a;
     real gate_down_lag_s, gate_up_lag_s, bleed_fall_lag_s, bleed_rise_lag_s;
     real bleed_standing_a, bleed_limit_a, bleed_half_v, bleed_width_v, bleed_slope_per_v, vout_full_v;
-    real pull_up_s;
+    real pull_up_s, pull_down_specific_a, pull_down_pinch_v, pull_down_modulation_per_v;
     real miller_f, gate_f, output_f, domain_f;
     real feedback_ratio, pg_ratio, divider_ohm;
     real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, pg_rise_delay_s, pg_fall_delay_s, vref_v, bias_delay_s;
@@ -66,6 +66,9 @@ module ldo_model (
         bleed_width_v         = parameter_value("bleed_width_v");
         bleed_slope_per_v     = parameter_value("bleed_slope_per_v");
         pull_up_s             = parameter_value("pull_up_s");
+        pull_down_specific_a  = parameter_value("pull_down_specific_a");
+        pull_down_pinch_v     = parameter_value("pull_down_pinch_v");
+        pull_down_modulation_per_v = parameter_value("pull_down_modulation_per_v");
         vout_full_v           = parameter_value("vout_full_v");
         miller_f              = parameter_value("miller_f");
         gate_f                = parameter_value("gate_f");
@@ -113,6 +116,12 @@ module ldo_model (
         return pass_specific_a * (ekv_branch(pinch) - ekv_branch(pinch - vsd)) * (1.0 + pass_modulation_per_v * vsd);
     endfunction
 
+    // output pull-down, an NMOS with its gate at VDD
+    function automatic real pull_down_current(input real v);
+        return pull_down_specific_a * (ekv_branch(pull_down_pinch_v) - ekv_branch(pull_down_pinch_v - v))
+               * (1.0 + pull_down_modulation_per_v * v);
+    endfunction
+
     // weak-inversion current around its standing value, limited softly
     function automatic real clamped_exponential(input real standing, input real gain, input real limit, input real x);
         real start;
@@ -147,7 +156,7 @@ module ldo_model (
     real i_suppressor;  // both stages' pass-gate copies, less their standing currents
     real i_bleed;       // bleed at the output
     real sense_last;
-    real i_pass, i_gate, i_out;
+    real i_pass, i_gate, i_out, i_pull_down;
     logic pg_decision;  // comparator state before its response time
     real  pg_waited;
 
@@ -168,7 +177,7 @@ module ldo_model (
     // one STEP at the 1 ns time unit
     always #1 begin : time_step
         real reference, drive, sense_slope, pass_off, bias_target, tap, pull_down, pull_up, target;
-        real gm, gds, j_gate, j_out, a11, a12, a21, a22, det, d_gate, d_out;
+        real gm, gds, g_pull_down, j_gate, j_out, a11, a12, a21, a22, det, d_gate, d_out;
 
         // bias and soft-start
         // The bias follows IBIAS in proportion, held at BIAS_LIMIT. That limit is assumed, not measured,
@@ -201,20 +210,22 @@ module ldo_model (
                     * bleed_headroom(vout);
         i_bleed += (target - i_bleed) * STEP / ((target < i_bleed) ? bleed_fall_lag_s : bleed_rise_lag_s);
 
-        // pass gate held at VDD from power-down until the ramp is released
+        // pass gate held at VDD and output pulled down from power-down until the ramp is released
         pass_off = (pd || !ss_release) ? 1.0 : 0.0;
 
         // node currents
         i_pass = pass_current(vdd - gate, vdd - vout);
         i_gate = ota_current - bias * ota_output_s * (gate - gate_full_v) + i_suppressor
                  + pass_off * pull_up_s * (vdd - gate);
-        i_out  = i_pass - iload - vsense / divider_ohm - i_bleed;
+        i_pull_down = pass_off * pull_down_current(vout);
+        i_out  = i_pass - iload - vsense / divider_ohm - i_bleed - i_pull_down;
 
         // linearly implicit step of the gate and output nodes, coupled by the Miller capacitor
         gm  = (pass_current(vdd - gate + 1e-4, vdd - vout) - i_pass) / 1e-4;
         gds = (pass_current(vdd - gate, vdd - vout + 1e-4) - i_pass) / 1e-4;
+        g_pull_down = pass_off * (pull_down_current(vout + 1e-4) - pull_down_current(vout)) / 1e-4;
         j_gate = bias * ota_output_s + pass_off * pull_up_s;
-        j_out  = gds + 1.0 / divider_ohm;
+        j_out  = gds + 1.0 / divider_ohm + g_pull_down;
         a11 = (gate_f + miller_f) / STEP + j_gate;
         a12 = -miller_f / STEP;
         a21 = -miller_f / STEP + gm;

@@ -328,6 +328,60 @@ def test_a_missing_or_garbled_load_fails():
 
 
 
+def test_kick_load_comes_from_the_kick_deck():
+    assert model.kick_domain(model.KICK_DECK.read_text()) == pytest.approx(1e-11)
+    assert model.kick_domain("XDUT vdd 0 vout ldo_top\nCDOM vout 0 4.7p\n") == pytest.approx(4.7e-12)
+
+
+def test_a_missing_repeated_or_garbled_kick_load_fails():
+    for deck in ("XDUT vdd 0 vout ldo_top\n", "CDOM vout 0 10p\nCDOM vout 0 20p\n", "CDOM vout 0 {cdom}\n",
+                 "CDOM vout 0 0\n", "CDOM vout 0 1\n"):
+        with pytest.raises(ValueError):
+            model.kick_domain(deck)
+
+
+# MODEL AT POWER-DOWN
+# parameters extracted at tt_1p20V_27C, with the kick bench's 10 pF domain
+TYPICAL = {
+    "a_gain_s_per_v": 1.047e-05, "a_limit_a": 1.369e-05, "b_gain_s_per_v": 7.580e-06, "b_limit_a": 2.534e-06,
+    "bias_delay_s": 7.037e-08, "bleed_fall_lag_s": 8.679e-08, "bleed_half_v": 0.42406, "bleed_limit_a": 1.755e-04,
+    "bleed_rise_lag_s": 2.106e-07, "bleed_slope_per_v": 0.5599, "bleed_standing_a": 2.212e-05,
+    "bleed_width_v": 0.036531, "copy_standing_a": 5.175e-07, "divider_ohm": 177199.0, "domain_f": 1e-11,
+    "feedback_ratio": 0.277778, "gate_down_lag_s": 2.157e-07, "gate_f": 3.935e-13, "gate_full_v": 0.731479,
+    "gate_up_lag_s": 1.730e-07, "miller_f": 4.318e-12, "ota_gm_s": 1.1063e-04, "ota_lag_s": 4.046e-08,
+    "ota_offset_v": -1.44e-04, "ota_output_s": 9.023e-07, "ota_sink_a": 8.601e-06, "ota_source_a": 8.567e-06,
+    "output_f": 4.355e-12, "pass_modulation_per_v": 0.56312, "pass_slope_factor": 1.18957,
+    "pass_specific_a": 1.49417e-04, "pass_threshold_v": 0.374202, "pg_fall_delay_s": 3.331e-07, "pg_fall_v": 0.22325,
+    "pg_ratio": 0.296297, "pg_rise_delay_s": 2.177e-07, "pg_rise_v": 0.25025, "pull_down_modulation_per_v": 0.3764,
+    "pull_down_pinch_v": 0.40819, "pull_down_specific_a": 9.639e-06, "pull_up_s": 1.8935e-03,
+    "ramp_slope_v_per_s": 281367.0, "thermal_v": 0.025865, "vdd_v": 1.2, "vout_full_v": 0.899481, "vref_v": 0.25,
+}
+
+
+def kick(folder, params):
+    log = model.run_testbench(folder, model.ROOT / "model/ldo_model_kick.sv", mp.plusargs(params))
+    return mp.read_values(log, model.KICK_FIGURES)
+
+
+def test_model_pulls_the_output_down_when_pd_rises(tmp_path):
+    figures = kick(tmp_path, TYPICAL)
+    assert figures["kick_settled_v"] == pytest.approx(0.9036, abs=0.002)
+    assert figures["kick_peak_v"] < figures["kick_settled_v"] + 0.002
+    assert abs(figures["kick_end_v"]) < 0.005
+
+
+def test_model_without_the_pull_down_is_kicked_and_held_up(tmp_path):
+    figures = kick(tmp_path, TYPICAL | {"pull_down_specific_a": 1e-18})
+    assert figures["kick_peak_v"] > 0.95
+    assert figures["kick_end_v"] > 0.3
+
+
+def test_model_refuses_a_missing_pull_down_parameter(tmp_path):
+    params = dict(TYPICAL)
+    del params["pull_down_pinch_v"]
+    with pytest.raises(RuntimeError):
+        kick(tmp_path, params)
+
 
 # POWER-GOOD TRIPS
 def comparator(rising_at, falling_at, vdd=1.2):
@@ -464,3 +518,59 @@ def test_suppressor_fit_over_its_bounds_fails():
     folded = [abs(change) for change in bleed]
     with pytest.raises(ValueError, match="suppressor_bleed_fit_rms"):
         mp.fit_suppressor(slopes, gate, folded, SUPPRESSOR["bleed"])
+
+
+# OUTPUT PULL-DOWN
+PULL_DOWN = {"specific": 9.7e-6, "pinch": 0.41, "modulation": 0.38}
+
+
+def pull_down_rows(specific=PULL_DOWN["specific"], bleed=22e-6, vdd=1.2):
+    """Output current with PD low (the bleed alone) and with PD high (bleed and pull-down)."""
+    outputs = [0.005 * i for i in range(int(vdd / 0.005))]
+    off = [(v, -bleed * min(v / 0.5, 1.0)) for v in outputs]
+    on = [(v, current - mp.pull_down_curve(v, specific, PULL_DOWN["pinch"], PULL_DOWN["modulation"], THERMAL))
+          for v, current in off]
+    return on, off
+
+
+def test_pull_down_fit_recovers_a_known_device():
+    fit = mp.fit_pull_down(*pull_down_rows(), THERMAL)
+    assert fit["pull_down_specific_a"] == pytest.approx(PULL_DOWN["specific"], rel=0.02)
+    assert fit["pull_down_pinch_v"] == pytest.approx(PULL_DOWN["pinch"], abs=0.003)
+    assert fit["pull_down_modulation_per_v"] == pytest.approx(PULL_DOWN["modulation"], rel=0.02)
+    assert fit["pull_down_fit_rms"] < 0.01
+    at = mp.pull_down_curve(0.9, PULL_DOWN["specific"], PULL_DOWN["pinch"], PULL_DOWN["modulation"], THERMAL)
+    assert 0.5e-3 < at < 1.5e-3
+
+
+def test_pull_down_curve_conducts_from_zero_and_saturates():
+    def curve(v):
+        return mp.pull_down_curve(v, PULL_DOWN["specific"], PULL_DOWN["pinch"], PULL_DOWN["modulation"], THERMAL)
+    assert curve(0.0) == pytest.approx(0.0, abs=1e-15)
+    assert curve(0.05) / 0.05 > 2 * (curve(0.9) - curve(0.6)) / 0.3 > 0
+    assert curve(-0.05) < 0
+
+
+def test_no_pull_down_or_one_that_pushes_fails():
+    on, off = pull_down_rows(specific=0.0)
+    with pytest.raises(ValueError, match="does not pull"):
+        mp.fit_pull_down(on, off, THERMAL)
+    on, off = pull_down_rows()
+    with pytest.raises(ValueError, match="does not pull"):
+        mp.fit_pull_down(off, on, THERMAL)
+
+
+def test_pull_down_fit_over_its_bound_fails():
+    on, off = pull_down_rows()
+    # half the device drops out halfway up the sweep
+    broken = [(v, current if v < 0.6 else (current + off_current) / 2)
+              for (v, current), (_, off_current) in zip(on, off)]
+    with pytest.raises(ValueError, match="pull_down_fit_rms"):
+        mp.fit_pull_down(broken, off, THERMAL)
+    # no pull-down over the top of the sweep
+    opened = [(v, current if v < 0.6 else off_current) for (v, current), (_, off_current) in zip(on, off)]
+    with pytest.raises(ValueError, match="does not pull"):
+        mp.fit_pull_down(opened, off, THERMAL)
+    on, _ = pull_down_rows()
+    with pytest.raises(ValueError, match="too few"):
+        mp.fit_pull_down(on[:20], off, THERMAL)
