@@ -21,7 +21,7 @@ SLOPE_START = 0.2e-6
 SLOPE_HOLD = 0.05e-6  # rest before each steady-slope ramp, which starts from its operating point
 
 # FIT BOUNDS
-# About three times the worst of the four corners. A corner whose curves no longer take the model's
+# Two to three times the worst of the four corners. A corner whose curves no longer take the model's
 # shape then stops the extraction instead of handing the model skewed parameters.
 PASS_FIT_LIMIT = 0.05  # rms of the log current ratio
 PULL_DOWN_FIT_LIMIT = 0.06  # rms of the log current ratio
