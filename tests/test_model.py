@@ -327,6 +327,62 @@ def test_a_missing_or_garbled_load_fails():
             model.domain_capacitance({"SIGNOFF_CLOAD": value}, ".param cload=10p\n")
 
 
+
+def test_kick_load_comes_from_the_kick_deck():
+    assert model.kick_domain(model.KICK_DECK.read_text()) == pytest.approx(1e-11)
+    assert model.kick_domain("XDUT vdd 0 vout ldo_top\nCDOM vout 0 4.7p\n") == pytest.approx(4.7e-12)
+
+
+def test_a_missing_repeated_or_garbled_kick_load_fails():
+    for deck in ("XDUT vdd 0 vout ldo_top\n", "CDOM vout 0 10p\nCDOM vout 0 20p\n", "CDOM vout 0 {cdom}\n",
+                 "CDOM vout 0 0\n", "CDOM vout 0 1\n"):
+        with pytest.raises(ValueError):
+            model.kick_domain(deck)
+
+
+# MODEL AT POWER-DOWN
+# parameters extracted at tt_1p20V_27C, with the kick bench's 10 pF domain
+TYPICAL = {
+    "a_gain_s_per_v": 1.047e-05, "a_limit_a": 1.369e-05, "b_gain_s_per_v": 7.580e-06, "b_limit_a": 2.534e-06,
+    "bias_delay_s": 7.037e-08, "bleed_fall_lag_s": 8.679e-08, "bleed_half_v": 0.42406, "bleed_limit_a": 1.755e-04,
+    "bleed_rise_lag_s": 2.106e-07, "bleed_slope_per_v": 0.5599, "bleed_standing_a": 2.212e-05,
+    "bleed_width_v": 0.036531, "copy_standing_a": 5.175e-07, "divider_ohm": 177199.0, "domain_f": 1e-11,
+    "feedback_ratio": 0.277778, "gate_down_lag_s": 2.157e-07, "gate_f": 3.935e-13, "gate_full_v": 0.731479,
+    "gate_up_lag_s": 1.730e-07, "miller_f": 4.318e-12, "ota_gm_s": 1.1063e-04, "ota_lag_s": 4.046e-08,
+    "ota_offset_v": -1.44e-04, "ota_output_s": 9.023e-07, "ota_sink_a": 8.601e-06, "ota_source_a": 8.567e-06,
+    "output_f": 4.355e-12, "pass_modulation_per_v": 0.56312, "pass_slope_factor": 1.18957,
+    "pass_specific_a": 1.49417e-04, "pass_threshold_v": 0.374202, "pg_fall_delay_s": 3.331e-07, "pg_fall_v": 0.22325,
+    "pg_ratio": 0.296297, "pg_rise_delay_s": 2.177e-07, "pg_rise_v": 0.25025, "pull_down_modulation_per_v": 0.3764,
+    "pull_down_pinch_v": 0.40819, "pull_down_specific_a": 9.639e-06, "pull_up_s": 1.8935e-03,
+    "ramp_slope_v_per_s": 281367.0, "thermal_v": 0.025865, "vdd_v": 1.2, "vout_full_v": 0.899481, "vref_v": 0.25,
+}
+
+
+def kick(folder, params):
+    log = model.run_testbench(folder, model.ROOT / "model/ldo_model_kick.sv", mp.plusargs(params))
+    return mp.read_values(log, model.KICK_FIGURES)
+
+
+def test_model_pulls_the_output_down_when_pd_rises(tmp_path):
+    figures = kick(tmp_path, TYPICAL)
+    assert figures["kick_settled_v"] == pytest.approx(0.9036, abs=0.002)
+    assert figures["kick_peak_v"] < figures["kick_settled_v"] + 0.002
+    assert abs(figures["kick_end_v"]) < 0.005
+
+
+def test_model_without_the_pull_down_is_kicked_and_held_up(tmp_path):
+    figures = kick(tmp_path, TYPICAL | {"pull_down_specific_a": 1e-18})
+    assert figures["kick_peak_v"] > 0.95
+    assert figures["kick_end_v"] > 0.3
+
+
+def test_model_refuses_a_missing_pull_down_parameter(tmp_path):
+    params = dict(TYPICAL)
+    del params["pull_down_pinch_v"]
+    with pytest.raises(RuntimeError):
+        kick(tmp_path, params)
+
+
 # POWER-GOOD TRIPS
 def comparator(rising_at, falling_at, vdd=1.2):
     up = [(0.1 + 0.001 * i, vdd if 0.1 + 0.001 * i > rising_at else 0.0) for i in range(301)]
@@ -358,7 +414,163 @@ def test_a_comparator_high_at_the_start_fails():
         mp.power_good_trips(up, down, 1.2)
 
 
-def test_ramps_are_long_and_short_enough():
-    assert mp.ramp_time(0.01) == pytest.approx(5e-6)
-    assert mp.ramp_time(0.3) == pytest.approx(0.4e-6)
-    assert mp.ramp_time(1.0) == pytest.approx(0.3e-6)
+def test_slope_ramp_is_six_of_the_slowest_lags():
+    assert mp.slope_ramp([150e-9, 231e-9, 90e-9, 200e-9]) == pytest.approx(6 * 231e-9)
+    assert mp.slope_ramp([231e-9, 90e-9, 150e-9, 20e-9]) == pytest.approx(6 * 231e-9)
+    assert mp.slope_ramp([20e-9, 90e-9, 150e-9, 231e-9]) == pytest.approx(6 * 231e-9)
+
+
+def test_slope_deck_runs_every_slope_over_one_centred_ramp():
+    point = {"vout_full": 0.9, "gate_full": 0.73, "vfb_full": 0.25}
+    deck = mp.slope_deck("* header", "/run/cells.spice", point, 1.1e-6)
+    runs = mp.slope_runs()
+    assert len(runs) == 2 * len(mp.SLOPES) and len({name for name, _ in runs}) == len(runs)
+    assert sorted(slope for _, slope in runs) == sorted(sign * m * 1e6 for m in mp.SLOPES for sign in (1, -1))
+    assert deck.count("alterparam ramp=1.1e-06") == 1
+    assert deck.count("tran 2n 1.15e-06") == len(runs)
+    for name, slope in runs:
+        assert f"alterparam slope={slope / 1e6:.6g}\nreset\ntran 2n 1.15e-06\nwrdata {name}.txt" in deck
+    assert ("pwl(0 {vout0 - slope*0.5e6*ramp} 5e-08 {vout0 - slope*0.5e6*ramp} {5e-08 + ramp} "
+            "{vout0 + slope*0.5e6*ramp})") in deck
+
+
+# STEADY SLOPES
+def slope_record(tau, ramp, rest=1e-6, final=-5e-6, step=2e-9):
+    """A first-order approach from rest toward final after SLOPE_START, over one ramp."""
+    return first_order(tau, end=mp.SLOPE_START + ramp, rest=rest, final=final, step=step)
+
+
+def test_steady_change_of_a_ramp_five_lags_long():
+    change = mp.steady_change(slope_record(200e-9, 1e-6), 1, mp.SLOPE_START)
+    assert change == pytest.approx(-6e-6 * (1 - math.exp(-5)), rel=1e-3)
+    assert mp.steady_change(slope_record(200e-9, 1e-6), 2, mp.SLOPE_START) == pytest.approx(-change)
+
+
+def test_a_ramp_that_has_not_settled_fails():
+    with pytest.raises(ValueError, match="still moving"):
+        mp.steady_change(slope_record(200e-9, 0.6e-6), 1, mp.SLOPE_START)
+    # a stage that slews and then collapses, as stage A does at 0.7 V/us
+    rows = slope_record(100e-9, 1.2e-6)
+    for row in rows:
+        if row[0] > 0.6e-6:
+            row[1] *= math.exp(-(row[0] - 0.6e-6) / 300e-9)
+    with pytest.raises(ValueError, match="still moving"):
+        mp.steady_change(rows, 1, mp.SLOPE_START)
+
+
+def test_a_steady_record_without_rest_or_change_fails():
+    with pytest.raises(ValueError):
+        mp.steady_change(slope_record(200e-9, 1e-6)[150:], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError):
+        mp.steady_change(slope_record(200e-9, 1e-6)[:105], 1, mp.SLOPE_START)
+    with pytest.raises(ValueError, match="does not move"):
+        mp.steady_change(slope_record(200e-9, 1e-6, rest=1e-6, final=1e-6), 1, mp.SLOPE_START)
+
+
+def test_a_monotonic_table_passes_in_any_order():
+    slopes, gate, bleed = suppressor_data()
+    mp.monotonic("gate", slopes, gate)
+    mp.monotonic("bleed", slopes, bleed)
+    mp.monotonic("gate", slopes[::-1], gate[::-1])
+    # saturated points a little apart, within the settling allowance
+    mp.monotonic("bleed", [-0.4e6, -0.3e6, -0.2e6], [-18.290e-6, -18.295e-6, -17.95e-6])
+
+
+def test_a_table_that_steps_back_fails():
+    # gate falling at ss_1p08V_m40C from ramps shorter than the lags
+    slopes = [-1.0e6, -0.7e6, -0.4e6, 0.4e6]
+    gate = [-15.56e-6, -18.15e-6, -9.0e-6, 2.0e-6]
+    with pytest.raises(ValueError, match="steps back"):
+        mp.monotonic("gate", slopes, gate)
+    with pytest.raises(ValueError, match="steps back"):
+        mp.monotonic("gate", slopes[::-1], gate[::-1])
+    with pytest.raises(ValueError, match="steps back"):
+        mp.monotonic("bleed", [0.1e6, 0.2e6], [20e-6, 19.3e-6])
+
+
+# FIT BOUNDS
+def test_a_fit_error_within_its_bound_passes_and_over_it_fails():
+    mp.bounded("fit", 0.049, 0.05)
+    mp.bounded("fit", 0.05, 0.05)
+    for rms in (0.051, 0.5, math.nan, math.inf):
+        with pytest.raises(ValueError, match="over its bound"):
+            mp.bounded("fit", rms, 0.05)
+
+
+def test_pass_fit_over_its_bound_fails():
+    vdd, vout, gate = 1.2, 0.9, 0.7
+    off = [(0.005 * i, 0.0) for i in range(240)]
+    # a device whose current doubles every 50 mV of drain voltage takes no EKV shape
+    gate_rows = [(gate - 0.25 + 0.005 * i, pass_current(vdd - (gate - 0.25 + 0.005 * i), vdd - vout))
+                 for i in range(100)]
+    drain_rows = [(vout - 0.15 + 0.005 * i, 1e-4 * 2 ** ((0.15 - 0.005 * i) / 0.05)) for i in range(85)]
+    with pytest.raises(ValueError, match="pass_fit_rms"):
+        mp.fit_pass(gate_rows, drain_rows, off, vdd, vout, gate, THERMAL)
+
+
+def test_suppressor_fit_over_its_bounds_fails():
+    slopes, gate, bleed = suppressor_data()
+    # stage B's lift of the gate turned into a pull-down
+    bent = [change if slope < 0 else -change for slope, change in zip(slopes, gate)]
+    with pytest.raises(ValueError, match="suppressor_gate_fit_rms"):
+        mp.fit_suppressor(slopes, bent, bleed, SUPPRESSOR["bleed"])
+    # a bleed that rises with both signs of slope
+    folded = [abs(change) for change in bleed]
+    with pytest.raises(ValueError, match="suppressor_bleed_fit_rms"):
+        mp.fit_suppressor(slopes, gate, folded, SUPPRESSOR["bleed"])
+
+
+# OUTPUT PULL-DOWN
+PULL_DOWN = {"specific": 9.7e-6, "pinch": 0.41, "modulation": 0.38}
+
+
+def pull_down_rows(specific=PULL_DOWN["specific"], bleed=22e-6, vdd=1.2):
+    """Output current with PD low (the bleed alone) and with PD high (bleed and pull-down)."""
+    outputs = [0.005 * i for i in range(int(vdd / 0.005))]
+    off = [(v, -bleed * min(v / 0.5, 1.0)) for v in outputs]
+    on = [(v, current - mp.pull_down_curve(v, specific, PULL_DOWN["pinch"], PULL_DOWN["modulation"], THERMAL))
+          for v, current in off]
+    return on, off
+
+
+def test_pull_down_fit_recovers_a_known_device():
+    fit = mp.fit_pull_down(*pull_down_rows(), THERMAL)
+    assert fit["pull_down_specific_a"] == pytest.approx(PULL_DOWN["specific"], rel=0.02)
+    assert fit["pull_down_pinch_v"] == pytest.approx(PULL_DOWN["pinch"], abs=0.003)
+    assert fit["pull_down_modulation_per_v"] == pytest.approx(PULL_DOWN["modulation"], rel=0.02)
+    assert fit["pull_down_fit_rms"] < 0.01
+    at = mp.pull_down_curve(0.9, PULL_DOWN["specific"], PULL_DOWN["pinch"], PULL_DOWN["modulation"], THERMAL)
+    assert 0.5e-3 < at < 1.5e-3
+
+
+def test_pull_down_curve_conducts_from_zero_and_saturates():
+    def curve(v):
+        return mp.pull_down_curve(v, PULL_DOWN["specific"], PULL_DOWN["pinch"], PULL_DOWN["modulation"], THERMAL)
+    assert curve(0.0) == pytest.approx(0.0, abs=1e-15)
+    assert curve(0.05) / 0.05 > 2 * (curve(0.9) - curve(0.6)) / 0.3 > 0
+    assert curve(-0.05) < 0
+
+
+def test_no_pull_down_or_one_that_pushes_fails():
+    on, off = pull_down_rows(specific=0.0)
+    with pytest.raises(ValueError, match="does not pull"):
+        mp.fit_pull_down(on, off, THERMAL)
+    on, off = pull_down_rows()
+    with pytest.raises(ValueError, match="does not pull"):
+        mp.fit_pull_down(off, on, THERMAL)
+
+
+def test_pull_down_fit_over_its_bound_fails():
+    on, off = pull_down_rows()
+    # half the device drops out halfway up the sweep
+    broken = [(v, current if v < 0.6 else (current + off_current) / 2)
+              for (v, current), (_, off_current) in zip(on, off)]
+    with pytest.raises(ValueError, match="pull_down_fit_rms"):
+        mp.fit_pull_down(broken, off, THERMAL)
+    # no pull-down over the top of the sweep
+    opened = [(v, current if v < 0.6 else off_current) for (v, current), (_, off_current) in zip(on, off)]
+    with pytest.raises(ValueError, match="does not pull"):
+        mp.fit_pull_down(opened, off, THERMAL)
+    on, _ = pull_down_rows()
+    with pytest.raises(ValueError, match="too few"):
+        mp.fit_pull_down(on[:20], off, THERMAL)
