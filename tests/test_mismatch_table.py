@@ -50,3 +50,22 @@ def test_garbled_sample_is_listed_as_failed(tmp_path):
     write_sample(tmp_path, "tt", 3, 0.0, text="vout_v = 0.9\nvout_error_mv = garbled\n")
     samples, failed, _ = mismatch_table.read_corner(tmp_path, "tt", 3)
     assert sorted(samples) == [1, 2] and failed == [3]
+
+
+def test_document_names_the_supply(tmp_path):
+    for number, error in enumerate([1.0, -1.0], 1):
+        write_sample(tmp_path, "ss", number, error)
+    (tmp_path / "cpu").write_text("60 0\n")
+    output = tmp_path / "table.rst"
+    mismatch_table.main([str(tmp_path), "ss", "2", str(tmp_path / "cpu"), str(output), "abc1234", "a supply of 1.078 V"])
+    text = " ".join(output.read_text().split())
+    assert "at 0.5 mA and a supply of 1.078 V" in text
+    assert "commit abc1234" in text
+
+
+def test_document_without_a_supply_fails(tmp_path):
+    write_sample(tmp_path, "ss", 1, 1.0)
+    write_sample(tmp_path, "ss", 2, -1.0)
+    (tmp_path / "cpu").write_text("60 0\n")
+    with pytest.raises(SystemExit):
+        mismatch_table.main([str(tmp_path), "ss", "2", str(tmp_path / "cpu"), str(tmp_path / "t.rst"), "abc1234", " "])
