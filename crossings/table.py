@@ -53,7 +53,7 @@ NOTES = {
     "Power-good comparator": "The divider's schematic, standing alone outside the core, is swept at "
                              "0.5 mV/us at VSENSE, up and then down, with VREF "
                              "at 0.25 V through 50 kOhm and PBIAS from the bias block. The trips are "
-                             "referred to VOUT (VPG times 54/16).",
+                             "referred to VOUT (VPG times 54/16). The divider's schematic carries no wire loads.",
     "Soft-start": "The ramp is released 2 us after the bias, into the closed regulator with a 1.8 kOhm "
                   "load, so that the OTA input loads it as in the macro.",
 }
