@@ -158,7 +158,7 @@ mismatch-extra: all
 	-/usr/bin/time -f "%U %S" -o $(MISMATCH_OUT).cpu \
 	    signoff sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
 	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu \
-	    doc/mismatch.rst $(COMMIT) "each corner's own supply"
+	    doc/mismatch.rst $(COMMIT) "each corner's own supply" mismatch-extra
 
 # WIRING DROP
 # The same 200 samples at ss_1p08V_105C with the supply 2 mV low, the drop that the VDD and VOUT
@@ -172,4 +172,4 @@ mismatch-drop: all
 	    signoff sim $(CONFIG) mismatch --corner $(DROP_CORNER) --at vdd=$(DROP_VDD) --samples $(MISMATCH_SAMPLES) \
 	    -j 2 --out $(DROP_OUT)
 	$(PYTHON) bench/mismatch_table.py $(DROP_OUT) $(DROP_CORNER) $(MISMATCH_SAMPLES) $(DROP_OUT).cpu \
-	    doc/mismatch_drop.rst $(COMMIT) "a supply of $(DROP_VDD) V, 2 mV below the corner's"
+	    doc/mismatch_drop.rst $(COMMIT) "a supply of $(DROP_VDD) V, 2 mV below the corner's" mismatch-drop

@@ -57,10 +57,11 @@ def test_document_names_the_supply(tmp_path):
         write_sample(tmp_path, "ss", number, error)
     (tmp_path / "cpu").write_text("60 0\n")
     output = tmp_path / "table.rst"
-    mismatch_table.main([str(tmp_path), "ss", "2", str(tmp_path / "cpu"), str(output), "abc1234", "a supply of 1.078 V"])
+    mismatch_table.main([str(tmp_path), "ss", "2", str(tmp_path / "cpu"), str(output), "abc1234", "a supply of 1.078 V", "mismatch-drop"])
     text = " ".join(output.read_text().split())
     assert "at 0.5 mA and a supply of 1.078 V" in text
     assert "commit abc1234" in text
+    assert "make mismatch-drop" in text and "mismatch-extra" not in text
 
 
 def test_document_without_a_supply_fails(tmp_path):
@@ -68,4 +69,4 @@ def test_document_without_a_supply_fails(tmp_path):
     write_sample(tmp_path, "ss", 2, -1.0)
     (tmp_path / "cpu").write_text("60 0\n")
     with pytest.raises(SystemExit):
-        mismatch_table.main([str(tmp_path), "ss", "2", str(tmp_path / "cpu"), str(tmp_path / "t.rst"), "abc1234", " "])
+        mismatch_table.main([str(tmp_path), "ss", "2", str(tmp_path / "cpu"), str(tmp_path / "t.rst"), "abc1234", " ", "mismatch-drop"])
