@@ -2,8 +2,10 @@
 
 * INPUT STAGE
 XMT ST PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one bias unit, 1 uA tail
-XRA ST S1 VSS rppd w=0.5u l=46u b=0 $ 23.5 kOhm, with 1 uA sets the hysteresis
-XRB ST S2 VSS rppd w=0.5u l=46u b=0 $ matches XRA
+XRA1 ST T1 VSS rppd w=0.5u l=14u b=0 $ 7.2 kOhm above the tap, with 1 uA about 8 mV of hysteresis at VPG
+XRA2 T1 S1 VSS rppd w=0.5u l=29.7u b=0 $ 22.5 kOhm in all with XRA1, the degeneration that sets offset and speed
+XRB1 ST T2 VSS rppd w=0.5u l=14u b=0 $ matches XRA1
+XRB2 T2 S2 VSS rppd w=0.5u l=29.7u b=0 $ matches XRA2
 XM1 DA VREF S1 VDD sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 40 um2 for about 0.5 mV offset sigma
 XM2 O1 VPG S2 VDD sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matches XM1
 XN1A DA DA N1 VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 um long stack keeps load mismatch small
@@ -12,10 +14,12 @@ XN2A O1 DA N2 VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XN2B N2 DA VSS VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XN1B
 
 * HYSTERESIS
-* While PG_RAW is high the XMH current is steered from the tail into S1, which moves the falling trip
-* down by about 26 mV at VPG. XMS2 is never switched off, so the tail is not starved during the edge.
+* While PG_RAW is high the XMH current is steered from the tail into the tap T1, which moves the falling
+* trip down by XRA1 times 1 uA (about 8 mV at VPG). With XMT and XMH equal no current flows in XRA1 at
+* the trip, so XMS2 across it does not move the trip. XMS2 is never switched off, so the tail is not
+* starved during the edge.
 XMH H PBIAS VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one bias unit, 1 uA
-XMS1 S1 PGB H VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low on-resistance, takes almost all of XMH
+XMS1 T1 PGB H VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low on-resistance, takes almost all of XMH
 XMS2 ST VSS H VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak so that XMS1 wins by about 50 to 1
 
 * GAIN STAGE

@@ -8,7 +8,7 @@ sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "ip")]
 import klayout.db as db  # noqa: E402
 import ldo_bias  # noqa: E402
 import ldo_core  # noqa: E402
-from ldo_core import METAL, ROW_GAP, TEXT, TRACK_SPACE, VIA, VIA_SIZE, Block, new_layout  # noqa: E402
+from ldo_core import METAL, ROW_GAP, TEXT, TRACK, TRACK_SPACE, VIA, VIA_SIZE, Block, new_layout  # noqa: E402
 
 # MACRO FLOORPLAN (um)
 # The small blocks stand in one column with their ports on its right edge, the core stands to the right
@@ -134,7 +134,7 @@ def draw_pgcomp(layout):
         ("pmos", 2, 2, 1, ("VDD", "PBIAS", "H")),    # XMH
         ("pmos", 1, 2, 1, ("VDD", "PBIAS", "O2")),   # XMP
         ("pmos", 0.3, 1, 1, ("H", "VSS", "ST")),     # XMS2
-        ("pmos", 2, 0.13, 1, ("H", "PGB", "S1")),    # XMS1
+        ("pmos", 2, 0.13, 1, ("H", "PGB", "T1")),    # XMS1
     ]
     row += [pmos_dummy] + [("pmos", 10, 2, 1, half[side]) for side in "ABBA"] + [pmos_dummy]
     x, top = block.row(row, row_x, y)
@@ -142,17 +142,27 @@ def draw_pgcomp(layout):
     block.channel(top)
 
     # DEGENERATION RESISTORS
-    # XRA and XRB side by side between dummies, in a column left of the NMOS rows; the lower heads go to
-    # the first NMOS channel and the upper ones to the channel nearest above them
+    # XRA and XRB side by side between dummies, in a column left of the NMOS rows, each as its long piece
+    # with the short one above, joined in Metal1 at the tap. The lower heads go to the first NMOS channel,
+    # the taps to the channel that reaches past them and the upper heads to the channel nearest above them.
+    # The short piece starts 1.1 um above the long one (0.24 um between the heads' poly, Gat.b asks 0.18),
+    # so that the column gives back the track that T1 adds to the PMOS channel and the cell keeps its height.
     resistor_y = block.y + 1.0
-    resistor_nets = ["VSS", "S1", "S2", "VSS"]
-    upper = []
-    for index, net in enumerate(resistor_nets):
-        heads, resistor_top = block.resistor(x0 + index * 1.6, resistor_y, w=0.5, l=46)
-        block.terminals.append((net, *heads[0]))
-        block.via(1, *heads[0])
+    resistor_nets = [("VSS", "VSS"), ("S1", "T1"), ("S2", None), ("VSS", "VSS")]
+    upper, taps = [], []
+    for index, (net, tap) in enumerate(resistor_nets):
+        x = x0 + index * 1.6
+        low_heads, _ = block.resistor(x, resistor_y, w=0.5, l=29.7)
+        heads, resistor_top = block.resistor(x, resistor_y + 30.8, w=0.5, l=14)
+        block.box(METAL[1], x + 0.02, low_heads[1][1], x + 0.48, heads[0][1])
+        block.terminals.append((net, *low_heads[0]))
+        block.via(1, *low_heads[0])
         block.via(1, *heads[1])
         upper.append(("VSS" if net == "VSS" else "ST", *heads[1]))
+        if tap:
+            tap_x, tap_y = low_heads[1][0], (low_heads[1][1] + heads[0][1]) / 2
+            block.via(1, tap_x, tap_y)
+            taps.append((tap, tap_x, tap_y))
     rows_x = x0 + len(resistor_nets) * 1.6 + 1.5
 
     # NMOS LOADS AND PULL-DOWN STACK
@@ -194,6 +204,10 @@ def draw_pgcomp(layout):
             x, well_top = block.row(buffer, well_x, y)
             block.pmos_well(tie_y, y, x, well_top, left=well_x - 1.0)
             top = max(top, well_top)
+        reach = top + ROW_GAP + len({terminal[0] for terminal in block.terminals + taps}) * (TRACK + TRACK_SPACE)
+        if taps and reach > taps[0][2]:   # this channel's tracks will pass the taps
+            block.terminals += taps
+            taps = []
         if upper and (top + ROW_GAP > resistor_top or last):
             block.terminals += upper
             upper = []
