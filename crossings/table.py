@@ -163,10 +163,11 @@ def document(config, figures, misses, failures, cpu, commit):
         paragraph(
             "Every row below is held at every corner. The output window and the tail headroom are the "
             "specification's, which gives them at 1.08 V (the headroom at ss and -40 C alone). Undershoot, "
-            "overshoot and phase margin are the specification's rows as they stand. The power-good bounds "
-            "follow from the window. The rising trip must lie below the lowest output in the window so that "
-            "power good can be asserted, and the falling trip below that output less a 60 mV droop. The "
-            "bias and soft-start figures have no limit."),
+            "overshoot and phase margin are the specification's rows as they stand. The rising power-good "
+            "trip must lie below the lowest output in the window so that power good can be asserted. The "
+            "falling trip must stay at or above 0.80 V, so that power good means the window, and below the "
+            "worst droop of the specified step (0.874 V) by the 3 sigma of its mismatch. The bias and "
+            "soft-start figures have no limit."),
         "",
     ]
     lines += list_table(["Row", "Figure", "Limit", "What it holds"],
