@@ -284,13 +284,16 @@ the last column. "CI run" means ``.ci/run`` on a clean clone of commit 66569ef w
        0.189 V, at the triode edge, and the DC loop gain there was the lowest of the four corners.
        ldo_pass's comment claimed saturation at ss, -40 C only.
      - risks loop gain and PSRR at that corner
-     - No width or length gives the 30 mV that was asked for. At 105 C the finger's vdss does not fall
-       below about 0.18 V: 10 units gave -1.7 mV of margin, 12 units 3.6 mV, 8 units at 0.13 um 3.4 mV
-       and at 0.15 um -1.1 mV (operating points on the schematic, ``signoff sim`` of a probe deck at the
-       four corners on the circuits of commit 4635650, with a probe deck not kept in the repository). The array is now twelve units, kept for the overshoot
-       below, with 5.7, 57.8, 152.6 and 244.9 mV of margin at ss_1p08V_105C, ss_1p08V_m40C,
-       tt_1p20V_27C and ff_1p32V_105C. The rows at that corner keep their margin: ``vout_1v08`` reads 0.8996 V there (0.875 to 0.925 V), the PSRR at 10 kHz 35.1 dB (stretch row, 30 dB), and the undershoot and overshoot 31.8 and 48.1 mV (60 mV), all in the CI run.
-       The comment now states the knee.
+     - No width or length that was tried gave the 30 mV that was asked for: 10 units gave -1.7 mV of
+       margin, 12 units 3.6 mV, 8 units at 0.13 um 3.4 mV and at 0.15 um -1.1 mV (operating points on
+       the schematic, ``signoff sim`` of a probe deck at the four corners on the circuits of commit
+       4635650, with a probe deck not kept in the repository). The array is now twelve units, kept for
+       the overshoot below, with 5.7, 57.8, 152.6 and 244.9 mV of margin at ss_1p08V_105C,
+       ss_1p08V_m40C, tt_1p20V_27C and ff_1p32V_105C. The rows at that corner keep their margin:
+       ``vout_1v08`` reads 0.8996 V there (0.875 to 0.925 V), the PSRR at 10 kHz 35.1 dB (stretch row,
+       30 dB), and the undershoot and overshoot 31.8 and 48.1 mV (60 mV), all in the CI run. This row
+       first said that vdss does not fall below about 0.18 V at 105 C for any width, which was wrong:
+       more units do lower it, only slowly (see the review of the mode changes below).
      - ``make bleed`` on commit 98fb681 (doc/bleed.rst, last column); ``dc`` and ``psrr`` in the CI run
    * - The OTA's NMOS row put the diodes M3 and M4 at slots 3 and 4 while M5 and M6 centred at 3.5, so a
        gradient along the row added to the offset. The layout script and the README called it

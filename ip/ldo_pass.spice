@@ -2,8 +2,8 @@
 
 * PASS ARRAY
 * Twelve units of five 5u fingers, 300u/0.2u in all. At 0.5 mA and 1.08 V one finger has 180 mV across it
-* and sits only about 6 mV above vdss at ss, 105 C. More units buy little there (16 units give 12.9 mV,
-* 24 give 20.8 mV), while twelve keep the gate swing from no load to full load small, which shortens the
+* and sits only about 6 mV above vdss at ss, 105 C. More units buy little there (16 units give 13.4 mV,
+* 24 give 21.1 mV), while twelve keep the gate swing from no load to full load small, which shortens the
 * overshoot on a load release. Every mismatch sample at that corner still regulates with the supply
 * 2 mV low, the drop the supply wiring may take. Leakage at ff, 1.32 V, 105 C is about 0.5 uA.
 XMP1 VOUT GATE VDD VDD sg13_lv_pmos w=25u l=0.2u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ unit: five 5u fingers
