@@ -1,4 +1,4 @@
-.subckt ldo_clamp VDD VSS GATE VOUT NBIAS
+.subckt ldo_clamp VDD VSS GATE VOUT NBIAS PD
 
 * HEADROOM DETECTOR
 * XMQ2 sees VDD against VOUT less the diode drop of XMQ1, so it outpulls its sink only while the pass
@@ -29,4 +29,12 @@ XMFC1 GATE NBIAS VSS VSS sg13_lv_nmos w=0.4u l=8u ng=1 as=0.136p ad=0.136p ps=1.
 XMFC2 GATE NBIAS VSS VSS sg13_lv_nmos w=0.4u l=8u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMFC3 GATE NBIAS VSS VSS sg13_lv_nmos w=0.4u l=8u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMFC4 GATE NBIAS VSS VSS sg13_lv_nmos w=0.4u l=8u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* FEEDFORWARD START
+* Out of power-down FEED sits near VDD, and 0.1 uA alone would take several us to lower it, while the
+* sinks already draw their full share from the gate. Two NBIAS units pull FEED down through the bias
+* wait, while PD (PASS_OFF) holds the pass gate, and FEED then settles from below through XMFA.
+XMFS1 FEED PD FSTART VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, minimum size
+XMFS2 FSTART NBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NBIAS unit, 1 uA
+XMFS3 FSTART NBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NBIAS unit, 1 uA
 .ends ldo_clamp

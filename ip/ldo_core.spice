@@ -9,5 +9,5 @@ XOTA VDD VSS VFB VREF VRAMP GATE PBIAS ldo_ota
 XSUP VDD VSS VSENSE GATE VOUT PBIAS NBIAS ldo_suppressor
 XDIV VSENSE VSS VFB VPG ldo_divider
 XPASS VDD VSS GATE VOUT PD ldo_pass
-XCLAMP VDD VSS GATE VOUT NBIAS ldo_clamp
+XCLAMP VDD VSS GATE VOUT NBIAS PD ldo_clamp
 .ends ldo_core

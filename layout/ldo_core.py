@@ -325,6 +325,9 @@ def draw(layout):
     ]
     row += [("nmos", 0.4, 8, 1, ("VSS", "NBIAS", "GATE"))] * 4  # clamp MFC
     row += [
+        ("nmos", 0.5, 0.13, 1, ("XCLAMP_FSTART", "PD", "XCLAMP_FEED")),  # clamp MFS1
+        ("nmos", 1, 2, 1, ("VSS", "NBIAS", "XCLAMP_FSTART")),  # clamp MFS2
+        ("nmos", 1, 2, 1, ("VSS", "NBIAS", "XCLAMP_FSTART")),  # clamp MFS3
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5A
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6A

@@ -6,7 +6,7 @@ MACRO ldo_top
   CLASS BLOCK ;
   FOREIGN ldo_top 0.000 0.000 ;
   ORIGIN 0 0 ;
-  SIZE 298.110 BY 227.110 ;
+  SIZE 308.180 BY 227.110 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
@@ -90,17 +90,17 @@ MACRO ldo_top
   END PG_RAW
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 298.110 227.110 ;
+      RECT 0.000 0.000 308.180 227.110 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 298.110 227.110 ;
+      RECT 0.000 0.000 308.180 227.110 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 298.110 227.110 ;
+      RECT 0.000 0.000 308.180 227.110 ;
     LAYER Metal4 ;
-      RECT 0.000 1.000 298.110 227.110 ;
+      RECT 0.000 1.000 308.180 227.110 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 298.110 227.110 ;
+      RECT 0.000 0.000 308.180 227.110 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 298.110 227.110 ;
+      RECT 0.000 0.000 308.180 227.110 ;
   END
 END ldo_top
 
