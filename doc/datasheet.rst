@@ -5,7 +5,9 @@ The macro turns a 1.08 to 1.32 V supply into 0.9 V for an always-on digital doma
 of load and no external capacitor. A PMOS pass device is driven by a PMOS-input current-mirror OTA and
 Miller compensated by a cmim capacitor. A spike suppressor senses the output through two RC
 differentiators. On undershoot, stage A pulls the pass gate down. On overshoot, stage B lifts the pass
-gate and turns on a bleed transistor at the output. Both act faster than the main loop. A
+gate and turns on a bleed transistor at the output. Both act faster than the main loop. A gate clamp
+keeps the pass gate near its regulating level when the supply falls below dropout, and feeds a rising
+supply forward into the gate, so the output does not follow the supply when it returns. A
 SystemVerilog sequencer, supplied from VDD like the rest, brings the regulator up from power-down and
 qualifies power good.
 
@@ -24,9 +26,10 @@ Block diagram
    ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
    ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
    ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
+   ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
 
-The analog macro ``ldo_top`` is drawn whole, 240.25 by 227.11 um (54563 um2): the core (``ldo_core``:
-OTA, suppressor, divider and pass device) and the bias, soft-start, power-good comparator and output
+The analog macro ``ldo_top`` is drawn whole, 308.18 by 227.11 um (69991 um2): the core (``ldo_core``:
+OTA, suppressor, divider, pass device and gate clamp) and the bias, soft-start, power-good comparator and output
 capacitor, each a named cell of one GDS, with the top wiring. Its LEF is ``lef/ldo_top.lef``. The
 sequencer ``ldo_seq`` is synthesised to the kit's standard cells and placed beside the macro by the
 chip. When PASS_OFF is high (power-down and the bias wait), the pass gate is held at VDD and VOUT is
@@ -107,7 +110,7 @@ taken over the nine crossings of ``make crossings``, with tt_1p20V_27C as typica
 the whole analog macro simulated from its one flat extraction (capacitance only), top wiring included,
 as in every bench of ``signoff/ldo.toml``. The sequencer runs as RTL in d_cosim, or as the kit's cells
 in SPICE in the iq and pd decks. Unless the last column says otherwise, the figures are from
-``.ci/run`` on a clean clone of commit 66569ef.
+``.ci/run`` on a clean clone of commit 0c6e83c.
 
 .. list-table::
    :header-rows: 1
@@ -121,105 +124,126 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - Netlist, run
    * - Output voltage
      - VDD 1.08 V, 0.5 mA
-     - 0.8985
-     - 0.8989
-     - 0.8996
+     - 0.8975
+     - 0.8984
+     - 0.8990
      - V
      - extracted, ``dc``
    * - Output voltage
      - VDD 1.08 V, no load
-     - 0.9022
-     - 0.9035
-     - 0.9055
+     - 0.9023
+     - 0.9037
+     - 0.9058
      - V
      - extracted, ``dc``
    * - Load regulation
      - VDD 1.08 V, no load to 0.5 mA
-     - 7.1
-     - 9.1
-     - 13.8
+     - 8.4
+     - 10.7
+     - 15.8
      - mV/mA
      - extracted, ``dc``
    * - Untrimmed output error, 3 sigma of 200 samples
      - ss_1p08V_m40C, 0.5 mA
-     - -9.7
+     - -10.0
      -
-     - 10.0
+     - 10.6
      - mV
      - extracted, ``mismatch``
    * - Undershoot
      - 0 to 0.5 mA in 1 us, 10 pF
-     - 14.8
-     - 19.3
-     - 31.8
+     - 15.1
+     - 19.6
+     - 32.1
      - mV
      - extracted, ``step``
    * - Overshoot
      - 0.5 mA to 0 in 1 us, 10 pF
-     - 25.4
-     - 32.3
-     - 48.1
+     - 25.8
+     - 32.8
+     - 48.8
      - mV
      - extracted, ``step``
    * - Line transient, rising supply
      - 1.08 to 1.32 V in 1 us, 0.5 mA, 10 pF
-     - 37.7
-     - 44.6
-     - 50.4
+     - @@LU_MIN@@
+     - @@LU_TT@@
+     - @@LU_MAX@@
      - mV
-     - extracted, ``make curves`` on commit c1dcbcb
+     - extracted, ``make curves`` on commit @@CURVES_COMMIT@@
    * - Line transient, falling supply
      - 1.32 to 1.08 V in 1 us, 0.5 mA, 10 pF
-     - -62.1
-     - -59.6
-     - -57.8
+     - @@LD_MIN@@
+     - @@LD_TT@@
+     - @@LD_MAX@@
      - mV
-     - extracted, ``make curves`` on commit c1dcbcb
+     - extracted, ``make curves`` on commit @@CURVES_COMMIT@@
    * - Line regulation, settled
      - 1.08 to 1.32 V, 0.5 mA
-     - 0.99
-     - 1.04
-     - 1.21
+     - @@LR_MIN@@
+     - @@LR_TT@@
+     - @@LR_MAX@@
      - mV
-     - extracted, ``make curves`` on commit c1dcbcb
+     - extracted, ``make curves`` on commit @@CURVES_COMMIT@@
+   * - Highest output after a brown-out
+     - VDD to 0.90 V for 5 us, 1 us edges; 1.8 kOhm and 1 MOhm
+     - 0.898
+     - 0.923
+     - 0.937
+     - V
+     - extracted, ``brownout``
+   * - Lowest output in a brown-out
+     - same
+     - 0.789
+     - 0.809
+     - 0.828
+     - V
+     - extracted, ``brownout``
    * - Phase margin, least over every 0 dB crossing
      - 0, 10 uA, 0.1 mA, 0.5 mA; 10 and 100 pF
-     - 58.3
-     - 67.0
-     - 116.5
+     - 57.2
+     - 66.0
+     - 115.4
      - deg
      - extracted, ``loop``
    * - Gain margin
      - same
-     - 15.6
-     - 15.9
-     - 35.3
+     - 15.7
+     - 21.4
+     - 35.1
      - dB
      - extracted, ``loop``
    * - PSRR
      - 10 kHz, 0.5 mA
-     - 35.1
-     - 36.0
-     - 36.0
+     - 42.1
+     - 47.5
+     - 48.2
+     - dB
+     - extracted, ``psrr``
+   * - Supply gain, worst
+     - AC, 0.5 mA, at 3.5 to 5.6 MHz
+     - 0.97
+     - 1.20
+     - 1.49
      - dB
      - extracted, ``psrr``
    * - Quiescent current
      - tt_1p20V_27C, no load, clock running
      -
-     - 52.2
+     - 54.0
      -
      - uA
-     - extracted, ``iq``
+     - extracted macro, sequencer as the kit's cells from their schematics, ``iq``
    * - Power-down supply current
      - ff_1p32V_105C, clock running
      -
      -
-     - 1.57
+     - 1.62
      - uA
-     - extracted, ``pd``
+     - extracted macro, sequencer as the kit's cells from their schematics, ``pd``
    * - Highest output after PD rises
      - no load, 10 pF
-     - 0.902
+     - 0.903
      - 0.904
      - 0.906
      - V
@@ -227,42 +251,49 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
    * - PD falling to PG rising
      - 0.5 mA (1.8 kOhm), 10 pF
      - 4.20
-     - 4.20
-     - 5.00
+     - 4.30
+     - 5.10
      - us
      - extracted, ``wake``
    * - Output error at and after PG
      - against the settled output
      - 0.10
      - 0.47
-     - 0.55
+     - 0.65
      - %
      - extracted, ``wake``
    * - Power-good rising trip, at VOUT
      - nine crossings
      - 0.843
      - 0.845
-     - 0.848
+     - 0.847
      - V
-     - extracted, ``make crossings`` on commit c1dcbcb
+     - extracted, ``make crossings`` on commit 0c6e83c
    * - Power-good falling trip, at VOUT
      - nine crossings
-     - 0.743
-     - 0.753
-     - 0.765
+     - 0.813
+     - 0.816
+     - 0.819
      - V
-     - extracted, ``make crossings`` on commit c1dcbcb
+     - extracted, ``make crossings`` on commit 0c6e83c
+   * - Power-good falling trip, at VOUT
+     - 200 samples, ss_1p08V_m40C
+     - 0.806
+     -
+     - 0.825
+     - V
+     - extracted, ``mismatch``
    * - Model undershoot against the transistors
      - as the undershoot row
-     - 1.8
-     - 1.8
-     - 15.4
+     - 2.1
+     - 6.5
+     - 16.2
      - %
      - model against extracted, ``model``
 
 The power-down current holds the pass device's leakage, the bias and comparator switches and the
 sequencer's gated clock. It leaves out the external 2 uA into IBIAS, which keeps flowing in power-down
-because the bias diode has no switch. The quiescent current likewise holds everything but the external
+because the bias diode has no switch, so with it the macro draws 3.62 uA at ff_1p32V_105C. The quiescent current likewise holds everything but the external
 bias current, including the sequencer at 10 MHz.
 
 Sequencer
@@ -343,18 +374,30 @@ Integration notes
   edges are not characterised. The line figures assume the supply stepped between 1.08 and 1.32 V with
   1 us edges at 0.5 mA.
 - PG rises once the output has passed the comparator's rising trip and the sequencer has seen it for
-  16 clocks. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high.
+  16 clocks. It falls 8 clocks after the output has fallen below the falling trip, which lies at
+  0.806 V or above in every mismatch sample, so PG can stay high with the output at most 44 mV below
+  the window. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high, and the
+  specified load step (worst droop 0.874 V) never reaches the trip.
+- In a supply dip below dropout the gate clamp holds the pass device at about 0.07 to 0.11 V of
+  headroom, so the output follows the supply down by that much more (0.789 V at worst for a dip to
+  0.90 V). When the supply returns, the clamp's feedforward lifts the gate with it, and the output
+  stays at or below 0.937 V (``brownout`` bench). PG falls in such a dip wherever the output leaves
+  the window, and returns after the supply does. The sequencer keeps SS_RELEASE, so the output
+  recovers without a new ramp.
 - When PD rises, PASS_OFF turns on a pull-down on VOUT one inverter ahead of the pass gate's pull-up,
   so the Miller capacitor's kick is absorbed. At no load the output stays at or below 0.906 V
   (``kick`` bench), where it reached 1.009 V at ss, 1.08 V and -40 C without the pull-down. VOUT is
   held at VSS throughout power-down and the bias wait, and the domain is discharged by the macro.
-- The output rises by 7.1 to 13.8 mV/mA as the load falls (load regulation, above). The OTA's finite
-  gain (36 to 43 dB) over the gate's swing from full load to none sets it.
+- The output rises by 8.4 to 15.8 mV/mA as the load falls (load regulation, above). The OTA's finite
+  gain (36 to 43 dB) over the gate's swing from full load to none sets most of it, and the gate clamp's
+  feedforward copies add a few mV at no load, where the gate sits near VDD.
 - The macro's pins are on Metal4 at its bottom edge, and its LEF obstructs Metal1 to TopMetal1 over
   the whole macro, less the pin strip on Metal4. Route VDD, VSS and VOUT to the 3 um pins with wires
   of at least that width.
 - The sequencer's layout from the stock flow brings its supplies out as TopMetal1 straps with no ring,
   which the chip's top level connects from above.
+- The supply gain peaks at +1.0 to +1.5 dB near the loop's unity-gain frequency (3.5 to 5.6 MHz), so
+  supply noise there reaches the domain unattenuated.
 - The noise of the macro was not simulated, and no figure here covers it.
 
 Real-number model

@@ -390,3 +390,118 @@ the last column. "CI run" means ``.ci/run`` on a clean clone of commit 66569ef w
        dc deck's probe of the OTA's tail becomes ``xdut.xcore_xota_tail``. The model and seq commands
        ran before landing, on the extracted blocks.
      - ``signoff sim signoff/ldo.toml dc`` and ``model``; the CI run
+
+Review of the mode changes
+--------------------------
+The drawn macro was read again from its circuits, the waveforms and operating points of its CI run,
+its layout, the model and the tests. No binding row was broken. The findings below are two mode
+changes that no bench covered (a supply dip below dropout, and power good through an output below
+the window), the pass device's margin at ss, 105 C, and a model that disagreed with the transistors
+in power-down. "CI run" means ``.ci/run`` on a clean clone of commit 0c6e83c with the macro
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Brown-out. At ss_1p08V_105C and 0.5 mA, VDD falls from 1.08 to 0.90 V in 1 us, stays 5 us and
+       returns in 1 us. The OTA drives the pass gate to about 0.22 V, and when the supply returns the
+       output follows it to 0.980 V (extracted), 0.988 V at no load on the schematic. PG never falls.
+     - output above the window
+     - A new block, ``ldo_clamp`` in the core, after three recorded attempts (doc/failures.rst). A
+       headroom detector lifts the gate once VDD is less than about 0.07 to 0.11 V above VOUT, so the
+       gate waits near its regulating level in the dip. A supply feedforward puts four times the
+       current of a 1.94 pF capacitor on a diode into the gate while VDD rises, which takes over the
+       charge that C_M needs. The highest output after the return is 0.898 to 0.937 V in the CI run, the worst at ff_1p32V_105C with 1 MOhm (every corner,
+       1.8 kOhm and 1 MOhm), and the lowest in the dip 0.789 to 0.828 V. PG now falls in the dip wherever the output leaves the window (six of the eight runs) and comes back after the return in every run.
+     - ``brownout`` deck with the sequencer in d_cosim and the own row ``brownout_peak`` (at most
+       0.95 V), in the CI run at every corner
+   * - The clamp against full load (design review of the plan, finding 17). Whatever the clamp puts
+       into the gate at full load the OTA must sink by moving its input, about 27 to 41 mV at VOUT for
+       each uA.
+     - risks ``vout_1v08``
+     - The detector is off with 0.18 V of headroom, and the feedforward's standing copies cancel
+       within 0.013 to 0.019 uA at full load (limit 0.1 uA). The feedforward runs on 0.1 uA for that
+       reason, and its diode node is pulled down through the bias wait, so it settles within the ramp.
+       ``vout_1v08`` reads 0.8975 to 0.8990 V in the CI run, and the mismatch rows at ss_1p08V_m40C a 3 sigma error of -10.0 to 10.6 mV with every sample from 0.890 to 0.908 V and regulating. The
+       load regulation is 8.4 to 15.8 mV/mA in the CI run (7.1 to 13.8 mV/mA before), since the copies' error grows at
+       no load, where the gate is near VDD.
+     - ``make bleed`` on commit 4fa49db (doc/bleed.rst, last column); ``dc`` and ``mismatch``
+       in the CI run
+   * - Power good outside the window. The comparator's hysteresis was 89 mV at VOUT, and over the 200
+       samples of the CI mismatch run the falling trip lay at 0.734 to 0.761 V, so PG stayed high with
+       the output down to 0.75 V.
+     - misleads the domain
+     - The hysteresis current now enters a tap 14 um down the degeneration resistor, which is split in
+       two (7.2 kOhm of 22.5 kOhm), for 26 to 30 mV of hysteresis at VOUT at the four corners. The
+       rising trip is unchanged. The worst droop of the specified step is 0.874 V and the sequencer's
+       filter covers shorter dips, so PG holds through every step. The least falling trip over the
+       200 samples is 0.806 V in the CI run (rising trips 0.835 to 0.852 V).
+     - the own row ``pg_fall_trip`` (at least 0.80 V) from the ``mismatch`` command; ``top``
+       (``sequence_errors``) and ``wake`` in the CI run; ``make crossings``
+   * - The pass device at ss_1p08V_105C. ldo_pass's comment and this review said that vdss does not
+       fall below about 0.18 V at 105 C for any width. Operating points say otherwise, and one
+       finger's margin there is under the output's 3 sigma spread, while mismatch ran only at
+       ss_1p08V_m40C.
+     - misleads, risks regulation with the wiring's drop
+     - One finger has 6.3 mV of margin with twelve units, 13.4 mV with sixteen and 21.1 mV with
+       twenty-four (``bench/bleed.toml`` on the schematic, the last two in patched copies of commit
+       a02f245 that are not kept). Every one of 200 samples at that corner regulates with the supply
+       2 mV low, the drop that the VDD and VOUT wiring may take at full load (output 0.8895 to
+       0.9089 V, the largest change for a 10 mV supply step 0.093 mV against the 1 mV that counts as
+       regulating), and at the corner's own supply (200 of 200 regulating, 0.8888 to 0.9088 V). The drop run predates the comparator's new hysteresis, so its trip table shows the old trips. Twelve units are kept, and the comment
+       is corrected.
+     - ``make mismatch-drop`` on commit cc29e8c (doc/mismatch_drop.rst); ``make mismatch-extra`` on
+       commit a02f245 (doc/mismatch.rst)
+   * - The model had no PASS_OFF pull-down on VOUT. Woken at no load and powered down, it peaked at
+       0.962 V and decayed through the divider (0.19 V after 5 us), where the transistors peak at
+       0.904 V and are held at VSS.
+     - misleads the model
+     - The pull-down is fitted from a VOUT sweep of the core with PASS_OFF high against low, and the
+       model bench powers the model down at no load as the kick bench does. The model now peaks at
+       0.902 to 0.906 V in the CI run, against 0.903 to 0.906 V for the transistors and is discharged within 1 us.
+     - the own row ``model_powerdown_kick`` (at most 0.95 V) in the CI run at every corner
+   * - The suppressor's slope points came from ramps of 0.3 to 0.5 us, hardly longer than the lags
+       (150 to 230 ns). At every corner the 1.0 V/us point read less than the 0.7 V/us point, and the
+       fitted curve was about 20 % low at the slopes of a 1 us step. The fits' errors were unbounded.
+     - misleads the model
+     - Each ramp is six lags long and checked for settling, a slope table that steps back is refused,
+       and slopes above 0.4 V/us, where no steady current exists, are dropped. The pass, pull-down and
+       both suppressor fits are bounded at two to three times their worst corner. Each check has a
+       unit test whose bad case fails. At ss_1p08V_m40C the gate-falling point at -0.03 V/us is now
+       fitted at -0.398 uA against -0.401 uA measured. ``model_undershoot`` reads 2.1 to 16.2 % in the CI run (1.8 to 15.4 % before).
+     - tests/test_model.py; ``model`` bench in the CI run
+   * - tests/test_iq_deck.py held the stand-in output constant, so swapping the deck's low and high
+       output reads passed every test. The dc deck's load regulation, the kick deck's peak and the
+       bleed deck's pass margin had no known-answer test.
+     - misleads the iq row
+     - The stand-in output now dips and peaks, with cases where only the minimum or only the maximum
+       leaves 0.85 to 0.95 V. A copy of the deck with the two reads swapped fails four tests (run by
+       hand, not kept). The dc, kick, bleed and brownout decks got known-answer tests on stand-ins,
+       each failing on a factor of 2, a swapped sign or a wrong window in hand-made copies. They also
+       found the kick deck reading its end value at the transient's stop time, which ngspice can miss
+       by a rounding step. The deck now runs 10 ns past it.
+     - tests/test_iq_deck.py, test_dc_deck.py, test_kick_deck.py, test_bleed_deck.py,
+       test_brownout_deck.py
+   * - The planted patches follow the layout script's lines, and the clamp moved the NMOS row.
+     - a patch that does not apply is a crash
+     - ``substrate_tie_missing`` is cut again against the new row. Every fault is caught.
+     - the faults checks in the CI run
+   * - Comments and documents: XMPD had no size reason; XMON's comment missed XMPD; XMPU's counted
+       the OTA's 8 uA but not stage A's 12 uA; XMPG carries 0.28 to 0.41 uA, not 0.25 uA. The datasheet
+       called the quiescent and power-down currents extracted although the sequencer runs as the
+       kit's cells from their schematics. The schematic-only runs (``make bleed``, ``make
+       study-suppressor``, the divider in the crossings' comparator bench) carry no wire loads since
+       the blocks were drawn, and their tables did not say so. The README said that the commits after
+       the last CI run changed only documents, while 98fb681 rewrote parts of both layout scripts
+       (both GDS files and the LEF unchanged) and fb0a97a changed the Makefile's bleed target and its
+       table writer.
+     - misleads
+     - Corrected. The README now names the commit of every figure and what changed after it. The
+       datasheet gives the power-down current with the external 2 uA into IBIAS as well (1.62 uA measured, 3.62 uA with the bias current, at ff_1p32V_105C in the CI run), and the supply gain near the loop's unity-gain frequency
+       (a supply gain of +1.0 to +1.5 dB at 3.5 to 5.6 MHz in the CI run). Each schematic-only table says that it has no wire loads.
+     - doc/datasheet.rst, doc/bleed.rst, doc/crossings.rst, the README

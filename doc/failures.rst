@@ -341,3 +341,14 @@ where it says so, on the schematic with the attempt's circuit, which is not kept
    load (doc/bleed.rst), the load regulation to 8.4 to 15.8 mV/mA, and the worst peak rose to 0.933 V
    on the extracted macro (``signoff sim signoff/ldo.toml dc`` and ``brownout`` on the circuits of
    commit 4fa49db). Kept.
+
+The feedforward's diode settled after power good
+------------------------------------------------
+The first CI run with the clamp (commit a02f245, clean clone) met every row, but the output error after
+power good at ss_1p08V_m40C had risen from 0.55 to 1.20 %. Out of power-down the feedforward's diode
+node sits near VDD, and its 0.1 uA bias needed several us to pull the 1.94 pF down to its level, while
+the matched sinks already drew their full 0.4 uA from the gate. The output therefore settled from
+above, slowly, well after power good. Two NBIAS units now pull the node down through a switch on
+PASS_OFF during the bias wait, and the node settles from below within the ramp. The error at
+ss_1p08V_m40C fell to 0.66 % on the schematic (``signoff sim signoff/ldo.toml wake --schematic`` on
+the circuits of commit 0c6e83c) and reads 0.65 % on the extracted macro in the CI run of 0c6e83c.

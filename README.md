@@ -4,8 +4,10 @@ A capless low-dropout regulator hard macro on IHP SG13G2 for an always-on digita
 1.08 to 1.32 V supply into 0.9 V at up to 0.5 mA, with no external capacitor, from -40 to 105 C. A PMOS
 pass device is driven by a PMOS-input current-mirror OTA and Miller compensated in cap_cmim. A voltage
 spike suppressor senses the output through RC differentiators and closes a second, faster loop on the
-pass gate and on a bleed transistor at the output. A SystemVerilog sequencer brings the regulator up
-from power-down and qualifies power good, and runs inside ngspice through d_cosim.
+pass gate and on a bleed transistor at the output. A gate clamp holds the pass gate near its
+regulating level when the supply falls below dropout and feeds a rising supply forward into the gate,
+so the output does not follow the supply when it returns. A SystemVerilog sequencer brings the
+regulator up from power-down and qualifies power good, and runs inside ngspice through d_cosim.
 
 ```
  VREF ──► ldo_softstart ramp ─┐
@@ -18,56 +20,59 @@ from power-down and qualifies power good, and runs inside ngspice through d_cosi
  ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
  ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
  ldo_softstart ─► PASS_OFF: pass gate held at VDD and VOUT pulled down from PD until the ramp is released
+ ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
 ```
 
 The whole analog macro, `ldo_top`, is drawn (`layout/ldo_top.py`): the core (`ldo_core`: OTA,
-suppressor, divider and pass device, `layout/ldo_core.py`) and the bias, soft-start, power-good and
+suppressor, divider, pass device and gate clamp, `layout/ldo_core.py`) and the bias, soft-start, power-good and
 output-capacitance blocks, each a named cell of one GDS, with the top wiring and every port on the
 macro's bottom edge. A LEF abstract (`lef/ldo_top.lef`) is written from the GDS. The sequencer is
 synthesised logic on VDD beside the macro.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 66569ef with an empty HOME (24 min
-53 s of wall time and 123 CPU-minutes on 8 cores, with `make bench-times` running beside it for its
-first half), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and
-`signoff/ldo.toml` side by side. All three end `SIGNOFF PASS`. Later commits change only documents
-and plots, and add to `signoff/pending` the parts of the specification that are not built yet: the
-2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and the
-digitally trimmed reference input. Those rows belong to no configuration run here. A last `.ci/run`
-on a clean clone of commit aea1808 in /tmp with an empty HOME (20 min 36 s, 107 CPU-minutes, nothing
-else running) gave the same three `SIGNOFF PASS` verdicts and the same figures. Its lock check was
-N/A there, with no ../shared beside the clone; `signoff lock` in the working tree gives LOCK PASS. The worst value over the corners that each row names
-is given, with the corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one
-flat extraction (capacitance only, by Magic within `signoff`), top wiring included. The sequencer
-runs as RTL in d_cosim, or as the kit's cells in SPICE in the iq and pd decks. The datasheet
+Every figure below is from `.ci/run` on a clean clone of commit 0c6e83c with an empty HOME (28 min
+55 s of wall time and 127 CPU-minutes on 8 cores, with `make crossings` and `make mismatch-extra`
+running beside it), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and
+`signoff/ldo.toml` side by side. All three end `SIGNOFF PASS` (27 of 27 spec items and 4 of 4 faults
+in `signoff/ldo.toml`). Its lock check was N/A there, with no ../shared beside the clone; `signoff
+lock` in the working tree gives LOCK PASS. @@LASTRUN@@ `signoff/pending` holds only the parts of the
+specification that are not built yet: the 2 mA variant (whose locked limits are copied into
+`signoff/` with no configuration yet) and the digitally trimmed reference input. Those rows belong to
+no configuration run here. The worst value over the corners that each row names is given, with the
+corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one flat extraction
+(capacitance only, by Magic within `signoff`), top wiring included. The sequencer runs as RTL in
+d_cosim, or as the kit's cells in SPICE from their schematics in the iq and pd decks. The datasheet
 (doc/datasheet.rst) gives the least, typical and greatest figures of the same run.
 
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8985 to 0.8996 V | ff_1p32V_105C | extracted macro |
-| Macro alone, output at 1.08 V and 0.5 mA (`macro_vout_1v08`) | 0.875 to 0.925 V | 0.8985 to 0.8996 V | ff_1p32V_105C | extracted macro |
-| Core alone, output at 1.08 V and 0.5 mA (`core_vout_1v08`) | 0.875 to 0.925 V | 0.8982 to 0.8995 V | ff_1p32V_105C | extracted core |
+| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8975 to 0.8990 V | ff_1p32V_105C | extracted macro |
+| Macro alone, output at 1.08 V and 0.5 mA (`macro_vout_1v08`) | 0.875 to 0.925 V | 0.8975 to 0.8990 V | ff_1p32V_105C | extracted macro |
+| Core alone, output at 1.08 V and 0.5 mA (`core_vout_1v08`) | 0.875 to 0.925 V | 0.8973 to 0.8989 V | ff_1p32V_105C | extracted core |
 | OTA tail headroom at 250 mV common mode (`tail_headroom`) | at least 0.15 V | 0.352 V | ss_1p08V_m40C | extracted macro |
-| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -9.7 to 10.0 mV | ss_1p08V_m40C | extracted macro |
-| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.891 to 0.908 V | ss_1p08V_m40C | extracted macro |
+| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -10.0 to 10.6 mV | ss_1p08V_m40C | extracted macro |
+| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.890 to 0.908 V | ss_1p08V_m40C | extracted macro |
 | Every mismatch sample regulating (`mismatch_regulating`) | all | 200 of 200 | ss_1p08V_m40C | extracted macro |
-| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 31.8 mV | ss_1p08V_105C | extracted macro |
-| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 48.1 mV | ss_1p08V_105C | extracted macro |
-| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 58.3 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted macro |
-| Quiescent current at no load (`quiescent`) | at most 80 uA | 52.2 uA | tt_1p20V_27C | extracted macro, sequencer cells |
-| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 5.00 us | ff_1p32V_105C | extracted macro |
-| Output error after power good (`wake_settled`) | at most 2 % | 0.55 % | ss_1p08V_m40C | extracted macro |
-| Power-down supply current (`powerdown_current`) | at most 5 uA | 1.57 uA | ff_1p32V_105C | extracted macro, sequencer cells |
-| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 3.6 mV | tt_1p20V_27C | extracted macro |
-| Whole circuit, worst output error (`function`) | at most 25 mV | 5.6 mV | ff_1p32V_105C | extracted macro |
+| Least falling power-good trip over the mismatch samples (`pg_fall_trip`, own row) | at least 0.80 V | 0.806 V | ss_1p08V_m40C | extracted macro |
+| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 32.1 mV | ss_1p08V_105C | extracted macro |
+| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 48.8 mV | ss_1p08V_105C | extracted macro |
+| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 57.2 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted macro |
+| Quiescent current at no load (`quiescent`) | at most 80 uA | 54.0 uA | tt_1p20V_27C | extracted macro, sequencer cells from their schematics |
+| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 5.10 us | ff_1p32V_105C | extracted macro |
+| Output error after power good (`wake_settled`) | at most 2 % | 0.65 % | ss_1p08V_m40C | extracted macro |
+| Power-down supply current (`powerdown_current`) | at most 5 uA | 1.62 uA | ff_1p32V_105C | extracted macro, sequencer cells from their schematics |
+| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 3.8 mV | tt_1p20V_27C | extracted macro |
+| Whole circuit, worst output error (`function`) | at most 25 mV | 5.8 mV | ff_1p32V_105C | extracted macro |
 | Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | extracted macro |
 | Highest output after PD rises at no load (`powerdown_kick`, own row) | at most 0.95 V | 0.906 V | ff_1p32V_105C | extracted macro |
-| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 35.1 dB | ss_1p08V_105C | extracted macro |
-| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.3 mV | tt_1p20V_27C | extracted macro |
-| Model undershoot against transistors (`model_undershoot`) | within 20 % | 1.8 to 15.4 % | ss_1p08V_m40C | model against extracted macro |
-| Model's own undershoot (`model_own_undershoot`, own row) | at most 60 mV | 12.6 to 32.3 mV | ss_1p08V_105C | model |
+| Highest output after a supply dip to 0.90 V, 1.8 kOhm and 1 MOhm (`brownout_peak`, own row) | at most 0.95 V | 0.937 V | ff_1p32V_105C, 1 MOhm | extracted macro |
+| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 42.1 dB | ss_1p08V_105C | extracted macro |
+| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.6 mV | tt_1p20V_27C | extracted macro |
+| Model undershoot against transistors (`model_undershoot`) | within 20 % | 2.1 to 16.2 % | ss_1p08V_m40C | model against extracted macro |
+| Model's own undershoot (`model_own_undershoot`, own row) | at most 60 mV | 12.7 to 31.2 mV | ss_1p08V_105C | model |
 | Model's power good within 11 us (`model_pg_seen`, own row) | 1 | 1 | all four | model |
+| Model's highest output after PD rises at no load (`model_powerdown_kick`, own row) | at most 0.95 V | 0.902 to 0.906 V | ss_1p08V_105C | model |
 | Sequencer testbench failures around the model (`logic_bench`) | none | 0 | tt_1p20V_27C | RTL and model |
 | Sequencer outputs unknown after reset in Icarus (`logic_reset`) | none | 0 | tt_1p20V_27C | RTL and model |
 | Sequencer route violations in the stock flow (`flow_routing`) | none | 0 | | routed layout |
@@ -75,32 +80,40 @@ runs as RTL in d_cosim, or as the kit's cells in SPICE in the iq and pd decks. T
 | Worst setup or hold slack, fast corner, 5 % derate (`flow_slack_fast`) | at least 0 ns | 0.139 ns (hold) | sg13g2 fast Liberty | routed layout |
 
 Stretch rows are printed and gate nothing. The model figures compare the model's load step with the
-transistor step bench, both run by the `model` bench at each corner (transistors 14.8 to 31.8 mV,
-model 12.6 to 32.3 mV). The load regulation, printed by the dc bench, is 7.1 to 13.8 mV/mA (9.1 at
-tt_1p20V_27C). Every planted fault was caught in the same run (table at the end).
+transistor step bench, both run by the `model` bench at each corner (transistors 15.1 to 32.1 mV,
+model 12.7 to 31.2 mV). The load regulation, printed by the dc bench, is 8.4 to 15.8 mV/mA (10.7 at
+tt_1p20V_27C), up from 7.1 to 13.8 mV/mA before the gate clamp, whose feedforward copies cancel less well at
+no load, where the gate sits near VDD. In the brown-out the output falls to 0.789 to 0.828 V,
+since the clamp keeps about 0.07 to 0.11 V across the pass device, and PG falls in six of the eight
+runs and comes back in all of them. Every planted fault was caught in the same run (table at the end).
 
-Outside CI, `make crossings` ran the regulator and block benches at nine crossings of process, supply,
-temperature and passives, and every run met every row (doc/crossings.rst). The least phase margin
-there is 52.9 degrees, at ff, 1.32 V, -40 C with wcs passives, and the worst overshoot 45.9 mV at ff,
-1.08 V, 105 C. `make mismatch-extra` ran 200 samples at tt_1p20V_27C and ff_1p32V_105C (3 sigma of
--10.4 to 10.8 mV, doc/mismatch.rst), and `make bleed` gives a standing bleed of 18.3 to 25.6 uA and
-the pass finger's saturation margin at full load (doc/bleed.rst). The crossings and mismatch ran on
-commit c1dcbcb and the bleed table on 98fb681, whose circuits and layout are those of commit 66569ef.
-Thirty fixed-seed samples of the step at ss_1p08V_105C on commit c1dcbcb gave an overshoot of 44.7 to
-52.1 mV (sigma 1.5 mV).
+Outside CI, `make crossings` on commit 0c6e83c ran the regulator and block benches at nine crossings of
+process, supply, temperature and passives, and every run met every row (doc/crossings.rst). The
+least phase margin there is 51.8 degrees, at ff, 1.32 V, -40 C with wcs passives, and the worst
+overshoot 46.5 mV at ff, 1.08 V, 105 C. `make mismatch-extra` on commit a02f245 ran 200 samples at
+tt_1p20V_27C, ff_1p32V_105C and ss_1p08V_105C (3 sigma of -11.4 to 12.0 mV, every sample regulating,
+doc/mismatch.rst), and `make mismatch-drop` on commit cc29e8c the 200 samples at ss_1p08V_105C with
+the supply 2 mV low, the drop that the supply wiring may take at full load, with every sample
+regulating (doc/mismatch_drop.rst). The clamp is the same in both, and the comparator's new
+hysteresis came between them, so only the first gives today's trips. `make bleed` on commit 4fa49db
+gives a standing bleed of 18.4 to 25.6 uA, the pass finger's saturation margin at full load (6.3 mV
+at ss_1p08V_105C) and the clamp's current into the pass gate at full load, 0.013 to 0.019 uA
+(doc/bleed.rst, schematic). Thirty fixed-seed samples of the step at ss_1p08V_105C on commit c1dcbcb,
+before the clamp, gave an overshoot of 44.7 to 52.1 mV (sigma 1.5 mV); they were not run again.
 
 ### Suppressor at the typical corner
 
 `make study-suppressor` runs the step bench at tt_1p20V_27C on the design and on a copy with the study
 patch `study/no_suppressor.patch` applied, which returns the differentiator capacitors to the rails so
-that every bias stays as it is. Both run on the schematic, since the patch is to the schematic.
+that every bias stays as it is. Both run on the schematic, since the patch is to the schematic, and
+the schematic carries no wire loads.
 
 | Step at tt_1p20V_27C, 10 pF, schematic | Undershoot | Overshoot |
 |---|---|---|
-| with the suppressor | 17.7 mV | 31.3 mV |
-| without it (study patch) | 41.7 mV | 51.0 mV |
+| with the suppressor | 17.7 mV | 31.6 mV |
+| without it (study patch) | 41.6 mV | 51.2 mV |
 
-The figures are from `make study-suppressor` on commit deb8808. The extracted macro gives 19.3 mV of
+The figures are from `make study-suppressor` on commit 0c6e83c. The extracted macro gives 19.6 mV of
 undershoot at the same corner (CI run above).
 
 ### Bench CPU time
@@ -164,7 +177,9 @@ platform's one set of extraction rules, with no separate minimum and maximum RC.
 
 `make layout` draws `build/layout/ldo_top.gds`, its LEF and, for the core's own configuration,
 `build/layout/ldo_core.gds`, from the kit's PCells with the scripts' own wiring. `make doc/macro.png`
-and `make doc/layout.png` write the pictures. The macro is 240.25 by 227.11 um (54563 um2). The four
+and `make doc/layout.png` write the pictures. The macro is 308.18 by 227.11 um (69991 um2). The gate
+clamp's devices widened the core's NMOS row, which sets the macro's width, so the macro grew from
+54563 um2; about 40 % of it is still empty. The four
 small blocks stand in a column on the left with their ports on its right edge: `ldo_cout` at the
 bottom, then `ldo_bias` (NBIAS reference and branch units common-centroid between dummies, PBIAS
 diodes between dummies), `ldo_softstart` (the ramp capacitor beside its logic) and `ldo_pgcomp`
@@ -174,10 +189,11 @@ sides, the column's ports on Metal3 and the core's on Metal5, so that no two net
 PBIAS and NBIAS run between VSS and VDD, away from VOUT, VRAMP, PASS_OFF and VPG. VDD, VSS and VOUT
 are 3 um straps. Every port of the macro is a vertical run down to the bottom edge.
 
-The core (`layout/ldo_core.py`) is 31054 um2. From the bottom, its rows are the suppressor's resistors
-and capacitors, the NMOS row (the suppressor's stages, the bleed and its cascode, the output
-pull-down, then the OTA mirrors as M5A M6A M3A M4A M4B M3B M6B M5B between dummies, all four centred
-on one point), the PMOS row (the suppressor's PMOS devices and the power-down pull-up, then the OTA
+The core (`layout/ldo_core.py`) is 47947 um2. From the bottom, its rows are the suppressor's resistors
+and capacitors with the clamp's feedforward capacitor, the NMOS row (the suppressor's stages, the
+bleed and its cascode, the output pull-down, the clamp's sinks and start switch, then the OTA mirrors as M5A M6A M3A M4A M4B M3B M6B M5B between dummies, all four centred
+on one point), the PMOS row (the suppressor's PMOS devices, the power-down pull-up and the clamp's detector,
+pull-up and feedforward copies, then the OTA
 input pair as ABCCBA between dummies, its tail units and mirror halves), the pass array of twelve
 units of five 5 um fingers beside the 4.06 pF Miller capacitor, and the divider as one row of 54
 units with a dummy at each end. Every row has its own Metal3 tracks above it, and a net that two rows
@@ -186,11 +202,11 @@ share runs on a Metal4 vertical beside its leftmost riser.
 | Check | Result | Run |
 |---|---|---|
 | Kit DRC (KLayout deck), macro and core | no violation | `signoff run` of `signoff/ldo_top.toml` and `signoff/ldo_core.toml` |
-| LVS of the macro against `ip/ldo_top.spice` (netgen) | 168 devices and 10 ports match | `signoff/ldo_top.toml` |
-| LVS of the core against `ip/ldo_core.spice` | 110 devices and 12 ports match | `signoff/ldo_core.toml` |
-| LEF of the macro (`lef/ldo_top.lef`, written by `layout/lef.py`) | 240.25 by 227.11 um, 10 pins, no metal outside a pin or obstruction, equal to the one built | `signoff/ldo_top.toml` |
-| Extracted wiring | 1831 fF in the macro, 1325 fF in the core | same runs |
-| LU.b, N+ within 20 um of a substrate tie (own script) | no violation; macro 60 N+ areas, worst point 10.3 um from a tie; core 21, worst 3.0 um | `make rules` |
+| LVS of the macro against `ip/ldo_top.spice` (netgen) | 189 devices and 10 ports match | `signoff/ldo_top.toml` |
+| LVS of the core against `ip/ldo_core.spice` | 129 devices and 12 ports match | `signoff/ldo_core.toml` |
+| LEF of the macro (`lef/ldo_top.lef`, written by `layout/lef.py`) | 308.18 by 227.11 um, 10 pins, no metal outside a pin or obstruction, equal to the one built | `signoff/ldo_top.toml` |
+| Extracted wiring | 2011 fF in the macro, 1501 fF in the core | same runs |
+| LU.b, N+ within 20 um of a substrate tie (own script) | no violation; macro 70 N+ areas, worst point 10.3 um from a tie; core 31, worst 3.0 um | `make rules` |
 | Wide-metal spacing, Metal1 to TopMetal2 (own script) | no violation on any layer | `make rules` |
 
 The LEF gives every pin on Metal4 at the bottom edge, 1 um deep, and obstructs Metal1 to TopMetal1
@@ -248,9 +264,10 @@ Other targets record what is too long for CI:
 | Target | What it writes |
 |---|---|
 | `make crossings` | the dc, step, loop, bias, power-good and soft-start benches at nine crossings of process, supply, temperature and passives (`crossings/ldo.toml`), into `doc/crossings.rst` |
-| `make mismatch-extra` | 200 mismatch samples at tt_1p20V_27C and ff_1p32V_105C, into `doc/mismatch.rst` |
-| `make bleed` | the standing bleed and its ratio, and the saturation margin of one pass finger at full load, at the four corners, on the schematic (`bench/bleed.toml`), into `doc/bleed.rst` |
-| `make study-suppressor` | the step at typical with and without the suppressor (a study patch), on the schematic |
+| `make mismatch-extra` | 200 mismatch samples at tt_1p20V_27C, ff_1p32V_105C and ss_1p08V_105C, into `doc/mismatch.rst` |
+| `make mismatch-drop` | the same 200 samples at ss_1p08V_105C with the supply 2 mV low, the wiring's allowed drop, into `doc/mismatch_drop.rst` |
+| `make bleed` | the standing bleed and its ratio, the saturation margin of one pass finger and the gate clamp's current into the pass gate at full load, at the four corners, on the schematic with no wire loads (`bench/bleed.toml`), into `doc/bleed.rst` |
+| `make study-suppressor` | the step at typical with and without the suppressor (a study patch), on the schematic with no wire loads |
 | `make bench-times` | CPU time of each bench at one corner |
 | `make curves` | the datasheet's curves into `doc/curves/`, with the macro extracted: load and line transients, PSRR and wake-up at four corners, loop gain at typical and the least-margin corner, and the output error of 200 mismatch samples at ss_1p08V_m40C (run without -j; about 75 CPU-minutes on two cores, or give `CURVES_MISMATCH_RUN` a run folder with the samples) |
 | `make seq` | the sequencer's testbench, reset test and lint at tt_1p20V_27C |
@@ -285,13 +302,14 @@ Other targets record what is too long for CI:
 | psrr | AC on VDD at 0.5 mA |
 | iq, pd | transient with the synthesised sequencer in the kit's cell SPICE and its clock running; the macro's own supply is measured, not the external bias current; the iq deck gives no figure unless the output is regulated (0.85 to 0.95 V) over the interval it averages |
 | kick | the macro wakes at no load with the sequencer's outputs held, then PD rises at 8 us; the highest output after that (`vout_peak_v`) |
+| brownout | d_cosim sequencer: wake with 1.8 kOhm, the load set to `rload` (1.8 kOhm or 1 MOhm), then the supply from the corner's VDD to 0.90 V in 1 us, 5 us there and back in 1 us; the highest output after the return (`brownout_peak_v`), the lowest in the dip (`dip_min_v`), and whether PG fell and came back (`pg_fell`, `pg_back`) |
 | macro | `ldo_top` alone at 1.08 V and 0.5 mA, PD low and BIAS_EN and SS_RELEASE high through 1 kOhm, VREF through 50 kOhm, IBIAS from its source (`signoff/ldo_top.toml`) |
 | wake | d_cosim sequencer, PD falls at 1 us with a 1.8 kOhm load; time to PG, the worst error after PG against the settled output, and the height of any output pulse before the ramp (`glitch_mv`) |
 | top | d_cosim sequencer: wake with 1.8 kOhm, handover to a current sink, 0.5 mA to none and back, power-down; the error is the worst distance from 0.9 V at four regulated checkpoints, and every missed power-good or power-down checkpoint counts as a sequence error |
 | mismatch | `bench/mismatch.py`: operating points of each sample and of the corner's nominal models with the sequencer outputs held, a 10 mV supply step for the regulation test, and the power-good trips from a swept VSENSE |
 | core | `ldo_core` alone at 1.08 V and 0.5 mA, with bias currents from kit-device diodes, the ramp from a kit PMOS and cmim, and VREF through 50 kOhm |
 | bias, pgcomp, softstart | block benches for the crossings, each on its block extracted alone: tail and NBIAS currents over supply, the power-good trips from a slow sweep of the divider, the ramp's hold, slope and release |
-| bleed | the bleed and its diode current, and one pass finger's VSD less its vdss at full load, by device probe, on the schematic |
+| bleed | the bleed and its diode current, one pass finger's VSD less its vdss and the clamp's net current into the pass gate at full load, by device probe, on the schematic |
 | model | `bench/model.py`: the model's parameters from block runs at the corner (`bench/model_parameters.py`), the transistor step bench, and the model's step and wake-up in Icarus; the model's undershoot error against the transistors, its own undershoot and overshoot, and its time from PD falling to PG |
 | seq | `bench/seq.py`: Verilator lint of `rtl/`, the model's parameters at tt_1p20V_27C, the self-checking testbench around `ldo_seq` and the model (`bench/seq_tb.sv`), and the Icarus reset test (`bench/seq_reset_tb.sv`) |
 | flow | `flow/run.py`: the stock OpenROAD flow to a routed and filled layout, then timing at the slow and the fast corner, each alone with a 5 % derate; route violations and the worst of setup and hold slack at each |
@@ -307,10 +325,10 @@ alone, as the run's `cells.spice` shows.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` (0.962 to 0.964 V) and `macro_vout_1v08` in `signoff/ldo_top.toml` |
+| `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` (0.961 to 0.962 V) and `macro_vout_1v08` in `signoff/ldo_top.toml` |
 | `power_good_tap_low` | the power-good tap counted two units low in `ip/ldo_divider.py`, below the feedback tap, so it never reaches the comparator's trip at the regulated output | the own row `model_pg_seen`: the model's power good never comes at any corner |
-| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot` (72.9 mV at ss_1p08V_105C); the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
-| `substrate_tie_missing` | the NMOS row's substrate tie left out of `layout/ldo_core.py` | kit DRC, and LU.b in `make rules` (`signoff/ldo_core.toml`) |
+| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot` (74.1 mV at ss_1p08V_105C); the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
+| `substrate_tie_missing` | the NMOS row's substrate tie left out of `layout/ldo_core.py` (the patch is cut against the row as redrawn with the clamp) | kit DRC (31 LU.b markers), and LU.b in `make rules` (`signoff/ldo_core.toml`) |
 | `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench, 6 failures) in `signoff/ldo.toml` |
 
-Each was caught in the CI run of commit 66569ef.
+Each was caught in the CI run of commit 0c6e83c.
