@@ -159,7 +159,12 @@ The plot is written by `make typical` from the top bench at tt_1p20V_27C on comm
 The kit's density rules run only on cells marked for them and its antenna rules are not run, as
 `signoff` notes, so the macro has no fill and its LEF carries no antenna figures. Extraction takes
 wiring capacitance only, no wire resistance, so the drop along the 3 um VDD and VOUT straps is not in
-any figure. The noise of the macro was not simulated, and no row asks for it. The 45 mV overshoot
+any figure. A hand count of the drawn supply path's vias and risers gives about 21 ohm each way
+(about 21 mV at full load in all), far over the 2 mV that the pass device's margin at ss_1p08V_105C allows for; `make mismatch-drop`
+shows every sample regulating with that 2 mV, and the wiring itself is not yet drawn to it. The noise
+of the macro was not simulated, and no row asks for it. The brownout deck holds the sequencer's logic
+levels at the corner's supply through the dip, since its bridges have fixed levels. The supply gain
+still peaks at +1.0 to +1.5 dB near the loop's unity-gain frequency. The 45 mV overshoot
 aim of the review was missed by about 3 mV after three recorded attempts (doc/failures.rst); the
 specification's 60 mV row is met.
 
@@ -234,8 +239,10 @@ the bias, soft-start, power-good and output-capacitor blocks alone, each from it
 macro's layout, extracted. The bias delay is taken in the whole macro. The extraction stops with a
 message when the comparator does not switch or a stage's response is no first-order lag, so a model
 is never built from a circuit that it cannot describe. The `model` bench does this at every corner,
-compares the model's load step with the transistors' and reports whether the model reaches power
-good. Its equations and limits are in the datasheet. The `seq` bench runs the sequencer's
+compares the model's load step with the transistors', reports whether the model reaches power good,
+and powers the model down at no load as the kick bench does the transistors, with PASS_OFF's
+pull-down on VOUT fitted from the core. The suppressor's slope points come from ramps of six lags,
+each checked for settling, and every fit's error is bounded. Its equations and limits are in the datasheet. The `seq` bench runs the sequencer's
 self-checking testbench around the model at tt_1p20V_27C, with the exact clock counts of the
 wake-up, the qualification and the drop filter, PD in every phase and PD held through a supply ramp,
 and the reset test, which also releases PD with the clock running and checks every output for 40
