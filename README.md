@@ -159,7 +159,7 @@ The plot is written by `make typical` from the top bench at tt_1p20V_27C on comm
 The kit's density rules run only on cells marked for them and its antenna rules are not run, as
 `signoff` notes, so the macro has no fill and its LEF carries no antenna figures. Extraction takes
 wiring capacitance only, no wire resistance, so the drop along the 3 um VDD and VOUT straps is not in
-any figure. A hand count of the drawn supply path's vias and risers gives about 21 ohm each way
+any figure. The review of the drawn macro estimated its supply path (vias and risers) at about 21 ohm each way
 (about 21 mV at full load in all), far over the 2 mV that the pass device's margin at ss_1p08V_105C allows for; `make mismatch-drop`
 shows every sample regulating with that 2 mV, and the wiring itself is not yet drawn to it. The noise
 of the macro was not simulated, and no row asks for it. The brownout deck holds the sequencer's logic
