@@ -166,25 +166,25 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - extracted, ``step``
    * - Line transient, rising supply
      - 1.08 to 1.32 V in 1 us, 0.5 mA, 10 pF
-     - @@LU_MIN@@
-     - @@LU_TT@@
-     - @@LU_MAX@@
+     - 17.3
+     - 19.9
+     - 23.7
      - mV
-     - extracted, ``make curves`` on commit @@CURVES_COMMIT@@
+     - extracted, ``make curves`` on commit 0f44c69
    * - Line transient, falling supply
      - 1.32 to 1.08 V in 1 us, 0.5 mA, 10 pF
-     - @@LD_MIN@@
-     - @@LD_TT@@
-     - @@LD_MAX@@
+     - -45.4
+     - -42.9
+     - -39.6
      - mV
-     - extracted, ``make curves`` on commit @@CURVES_COMMIT@@
+     - extracted, ``make curves`` on commit 0f44c69
    * - Line regulation, settled
      - 1.08 to 1.32 V, 0.5 mA
-     - @@LR_MIN@@
-     - @@LR_TT@@
-     - @@LR_MAX@@
+     - 1.11
+     - 1.16
+     - 1.35
      - mV
-     - extracted, ``make curves`` on commit @@CURVES_COMMIT@@
+     - extracted, ``make curves`` on commit 0f44c69
    * - Highest output after a brown-out
      - VDD to 0.90 V for 5 us, 1 us edges; 1.8 kOhm and 1 MOhm
      - 0.898
@@ -326,8 +326,9 @@ Main curves
 -----------
 
 Every curve is written by ``make curves`` from its own ``signoff sim`` runs, with the macro
-extracted, and names its commit at the foot. The curves here are from commit c1dcbcb, except the
-mismatch histogram, which plots the 200 samples of the CI run of commit 66569ef.
+extracted, and names its commit at the foot. The load transient is from commit 8ac177e and the other
+curves from 0f44c69, whose circuits and layout are those of commit 0c6e83c. The mismatch histogram
+plots the 200 samples of the CI run of commit 0c6e83c.
 
 .. figure:: curves/step.png
 
@@ -336,6 +337,8 @@ mismatch histogram, which plots the 200 samples of the CI run of commit 66569ef.
 .. figure:: curves/line.png
 
    Line transient at 0.5 mA at the four corners. The falling supply edge gives the larger excursion.
+   On the rising edge the clamp's feedforward lifts the gate a little ahead of the supply, so the
+   output dips by about as much as it first rises.
 
 .. figure:: curves/loop.png
 
@@ -344,7 +347,7 @@ mismatch histogram, which plots the 200 samples of the CI run of commit 66569ef.
 
 .. figure:: curves/psrr.png
 
-   Supply rejection at 0.5 mA. It falls to about -1 dB near 4 to 5 MHz at every corner.
+   Supply rejection at 0.5 mA. It falls to -1.0 to -1.5 dB near 3.5 to 5.6 MHz at every corner.
 
 .. figure:: curves/wake.png
 
