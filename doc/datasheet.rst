@@ -303,7 +303,7 @@ PD is synchronised in two clocks, which set BIAS_EN. SS_RELEASE follows 8 clocks
 PG_RAW has been high for 16 clocks. PG falls after PG_RAW has been low for 8 clocks. PD clears every
 output at once, without a clock. In the testbench around the model at tt_1p20V_27C, BIAS_EN rises 2
 clocks after PD falls, SS_RELEASE at 10 and PG at 45 (``seq`` bench in the same CI run, model). On
-the transistors with the sequencer in d_cosim, PG comes 4.20 us (42 clocks) after PD falls at the
+the transistors with the sequencer in d_cosim, PG comes 4.30 us (43 clocks) after PD falls at the
 same corner (``wake`` bench, extracted).
 
 The stock OpenROAD flow places and routes the sequencer in 51.84 x 49.14 um with 49 cells and fill
@@ -426,16 +426,19 @@ not switch or a stage's response is no first-order lag. Its equations are these:
   rise and fall lags measured on the core.
 - The gate and output nodes are coupled by the Miller capacitor and are stepped together, linearly
   implicitly.
+- While PASS_OFF is high the pass gate is pulled up and VOUT pulled down, the latter as an NMOS with
+  its gate at VDD, fitted from the core's output current with PD high less that with PD low.
 - The bias level rises after BIAS_EN with its measured delay in the whole macro, the ramp rises at its
   measured slope after SS_RELEASE, and power good compares the divider tap with its two measured trips
   and follows after the comparator's measured response time.
 
 The model is held to the transistors on the undershoot of the load step at every corner, within 20 %,
-and its power good must come. It also prints its own time from PD falling to PG, which is 4.23 to
-4.43 us over the four corners against 4.20 to 5.00 us on the transistors with the macro extracted
-(``model`` and ``wake`` benches, same CI run), so the model reaches power good up to 0.6 us early
-(ff_1p32V_105C). No row holds the model's wake-up time.
+and its power good must come. Powered down at no load, its output must stay at or below 0.95 V, as
+the transistors' must. It also prints its own time from PD falling to PG, which is 4.33 to 4.53 us
+over the four corners against 4.20 to 5.10 us on the transistors with the macro extracted (``model``
+and ``wake`` benches, same CI run). No row holds the model's wake-up time.
 It is valid for load edges of about 1 us at the supply of the corner whose parameters it was given.
 The supply reaches it only through the pass device, so it gives no supply rejection of the OTA or the
-bias. Mismatch and noise are not in it. During a supply ramp it keeps its outputs in the right state
-(power-down, PG low), but its currents there are not fitted.
+bias. Mismatch and noise are not in it. The gate clamp is not in it either, so it does not describe
+a supply dip below dropout or the clamp's feedforward on a supply edge. During a supply ramp it keeps
+its outputs in the right state (power-down, PG low), but its currents there are not fitted.
