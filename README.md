@@ -119,40 +119,44 @@ undershoot at the same corner (CI run above).
 ### Bench CPU time
 
 CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
-`make bench-times` on commit 11387d1 (circuits, layout and benches as in 66569ef) and this machine (8
-cores, one thread for each ngspice run), with the macro extracted.
+`make bench-times` with the circuits, layout and benches of commit 0c6e83c (later commits up to then
+changed only documents) on this machine (8
+cores, one thread for each ngspice run), with the macro extracted. The top bench's run in that
+target collided with `make typical`, which ran beside it into the same run folder, and was measured
+again alone with the same command and `--out` a folder of its own.
 
 | Bench | Corner | Runs in CI | CPU for one corner | CPU in CI, estimated |
 |---|---|---|---|---|
-| dc | tt_1p20V_27C | 4 | 24.3 s | 97 s |
-| step | tt_1p20V_27C | 4 | 88.4 s | 354 s |
-| loop | tt_1p20V_27C (8 load points) | 32 | 42.3 s | 169 s |
-| psrr | tt_1p20V_27C | 4 | 5.4 s | 22 s |
-| iq | tt_1p20V_27C | 1 | 601.4 s | 601 s |
-| wake | tt_1p20V_27C | 4 | 63.6 s | 254 s |
-| top | tt_1p20V_27C | 4 | 157.2 s | 629 s |
-| pd | ff_1p32V_105C | 1 | 229.3 s | 229 s |
-| kick | tt_1p20V_27C | 4 | 44.7 s | 179 s |
-| mismatch | ss_1p08V_m40C (2 samples) | 200 | 31.0 s | 3100 s |
-| model | tt_1p20V_27C | 4 | 170.9 s | 684 s |
-| seq | tt_1p20V_27C | 1 | 73.6 s | 74 s |
-| flow | none (its own slow and fast Liberty) | 1 | 70.3 s | 70 s |
-| macro (`signoff/ldo_top.toml`) | tt_1p20V_27C | 4 | 11.4 s | 46 s |
+| dc | tt_1p20V_27C | 4 | 18.6 s | 74 s |
+| step | tt_1p20V_27C | 4 | 81.5 s | 326 s |
+| loop | tt_1p20V_27C (8 load points) | 32 | 43.0 s | 172 s |
+| psrr | tt_1p20V_27C | 4 | 6.0 s | 24 s |
+| iq | tt_1p20V_27C | 1 | 573.8 s | 574 s |
+| wake | tt_1p20V_27C | 4 | 53.2 s | 213 s |
+| top | tt_1p20V_27C | 4 | 150.8 s | 603 s |
+| pd | ff_1p32V_105C | 1 | 188.4 s | 188 s |
+| kick | tt_1p20V_27C | 4 | 36.9 s | 148 s |
+| brownout | tt_1p20V_27C (both loads) | 8 | 163.5 s | 654 s |
+| mismatch | ss_1p08V_m40C (2 samples) | 200 | 28.3 s | 2830 s |
+| model | tt_1p20V_27C | 4 | 145.9 s | 584 s |
+| seq | tt_1p20V_27C | 1 | 69.4 s | 69 s |
+| flow | none (its own slow and fast Liberty) | 1 | 59.7 s | 60 s |
+| macro (`signoff/ldo_top.toml`) | tt_1p20V_27C | 4 | 10.2 s | 41 s |
 
-The whole extraction made the mismatch operating points about twice as slow as with the core alone
-extracted (15.5 s a sample against 6.6 s), and they are now half of the CI's CPU. The iq deck, at
-one corner and on one thread, is the longest single run and sets the critical path of the macro's
-configuration (its spec check took 1132 s in the CI run).
+The benches add up to about 109 CPU-minutes, of which the mismatch operating points are 47 and the
+new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of which the 5 us dip
+and its 1 us edges are the case itself). The iq deck, at one corner and on one thread, is the longest
+single run and sets the critical path of the macro's configuration.
 
-The CI run of commit 66569ef took 24 min 53 s of wall time and 123 CPU-minutes. A configuration of the
-same benches for a 2 mA variant would add about 110 CPU-minutes (the table less seq and flow, plus its
-faults and its drawn macro), to about 235 CPU-minutes in all. With the configurations side by side on
-8 cores that projects to about 30 to 35 minutes of wall time, against the 30 minutes that CI aims at,
-with the two mismatch runs (about 100 CPU-minutes together) as the largest part.
+@@CIWALL@@ A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
+table less seq and flow, plus its faults and its drawn macro), to about 250 CPU-minutes in all. With
+the configurations side by side on 8 cores that projects to about 35 minutes of wall time, against
+the 30 minutes that CI aims at, with the two mismatch runs (about 95 CPU-minutes together) as the
+largest part.
 
 ![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
 
-The plot is written by `make typical` from the top bench at tt_1p20V_27C on commit deb8808, with the macro extracted.
+The plot is written by `make typical` from the top bench at tt_1p20V_27C with the circuits and layout of commit 0c6e83c, with the macro extracted.
 
 ### Not run
 
