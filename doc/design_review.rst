@@ -505,3 +505,8 @@ extracted.
        datasheet gives the power-down current with the external 2 uA into IBIAS as well (1.62 uA measured, 3.62 uA with the bias current, at ff_1p32V_105C in the CI run), and the supply gain near the loop's unity-gain frequency
        (a supply gain of +1.0 to +1.5 dB at 3.5 to 5.6 MHz in the CI run). Each schematic-only table says that it has no wire loads.
      - doc/datasheet.rst, doc/bleed.rst, doc/crossings.rst, the README
+   * - CI time. The brownout deck runs with the sequencer in d_cosim at four corners and two loads.
+     - risks the 30 minutes that CI aims at
+     - The deck wakes, changes the load, dips and returns in 18 us of simulated time, of which the
+       dip and its edges are 7 us. It costs about 11 CPU-minutes in CI (``make bench-times``, README).
+     - the README's bench-time table and the CI wall time it records
