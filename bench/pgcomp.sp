@@ -30,8 +30,7 @@ CW4 vpg 0 5f
 .control
 * The step is capped because the default let the falling trip read 6 mV high.
 tran 0.2u 1020u 0 0.2u
-* Each trip is read on the swept source, because the hysteresis switch kicks the tap by about 2 mV
-* as PG_RAW turns.
+* Each trip is read on the swept source, because the hysteresis switch kicks the tap as PG_RAW turns.
 meas tran pg_rise_v find v(vsense) when v(pg_raw)={vdd/2} rise=1
 meas tran pg_fall_v find v(vsense) when v(pg_raw)={vdd/2} fall=1
 meas tran vref_v find v(vref) at=19u

@@ -439,6 +439,9 @@ over the four corners against 4.20 to 5.10 us on the transistors with the macro 
 and ``wake`` benches, same CI run). No row holds the model's wake-up time.
 It is valid for load edges of about 1 us at the supply of the corner whose parameters it was given.
 The supply reaches it only through the pass device, so it gives no supply rejection of the OTA or the
-bias. Mismatch and noise are not in it. The gate clamp is not in it either, so it does not describe
+bias. Mismatch and noise are not in it. At the small output slopes (0.01 to 0.2 V/us) the fitted
+stage currents differ from the core's by up to about 20 % for the bleed and 39 % for the gate's
+pull-up at ss_1p08V_m40C (``model`` bench on commit c148e3d, before the clamp), because stage B's one
+gain serves both and each direction has one exponential. The gate clamp is not in it either, so it does not describe
 a supply dip below dropout or the clamp's feedforward on a supply edge. During a supply ramp it keeps
 its outputs in the right state (power-down, PG low), but its currents there are not fitted.
