@@ -36,7 +36,10 @@ Every figure below is from `.ci/run` on a clean clone of commit 0c6e83c with an 
 running beside it), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and
 `signoff/ldo.toml` side by side. All three end `SIGNOFF PASS` (27 of 27 spec items and 4 of 4 faults
 in `signoff/ldo.toml`). Its lock check was N/A there, with no ../shared beside the clone; `signoff
-lock` in the working tree gives LOCK PASS. @@LASTRUN@@ `signoff/pending` holds only the parts of the
+lock` in the working tree gives LOCK PASS. A last `.ci/run` on a clean clone of commit cc7ca01 with an
+empty HOME and nothing else running (22 min 20 s, 126 CPU-minutes) gave the same three verdicts and
+the same figures. The commits from 0c6e83c to cc7ca01 change only documents, and the later ones
+documents and a comment in the comparator's bench. `signoff/pending` holds only the parts of the
 specification that are not built yet: the 2 mA variant (whose locked limits are copied into
 `signoff/` with no configuration yet) and the digitally trimmed reference input. Those rows belong to
 no configuration run here. The worst value over the corners that each row names is given, with the
@@ -148,7 +151,8 @@ new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of 
 and its 1 us edges are the case itself). The iq deck, at one corner and on one thread, is the longest
 single run and sets the critical path of the macro's configuration.
 
-@@CIWALL@@ A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
+The CI run of commit cc7ca01 took 22 min 20 s of wall time and 126 CPU-minutes with nothing beside
+it. A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
 table less seq and flow, plus its faults and its drawn macro), to about 250 CPU-minutes in all. With
 the configurations side by side on 8 cores that projects to about 35 minutes of wall time, against
 the 30 minutes that CI aims at, with the two mismatch runs (about 95 CPU-minutes together) as the
