@@ -416,8 +416,10 @@ extracted.
        headroom detector lifts the gate once VDD is less than about 0.07 to 0.11 V above VOUT, so the
        gate waits near its regulating level in the dip. A supply feedforward puts four times the
        current of a 1.94 pF capacitor on a diode into the gate while VDD rises, which takes over the
-       charge that C_M needs. The highest output after the return is 0.898 to 0.937 V in the CI run, the worst at ff_1p32V_105C with 1 MOhm (every corner,
-       1.8 kOhm and 1 MOhm), and the lowest in the dip 0.789 to 0.828 V. PG now falls in the dip wherever the output leaves the window (six of the eight runs) and comes back after the return in every run.
+       charge that C_M needs. Over every corner at 1.8 kOhm and 1 MOhm the highest output after the
+       return is 0.898 to 0.937 V in the CI run (the worst at ff_1p32V_105C with 1 MOhm), and the
+       lowest in the dip 0.789 to 0.828 V. PG now falls in the dip wherever the output leaves the
+       window (six of the eight runs) and comes back after the return in every run.
      - ``brownout`` deck with the sequencer in d_cosim and the own row ``brownout_peak`` (at most
        0.95 V), in the CI run at every corner
    * - The clamp against full load (design review of the plan, finding 17). Whatever the clamp puts
@@ -427,9 +429,10 @@ extracted.
      - The detector is off with 0.18 V of headroom, and the feedforward's standing copies cancel
        within 0.013 to 0.019 uA at full load (limit 0.1 uA). The feedforward runs on 0.1 uA for that
        reason, and its diode node is pulled down through the bias wait, so it settles within the ramp.
-       ``vout_1v08`` reads 0.8975 to 0.8990 V in the CI run, and the mismatch rows at ss_1p08V_m40C a 3 sigma error of -10.0 to 10.6 mV with every sample from 0.890 to 0.908 V and regulating. The
-       load regulation is 8.4 to 15.8 mV/mA in the CI run (7.1 to 13.8 mV/mA before), since the copies' error grows at
-       no load, where the gate is near VDD.
+       ``vout_1v08`` reads 0.8975 to 0.8990 V in the CI run, and the mismatch rows at ss_1p08V_m40C
+       give a 3 sigma error of -10.0 to 10.6 mV with every sample from 0.890 to 0.908 V and
+       regulating. The load regulation is 8.4 to 15.8 mV/mA in the CI run (7.1 to 13.8 mV/mA before),
+       since the copies cancel less well at no load, where the gate is near VDD.
      - ``make bleed`` on commit 4fa49db (doc/bleed.rst, last column); ``dc`` and ``mismatch``
        in the CI run
    * - Power good outside the window. The comparator's hysteresis was 89 mV at VOUT, and over the 200
@@ -453,8 +456,9 @@ extracted.
        a02f245 that are not kept). Every one of 200 samples at that corner regulates with the supply
        2 mV low, the drop that the VDD and VOUT wiring may take at full load (output 0.8895 to
        0.9089 V, the largest change for a 10 mV supply step 0.093 mV against the 1 mV that counts as
-       regulating), and at the corner's own supply (200 of 200 regulating, 0.8888 to 0.9088 V). The drop run predates the comparator's new hysteresis, so its trip table shows the old trips. Twelve units are kept, and the comment
-       is corrected.
+       regulating), and at the corner's own supply (200 of 200 regulating, 0.8888 to 0.9088 V). The
+       drop run predates the comparator's new hysteresis, so its trip table shows the old trips.
+       Twelve units are kept, and the comment is corrected.
      - ``make mismatch-drop`` on commit cc29e8c (doc/mismatch_drop.rst); ``make mismatch-extra`` on
        commit a02f245 (doc/mismatch.rst)
    * - The model had no PASS_OFF pull-down on VOUT. Woken at no load and powered down, it peaked at
@@ -463,7 +467,8 @@ extracted.
      - misleads the model
      - The pull-down is fitted from a VOUT sweep of the core with PASS_OFF high against low, and the
        model bench powers the model down at no load as the kick bench does. The model now peaks at
-       0.902 to 0.906 V in the CI run, against 0.903 to 0.906 V for the transistors and is discharged within 1 us.
+       0.902 to 0.906 V in the CI run, against 0.903 to 0.906 V for the transistors, and is
+       discharged within 1 us.
      - the own row ``model_powerdown_kick`` (at most 0.95 V) in the CI run at every corner
    * - The suppressor's slope points came from ramps of 0.3 to 0.5 us, hardly longer than the lags
        (150 to 230 ns). At every corner the 1.0 V/us point read less than the 0.7 V/us point, and the
@@ -473,7 +478,8 @@ extracted.
        and slopes above 0.4 V/us, where no steady current exists, are dropped. The pass, pull-down and
        both suppressor fits are bounded at two to three times their worst corner. Each check has a
        unit test whose bad case fails. At ss_1p08V_m40C the gate-falling point at -0.03 V/us is now
-       fitted at -0.398 uA against -0.401 uA measured. ``model_undershoot`` reads 2.1 to 16.2 % in the CI run (1.8 to 15.4 % before).
+       fitted at -0.398 uA against -0.401 uA measured. ``model_undershoot`` reads 2.1 to 16.2 % in the
+       CI run (1.8 to 15.4 % before).
      - tests/test_model.py; ``model`` bench in the CI run
    * - tests/test_iq_deck.py held the stand-in output constant, so swapping the deck's low and high
        output reads passed every test. The dc deck's load regulation, the kick deck's peak and the
@@ -502,8 +508,10 @@ extracted.
        table writer.
      - misleads
      - Corrected. The README now names the commit of every figure and what changed after it. The
-       datasheet gives the power-down current with the external 2 uA into IBIAS as well (1.62 uA measured, 3.62 uA with the bias current, at ff_1p32V_105C in the CI run), and the supply gain near the loop's unity-gain frequency
-       (a supply gain of +1.0 to +1.5 dB at 3.5 to 5.6 MHz in the CI run). Each schematic-only table says that it has no wire loads.
+       datasheet gives the power-down current with the external 2 uA into IBIAS as well (1.62 uA
+       measured, 3.62 uA with the bias current, at ff_1p32V_105C in the CI run), and the supply gain
+       near the loop's unity-gain frequency (+1.0 to +1.5 dB at 3.5 to 5.6 MHz in the CI run). Each
+       schematic-only table says that it has no wire loads.
      - doc/datasheet.rst, doc/bleed.rst, doc/crossings.rst, the README
    * - CI time. The brownout deck runs with the sequencer in d_cosim at four corners and two loads.
      - risks the 30 minutes that CI aims at
