@@ -21,6 +21,8 @@ save v(vout) @n.xdut.xcore.xsup.xmbl.nsg13_lv_nmos[ids] @n.xdut.xcore.xsup.xmbn.
 + @n.xdut.xcore.xclamp.xmfb3.nsg13_lv_pmos[ids] @n.xdut.xcore.xclamp.xmfb4.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xclamp.xmfc1.nsg13_lv_nmos[ids] @n.xdut.xcore.xclamp.xmfc2.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xclamp.xmfc3.nsg13_lv_nmos[ids] @n.xdut.xcore.xclamp.xmfc4.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xclamp.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xclamp.xmn2.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xclamp.xmfn.nsg13_lv_nmos[ids]
 tran 10n 50u
 meas tran bleed_full_a find @n.xdut.xcore.xsup.xmbl.nsg13_lv_nmos[ids] at=19.9u
 meas tran bleed_a find @n.xdut.xcore.xsup.xmbl.nsg13_lv_nmos[ids] at=49.9u
@@ -38,6 +40,13 @@ meas tran sink1_a find @n.xdut.xcore.xclamp.xmfc1.nsg13_lv_nmos[ids] at=19.9u
 meas tran sink2_a find @n.xdut.xcore.xclamp.xmfc2.nsg13_lv_nmos[ids] at=19.9u
 meas tran sink3_a find @n.xdut.xcore.xclamp.xmfc3.nsg13_lv_nmos[ids] at=19.9u
 meas tran sink4_a find @n.xdut.xcore.xclamp.xmfc4.nsg13_lv_nmos[ids] at=19.9u
+meas tran detect1_idle_a find @n.xdut.xcore.xclamp.xmn1.nsg13_lv_nmos[ids] at=49.9u
+meas tran detect2_idle_a find @n.xdut.xcore.xclamp.xmn2.nsg13_lv_nmos[ids] at=49.9u
+meas tran feed_idle_a find @n.xdut.xcore.xclamp.xmfn.nsg13_lv_nmos[ids] at=49.9u
+meas tran sink1_idle_a find @n.xdut.xcore.xclamp.xmfc1.nsg13_lv_nmos[ids] at=49.9u
+meas tran sink2_idle_a find @n.xdut.xcore.xclamp.xmfc2.nsg13_lv_nmos[ids] at=49.9u
+meas tran sink3_idle_a find @n.xdut.xcore.xclamp.xmfc3.nsg13_lv_nmos[ids] at=49.9u
+meas tran sink4_idle_a find @n.xdut.xcore.xclamp.xmfc4.nsg13_lv_nmos[ids] at=49.9u
 let bleed_ua = 1e6*bleed_a
 let bleed_full_ua = 1e6*bleed_full_a
 let diode_ua = 1e6*diode_a
@@ -51,5 +60,8 @@ print bleed_ua bleed_full_ua diode_ua bleed_ratio pass_margin_mv
 let feedforward_ua = 1e6*abs(source1_a + source2_a + source3_a + source4_a)
 let clamp_ua = 1e6*abs(pullup_a) + feedforward_ua - 1e6*(sink1_a + sink2_a + sink3_a + sink4_a)
 print clamp_ua feedforward_ua detect_v
+* clamp's standing supply current at no load: every current it sinks to VSS
+let clamp_supply_ua = 1e6*(detect1_idle_a + detect2_idle_a + feed_idle_a + sink1_idle_a + sink2_idle_a + sink3_idle_a + sink4_idle_a)
+print clamp_supply_ua
 .endc
 .end

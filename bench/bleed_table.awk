@@ -1,6 +1,6 @@
 BEGIN {
     count = split(corners, order, ",")
-    wanted_count = split("bleed_ua bleed_full_ua diode_ua bleed_ratio pass_margin_mv clamp_ua", wanted, " ")
+    wanted_count = split("bleed_ua bleed_full_ua diode_ua bleed_ratio pass_margin_mv clamp_ua clamp_supply_ua", wanted, " ")
 }
 
 /^bleed [^ ]+: / {
@@ -50,15 +50,16 @@ END {
     print "no load. The ratio is the bleed over the diode at no load. The last column is the source-drain"
     print "voltage of one pass finger at 0.5 mA less its saturation voltage (vdss), and the current that the"
     print "gate clamp (ldo_clamp) puts into the pass gate at 0.5 mA, its feedforward sources less its sinks"
-    print "and its dropout pull-up. The schematic carries no wire loads in this run."
+    print "and its dropout pull-up, and the clamp's own supply current at no load, the sum of its sinks."
+    print "The schematic carries no wire loads in this run."
     print ""
-    rule = "================  ==============  ==============  ==========  =====  ================  ================"
+    rule = "================  ==============  ==============  ==========  =====  ================  ==========  ================"
     print rule
-    printf "%-16s  %-14s  %-14s  %-10s  %-5s  %-16s  %s\n", "Corner", "No load (uA)", "0.5 mA (uA)", "Diode (uA)", "Ratio", "Pass margin (mV)", "Clamp (uA)"
+    printf "%-16s  %-14s  %-14s  %-10s  %-5s  %-16s  %-10s  %s\n", "Corner", "No load (uA)", "0.5 mA (uA)", "Diode (uA)", "Ratio", "Pass margin (mV)", "Clamp (uA)", "Clamp supply (uA)"
     print rule
     for (i = 1; i <= count; i++) {
         c = order[i]
-        printf "%-16s  %-14.1f  %-14.1f  %-10.2f  %-5.1f  %-16.1f  %.3f\n", c, value[c, "bleed_ua"], value[c, "bleed_full_ua"], value[c, "diode_ua"], value[c, "bleed_ratio"], value[c, "pass_margin_mv"], value[c, "clamp_ua"]
+        printf "%-16s  %-14.1f  %-14.1f  %-10.2f  %-5.1f  %-16.1f  %-10.3f  %.2f\n", c, value[c, "bleed_ua"], value[c, "bleed_full_ua"], value[c, "diode_ua"], value[c, "bleed_ratio"], value[c, "pass_margin_mv"], value[c, "clamp_ua"], value[c, "clamp_supply_ua"]
     }
     print rule
 }

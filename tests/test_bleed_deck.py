@@ -58,7 +58,8 @@ Nsg13_lv_nmos d g s b standin_feed
 {newline.join(finger_lines)}
 .ends
 * the gate clamp: its pull-up 0.05 uA, four feedforward sources of 0.5 uA against four sinks of 0.48 uA,
-* the detector at 1.15 V until 20 us
+* the detector at 1.15 V until 20 us; from 21 us the sinks take 0.2 uA each, the detector's two 0.3 and
+* 0.4 uA and the feedforward's bias 0.15 uA
 .subckt clamp vdd
 VPU pu 0 pwl(0 0 10u -0.5 20u -0.5 21u -1)
 XMC pu pu 0 0 small
@@ -73,6 +74,12 @@ XMFC2 fk fk 0 0 feed_sink
 XMFC3 fk fk 0 0 feed_sink
 XMFC4 fk fk 0 0 feed_sink
 VDETECT detect 0 pwl(0 0 10u 1.15 20u 1.15 21u 0.3)
+VDN1 dn1 0 pwl(0 0 10u 1 20u 1 21u 3)
+XMN1 dn1 dn1 0 0 feed_sink
+VDN2 dn2 0 pwl(0 0 10u 1 20u 1 21u 4)
+XMN2 dn2 dn2 0 0 feed_sink
+VDFN dfn 0 pwl(0 0 10u 1 20u 1 21u 1.5)
+XMFN dfn dfn 0 0 feed_sink
 .ends
 .subckt core vdd
 XSUP suppressor
@@ -113,6 +120,11 @@ def test_clamp_current_into_the_gate(tmp_path, fet):
     assert printed["feedforward_ua"] == pytest.approx(2.0, abs=1e-6)
     assert printed["clamp_ua"] == pytest.approx(0.05 + 2.0 - 1.92, abs=1e-6)
     assert printed["detect_v"] == pytest.approx(1.15, abs=1e-9)
+
+
+def test_clamp_supply_at_no_load(tmp_path, fet):
+    printed = run(tmp_path, fet).clean()
+    assert printed["clamp_supply_ua"] == pytest.approx(4 * 0.2 + 0.3 + 0.4 + 0.15, abs=1e-6)
 
 
 # GARBLED STAND-INS
