@@ -100,12 +100,17 @@ study-suppressor: netlists
 
 # STANDING BLEED
 # The bleed table in doc/bleed.rst. Device probes need the schematic, since an extraction renumbers
-# devices, so the bench has a configuration of its own outside signoff/.
+# devices, so the bench has a configuration of its own outside signoff/. The figures are read from each
+# run's own log, since signoff's summary line shortens a long list of figures.
 BLEED_CORNERS := tt_1p20V_27C,ss_1p08V_m40C,ss_1p08V_105C,ff_1p32V_105C
 bleed: netlists
 	mkdir -p build
 	signoff sim bench/bleed.toml bleed --corner $(BLEED_CORNERS) -j 2 --out build/bleed > build/bleed.log
-	awk -v corners=$(BLEED_CORNERS) -v commit=$(COMMIT) -f bench/bleed_table.awk build/bleed.log > build/bleed.rst
+	for corner in $$(echo $(BLEED_CORNERS) | tr , ' '); do \
+	    printf 'bleed %s: ' $$corner; \
+	    grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' build/bleed/spec/bleed/$$corner/run.log | sed 's/ = /=/' | paste -sd, - | sed 's/,/, /g'; \
+	done > build/bleed.values
+	awk -v corners=$(BLEED_CORNERS) -v commit=$(COMMIT) -f bench/bleed_table.awk build/bleed.values > build/bleed.rst
 	mv build/bleed.rst doc/bleed.rst
 
 # BENCH CPU TIME
