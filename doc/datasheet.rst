@@ -294,7 +294,8 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
 The power-down current holds the pass device's leakage, the bias and comparator switches and the
 sequencer's gated clock. It leaves out the external 2 uA into IBIAS, which keeps flowing in power-down
 because the bias diode has no switch, so with it the macro draws 3.62 uA at ff_1p32V_105C. The quiescent current likewise holds everything but the external
-bias current, including the sequencer at 10 MHz.
+bias current, including the sequencer at 10 MHz. Of it the gate clamp takes 1.85 uA at
+tt_1p20V_27C (1.62 to 2.04 uA over the four corners, ``make bleed`` on commit 0b40f8f, schematic).
 
 Sequencer
 ---------

@@ -427,14 +427,13 @@ extracted.
        each uA.
      - risks ``vout_1v08``
      - The detector is off with 0.18 V of headroom, and the feedforward's standing copies cancel
-       within 0.013 to 0.019 uA at full load (limit 0.1 uA). The feedforward runs on 0.1 uA for that
+       within 0.015 to 0.019 uA at full load (limit 0.1 uA). The feedforward runs on 0.1 uA for that
        reason, and its diode node is pulled down through the bias wait, so it settles within the ramp.
        ``vout_1v08`` reads 0.8975 to 0.8990 V in the CI run, and the mismatch rows at ss_1p08V_m40C
        give a 3 sigma error of -10.0 to 10.6 mV with every sample from 0.890 to 0.908 V and
        regulating. The load regulation is 8.4 to 15.8 mV/mA in the CI run (7.1 to 13.8 mV/mA before),
        since the copies cancel less well at no load, where the gate is near VDD.
-     - ``make bleed`` on commit 4fa49db (doc/bleed.rst, last column); ``dc`` and ``mismatch``
-       in the CI run
+     - ``make bleed`` on commit 0b40f8f (doc/bleed.rst); ``dc`` and ``mismatch`` in the CI run
    * - Power good outside the window. The comparator's hysteresis was 89 mV at VOUT, and over the 200
        samples of the CI mismatch run the falling trip lay at 0.734 to 0.761 V, so PG stayed high with
        the output down to 0.75 V.
@@ -518,3 +517,12 @@ extracted.
      - The deck wakes, changes the load, dips and returns in 18 us of simulated time, of which the
        dip and its edges are 7 us. It costs about 11 CPU-minutes in CI (``make bench-times``, README).
      - the README's bench-time table and the CI wall time it records
+   * - The clamp's own supply current. The plan gave it under 1 uA.
+     - over its budget, within the quiescent row
+     - It draws 1.62 to 2.04 uA at no load over the four corners (1.85 uA at tt_1p20V_27C), most of it
+       in the detector's two sinks, which carry 0.35 to 0.61 uA each where 0.4 uA was meant. One
+       attempt on 0.15 um sinks drew 0.57 to 1.36 uA but let the brown-out peak at ff_1p32V_105C and
+       no load reach 0.946 V on the schematic, 4 mV from the row, and was not kept (``signoff sim`` of
+       the bleed and brownout decks on a modified copy that is not kept). The quiescent current is
+       54.0 uA against 80 uA. The item stays open in signoff/pending.
+     - ``make bleed`` on commit 0b40f8f (doc/bleed.rst, last column); ``iq`` in the CI run

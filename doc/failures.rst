@@ -338,7 +338,7 @@ where it says so, on the schematic with the attempt's circuit, which is not kept
    both loads met 0.95 V (0.921 V worst, ff_1p32V_105C, no load), but the copies' standing error at
    the gate, a few tenths of a uA at no load, raised the load regulation at ff_1p32V_105C from 13.8 to
    24.6 mV/mA on the extracted macro. With 0.1 uA standing the error fell to 0.013 to 0.019 uA at full
-   load (doc/bleed.rst), the load regulation to 8.4 to 15.8 mV/mA, and the worst peak rose to 0.933 V
+   load (``make bleed`` on commit 4fa49db), the load regulation to 8.4 to 15.8 mV/mA, and the worst peak rose to 0.933 V
    on the extracted macro (``signoff sim signoff/ldo.toml dc`` and ``brownout`` on the circuits of
    commit 4fa49db). Kept.
 
@@ -352,3 +352,14 @@ above, slowly, well after power good. Two NBIAS units now pull the node down thr
 PASS_OFF during the bias wait, and the node settles from below within the ramp. The error at
 ss_1p08V_m40C fell to 0.66 % on the schematic (``signoff sim signoff/ldo.toml wake --schematic`` on
 the circuits of commit 0c6e83c) and reads 0.65 % on the extracted macro in the CI run of 0c6e83c.
+
+The clamp over its supply budget
+--------------------------------
+The gate clamp was given under 1 uA of supply. As drawn it draws 1.62 to 2.04 uA at no load over the
+four corners (``make bleed`` on commit 0b40f8f), since its 0.4 um sinks carry more than their width's
+share of an NBIAS unit. A copy with every clamp sink at 0.15 um (the detector's at 2 um long, the
+feedforward's at 6 um) drew 0.57 to 1.36 uA, but its weaker feedforward bias let the brown-out peak
+at ff_1p32V_105C and no load reach 0.946 V on the schematic, where the kept design reads 0.937 V
+on the extracted macro in the CI run, which leaves too little for the extraction (``signoff sim`` of a probe copy of the bleed deck and of the brownout
+deck on a modified copy of commit 60c09ea, not kept). The larger currents were kept, and the budget
+stays open in signoff/pending.

@@ -39,10 +39,11 @@ in `signoff/ldo.toml`). Its lock check was N/A there, with no ../shared beside t
 lock` in the working tree gives LOCK PASS. A last `.ci/run` on a clean clone of commit cc7ca01 with an
 empty HOME and nothing else running (22 min 20 s, 126 CPU-minutes) gave the same three verdicts and
 the same figures. The commits from 0c6e83c to cc7ca01 change only documents, and the later ones
-documents and a comment in the comparator's bench. `signoff/pending` holds only the parts of the
-specification that are not built yet: the 2 mA variant (whose locked limits are copied into
-`signoff/` with no configuration yet) and the digitally trimmed reference input. Those rows belong to
-no configuration run here. The worst value over the corners that each row names is given, with the
+documents, a comment in the comparator's bench and the bleed target, which now also reads the
+clamp's supply current. `signoff/pending` holds the parts of the specification that are not built
+yet, the 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and
+the digitally trimmed reference input, which belong to no configuration run here, and one open
+budget of the plan: the gate clamp draws 1.62 to 2.04 uA against the 1 uA it was given. The worst value over the corners that each row names is given, with the
 corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one flat extraction
 (capacitance only, by Magic within `signoff`), top wiring included. The sequencer runs as RTL in
 d_cosim, or as the kit's cells in SPICE from their schematics in the iq and pd decks. The datasheet
@@ -97,11 +98,12 @@ overshoot 46.5 mV at ff, 1.08 V, 105 C. `make mismatch-extra` on commit a02f245 
 tt_1p20V_27C, ff_1p32V_105C and ss_1p08V_105C (3 sigma of -11.4 to 12.0 mV, every sample regulating,
 doc/mismatch.rst), and `make mismatch-drop` on commit cc29e8c the 200 samples at ss_1p08V_105C with
 the supply 2 mV low, the drop that the supply wiring may take at full load, with every sample
-regulating (doc/mismatch_drop.rst). The clamp is the same in both, and the comparator's new
-hysteresis came between them, so only the first gives today's trips. `make bleed` on commit 4fa49db
-gives a standing bleed of 18.4 to 25.6 uA, the pass finger's saturation margin at full load (6.3 mV
-at ss_1p08V_105C) and the clamp's current into the pass gate at full load, 0.013 to 0.019 uA
-(doc/bleed.rst, schematic). Thirty fixed-seed samples of the step at ss_1p08V_105C on commit c1dcbcb,
+regulating (doc/mismatch_drop.rst). The clamp is the same in both (its start switch, added later, is off
+at an operating point), and the comparator's new hysteresis came between them, so only the first gives today's trips. `make bleed` on commit 0b40f8f
+gives a standing bleed of 18.3 to 25.6 uA, the pass finger's saturation margin at full load (6.3 mV
+at ss_1p08V_105C), the clamp's current into the pass gate at full load (0.015 to 0.019 uA) and the
+clamp's own supply current at no load, 1.62 to 2.04 uA, over the 1 uA that the plan gave it
+(doc/bleed.rst, schematic; signoff/pending). Thirty fixed-seed samples of the step at ss_1p08V_105C on commit c1dcbcb,
 before the clamp, gave an overshoot of 44.7 to 52.1 mV (sigma 1.5 mV); they were not run again.
 
 ### Suppressor at the typical corner
