@@ -29,8 +29,8 @@ Block diagram
    ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
 
 The analog macro ``ldo_top`` is drawn whole, 308.18 by 227.11 um (69991 um2): the core (``ldo_core``:
-OTA, suppressor, divider, pass device and gate clamp) and the bias, soft-start, power-good comparator and output
-capacitor, each a named cell of one GDS, with the top wiring. Its LEF is ``lef/ldo_top.lef``. The
+OTA, suppressor, divider, pass device and gate clamp) and the bias, soft-start, power-good comparator
+and output capacitor, each a named cell of one GDS, with the top wiring. Its LEF is ``lef/ldo_top.lef``. The
 sequencer ``ldo_seq`` is synthesised to the kit's standard cells and placed beside the macro by the
 chip. When PASS_OFF is high (power-down and the bias wait), the pass gate is held at VDD and VOUT is
 pulled to VSS.
