@@ -410,7 +410,9 @@ extracted.
      - Covered by
    * - Brown-out. At ss_1p08V_105C and 0.5 mA, VDD falls from 1.08 to 0.90 V in 1 us, stays 5 us and
        returns in 1 us. The OTA drives the pass gate to about 0.22 V, and when the supply returns the
-       output follows it to 0.980 V (extracted), 0.988 V at no load on the schematic. PG never falls.
+       output follows it to 0.980 V on the extracted macro (the review's run of commit 73af596) and to
+       0.988 V at no load on the schematic (brownout deck on commit 73af596 with the deck added). PG
+       never falls.
      - output above the window
      - A new block, ``ldo_clamp`` in the core, after three recorded attempts (doc/failures.rst). A
        headroom detector lifts the gate once VDD is less than about 0.07 to 0.11 V above VOUT, so the
@@ -424,7 +426,7 @@ extracted.
        0.95 V), in the CI run at every corner
    * - The clamp against full load (design review of the plan, finding 17). Whatever the clamp puts
        into the gate at full load the OTA must sink by moving its input, about 27 to 41 mV at VOUT for
-       each uA.
+       each uA (the review's estimate from the OTA's Gm of 88 to 132 uS).
      - risks ``vout_1v08``
      - The detector is off with 0.18 V of headroom, and the feedforward's standing copies cancel
        within 0.015 to 0.019 uA at full load (limit 0.1 uA). The feedforward runs on 0.1 uA for that
@@ -432,15 +434,20 @@ extracted.
        ``vout_1v08`` reads 0.8975 to 0.8990 V in the CI run, and the mismatch rows at ss_1p08V_m40C
        give a 3 sigma error of -10.0 to 10.6 mV with every sample from 0.890 to 0.908 V and
        regulating. The load regulation is 8.4 to 15.8 mV/mA in the CI run (7.1 to 13.8 mV/mA before),
-       since the copies cancel less well at no load, where the gate is near VDD.
+       since the copies cancel less well at no load, where the gate is near VDD. The clamp's drains
+       on the gate cost a little: the least phase margin is 57.2 degrees in the CI run (58.3 before)
+       and 51.8 degrees at the ff, 1.32 V, -40 C, wcs crossing (52.9 before, ``make crossings`` on
+       commit 0c6e83c), and the worst undershoot 32.1 mV (31.8 before).
      - ``make bleed`` on commit 0b40f8f (doc/bleed.rst); ``dc`` and ``mismatch`` in the CI run
    * - Power good outside the window. The comparator's hysteresis was 89 mV at VOUT, and over the 200
-       samples of the CI mismatch run the falling trip lay at 0.734 to 0.761 V, so PG stayed high with
-       the output down to 0.75 V.
+       samples of the mismatch run in the CI run of commit 73af596 the falling trip lay at 0.734 to
+       0.761 V (extracted), so PG stayed high with the output down to 0.75 V.
      - misleads the domain
      - The hysteresis current now enters a tap 14 um down the degeneration resistor, which is split in
-       two (7.2 kOhm of 22.5 kOhm), for 26 to 30 mV of hysteresis at VOUT at the four corners. The
-       rising trip is unchanged. The worst droop of the specified step is 0.874 V and the sequencer's
+       two (7.2 kOhm of 22.5 kOhm), for 26 to 30 mV of hysteresis at VOUT at the four corners, where
+       it was 84 to 96 mV, and the rising trip moves by under 0.1 mV (pgcomp bench at the four corners
+       on commits 0f42682 and 73af596, extracted, through a configuration of the run's own that is not
+       kept). The worst droop of the specified step is 0.874 V and the sequencer's
        filter covers shorter dips, so PG holds through every step. The least falling trip over the
        200 samples is 0.806 V in the CI run (rising trips 0.835 to 0.852 V).
      - the own row ``pg_fall_trip`` (at least 0.80 V) from the ``mismatch`` command; ``top``
@@ -460,9 +467,10 @@ extracted.
        Twelve units are kept, and the comment is corrected.
      - ``make mismatch-drop`` on commit cc29e8c (doc/mismatch_drop.rst); ``make mismatch-extra`` on
        commit a02f245 (doc/mismatch.rst)
-   * - The model had no PASS_OFF pull-down on VOUT. Woken at no load and powered down, it peaked at
-       0.962 V and decayed through the divider (0.19 V after 5 us), where the transistors peak at
-       0.904 V and are held at VSS.
+   * - The model had no PASS_OFF pull-down on VOUT. Woken at no load and powered down with the
+       tt_1p20V_27C parameters of the CI run of commit 73af596, it peaked at 0.962 V and decayed
+       through the divider (0.19 V after 5 us), where the transistors peak at 0.904 V (kick bench,
+       extracted) and are held at VSS.
      - misleads the model
      - The pull-down is fitted from a VOUT sweep of the core with PASS_OFF high against low, and the
        model bench powers the model down at no load as the kick bench does. The model now peaks at
@@ -471,13 +479,14 @@ extracted.
      - the own row ``model_powerdown_kick`` (at most 0.95 V) in the CI run at every corner
    * - The suppressor's slope points came from ramps of 0.3 to 0.5 us, hardly longer than the lags
        (150 to 230 ns). At every corner the 1.0 V/us point read less than the 0.7 V/us point, and the
-       fitted curve was about 20 % low at the slopes of a 1 us step. The fits' errors were unbounded.
+       fitted curve was about 20 % low at the slopes of a 1 us step (block runs of the CI run of commit
+       73af596, extracted). The fits' errors were unbounded.
      - misleads the model
      - Each ramp is six lags long and checked for settling, a slope table that steps back is refused,
        and slopes above 0.4 V/us, where no steady current exists, are dropped. The pass, pull-down and
        both suppressor fits are bounded at two to three times their worst corner. Each check has a
        unit test whose bad case fails. At ss_1p08V_m40C the gate-falling point at -0.03 V/us is now
-       fitted at -0.398 uA against -0.401 uA measured. ``model_undershoot`` reads 2.1 to 16.2 % in the
+       fitted at -0.398 uA against -0.401 uA measured (``model`` bench on commit c148e3d, extracted). ``model_undershoot`` reads 2.1 to 16.2 % in the
        CI run (1.8 to 15.4 % before).
      - tests/test_model.py; ``model`` bench in the CI run
    * - tests/test_iq_deck.py held the stand-in output constant, so swapping the deck's low and high
@@ -486,7 +495,7 @@ extracted.
      - misleads the iq row
      - The stand-in output now dips and peaks, with cases where only the minimum or only the maximum
        leaves 0.85 to 0.95 V. A copy of the deck with the two reads swapped fails four tests (run by
-       hand, not kept). The dc, kick, bleed and brownout decks got known-answer tests on stand-ins,
+       hand on commit 0f98005, the copy not kept). The dc, kick, bleed and brownout decks got known-answer tests on stand-ins,
        each failing on a factor of 2, a swapped sign or a wrong window in hand-made copies. They also
        found the kick deck reading its end value at the transient's stop time, which ngspice can miss
        by a rounding step. The deck now runs 10 ns past it.

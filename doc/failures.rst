@@ -334,7 +334,9 @@ where it says so, on the schematic with the attempt's circuit, which is not kept
    uS and a feedback ratio of 0.278). Kept, as the first half of the clamp.
 3. A supply feedforward beside the detector: a diode-connected PMOS with 1.94 pF from its gate to VSS
    lags a rising VDD, and four copies of it put four times the capacitor's current into the gate,
-   while matched NMOS copies cancel their standing current. With 0.4 uA standing, every corner and
+   while matched NMOS copies cancel their standing current. The first cancelling sink was one
+   1.6 um device against the 0.4 um bias device, and their unequal narrow-width currents left the
+   output 14 mV low at ff_1p32V_105C and full load. Four 0.4 um copies of the bias device fixed it. With 0.4 uA standing, every corner and
    both loads met 0.95 V (0.921 V worst, ff_1p32V_105C, no load), but the copies' standing error at
    the gate, a few tenths of a uA at no load, raised the load regulation at ff_1p32V_105C from 13.8 to
    24.6 mV/mA on the extracted macro. With 0.1 uA standing the error fell to 0.013 to 0.019 uA at full
@@ -363,3 +365,41 @@ at ff_1p32V_105C and no load reach 0.946 V on the schematic, where the kept desi
 on the extracted macro in the CI run, which leaves too little for the extraction (``signoff sim`` of a probe copy of the bleed deck and of the brownout
 deck on a modified copy of commit 60c09ea, not kept). The larger currents were kept, and the budget
 stays open in signoff/pending.
+
+Power-good hysteresis cut by current alone
+------------------------------------------
+The first way tried to bring the comparator's hysteresis from 89 to about 30 mV at VOUT was a smaller
+hysteresis current. With the tail current then larger than the switched current, the always-on
+switch XMS2 conducted across the degeneration resistor while PG_RAW was high, and 1.65 uA of tail
+with 0.35 uA switched gave 49 mV instead of about 33 mV (schematic study at ss_1p08V_m40C on a
+copy that is not kept). Both currents now stay at 1 uA, and the switched current enters a tap in a
+split degeneration resistor, so no current flows across XMS2 at the trip.
+
+Model slope points that never settled
+-------------------------------------
+Once the suppressor's slope ramps were made six lags long, the 0.7 and 1.0 V/us points did not
+settle at any corner and the 0.5 V/us point not at ss_1p08V_m40C: a stage's bias unit can no longer
+carry the differentiator's current there, so its node drifts. The table now stops at 0.4 V/us, and
+the model's soft limits above it are extrapolated. With the corrected table the gate fit at
+tt_1p20V_27C fell into a local minimum from its single start (error 0.097 against 0.009), so it
+now starts from eight points and keeps the best (``model`` bench on commit c148e3d, extracted).
+
+Committed LEF not refreshed after a redraw
+------------------------------------------
+The first CI run with the clamp (commit a02f245) failed ``rebuilt`` in ``signoff/ldo_top.toml``: the
+core had been redrawn with longer clamp sinks after ``lef/ldo_top.lef`` was copied, so the committed
+LEF no longer equalled the built one. It was copied again with ``make lef/ldo_top.lef``, and every
+later redraw was followed by that target before committing.
+
+Bleed table from a shortened summary
+------------------------------------
+``make bleed`` stopped with unreadable values once the bleed deck printed the clamp's figures:
+signoff's one-line summary of each run lists a limited number of figures and ends the rest with "and
+1 more", which the table writer read as a value. The target now takes each run's printed figures
+from its own log.
+
+Two runs in one folder
+----------------------
+``make bench-times`` and ``make typical`` ran side by side and both ran the top bench into the same
+default run folder, so the bench-time run of the top bench stopped with an error. It was measured
+again alone with a run folder of its own, as the README says.
