@@ -37,6 +37,11 @@ def domain_capacitance(environment, deck):
         if len(defaults) != 1:
             raise ValueError(f"no row sets cload and the step deck gives {len(defaults)} defaults for it")
         where, value = "the step deck's .param cload", defaults[0]
+    return load_capacitance(value, where)
+
+
+def load_capacitance(value, where):
+    """A domain capacitance as SPICE writes it, refused unless it lies between 0 and 1 uF."""
     capacitance = spice_number(value)
     if not 0 < capacitance < 1e-6:
         raise ValueError(f"{where} = {value} is no load capacitance")
@@ -48,10 +53,7 @@ def kick_domain(deck):
     found = re.findall(r"(?mi)^CDOM\s+vout\s+0\s+(\S+)\s*$", deck)
     if len(found) != 1:
         raise ValueError(f"the kick deck gives {len(found)} domain capacitors")
-    capacitance = spice_number(found[0])
-    if not 0 < capacitance < 1e-6:
-        raise ValueError(f"the kick deck's CDOM of {found[0]} is no load capacitance")
-    return capacitance
+    return load_capacitance(found[0], "the kick deck's CDOM")
 
 
 def step_deck(header, netlist, cload):
