@@ -5,6 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/ldo.toml
 COMMIT = $(shell git rev-parse --short HEAD)
 TYPICAL := tt_1p20V_27C
+comma := ,
 
 include mk/logic.mk
 include mk/flow.mk
@@ -158,24 +159,21 @@ crossings: all
 # whatever signoff returns, and a missing sample fails the table.
 MISMATCH_CORNERS := $(TYPICAL),ff_1p32V_105C,ss_1p08V_105C
 MISMATCH_SAMPLES := 200
-MISMATCH_OUT := build/signoff/mismatch-extra
+
+# run folder, corners, further arguments of signoff sim, table, supply in words, target
+define mismatch_table
+	rm -rf $(1) && mkdir -p $(1)
+	-/usr/bin/time -f "%U %S" -o $(1).cpu \
+	    signoff sim $(CONFIG) mismatch --corner $(2) $(3) --samples $(MISMATCH_SAMPLES) -j 2 --out $(1)
+	$(PYTHON) bench/mismatch_table.py $(1) $(2) $(MISMATCH_SAMPLES) $(1).cpu $(4) $(COMMIT) "$(5)" $(6)
+endef
+
 mismatch-extra: all
-	rm -rf $(MISMATCH_OUT) && mkdir -p $(MISMATCH_OUT)
-	-/usr/bin/time -f "%U %S" -o $(MISMATCH_OUT).cpu \
-	    signoff sim $(CONFIG) mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
-	$(PYTHON) bench/mismatch_table.py $(MISMATCH_OUT) $(MISMATCH_CORNERS) $(MISMATCH_SAMPLES) $(MISMATCH_OUT).cpu \
-	    doc/mismatch.rst $(COMMIT) "each corner's own supply" mismatch-extra
+	$(call mismatch_table,build/signoff/mismatch-extra,$(MISMATCH_CORNERS),,doc/mismatch.rst,each corner's own supply,$@)
 
 # WIRING DROP
 # The same 200 samples at ss_1p08V_105C with the supply 2 mV low, the drop that the VDD and VOUT
 # wiring may take at full load, so that every sample is seen regulating with that much less headroom.
-DROP_CORNER := ss_1p08V_105C
 DROP_VDD := 1.078
-DROP_OUT := build/signoff/mismatch-drop
 mismatch-drop: all
-	rm -rf $(DROP_OUT) && mkdir -p $(DROP_OUT)
-	-/usr/bin/time -f "%U %S" -o $(DROP_OUT).cpu \
-	    signoff sim $(CONFIG) mismatch --corner $(DROP_CORNER) --at vdd=$(DROP_VDD) --samples $(MISMATCH_SAMPLES) \
-	    -j 2 --out $(DROP_OUT)
-	$(PYTHON) bench/mismatch_table.py $(DROP_OUT) $(DROP_CORNER) $(MISMATCH_SAMPLES) $(DROP_OUT).cpu \
-	    doc/mismatch_drop.rst $(COMMIT) "a supply of $(DROP_VDD) V, 2 mV below the corner's" mismatch-drop
+	$(call mismatch_table,build/signoff/mismatch-drop,ss_1p08V_105C,--at vdd=$(DROP_VDD),doc/mismatch_drop.rst,a supply of $(DROP_VDD) V$(comma) 2 mV below the corner's,$@)
