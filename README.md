@@ -36,12 +36,14 @@ Every figure below is from `.ci/run` on a clean clone of commit 0c6e83c with an 
 running beside it), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and
 `signoff/ldo.toml` side by side. All three end `SIGNOFF PASS` (27 of 27 spec items and 4 of 4 faults
 in `signoff/ldo.toml`). Its lock check was N/A there, with no ../shared beside the clone; `signoff
-lock` in the working tree gives LOCK PASS. Two later `.ci/run` on clean clones with an empty HOME and
-nothing else running gave the same three verdicts and the same figures: commit cc7ca01 (22 min 20 s,
-126 CPU-minutes) and commit 43ae6fa (21 min 16 s, 124 CPU-minutes). The commits from 0c6e83c to
-cc7ca01 change only documents; those to 43ae6fa also change a comment in the comparator's bench, the
-bleed deck and its target, which now also read the clamp's supply current, and signoff/pending. The
-commits after 43ae6fa change only documents. `signoff/pending` holds the parts of the specification that are not built
+lock` in the working tree gives LOCK PASS. Three later `.ci/run` on clean clones with an empty HOME
+and nothing else running gave the same three verdicts and the same figures: commit cc7ca01 (22 min
+20 s, 126 CPU-minutes), commit 43ae6fa (21 min 16 s, 124 CPU-minutes) and commit 35a035b (19 min
+29 s, 112 CPU-minutes). The commits from 0c6e83c to cc7ca01 change only documents; those to 43ae6fa
+also change a comment in the comparator's bench, the bleed deck and its target, which now also read
+the clamp's supply current, and signoff/pending; those to 35a035b documents, one shared capacitance
+check in the model bench and one shared recipe for the two mismatch targets. The commits after
+35a035b change only documents. `signoff/pending` holds the parts of the specification that are not built
 yet, the 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and
 the digitally trimmed reference input, which belong to no configuration run here, and one open
 budget of the plan: the gate clamp draws 1.62 to 2.04 uA against the 1 uA it was given. The worst value over the corners that each row names is given, with the
@@ -154,7 +156,7 @@ new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of 
 and its 1 us edges are the case itself). The iq deck, at one corner and on one thread, is the longest
 single run and sets the critical path of the macro's configuration.
 
-The CI run of commit 43ae6fa took 21 min 16 s of wall time and 124 CPU-minutes with nothing beside
+The CI run of commit 35a035b took 19 min 29 s of wall time and 112 CPU-minutes with nothing beside
 it. A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
 table less seq and flow, plus its faults and its drawn macro), to about 250 CPU-minutes in all. With
 the configurations side by side on 8 cores that projects to about 35 minutes of wall time, against
