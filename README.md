@@ -292,7 +292,7 @@ Other targets record what is too long for CI:
 | `make curves` | the datasheet's curves into `doc/curves/`, with the macro extracted: load and line transients, PSRR and wake-up at four corners, loop gain at typical and the least-margin corner, and the output error of 200 mismatch samples at ss_1p08V_m40C (run without -j; about 75 CPU-minutes on two cores, or give `CURVES_MISMATCH_RUN` a run folder with the samples) |
 | `make seq` | the sequencer's testbench, reset test and lint at tt_1p20V_27C |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its route violations and slack |
-| `make rules` | the own LU.b and wide-metal figures of the drawn core and of the whole macro |
+| `make rules` | the own LU.b and wide-metal figures of the drawn core and of the whole macro, and the macro's VDD and VOUT wiring resistance against its budget |
 
 ## Layout of the repository
 
