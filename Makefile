@@ -12,7 +12,7 @@ include mk/flow.mk
 include mk/seq.mk
 include mk/curves.mk
 
-.PHONY: all venv netlists layout rules typical test clean study-suppressor bench-times crossings mismatch-extra mismatch-drop bleed
+.PHONY: all venv netlists layout rules coupling typical test clean study-suppressor bench-times crossings mismatch-extra mismatch-drop bleed
 
 all: venv netlists layout rtl syn
 
@@ -56,6 +56,10 @@ rules: build/layout/ldo_core.gds build/layout/ldo_top.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/ldo_core.gds ldo_core
 	$(PYTHON_EXE) layout/rules.py build/layout/ldo_top.gds ldo_top
 
+# Coupling of the sensitive nets to the logic nets in the macro's extraction of the last sign-off run
+coupling:
+	$(PYTHON_EXE) layout/coupling.py build/signoff/ldo_top/netlists/ldo_top.spice
+
 doc/layout.png: build/layout/ldo_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
@@ -78,6 +82,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory -j 3 --output-sync=target $(SIGNOFF_RUNS)
+	$(MAKE) --no-print-directory coupling
 
 signoff-ldo_core signoff-ldo_top: signoff-%:
 	signoff run signoff/$*.toml -j 1

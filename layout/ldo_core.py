@@ -24,13 +24,15 @@ import ldo_divider  # noqa: E402
 ACTIV, GATPOLY, CONT, NSD, PSD, NWELL = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 6: (126, 25)}
 SUBSTRATE_TEXT = (40, 25)
 
 # WIRING RULES (um)
 VIA_SIZE = 0.19
 VIA_PAD = 0.29            # via with 0.05 of metal on every side
 TOP_VIA = 0.42
+TOP_VIA_PITCH = 0.84
+VIA_PITCH = 0.48
 TRACK = 0.3
 TRACK_SPACE = 0.9         # clear of every wide-metal rule below 10 um of width, and little coupling
 POWER_TRACK = 2.0         # VDD and VOUT carry 0.5 mA
@@ -39,6 +41,43 @@ POWER_NETS = {"VDD": POWER_TRACK, "VOUT": POWER_TRACK}
 DEVICE_GAP = 1.3
 PASS_UNITS = 12
 ROW_GAP = 1.0
+
+# SUPPLY STRAPS
+# VSS, VDD and VOUT each run the core's full height on Metal4, Metal5 and TopMetal1 together, over the
+# left end of the pass array, and are the macro's power pins. Their width follows the full-load current.
+LOAD_CURRENT = 0.5e-3
+STRAP_WIDTH = 8.0 * max(1.0, LOAD_CURRENT / 0.5e-3)
+STRAP_GAP = 2.0
+STRAP_LEFT = 0.5
+STRAP_NETS = ["VSS", "VDD", "VOUT"]
+STRAP_SEGMENT = 10.0      # Via4 and TopVia1 arrays, one block of STRAP_VIAS um every this many um
+STRAP_VIAS = 2.0
+
+# The pass devices' sources and drains rise through stacked Via1 and Via2 columns into two Metal3 bands
+# over the array, drains over the lower half of the fingers and sources over the upper half and above.
+PASS_BANDS = {"VOUT": (0.25, 2.2), "VDD": (2.8, 4.75)}   # via columns, from the device's bottom edge
+PASS_BAND_TOP = 10.0
+
+
+def strap_span(net):
+    index = STRAP_NETS.index(net)
+    left = STRAP_LEFT + index * (STRAP_WIDTH + STRAP_GAP)
+    return left, left + STRAP_WIDTH
+
+
+def via_array(cell, lower, x1, y1, x2, y2, size=VIA_SIZE, pitch=VIA_PITCH, margin=None):
+    """Cuts from metal `lower` up, as many as fit in the box, at least one; lower 5 is TopVia1."""
+    margin = size / 2 + 0.06 if margin is None else margin
+    layer = cell.shapes(cell.layout().layer(*VIA[lower]))
+    columns = max(1, int((x2 - x1 - 2 * margin) / pitch) + 1)
+    rows = max(1, int((y2 - y1 - 2 * margin) / pitch) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            layer.insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    return columns * rows
 
 
 def new_layout():
@@ -60,6 +99,9 @@ class Block:
         self.blocked = []
         self.risers = []           # Metal4 risers of capacitors: (x, width, low, high)
         self.ports = {}            # {net: (track y, width)} of the labelled ports
+        self.port_sides = {}
+        self.straps = {}           # {net: (x1, x2)} of the supply straps
+        self.band_xs = {}          # {net: [x, ...]} of the pass array's source and drain columns
         self.y = 0.0
 
     # PRIMITIVES
@@ -84,9 +126,10 @@ class Block:
         self.square(METAL[lower + 1], x, y, VIA_PAD)
 
     # DEVICES
-    def mos(self, kind, w, l, ng, nets, x, y):
+    def mos(self, kind, w, l, ng, nets, x, y, bands=None):
         """Kit MOS with its fingers joined by a poly bar above the channel and a gate contact on its left.
-        nets = (source, gate, drain): strips alternate source and drain from the left."""
+        nets = (source, gate, drain): strips alternate source and drain from the left. A net in `bands`
+        rises from its strips through via columns instead of a riser to its track."""
         source, gate, drain = nets
         finger = w / ng
         pitch = l + 0.38
@@ -106,9 +149,25 @@ class Block:
         strip_y = y + (finger - 0.2 if finger >= 0.4 else finger / 2)
         for index in range(ng + 1):
             strip_x = x + 0.15 + index * pitch
+            net = source if index % 2 == 0 else drain
+            if bands and net in bands:
+                self.via_column(strip_x, y + bands[net][0], y + bands[net][1])
+                self.band_xs.setdefault(net, []).append(strip_x)
+                continue
             self.via(1, strip_x, strip_y)
             self.terminals.append((source if index % 2 == 0 else drain, strip_x, strip_y))
         return x + right, y + finger + 0.75
+
+    def via_column(self, x, low, high):
+        """Stacked Via1 and Via2 cuts along a source or drain strip, on Metal1 and Metal2 bars."""
+        half = VIA_PAD / 2
+        for layer in (METAL[1], METAL[2]):
+            self.box(layer, x - half, low - half, x + half, high + half)
+        count = int((high - low) / VIA_PITCH + 1e-9) + 1
+        start = round(((low + high) / 2 - (count - 1) * VIA_PITCH / 2) / 0.005) * 0.005
+        for index in range(count):
+            self.square(VIA[1], x, start + index * VIA_PITCH, VIA_SIZE)
+            self.square(VIA[2], x, start + index * VIA_PITCH, VIA_SIZE)
 
     def narrow_mos(self, kind, w, l, nets, x, y):
         """Kit MOS of one finger of 0.3 um or less, wired from the PCell's own Activ and poly. The PCell widens
@@ -136,7 +195,7 @@ class Block:
             self.terminals.append((net, strip_x, y + 0.15))
         return x + active.right, bar_high + 0.05
 
-    def row(self, devices, x, y):
+    def row(self, devices, x, y, bands=None):
         """MOS devices (kind, w, l, ng, nets) side by side from x; returns the right edge and the top.
         A single finger of 0.3 um or less is drawn by narrow_mos."""
         top = y
@@ -144,7 +203,7 @@ class Block:
             if ng == 1 and w <= 0.3:
                 x, height = self.narrow_mos(kind, w, l, nets, x + DEVICE_GAP, y)
             else:
-                x, height = self.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y)
+                x, height = self.mos(kind, w, l, ng, nets, x + DEVICE_GAP, y, bands)
             top = max(top, height)
         return x, top
 
@@ -234,23 +293,29 @@ class Block:
 
     def verticals(self):
         """A Metal4 vertical for each net found in several channels, placed near the net's leftmost
-        riser and clear of the other verticals and of the capacitors; tracks are run to it."""
+        riser and clear of the straps, the other verticals and the capacitors; tracks are run to it.
+        A net with a strap has no vertical: its tracks are run across the strap instead."""
         placed = list(self.risers)
+        low, high = 0.0, self.y
+        for net, (x1, x2) in self.straps.items():
+            placed.append(((x1 + x2) / 2, x2 - x1, low, high))
         reach = {}
         for tracks in self.channels:
             for net, (track_y, width, xs) in tracks.items():
                 reach.setdefault(net, []).append((track_y, width, xs))
         for net in sorted(reach, key=lambda net: min(min(xs) for _, _, xs in reach[net])):
             rows = reach[net]
-            if len(rows) == 1:
+            if len(rows) == 1 or net in self.straps:
                 continue
             width = self.power.get(net, TRACK)
-            low, high = min(y for y, _, _ in rows) - 0.5, max(y for y, _, _ in rows) + 0.5
+            low = min(y - max(0.5, w / 2 + 0.2) for y, w, _ in rows)
+            high = max(y + max(0.5, w / 2 + 0.2) for y, w, _ in rows)
             x = min(min(xs) for _, _, xs in rows) + width / 2
 
             def clear(x):
                 for other_x, other_width, other_low, other_high in placed:
-                    if abs(x - other_x) < (width + other_width) / 2 + TRACK_SPACE and low < other_high and other_low < high:
+                    if (abs(x - other_x) < (width + other_width) / 2 + TRACK_SPACE
+                            and low - TRACK_SPACE < other_high and other_low < high + TRACK_SPACE):
                         return False
                 return all(not (x1 - 1.0 < x < x2 + 1.0 and low < y2 and y1 < high) for x1, x2, y1, y2 in self.blocked)
 
@@ -261,11 +326,32 @@ class Block:
             self.box(METAL[4], x - width / 2, low, x + width / 2, high)
             for track_y, track_width, xs in rows:
                 xs.extend([x - width / 2, x + width / 2])
-                for offset in ([-width / 4, width / 4] if width >= 1.0 else [0]):
-                    self.via(3, x + offset, track_y)
+                if width >= 1.0:
+                    via_array(self.top, 3, x - width / 2, track_y - track_width / 2, x + width / 2, track_y + track_width / 2)
+                else:
+                    self.via(3, x, track_y)
+        self.draw_straps()
         for tracks in self.channels:
             for net, (track_y, width, xs) in tracks.items():
                 self.box(METAL[3], min(xs) - 0.3, track_y - width / 2, max(xs) + 0.3, track_y + width / 2)
+
+    def draw_straps(self):
+        """Each strap on Metal4, Metal5 and TopMetal1 over the block's height, tied down to every track of
+        its net, whose track is run across it."""
+        for net, (x1, x2) in self.straps.items():
+            for layer in (METAL[4], METAL[5], METAL[6]):
+                self.box(layer, x1, 0.0, x2, self.y)
+            for tracks in self.channels:
+                if net not in tracks:
+                    continue
+                track_y, width, xs = tracks[net]
+                xs.extend([x1 + 0.3, x2 - 0.3])
+                via_array(self.top, 3, x1, track_y - width / 2, x2, track_y + width / 2)
+            y = STRAP_SEGMENT / 2
+            while y + STRAP_VIAS < self.y:
+                via_array(self.top, 4, x1, y, x2, y + STRAP_VIAS)
+                via_array(self.top, 5, x1 + 0.32, y, x2 - 0.32, y + STRAP_VIAS, TOP_VIA, TOP_VIA_PITCH, 0.42)
+                y += STRAP_SEGMENT
 
     def pins(self, ports, side=None):
         """A Metal3 label for each port on its lowest track; with a side, the track is first run out to
@@ -274,6 +360,7 @@ class Block:
         for net in ports:
             track_y, width, xs = next(tracks[net] for tracks in self.channels if net in tracks)
             self.ports[net] = (track_y, width)
+            self.port_sides[net] = side
             if side == "left":
                 self.box(METAL[3], box.left, track_y - width / 2, min(xs), track_y + width / 2)
                 self.label(TEXT[3], net, box.left + 0.15, track_y)
@@ -285,7 +372,8 @@ class Block:
 
 
 def draw(layout):
-    core = Block(layout, "ldo_core")
+    core = Block(layout, "ldo_core", wide=["VSS"])
+    core.straps = {net: strap_span(net) for net in STRAP_NETS}
     x0 = 2.0
 
     # SUPPRESSOR RESISTORS AND CAPACITORS
@@ -303,8 +391,7 @@ def draw(layout):
     core.channel(max(top, height, height_f))
 
     # NMOS ROW
-    # suppressor stages first, beside their resistors, then the OTA mirrors between dummies, the
-    # diode halves inside the M6 and M5 halves so that all four centre on the middle of the row
+    # suppressor stages first, beside their resistors, then the bleed, the pull-downs and the clamp
     tie_y = core.y
     y = core.y + 2.0
     row = [
@@ -328,6 +415,16 @@ def draw(layout):
         ("nmos", 0.5, 0.13, 1, ("XCLAMP_FSTART", "PD", "XCLAMP_FEED")),  # clamp MFS1
         ("nmos", 1, 2, 1, ("VSS", "NBIAS", "XCLAMP_FSTART")),  # clamp MFS2
         ("nmos", 1, 2, 1, ("VSS", "NBIAS", "XCLAMP_FSTART")),  # clamp MFS3
+    ]
+    x, top = core.row(row, x0, y)
+    core.substrate_tie(0.0, x + 1.0, tie_y)
+    core.channel(top)
+
+    # OTA MIRROR ROW
+    # the diode halves inside the M6 and M5 halves, so that all four centre on the middle of the row
+    tie_y = core.y
+    y = core.y + 2.0
+    row = [
         ("nmos", 2, 8, 1, ("VSS", "VSS", "VSS")),             # dummy
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DFB", "GATE")),        # M5A
         ("nmos", 2, 8, 1, ("VSS", "XOTA_DREF", "XOTA_DMIR")),  # M6A
@@ -380,8 +477,13 @@ def draw(layout):
     # PASS ARRAY AND MILLER CAPACITOR
     well_y = core.y
     y = core.y + 2.2
-    x, top = core.row([("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"))] * PASS_UNITS, x0, y)
+    x, top = core.row([("pmos", 25, 0.2, 5, ("VDD", "GATE", "VOUT"))] * PASS_UNITS, x0, y, PASS_BANDS)
     core.pmos_well(well_y, y, x, top)
+    left = min(min(xs) for xs in core.band_xs.values())
+    right = max(max(xs) for xs in core.band_xs.values())
+    middle = y + (PASS_BANDS["VOUT"][1] + PASS_BANDS["VDD"][0]) / 2
+    bands = {"VOUT": (well_y - 0.5, middle - 0.15), "VDD": (middle + 0.15, y + PASS_BAND_TOP)}
+    core.channels.append({net: ((low + high) / 2, high - low, [left, right]) for net, (low, high) in bands.items()})
     x, height = core.capacitor(("GATE", "VOUT"), x + 4.0, well_y, 52.0)
     core.channel(max(top, height))
 
@@ -399,7 +501,14 @@ def draw(layout):
         side = node % 2
         left, right = heads[node][side], heads[node + 1][side]
         core.box(METAL[1], left[0] - 0.48, left[1] - 0.15, right[0] + 0.48, right[1] + 0.15)
-    taps = [("VSS", heads[1][0])] + [("VSS", pad) for index in (0, units + 1) for pad in heads[index]]
+    # The string's foot drops straight into the VSS strap, so that no other current flows in its return.
+    foot_x, foot_y = heads[1][0]
+    for layer in (METAL[1], METAL[2], METAL[3]):
+        core.box(layer, foot_x - 0.48, foot_y - VIA_PAD / 2, foot_x + 0.48, foot_y + VIA_PAD / 2)
+    for lower in (1, 2, 3):
+        for offset in (-0.24, 0.24):
+            core.square(VIA[lower], foot_x + offset, foot_y, VIA_SIZE)
+    taps = [("VSS", pad) for index in (0, units + 1) for pad in heads[index]]
     for node in range(1, units + 1):
         net = ldo_divider.node(node)
         if not net.startswith("N"):

@@ -8,24 +8,29 @@ sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "ip")]
 import klayout.db as db  # noqa: E402
 import ldo_bias  # noqa: E402
 import ldo_core  # noqa: E402
-from ldo_core import METAL, ROW_GAP, TEXT, TRACK, TRACK_SPACE, VIA, VIA_SIZE, Block, new_layout  # noqa: E402
+from ldo_core import METAL, ROW_GAP, TEXT, TRACK, TRACK_SPACE, Block, new_layout, via_array  # noqa: E402
 
 # MACRO FLOORPLAN (um)
-# The small blocks stand in one column with their ports on its right edge, the core stands to the right
-# with its ports on its left edge, and a channel of Metal4 verticals between them joins the two. Ports
-# of the column reach the verticals on Metal3, those of the core on Metal5, so the two sides never
-# cross. Every port of the macro is a vertical run down to the bottom edge.
+# The small blocks stand in one column, the core to its right with its ports on its left edge, and a
+# channel of Metal4 verticals between them joins the two. Column ports reach the verticals on Metal3, core
+# ports on Metal5, so the two sides never cross. The logic nets leave the column on its left edge into a
+# channel of their own, so that the column and its supplies lie between them and VREF, VSENSE and VPG,
+# which run between grounded shields. Every signal port of the macro is a vertical run down to the bottom
+# edge. VDD, VSS and VOUT are the core's straps, run on TopMetal1 from the bottom edge to the top.
 BOTTOM = 3.0              # clear of the pins along the bottom edge
 BLOCK_GAP = 3.0
 STACK = 1.0               # Metal5 to Metal3 via stack, this far left of the core's edge
 PIN_DEPTH = 1.0
-VIA_PITCH = 0.48
-CHANNEL = [                # left to right; the bias lines sit between VSS and VDD, away from the rest
-    ("VSS", 3.0), ("NBIAS", 0.3), ("PBIAS", 0.3), ("VDD", 3.0), ("IBIAS", 0.3), ("BIAS_EN", 0.3), ("PD", 0.3),
-    ("SS_RELEASE", 0.3), ("PG_RAW", 0.3), ("VREF", 0.3), ("VSENSE", 0.3), ("VPG", 0.3), ("VRAMP", 0.3),
-    ("PASS_OFF", 0.3), ("VOUT", 3.0),
+SHIELD_TIE = 1.5          # Metal3 line that ties the shields to VSS, below the blocks
+LOGIC = [("PD", 0.3), ("BIAS_EN", 0.3), ("SS_RELEASE", 0.3), ("PG_RAW", 0.3)]
+CHANNEL = [                # left to right
+    ("PASS_OFF", 0.3), ("VDD", 3.0), ("NBIAS", 0.3), ("PBIAS", 0.3), ("IBIAS", 0.3), ("VRAMP", 0.3),
+    ("VSS", 3.0), ("VREF", 0.3), ("SHIELD1", 0.3), ("VSENSE", 0.3), ("SHIELD2", 0.3), ("VPG", 0.3),
+    ("SHIELD3", 0.3), ("VOUT", 3.0),
 ]
-PINS = ["VDD", "VSS", "VOUT", "VSENSE", "VREF", "IBIAS", "PD", "BIAS_EN", "SS_RELEASE", "PG_RAW"]
+SHIELDED = ["VREF", "VSENSE", "VPG"]
+PINS = ["VSENSE", "VREF", "IBIAS", "PD", "BIAS_EN", "SS_RELEASE", "PG_RAW"]
+POWER_PINS = ldo_core.STRAP_NETS
 CORE_NETS = {"PD": "PASS_OFF"}   # the core's power-down pin is driven by the soft-start block
 
 def centroid(counts):
@@ -99,7 +104,8 @@ def draw_bias(layout):
     bias.channel(top)
 
     bias.verticals()
-    bias.pins(["VDD", "VSS", "IBIAS", "PD", "BIAS_EN", "PBIAS", "NBIAS"], "right")
+    bias.pins(["VDD", "VSS", "IBIAS", "PBIAS", "NBIAS"], "right")
+    bias.pins(["PD", "BIAS_EN"], "left")
     return bias
 
 
@@ -214,7 +220,8 @@ def draw_pgcomp(layout):
         block.channel(max(top, resistor_top) if last else top)
 
     block.verticals()
-    block.pins(["VDD", "VSS", "VPG", "VREF", "PBIAS", "PG_RAW"], "right")
+    block.pins(["VDD", "VSS", "VPG", "VREF", "PBIAS"], "right")
+    block.pins(["PG_RAW"], "left")
     return block
 
 
@@ -260,25 +267,12 @@ def draw_softstart(layout):
     block.channel(max(height, block.y - ROW_GAP))
 
     block.verticals()
-    block.pins(["VDD", "VSS", "PBIAS", "PD", "SS_RELEASE", "VRAMP", "PASS_OFF"], "right")
+    block.pins(["VDD", "VSS", "PBIAS", "VRAMP", "PASS_OFF"], "right")
+    block.pins(["PD", "SS_RELEASE"], "left")
     return block
 
 
 # MACRO
-def via_array(cell, lower, x1, y1, x2, y2):
-    """Vias from metal `lower` up, as many as fit in the overlap of two wires, at least one."""
-    layer = cell.shapes(cell.layout().layer(*VIA[lower]))
-    margin = VIA_SIZE / 2 + 0.06
-    columns = max(1, int((x2 - x1 - 2 * margin) / VIA_PITCH) + 1)
-    rows = max(1, int((y2 - y1 - 2 * margin) / VIA_PITCH) + 1)
-    x0 = (x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2
-    y0 = (y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * VIA_PITCH, y0 + row * VIA_PITCH
-            layer.insert(db.DBox(x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2))
-
-
 def draw(layout):
     core = ldo_core.draw(layout)
     column = [draw_cout(layout), draw_bias(layout), draw_softstart(layout), draw_pgcomp(layout)]
@@ -287,18 +281,44 @@ def draw(layout):
     def box(layer, x1, y1, x2, y2):
         top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
+    def label(layer, net, x, y):
+        top.shapes(layout.layer(*layer)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+
     def place(block, x, y):
         top.insert(db.DCellInstArray(block.top.cell_index(), db.DTrans(db.DVector(x, y))))
         return {net: (track_y + y, width) for net, (track_y, width) in block.ports.items()}
 
+    # LOGIC CHANNEL
+    logic, x = {}, 0.0
+    for net, width in LOGIC:
+        logic[net] = (x + width / 2, width)
+        x += width + TRACK_SPACE
+
     # COLUMN
-    column_right = max(block.top.dbbox().width() for block in column)
-    left, y = [], BOTTOM
+    column_left = x + 1.0
+    column_width = max(block.top.dbbox().width() for block in column)
+    column_right = column_left + column_width
+    left, logic_ports, y = [], [], BOTTOM
     for block in column:
         frame = block.top.dbbox()
-        ports = place(block, column_right - frame.right, y - frame.bottom)
-        left += [(net, port_y, width) for net, (port_y, width) in ports.items()]
+        offset = column_right - frame.right
+        ports = place(block, offset, y - frame.bottom)
+        for net, (port_y, width) in ports.items():
+            if block.port_sides[net] == "left":
+                logic_ports.append((net, port_y, width, offset + frame.left))
+            else:
+                left.append((net, port_y, width))
         y += frame.height() + BLOCK_GAP
+
+    for net, (vertical_x, width) in logic.items():
+        ends = [port_y + port_width / 2 for name, port_y, port_width, _ in logic_ports if name == net]
+        box(METAL[4], vertical_x - width / 2, 0.0, vertical_x + width / 2, max(ends) + 0.3)
+        label(TEXT[4], net, vertical_x, PIN_DEPTH / 2)
+        for name, port_y, port_width, edge in logic_ports:
+            if name == net:
+                box(METAL[3], vertical_x - width / 2, port_y - port_width / 2, edge, port_y + port_width / 2)
+                via_array(top, 3, vertical_x - width / 2, port_y - port_width / 2, vertical_x + width / 2,
+                          port_y + port_width / 2)
 
     # CHANNEL AND CORE
     verticals, x = {}, column_right + 1.5
@@ -307,18 +327,22 @@ def draw(layout):
         x += width + TRACK_SPACE
     frame = core.top.dbbox()
     core_left = x + STACK + 1.0
-    ports = place(core, core_left - frame.left, BOTTOM - frame.bottom)
+    core_y = BOTTOM - frame.bottom
+    ports = place(core, core_left - frame.left, core_y)
     right = [(CORE_NETS.get(net, net), port_y, width) for net, (port_y, width) in ports.items()
              if CORE_NETS.get(net, net) in verticals]
 
+    ends = {}
     for net, (vertical_x, vertical_width) in verticals.items():
-        ends = [(port_y, width) for name, port_y, width in left + right if name == net]
-        low = 0.0 if net in PINS else min(port_y - width / 2 for port_y, width in ends) - 0.3
-        high = max(port_y + width / 2 for port_y, width in ends) + 0.3
+        if net.startswith("SHIELD"):
+            continue
+        spans = [(port_y, width) for name, port_y, width in left + right if name == net]
+        low = 0.0 if net in PINS else min(port_y - width / 2 for port_y, width in spans) - 0.3
+        high = max(port_y + width / 2 for port_y, width in spans) + 0.3
+        ends[net] = (low, high)
         x1, x2 = vertical_x - vertical_width / 2, vertical_x + vertical_width / 2
         box(METAL[4], x1, low, x2, high)
-        label_y = PIN_DEPTH / 2 if net in PINS else (low + high) / 2
-        top.shapes(layout.layer(*TEXT[4])).insert(db.DText(net, db.DTrans(db.DVector(vertical_x, label_y))))
+        label(TEXT[4], net, vertical_x, PIN_DEPTH / 2 if net in PINS else (low + high) / 2)
 
         # column ports on Metal3
         for name, port_y, width in left:
@@ -338,6 +362,31 @@ def draw(layout):
                 via_array(top, 4, stack, y1, stack + STACK, y2)
                 via_array(top, 3, stack, y1, stack + STACK, y2)
                 box(METAL[3], stack, y1, core_left + 0.1, y2)
+
+    # SHIELDS
+    # grounded lines beside VREF, VSENSE and VPG over their whole run, tied to the VSS vertical below the
+    # blocks
+    shield_low = SHIELD_TIE - 0.15
+    shield_high = max(ends[net][1] for net in SHIELDED)
+    ends["VSS"] = (min(ends["VSS"][0], shield_low), ends["VSS"][1])
+    vss_x, vss_width = verticals["VSS"]
+    box(METAL[4], vss_x - vss_width / 2, shield_low, vss_x + vss_width / 2, ends["VSS"][1])
+    last = vss_x
+    for net, (vertical_x, width) in verticals.items():
+        if net.startswith("SHIELD"):
+            box(METAL[4], vertical_x - width / 2, shield_low, vertical_x + width / 2, shield_high)
+            via_array(top, 3, vertical_x - width / 2, shield_low, vertical_x + width / 2, shield_low + 0.3)
+            last = vertical_x + width / 2
+    box(METAL[3], vss_x - vss_width / 2, shield_low, last, shield_low + 0.3)
+    via_array(top, 3, vss_x - vss_width / 2, shield_low, vss_x + vss_width / 2, shield_low + 0.3)
+
+    # SUPPLY STRAPS
+    # the core's straps run on in TopMetal1 to both edges of the macro
+    height = max(top.dbbox().top, core_y + frame.top)
+    for net in POWER_PINS:
+        x1, x2 = (core_left - frame.left + edge for edge in ldo_core.strap_span(net))
+        box(METAL[6], x1, 0.0, x2, height)
+        label(TEXT[6], net, (x1 + x2) / 2, height / 2)
     return top
 
 
