@@ -44,11 +44,13 @@ ROW_GAP = 1.0
 
 # SUPPLY STRAPS
 # VSS, VDD and VOUT each run the core's full height on Metal4, Metal5 and TopMetal1 together, over the
-# left end of the pass array, and are the macro's power pins. Their width follows the full-load current.
+# pass array and clear of the first MIM capacitor, and are the macro's power pins. Their width follows
+# the full-load current. The core's leftmost 12 um stay free for the verticals of the suppressor, whose
+# DB node loses phase margin with every femtofarad.
 LOAD_CURRENT = 0.5e-3
-STRAP_WIDTH = 8.0 * max(1.0, LOAD_CURRENT / 0.5e-3)
-STRAP_GAP = 2.0
-STRAP_LEFT = 0.5
+STRAP_WIDTH = 6.0 * max(1.0, LOAD_CURRENT / 0.5e-3)
+STRAP_GAP = 1.7
+STRAP_RIGHT = 34.3        # TopMetal1 space short of the first capacitor's plate
 STRAP_NETS = ["VSS", "VDD", "VOUT"]
 STRAP_SEGMENT = 10.0      # Via4 and TopVia1 arrays, one block of STRAP_VIAS um every this many um
 STRAP_VIAS = 2.0
@@ -60,9 +62,9 @@ PASS_BAND_TOP = 10.0
 
 
 def strap_span(net):
-    index = STRAP_NETS.index(net)
-    left = STRAP_LEFT + index * (STRAP_WIDTH + STRAP_GAP)
-    return left, left + STRAP_WIDTH
+    index = len(STRAP_NETS) - 1 - STRAP_NETS.index(net)
+    right = STRAP_RIGHT - index * (STRAP_WIDTH + STRAP_GAP)
+    return right - STRAP_WIDTH, right
 
 
 def via_array(cell, lower, x1, y1, x2, y2, size=VIA_SIZE, pitch=VIA_PITCH, margin=None):
@@ -501,13 +503,17 @@ def draw(layout):
         side = node % 2
         left, right = heads[node][side], heads[node + 1][side]
         core.box(METAL[1], left[0] - 0.48, left[1] - 0.15, right[0] + 0.48, right[1] + 0.15)
-    # The string's foot drops straight into the VSS strap, so that no other current flows in its return.
+    # The string's foot runs on Metal3 of its own into the VSS strap, so that no other current flows in
+    # its return.
     foot_x, foot_y = heads[1][0]
-    for layer in (METAL[1], METAL[2], METAL[3]):
+    strap_left, strap_right = strap_span("VSS")
+    for layer in (METAL[1], METAL[2]):
         core.box(layer, foot_x - 0.48, foot_y - VIA_PAD / 2, foot_x + 0.48, foot_y + VIA_PAD / 2)
-    for lower in (1, 2, 3):
+    for lower in (1, 2):
         for offset in (-0.24, 0.24):
             core.square(VIA[lower], foot_x + offset, foot_y, VIA_SIZE)
+    core.box(METAL[3], foot_x - 0.48, foot_y - VIA_PAD / 2, strap_right, foot_y + VIA_PAD / 2)
+    via_array(core.top, 3, strap_left, foot_y - VIA_PAD / 2, strap_right, foot_y + VIA_PAD / 2)
     taps = [("VSS", pad) for index in (0, units + 1) for pad in heads[index]]
     for node in range(1, units + 1):
         net = ldo_divider.node(node)

@@ -13,7 +13,7 @@ MACRO ldo_top
     USE GROUND ;
     PORT
       LAYER TopMetal1 ;
-        RECT 93.620 0.000 101.620 238.940 ;
+        RECT 106.020 0.000 112.020 238.940 ;
     END
   END VSS
   PIN VDD
@@ -21,7 +21,7 @@ MACRO ldo_top
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 103.620 0.000 111.620 238.940 ;
+        RECT 113.720 0.000 119.720 238.940 ;
     END
   END VDD
   PIN VOUT
@@ -29,7 +29,7 @@ MACRO ldo_top
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 113.620 0.000 121.620 238.940 ;
+        RECT 121.420 0.000 127.420 238.940 ;
     END
   END VOUT
   PIN VSENSE
@@ -404,11 +404,12 @@ MACRO ldo_top
       RECT 38.000 58.000 44.000 62.000 ;
       RECT 90.000 58.000 238.000 60.000 ;
       RECT 0.000 60.000 38.000 62.000 ;
-      RECT 94.000 60.000 130.000 62.000 ;
+      RECT 94.000 60.000 98.000 62.000 ;
+      RECT 100.000 60.000 114.000 62.000 ;
       RECT 28.000 62.000 44.000 64.000 ;
-      RECT 106.000 62.000 180.000 64.000 ;
+      RECT 96.000 62.000 180.000 64.000 ;
       RECT 32.000 64.000 42.000 68.000 ;
-      RECT 122.000 64.000 180.000 66.000 ;
+      RECT 98.000 64.000 180.000 66.000 ;
       RECT 90.000 70.000 146.000 76.000 ;
       RECT 28.000 72.000 42.000 78.000 ;
       RECT 146.000 74.000 210.000 78.000 ;
@@ -418,15 +419,16 @@ MACRO ldo_top
       RECT 90.000 80.000 204.000 82.000 ;
       RECT 32.000 82.000 36.000 86.000 ;
       RECT 36.000 82.000 42.000 84.000 ;
-      RECT 134.000 82.000 202.000 84.000 ;
+      RECT 138.000 82.000 202.000 84.000 ;
       RECT 202.000 82.000 214.000 86.000 ;
       RECT 130.000 84.000 150.000 86.000 ;
       RECT 118.000 86.000 144.000 88.000 ;
-      RECT 96.000 88.000 130.000 90.000 ;
-      RECT 94.000 90.000 130.000 92.000 ;
+      RECT 94.000 88.000 112.000 90.000 ;
+      RECT 114.000 88.000 132.000 90.000 ;
+      RECT 94.000 90.000 116.000 92.000 ;
       RECT 0.000 92.000 60.000 94.000 ;
       RECT 62.000 92.000 68.000 94.000 ;
-      RECT 94.000 92.000 126.000 94.000 ;
+      RECT 94.000 92.000 110.000 94.000 ;
       RECT 52.000 94.000 64.000 96.000 ;
       RECT 2.000 96.000 62.000 98.000 ;
       RECT 48.000 98.000 80.000 100.000 ;
@@ -441,20 +443,20 @@ MACRO ldo_top
       RECT 50.000 116.000 56.000 120.000 ;
       RECT 90.000 122.000 230.000 126.000 ;
       RECT 38.000 126.000 54.000 130.000 ;
-      RECT 112.000 126.000 122.000 128.000 ;
+      RECT 112.000 126.000 128.000 128.000 ;
       RECT 20.000 128.000 38.000 130.000 ;
       RECT 90.000 128.000 214.000 130.000 ;
       RECT 90.000 130.000 186.000 132.000 ;
       RECT 90.000 132.000 164.000 134.000 ;
       RECT 90.000 134.000 160.000 136.000 ;
-      RECT 112.000 136.000 132.000 140.000 ;
-      RECT 132.000 136.000 138.000 142.000 ;
-      RECT 138.000 138.000 166.000 142.000 ;
-      RECT 166.000 140.000 226.000 142.000 ;
+      RECT 112.000 136.000 142.000 138.000 ;
+      RECT 112.000 138.000 166.000 140.000 ;
+      RECT 134.000 140.000 226.000 142.000 ;
       RECT 108.000 142.000 188.000 144.000 ;
       RECT 106.000 144.000 134.000 146.000 ;
       RECT 20.000 146.000 72.000 150.000 ;
-      RECT 98.000 146.000 130.000 150.000 ;
+      RECT 94.000 146.000 108.000 148.000 ;
+      RECT 98.000 148.000 108.000 150.000 ;
       RECT 26.000 150.000 60.000 152.000 ;
       RECT 96.000 150.000 150.000 164.000 ;
       RECT 14.000 152.000 56.000 154.000 ;
@@ -479,12 +481,12 @@ MACRO ldo_top
       RECT 14.000 202.000 50.000 204.000 ;
       RECT 4.000 204.000 16.000 208.000 ;
       RECT 16.000 204.000 50.000 206.000 ;
-      RECT 92.000 206.000 112.000 210.000 ;
-      RECT 112.000 208.000 168.000 212.000 ;
+      RECT 92.000 206.000 120.000 210.000 ;
+      RECT 120.000 208.000 168.000 212.000 ;
       RECT 20.000 212.000 64.000 216.000 ;
       RECT 94.000 212.000 194.000 214.000 ;
       RECT 14.000 216.000 64.000 218.000 ;
-      RECT 96.000 216.000 100.000 218.000 ;
+      RECT 96.000 216.000 114.000 218.000 ;
       RECT 14.000 218.000 52.000 220.000 ;
       RECT 14.000 220.000 60.000 222.000 ;
       RECT 2.000 222.000 64.000 226.000 ;
@@ -501,14 +503,14 @@ MACRO ldo_top
       RECT 72.000 0.000 73.480 1.000 ;
       RECT 73.780 0.000 79.780 1.000 ;
       RECT 80.080 0.000 82.180 1.000 ;
-      RECT 82.480 0.000 88.000 16.000 ;
+      RECT 82.480 0.000 88.000 54.000 ;
       RECT 0.000 1.000 2.000 96.000 ;
       RECT 2.000 1.000 3.900 156.000 ;
-      RECT 72.000 1.000 82.480 16.000 ;
-      RECT 92.000 2.000 122.000 16.000 ;
-      RECT 72.000 16.000 122.000 34.000 ;
+      RECT 72.000 1.000 82.480 34.000 ;
+      RECT 104.000 2.000 128.000 60.000 ;
+      RECT 88.000 16.000 92.000 54.000 ;
       RECT 40.000 34.000 42.000 84.000 ;
-      RECT 70.000 34.000 122.000 48.000 ;
+      RECT 70.000 34.000 82.480 48.000 ;
       RECT 28.000 36.000 30.000 48.000 ;
       RECT 38.000 36.000 40.000 84.000 ;
       RECT 32.000 38.000 36.000 60.000 ;
@@ -519,23 +521,27 @@ MACRO ldo_top
       RECT 178.000 42.000 180.000 66.000 ;
       RECT 196.000 42.000 198.000 60.000 ;
       RECT 28.000 48.000 32.000 60.000 ;
-      RECT 66.000 48.000 122.000 58.000 ;
+      RECT 66.000 48.000 82.480 60.000 ;
+      RECT 82.480 54.000 94.000 60.000 ;
       RECT 206.000 56.000 208.000 238.000 ;
-      RECT 66.000 58.000 124.000 62.000 ;
+      RECT 94.000 58.000 98.000 62.000 ;
+      RECT 140.000 58.000 142.000 138.000 ;
       RECT 28.000 60.000 34.000 78.000 ;
       RECT 34.000 60.000 36.000 82.000 ;
       RECT 36.000 60.000 38.000 84.000 ;
-      RECT 126.000 60.000 130.000 78.000 ;
-      RECT 66.000 62.000 92.000 76.000 ;
-      RECT 92.000 62.000 126.000 78.000 ;
-      RECT 136.000 64.000 138.000 142.000 ;
+      RECT 66.000 60.000 92.000 70.000 ;
+      RECT 100.000 60.000 128.000 62.000 ;
+      RECT 94.000 62.000 128.000 86.000 ;
+      RECT 138.000 64.000 140.000 236.000 ;
+      RECT 66.000 70.000 94.000 76.000 ;
       RECT 66.000 76.000 72.000 150.000 ;
       RECT 72.000 76.000 88.000 156.000 ;
       RECT 64.000 78.000 66.000 90.000 ;
-      RECT 90.000 78.000 132.000 82.000 ;
-      RECT 134.000 80.000 136.000 142.000 ;
-      RECT 92.000 82.000 132.000 84.000 ;
-      RECT 92.000 84.000 134.000 142.000 ;
+      RECT 90.000 78.000 94.000 82.000 ;
+      RECT 130.000 78.000 132.000 84.000 ;
+      RECT 134.000 80.000 138.000 142.000 ;
+      RECT 130.000 84.000 134.000 142.000 ;
+      RECT 94.000 86.000 130.000 142.000 ;
       RECT 62.000 90.000 66.000 94.000 ;
       RECT 54.000 92.000 56.000 118.000 ;
       RECT 56.000 92.000 58.000 114.000 ;
@@ -543,20 +549,19 @@ MACRO ldo_top
       RECT 58.000 94.000 60.000 114.000 ;
       RECT 62.000 94.000 64.000 112.000 ;
       RECT 50.000 96.000 52.000 130.000 ;
-      RECT 138.000 104.000 140.000 236.000 ;
-      RECT 90.000 122.000 92.000 126.000 ;
+      RECT 90.000 122.000 94.000 126.000 ;
       RECT 20.000 124.000 24.000 130.000 ;
       RECT 38.000 124.000 42.000 130.000 ;
-      RECT 90.000 128.000 92.000 136.000 ;
-      RECT 92.000 142.000 124.000 148.000 ;
-      RECT 124.000 142.000 136.000 144.000 ;
-      RECT 124.000 144.000 132.000 146.000 ;
+      RECT 90.000 128.000 94.000 136.000 ;
+      RECT 94.000 142.000 136.000 144.000 ;
+      RECT 94.000 144.000 134.000 146.000 ;
       RECT 20.000 146.000 26.000 172.000 ;
-      RECT 124.000 146.000 130.000 150.000 ;
+      RECT 94.000 146.000 132.000 148.000 ;
       RECT 26.000 148.000 28.000 172.000 ;
-      RECT 92.000 148.000 122.000 238.940 ;
+      RECT 96.000 148.000 128.000 150.000 ;
       RECT 14.000 150.000 16.000 224.000 ;
-      RECT 124.000 150.000 126.000 214.000 ;
+      RECT 96.000 150.000 100.000 214.000 ;
+      RECT 104.000 150.000 128.000 238.940 ;
       RECT 16.000 154.000 18.000 224.000 ;
       RECT 36.000 154.000 40.000 224.000 ;
       RECT 2.000 156.000 14.000 180.000 ;
@@ -571,39 +576,40 @@ MACRO ldo_top
       RECT 190.000 204.000 194.000 214.000 ;
       RECT 6.000 206.000 10.000 228.000 ;
       RECT 24.000 218.000 26.000 222.000 ;
-      RECT 90.000 234.000 92.000 238.000 ;
+      RECT 90.000 234.000 94.000 238.000 ;
     LAYER Metal5 ;
-      RECT 92.000 2.000 122.000 238.940 ;
-      RECT 128.000 2.000 246.720 42.000 ;
+      RECT 104.000 2.000 246.720 42.000 ;
+      RECT 104.000 42.000 128.000 238.940 ;
       RECT 136.000 42.000 140.000 44.000 ;
       RECT 154.000 42.000 158.000 44.000 ;
       RECT 178.000 42.000 180.000 44.000 ;
       RECT 196.000 42.000 198.000 44.000 ;
       RECT 218.000 42.000 220.000 44.000 ;
       RECT 236.000 42.000 238.000 44.000 ;
-      RECT 74.000 54.000 80.000 58.000 ;
-      RECT 80.000 54.000 92.000 60.000 ;
-      RECT 86.000 70.000 92.000 76.000 ;
-      RECT 64.000 78.000 92.000 82.000 ;
+      RECT 74.000 54.000 94.000 58.000 ;
+      RECT 80.000 58.000 94.000 60.000 ;
+      RECT 86.000 70.000 94.000 76.000 ;
+      RECT 64.000 78.000 94.000 82.000 ;
       RECT 10.000 86.000 50.000 126.000 ;
-      RECT 66.000 122.000 92.000 126.000 ;
+      RECT 66.000 122.000 94.000 126.000 ;
       RECT 20.000 126.000 24.000 128.000 ;
       RECT 38.000 126.000 42.000 128.000 ;
-      RECT 72.000 128.000 92.000 132.000 ;
-      RECT 74.000 132.000 92.000 134.000 ;
-      RECT 78.000 134.000 92.000 136.000 ;
+      RECT 72.000 128.000 94.000 132.000 ;
+      RECT 74.000 132.000 94.000 134.000 ;
+      RECT 78.000 134.000 94.000 136.000 ;
       RECT 152.000 150.000 206.000 204.000 ;
       RECT 164.000 204.000 168.000 206.000 ;
       RECT 190.000 204.000 194.000 206.000 ;
-      RECT 84.000 234.000 92.000 238.000 ;
+      RECT 84.000 234.000 94.000 238.000 ;
     LAYER TopMetal1 ;
-      RECT 90.000 0.000 93.620 238.940 ;
-      RECT 101.620 0.000 103.620 238.940 ;
-      RECT 111.620 0.000 113.620 238.940 ;
-      RECT 121.620 0.000 124.000 238.940 ;
-      RECT 126.000 2.000 246.720 42.000 ;
-      RECT 126.000 42.000 208.000 44.000 ;
+      RECT 104.000 0.000 106.020 238.940 ;
+      RECT 112.020 0.000 113.720 238.940 ;
+      RECT 119.720 0.000 121.420 238.940 ;
+      RECT 127.420 0.000 130.000 42.000 ;
+      RECT 130.000 2.000 246.720 42.000 ;
+      RECT 127.420 42.000 208.000 44.000 ;
       RECT 234.000 42.000 240.000 46.000 ;
+      RECT 127.420 44.000 130.000 238.940 ;
       RECT 154.000 44.000 160.000 46.000 ;
       RECT 194.000 44.000 200.000 46.000 ;
       RECT 10.000 86.000 52.000 126.000 ;
