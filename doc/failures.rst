@@ -403,3 +403,19 @@ Two runs in one folder
 ``make bench-times`` and ``make typical`` ran side by side and both ran the top bench into the same
 default run folder, so the bench-time run of the top bench stopped with an error. It was measured
 again alone with a run folder of its own, as the README says.
+
+Supply straps that pushed the suppressor's wiring aside
+-------------------------------------------------------
+The first redraw with supply straps put VSS, VDD and VOUT at the core's left edge (0.5 to 28.5 um),
+on Metal4 as well as Metal5 and TopMetal1. Every Metal4 vertical that had stood beside its leftmost
+riser there moved right of the straps, and the suppressor's tracks grew with it: DB gained 11 fF and
+DA 16 fF, and the least phase margin at ss_1p08V_m40C fell from 57.2 to 53.0 degrees (``loop`` bench,
+extracted, on the layout of commit e024299). The straps were narrowed to 6 um and moved against the
+first MIM capacitor (12.9 to 34.3 um), which leaves the core's first 12 um to the verticals. DB and DA
+came back within 1 fF of the earlier layout and the margin to 56.8 degrees (commit f4248ad).
+
+Verticals that stopped 0.2 um apart
+-----------------------------------
+The same redraw stopped at the kit's M4.b rule: two Metal4 verticals of different nets stood in one
+column, one ending 0.2 um below the other's start, since the placement tested only whether their
+spans overlapped. Verticals now keep the track spacing at their ends as well as beside each other.
