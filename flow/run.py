@@ -96,7 +96,9 @@ def run(command, log, environment=None):
     except OSError as error:
         raise FlowError(f"cannot run {command[0]}: {error}") from error
     if result.returncode:
-        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
+        errors = [line for line in Path(log).read_text(errors="replace").splitlines() if line.startswith("[ERROR")]
+        first = f" after {errors[0]}" if errors else ""
+        raise FlowError(f"{command[0]} exited with {result.returncode}{first}, see {log}")
 
 
 def read_file(path):
@@ -105,13 +107,13 @@ def read_file(path):
     return path.read_text()
 
 
-def run_flow():
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
-         f"NUM_CORES={CORES}", "finish"], WORK / "flow.log")
+def run_flow(config=CONFIG, work=WORK, results=RESULTS, variables=()):
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
+         f"NUM_CORES={CORES}", *variables, "finish"], work / "flow.log")
     for name in ("6_final.odb", "6_final.gds"):
-        if not (RESULTS / name).is_file():
+        if not (results / name).is_file():
             raise FlowError(f"the flow wrote no {name}")
 
 

@@ -15,8 +15,9 @@ def main(source, target, width=900):
     view.load_layout(source, True)
     view.load_layer_props(str(KIT_LAYERS))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    # The view's own box after zoom_fit keeps the window's shape, so the cell's box sets it.
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
     height = int(width * box.height() / box.width())
     view.save_image(target, width, height)
 

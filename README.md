@@ -292,6 +292,7 @@ Other targets record what is too long for CI:
 | `make curves` | the datasheet's curves into `doc/curves/`, with the macro extracted: load and line transients, PSRR and wake-up at four corners, loop gain at typical and the least-margin corner, and the output error of 200 mismatch samples at ss_1p08V_m40C (run without -j; about 75 CPU-minutes on two cores, or give `CURVES_MISMATCH_RUN` a run folder with the samples) |
 | `make seq` | the sequencer's testbench, reset test and lint at tt_1p20V_27C |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its route violations and slack |
+| `make integration` | the sequencer and one `ldo_top` placed as a hard macro through the stock flow (`flow/integration.py`), with its route violations and the macro's open pins; `LDO_TOP_LEF` points it at another abstract of the macro. `make doc/integration.png` draws its final GDS, and `make liberty` writes the macro's pin-only Liberty again from `lef/ldo_top.lef` |
 | `make rules` | the own LU.b and wide-metal figures of the drawn core and of the whole macro |
 
 ## Layout of the repository
@@ -301,9 +302,9 @@ Other targets record what is too long for CI:
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` and `ldo_bias.spice` are written by `ldo_divider.py` and `ldo_bias.py` |
 | `layout/` | the layout scripts of the core (`ldo_core.py`) and of the macro with its small blocks (`ldo_top.py`), the LEF writer, the own LU.b and wide-metal rule script, and the picture script |
 | `lef/` | `ldo_top.lef`, the macro's abstract as written by `layout/lef.py`; `signoff/ldo_top.toml` holds it equal to the one built |
-| `rtl/` | `ldo_seq.sv`, the wake-up sequencer |
+| `rtl/` | `ldo_seq.sv`, the wake-up sequencer, and `ldo_chip.sv`, the sequencer beside the macro for the integration run |
 | `model/` | `ldo_model.sv`, the real-number model of the macro, and its load-step testbench |
-| `flow/` | the sequencer through the stock OpenROAD flow: `run.py`, its timing script and the design's flow settings |
+| `flow/` | the sequencer through the stock OpenROAD flow: `run.py`, its timing script and the design's flow settings; the integration run with the macro (`integration.py`, `integration/`), the macro's Liberty writer and the open-pin counter |
 | `syn/`, `mk/` | synthesis of the sequencer to the kit's cells, and the make rules of the logic, flow, sequencer bench and curves |
 | `bench/` | ngspice decks, the mismatch, model and sequencer commands with the model's parameter extraction, the sequencer's testbenches, the loop-margin script, the table writers, the curve script, and the own configurations of the bleed and line benches |
 | `signoff/` | the configurations of the macro's benches (`ldo.toml`), the drawn macro alone (`ldo_top.toml`) and the drawn core alone (`ldo_core.toml`), the copies of the locked limits (those of the 2 mA variant included, with no configuration yet), and the pending list |
@@ -333,6 +334,7 @@ Other targets record what is too long for CI:
 | model | `bench/model.py`: the model's parameters from block runs at the corner (`bench/model_parameters.py`), the transistor step bench, and the model's step and wake-up in Icarus; the model's undershoot error against the transistors, its own undershoot and overshoot, and its time from PD falling to PG |
 | seq | `bench/seq.py`: Verilator lint of `rtl/`, the model's parameters at tt_1p20V_27C, the self-checking testbench around `ldo_seq` and the model (`bench/seq_tb.sv`), and the Icarus reset test (`bench/seq_reset_tb.sv`) |
 | flow | `flow/run.py`: the stock OpenROAD flow to a routed and filled layout, then timing at the slow and the fast corner, each alone with a 5 % derate; route violations and the worst of setup and hold slack at each |
+| integration | `flow/integration.py`: the stock flow on `ldo_chip`, the sequencer with one `ldo_top` at a fixed place, its own power grid reaching the macro's VDD, VSS and VOUT straps and an antenna diode at each macro input; route violations as the flow bench counts them, and the macro's pins with no net or with a supply strap that the grid misses (`flow/open_pins.py` on `6_final.odb`) |
 | line | the supply from 1.08 to 1.32 V and back with 1 us edges at 0.5 mA and 10 pF, in its own configuration `bench/line.toml` outside CI; the signed peak deviation from the level before each edge (`line_up_mv`, `line_down_mv`) and the settled change (`line_regulation_mv`) |
 
 Benches drive VREF through 50 kOhm with 1 pF, IBIAS from a current source with 20 MOhm and 0.5 pF, and
