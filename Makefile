@@ -124,7 +124,7 @@ bleed: netlists
 BENCH_CORNERS := dc:$(TYPICAL) step:$(TYPICAL) loop:$(TYPICAL) psrr:$(TYPICAL) iq:$(TYPICAL) \
     wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C kick:$(TYPICAL) brownout:$(TYPICAL) mismatch:ss_1p08V_m40C \
     model:$(TYPICAL) \
-    seq:$(TYPICAL) flow:$(TYPICAL) macro:$(TYPICAL)
+    seq:$(TYPICAL) flow:$(TYPICAL) integration:$(TYPICAL) macro:$(TYPICAL)
 bench-times: all
 	@for entry in $(BENCH_CORNERS); do \
 	    bench=$${entry%%:*}; corner=$${entry#*:}; \
