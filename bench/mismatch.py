@@ -67,8 +67,9 @@ def power_good_deck(header, netlist, top):
 .include {top}
 VFORCE vsense 0 0.7
 * A few samples stop the sweep at the comparator's switching point with the time step collapsed
-* (seed 44 at ss_1p08V_m40C, node vref); a gmin below the default 1e-12 S carries it through.
-.option gmin=1e-15
+* (seed 44 at ss_1p08V_m40C, node vref); a gmin below the default 1e-12 S carries it through. Seed 54
+* on the strapped layout needs more than the default 50 iterations a sweep point there as well.
+.option gmin=1e-15 itl2=200
 .control
 dc VFORCE 0.70 0.90 0.5m
 meas dc pg_rise when v(pg_raw)={{vdd/2}} rise=1

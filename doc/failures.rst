@@ -419,3 +419,11 @@ Verticals that stopped 0.2 um apart
 The same redraw stopped at the kit's M4.b rule: two Metal4 verticals of different nets stood in one
 column, one ending 0.2 um below the other's start, since the placement tested only whether their
 spans overlapped. Verticals now keep the track spacing at their ends as well as beside each other.
+
+A trip sweep that stopped at one sample
+---------------------------------------
+The first CI run of the strapped layout (commit 63f008f) gave no value for mismatch sample 54 at
+ss_1p08V_m40C: the comparator's rising sweep stopped at 0.8435 V, at the switching point, with the
+time step collapsed on a divider node. The circuit is not at fault there (the other 199 samples and the
+same sample's falling sweep gave trips as before). With 200 iterations a sweep point (ngspice's itl2,
+50 by default) the same deck gives 0.8433 and 0.8148 V, so the trip deck now allows that many.
