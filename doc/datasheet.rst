@@ -28,7 +28,7 @@ Block diagram
    ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
    ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
 
-The analog macro ``ldo_top`` is drawn whole, 308.18 by 227.11 um (69991 um2): the core (``ldo_core``:
+The analog macro ``ldo_top`` is drawn whole, 246.72 by 238.94 um (58951 um2): the core (``ldo_core``:
 OTA, suppressor, divider, pass device and gate clamp) and the bias, soft-start, power-good comparator
 and output capacitor, each a named cell of one GDS, with the top wiring. Its LEF is ``lef/ldo_top.lef``. The
 sequencer ``ldo_seq`` is synthesised to the kit's standard cells and placed beside the macro by the
@@ -38,8 +38,10 @@ pulled to VSS.
 Pins
 ----
 
-Every pin of ``ldo_top`` lies on Metal4 at the macro's bottom edge (positions in the README and the
-LEF). BIAS_EN, SS_RELEASE and PG_RAW connect to ``ldo_seq``, and PD goes to both.
+VDD, VSS and VOUT are 6 um TopMetal1 straps from the macro's bottom edge to its top edge. Every other
+pin lies on Metal4 at the bottom edge, the logic pins at its left corner and the analog ones beside the
+channel (positions in the README and the LEF). BIAS_EN, SS_RELEASE and PG_RAW connect to ``ldo_seq``,
+and PD goes to both.
 
 .. list-table::
    :header-rows: 1
@@ -360,8 +362,9 @@ plots the 200 samples of the CI run of commit 0c6e83c.
 
 .. figure:: macro.png
 
-   The drawn macro, from ``layout/ldo_top.py``: the small blocks in a column on the left, the channel of
-   Metal4 verticals, and the core on the right, with every pin on the bottom edge.
+   The drawn macro, from ``layout/ldo_top.py``: the logic channel and the small blocks in a column on the
+   left, the channel of Metal4 verticals, and the core on the right with the three supply straps over
+   the pass array.
 
 Integration notes
 -----------------
@@ -395,9 +398,14 @@ Integration notes
 - The output rises by 8.4 to 15.8 mV/mA as the load falls (load regulation, above). The OTA's finite
   gain (36 to 43 dB) over the gate's swing from full load to none sets most of it, and the gate clamp's
   feedforward copies add a few mV at no load, where the gate sits near VDD.
-- The macro's pins are on Metal4 at its bottom edge, and its LEF obstructs Metal1 to TopMetal1 over
-  the whole macro, less the pin strip on Metal4. Route VDD, VSS and VOUT to the 3 um pins with wires
-  of at least that width.
+- VDD, VSS and VOUT are TopMetal1 straps across the macro's whole height. A chip's TopMetal2 grid lands
+  on them with TopVia2 where it crosses (``define_pdn_grid -macro -cells ldo_top``, as in the
+  integration run of the README). The LEF obstructs each layer only where the macro draws on it and
+  leaves TopMetal2 free. The wiring from the straps to the pass devices is 0.83 ohm in sum (``make
+  rules``), so the regulator loses about 0.4 mV of headroom to it at full load.
+- VOUT needs a supply net of its own in the chip's grid, since no standard-cell pin pattern matches it.
+- The inputs carry their gate areas in the LEF (80 um2 on VREF, 10 um2 on IBIAS, 0.2 to 0.5 um2 on the
+  logic pins). Long routes into them need the chip's antenna repair or a diode beside the pin.
 - The sequencer's layout from the stock flow brings its supplies out as TopMetal1 straps with no ring,
   which the chip's top level connects from above.
 - The supply gain peaks at +1.0 to +1.5 dB near the loop's unity-gain frequency (3.5 to 5.6 MHz), so

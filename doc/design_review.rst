@@ -535,3 +535,59 @@ extracted.
        the bleed and brownout decks on a modified copy that is not kept). The quiescent current is
        54.0 uA against 80 uA. The item stays open in signoff/pending.
      - ``make bleed`` on commit 0b40f8f (doc/bleed.rst, last column); ``iq`` in the CI run
+
+Review of the drawn macro as a chip places it
+---------------------------------------------
+The drawn macro was read from its GDS (layout scripts, the built GDS through klayout.db, the CI run's
+extraction) against what a chip's flow and power grid need. Extraction was capacitance only then, so
+the supply path's resistance was summed by hand from the kit's typical extraction data. The findings
+and what was done about each follow. The figures of the fixes are from the CI run that the README
+names, on the redrawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - VDD and VOUT reached the pass array through 2 um Metal4 verticals joined by two Via3 cuts and
+       0.2 um Metal2 risers 50 to 56 um long: about 21 ohm each way, where one pass finger has 5.7 mV
+       above vdss at ss_1p08V_105C.
+     - blocks the pass device's margin at full load in a chip
+     - 6 um straps on Metal4, Metal5 and TopMetal1 over the pass array's left end, Metal3 bands over
+       the array, via columns on every source and drain strip, via arrays at every junction, and a strap
+       width from the load current. The resistance extractor gives 0.395 ohm to the sources and 0.436
+       ohm from the drains, 0.83 ohm in sum against a 4 ohm budget (38.9 ohm on the earlier layout).
+     - ``make rules`` in CI, with known-answer tests in tests/test_rules.py; ``macro_vout_1v08`` on
+       the extraction with wire resistance
+   * - The core's VSS was one 0.3 um line shared by the divider's foot and the bleed, whose 150 to 335 uA
+       peaks lifted the divider by 3 to 7 mV. The bias shared about 5 ohm of VDD with the pass current.
+     - offsets the output in transients
+     - The divider's foot runs on its own Metal3 line into the VSS strap. VSS tracks in the core are
+       2 um wide and tie to the strap by Via3 arrays. The pass current flows from the VDD strap into
+       its band only, and the bias's VDD comes from the PMOS row's track at its own via array.
+     - the layout scripts; LVS of core and macro
+   * - PG_RAW ran 163 um beside VREF on Metal4 (9.0 fF, VREF's largest coupling).
+     - disturbs the reference behind the chip's 50 kOhm
+     - The logic pins have a channel of their own at the macro's left edge, beyond the column of small
+       blocks, and VREF, VSENSE and VPG run between grounded shields. The extraction now holds no
+       capacitance between VREF and any logic pin. PASS_OFF, an internal logic net, couples 6.4 fF to NBIAS inside
+       the core, where they are neighbouring tracks. It switches only in power-down and at the end of the
+       bias wait, and no row moved.
+     - ``make coupling`` in CI (README table)
+   * - VDD, VSS and VOUT were 3 by 1 um Metal4 stubs under an obstruction of Metal1 to TopMetal1 over
+       the whole macro, so a chip's grid could not reach them. The LEF had no antenna figures.
+     - blocks integration
+     - Power pins on TopMetal1 straps across the macro's whole height, obstructions only where a layer
+       is used, TopMetal2 free, and the gate and diffusion area of each input in the LEF. The
+       integration run through the stock flow, with a grid script of its own and a macro grid, routes
+       with 0 violations and leaves 0 macro pins open.
+     - ``integration`` bench and its two own rows; tests/test_integration.py
+   * - About 40 % of the macro was empty. The core's NMOS row alone set the width.
+     - area
+     - The NMOS row is split in two, which takes the macro from 69991 to 58951 um2. The aim of
+       45,000 um2 is not reached, since the small blocks keep a column of their own and nothing stands
+       under the MIM capacitors.
+     - recorded in the README

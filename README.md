@@ -25,8 +25,9 @@ regulator up from power-down and qualifies power good, and runs inside ngspice t
 
 The whole analog macro, `ldo_top`, is drawn (`layout/ldo_top.py`): the core (`ldo_core`: OTA,
 suppressor, divider, pass device and gate clamp, `layout/ldo_core.py`) and the bias, soft-start, power-good and
-output-capacitance blocks, each a named cell of one GDS, with the top wiring and every port on the
-macro's bottom edge. A LEF abstract (`lef/ldo_top.lef`) is written from the GDS. The sequencer is
+output-capacitance blocks, each a named cell of one GDS, with the top wiring, every signal port on the
+macro's bottom edge and VDD, VSS and VOUT as TopMetal1 straps across it. A LEF abstract
+(`lef/ldo_top.lef`) is written from the GDS. The sequencer is
 synthesised logic on VDD beside the macro.
 
 ## Results
@@ -170,11 +171,11 @@ The plot is written by `make typical` from the top bench at tt_1p20V_27C with th
 ### Not run
 
 The kit's density rules run only on cells marked for them and its antenna rules are not run, as
-`signoff` notes, so the macro has no fill and its LEF carries no antenna figures. Extraction takes
-wiring capacitance only, no wire resistance, so the drop along the 3 um VDD and VOUT straps is not in
-any figure. The review of the drawn macro estimated its supply path (vias and risers) at about 21 ohm each way
-(about 21 mV at full load in all), far over the 2 mV that the pass device's margin at ss_1p08V_105C allows for; `make mismatch-drop`
-shows every sample regulating with that 2 mV, and the wiring itself is not yet drawn to it. The noise
+`signoff` notes, so the macro has no fill; its LEF gives each input's gate area for the chip's own
+antenna check. The benches of `signoff/ldo.toml` simulate the capacitance-only extraction, so wire
+resistance reaches only the macro's own row in `signoff/ldo_top.toml` and the wiring figure of
+`make rules` (0.83 ohm, about 0.4 mV at full load, within the 2 mV that `make mismatch-drop` shows
+every sample regulating with). The noise
 of the macro was not simulated, and no row asks for it. The brownout deck holds the sequencer's logic
 levels at the corner's supply through the dip, since its bridges have fixed levels. The supply gain
 still peaks at +1.0 to +1.5 dB near the loop's unity-gain frequency. The 45 mV overshoot
@@ -195,53 +196,122 @@ platform's one set of extraction rules, with no separate minimum and maximum RC.
 
 `make layout` draws `build/layout/ldo_top.gds`, its LEF and, for the core's own configuration,
 `build/layout/ldo_core.gds`, from the kit's PCells with the scripts' own wiring. `make doc/macro.png`
-and `make doc/layout.png` write the pictures. The macro is 308.18 by 227.11 um (69991 um2). The gate
-clamp's devices widened the core's NMOS row, which sets the macro's width, so the macro grew from
-54563 um2; about 40 % of it is still empty. The four
-small blocks stand in a column on the left with their ports on its right edge: `ldo_cout` at the
+and `make doc/layout.png` write the pictures. The macro is 246.72 by 238.94 um (58951 um2), down from
+69991 um2 before the redraw. The core's NMOS row is split in two (the suppressor, bleed, pull-downs and
+clamp in one row, the OTA mirrors in the next), so the suppressor's capacitor row now sets the core's
+width. The 45,000 um2 that the review aimed at is not reached: the four small blocks still stand in a
+column of their own (about 14,000 um2 with the channels beside it), and the MIM capacitors still have
+nothing under them.
+
+The four small blocks stand in a column with their analog ports on its right edge: `ldo_cout` at the
 bottom, then `ldo_bias` (NBIAS reference and branch units common-centroid between dummies, PBIAS
 diodes between dummies), `ldo_softstart` (the ramp capacitor beside its logic) and `ldo_pgcomp`
-(input pair in halves as ABBA and its loads as a cross-quad, each between dummies). The core stands on
-the right with its ports on its left edge. Between them a channel of Metal4 verticals joins the two
-sides, the column's ports on Metal3 and the core's on Metal5, so that no two nets cross on one layer.
-PBIAS and NBIAS run between VSS and VDD, away from VOUT, VRAMP, PASS_OFF and VPG. VDD, VSS and VOUT
-are 3 um straps. Every port of the macro is a vertical run down to the bottom edge.
+(input pair in halves as ABBA and its loads as a cross-quad, each between dummies). Their logic ports
+(PD, BIAS_EN, SS_RELEASE and PG_RAW) leave on the column's left edge into a channel of their own at the
+macro's left edge, so the column and its supplies lie between the logic and the analog nets. The core
+stands on the right with its ports on its left edge. Between them a channel of Metal4 verticals joins
+the two sides, the column's ports on Metal3 and the core's on Metal5, so that no two nets cross on one
+layer. VREF, VSENSE and VPG run between grounded Metal4 shields in that channel, with the VSS vertical
+on one side and VOUT on the other. Every signal pin is a vertical run down to the bottom edge.
 
-The core (`layout/ldo_core.py`) is 47947 um2. From the bottom, its rows are the suppressor's resistors
-and capacitors with the clamp's feedforward capacitor, the NMOS row (the suppressor's stages, the
-bleed and its cascode, the output pull-down, the clamp's sinks and start switch, then the OTA mirrors as M5A M6A M3A M4A M4B M3B M6B M5B between dummies, all four centred
-on one point), the PMOS row (the suppressor's PMOS devices, the power-down pull-up and the clamp's detector,
-pull-up and feedforward copies, then the OTA
-input pair as ABCCBA between dummies, its tail units and mirror halves), the pass array of twelve
-units of five 5 um fingers beside the 4.06 pF Miller capacitor, and the divider as one row of 54
-units with a dummy at each end. Every row has its own Metal3 tracks above it, and a net that two rows
-share runs on a Metal4 vertical beside its leftmost riser.
+VSS, VDD and VOUT are 6 um straps that run the core's full height on Metal4, Metal5 and TopMetal1
+together, with Via4 and TopVia1 arrays every 10 um, and go on in TopMetal1 from the macro's bottom edge
+to its top edge. They are the macro's power pins. They cross the pass array's left end, where Via3
+arrays drop them into two Metal3 bands over the array: the drains rise into the lower band and the
+sources into the upper one, each strip through a column of stacked Via1 and Via2 cuts. Every Metal3
+track of VSS, VDD or VOUT in the core is run across its strap and tied to it by a Via3 array, and VSS
+tracks in the core are 2 um wide. The strap width follows the full-load current (`LOAD_CURRENT` in
+`layout/ldo_core.py`). The divider's foot reaches the VSS strap on a Metal3 line of its own, so the
+bleed's current never flows in the divider's return. The pass current flows from the VDD strap into
+its band alone, and the bias block takes its VDD from the PMOS row's track at its own Via3 array on
+the strap, so no pass current flows in the bias's supply.
+
+The core (`layout/ldo_core.py`) is 153.84 by 235.94 um (36297 um2). From the bottom, its rows are the
+suppressor's resistors and capacitors with the clamp's feedforward capacitor, the NMOS row (the
+suppressor's stages, the bleed and its cascode, the output pull-down, the clamp's sinks and start
+switch), the OTA mirror row (M5A M6A M3A M4A M4B M3B M6B M5B between dummies, all four centred on one
+point), the PMOS row (the suppressor's PMOS devices, the power-down pull-up and the clamp's detector,
+pull-up and feedforward copies, then the OTA input pair as ABCCBA between dummies, its tail units and
+mirror halves), the pass array of twelve units of five 5 um fingers beside the 4.06 pF Miller
+capacitor, and the divider as one row of 54 units with a dummy at each end. Every row has its own
+Metal3 tracks above it, and a net that two rows share runs on a Metal4 vertical beside its leftmost
+riser, right of the straps where they are in the way.
+
+Figures of the CI run named under Results:
 
 | Check | Result | Run |
 |---|---|---|
 | Kit DRC (KLayout deck), macro and core | no violation | `signoff run` of `signoff/ldo_top.toml` and `signoff/ldo_core.toml` |
 | LVS of the macro against `ip/ldo_top.spice` (netgen) | 189 devices and 10 ports match | `signoff/ldo_top.toml` |
 | LVS of the core against `ip/ldo_core.spice` | 129 devices and 12 ports match | `signoff/ldo_core.toml` |
-| LEF of the macro (`lef/ldo_top.lef`, written by `layout/lef.py`) | 308.18 by 227.11 um, 10 pins, no metal outside a pin or obstruction, equal to the one built | `signoff/ldo_top.toml` |
-| Extracted wiring | 2011 fF in the macro, 1501 fF in the core | same runs |
+| LEF of the macro (`lef/ldo_top.lef`, written by `layout/lef.py`) | 246.72 by 238.94 um, 10 pins, no metal outside a pin or obstruction, equal to the one built | `signoff/ldo_top.toml` |
+| Extracted wiring | macro 1785 fF and 2056 resistors (`signoff/ldo_top.toml` extracts wire resistance), core 1258 fF | same runs |
+| VDD and VOUT wiring, pin to the pass devices, every finger at its share of 0.5 mA (own script) | 0.395 + 0.436 = 0.831 ohm, budget 4 ohm | `make rules` |
+| `make coupling` | the coupling of VREF, VSENSE, VPG, VFB, NBIAS and PBIAS to the logic nets in the macro's extraction of the last `signoff run` of `signoff/ldo_top.toml` (also printed by `make test`) |
 | LU.b, N+ within 20 um of a substrate tie (own script) | no violation; macro 70 N+ areas, worst point 10.3 um from a tie; core 31, worst 3.0 um | `make rules` |
 | Wide-metal spacing, Metal1 to TopMetal2 (own script) | no violation on any layer | `make rules` |
+| Integration run through the stock flow | 0 route violations, 0 open macro pins | `integration` bench of `signoff/ldo.toml` |
 
-The LEF gives every pin on Metal4 at the bottom edge, 1 um deep, and obstructs Metal1 to TopMetal1
-over the whole macro, less that strip on Metal4. Pin centres along the bottom edge, from the left:
+The wiring figure is KLayout's resistance extractor (`klayout.pex`) on the built GDS, with the kit's
+typical sheet and via resistances, solved for the drop to the worst finger with every finger drawing
+its share of full load and the pin straps held at one potential; `make rules` fails over the budget.
+The macro alone is also simulated on signoff's extraction with wire resistance: its output at 1.08 V
+and 0.5 mA is 0.8972 to 0.8988 V there, against 0.8975 to 0.8990 V on the capacitance-only
+extraction that every bench of `signoff/ldo.toml` uses.
 
-| Pin | Direction | From x (um) | To x (um) |
-|---|---|---|---|
-| VSS | ground | 60.18 | 63.18 |
-| VDD | supply | 66.48 | 69.48 |
-| IBIAS | input, analog | 70.38 | 70.68 |
-| BIAS_EN | input | 71.58 | 71.88 |
-| PD | input | 72.78 | 73.08 |
-| SS_RELEASE | input | 73.98 | 74.28 |
-| PG_RAW | output | 75.18 | 75.48 |
-| VREF | input, analog | 76.38 | 76.68 |
-| VSENSE | input, analog | 77.58 | 77.88 |
-| VOUT | output, analog | 82.38 | 85.38 |
+Coupling of the sensitive nets to the logic nets in the macro's extraction (`make coupling`, fF).
+PASS_OFF is the soft-start block's output to the core, not a pin. Before the redraw PG_RAW ran 163 um
+beside VREF with 9.0 fF between them.
+
+| Net | PD | BIAS_EN | SS_RELEASE | PG_RAW | PASS_OFF |
+|---|---|---|---|---|---|
+| VREF | 0 | 0 | 0 | 0 | 0.043 |
+| VSENSE | 0 | 0 | 0 | 0 | 0.007 |
+| VPG | 0 | 0 | 0 | 0 | 0 |
+| VFB | 0 | 0 | 0 | 0 | 1.013 |
+| NBIAS | 0 | 0 | 0 | 0 | 6.359 |
+| PBIAS | 0.295 | 0 | 0.116 | 0.423 | 1.165 |
+
+The 6.4 fF from PASS_OFF to NBIAS lies inside the core, where the two are neighbouring tracks over the
+NMOS and PMOS rows. PASS_OFF switches only when the regulator is powered down or leaves the bias wait.
+PBIAS meets PD, SS_RELEASE and PG_RAW inside the soft-start and power-good blocks.
+
+The LEF gives VDD, VSS and VOUT as TopMetal1 straps from the bottom edge to the top edge, and every
+signal pin on Metal4 at the bottom edge, 1 um deep, with the gate and diffusion area that each input
+drives (ANTENNAGATEAREA, ANTENNADIFFAREA). Each of Metal1 to Metal5 and TopMetal1 is obstructed only
+where the macro draws on it, grown by the layer's spacing and rounded out to a 2 um grid, less the pins.
+TopMetal2 is free over the whole macro, so a chip's grid crosses it there.
+
+| Pin | Direction | Layer | From x (um) | To x (um) | Antenna gate area (um2) |
+|---|---|---|---|---|---|
+| PD | input | Metal4 | 0.00 | 0.30 | 0.52 |
+| BIAS_EN | input | Metal4 | 1.20 | 1.50 | 0.195 |
+| SS_RELEASE | input | Metal4 | 2.40 | 2.70 | 0.195 |
+| PG_RAW | output | Metal4 | 3.60 | 3.90 | (diffusion 0.51) |
+| IBIAS | input, analog | Metal4 | 73.48 | 73.78 | 10.0 (diffusion 1.36) |
+| VREF | input, analog | Metal4 | 79.78 | 80.08 | 80.0 |
+| VSENSE | input, analog | Metal4 | 82.18 | 82.48 | none |
+| VSS | ground | TopMetal1, whole height | 106.02 | 112.02 | |
+| VDD | supply | TopMetal1, whole height | 113.72 | 119.72 | |
+| VOUT | supply of the domain | TopMetal1, whole height | 121.42 | 127.42 | |
+
+### Integration run
+
+![ldo_seq and ldo_top placed and routed by the stock flow](doc/integration.png)
+
+`make integration` (`flow/integration.py`, also the `integration` bench of `signoff/ldo.toml`) takes
+the stock OpenROAD flow through `rtl/ldo_chip.sv`: the sequencer and one `ldo_top` placed as a hard
+macro from its LEF, its GDS and a pin-only Liberty (`flow/integration/ldo_top.lib`, written from the
+LEF by `flow/lef2lib.py` with `make liberty`). PD, BIAS_EN, SS_RELEASE and PG_RAW are routed between
+the two; VREF, IBIAS, VSENSE, CLK, PD and PG are the design's ports. The die is 302.4 by 264.6 um.
+Its grid script (`flow/integration/pdn.tcl`) is the platform's grid without the ring, VOUT a supply of
+its own with a global connection and its own TopMetal2 pins, and a macro grid
+(`define_pdn_grid -macro -cells ldo_top`) that lands every TopMetal2 strap on the macro's TopMetal1
+strap of its net through TopVia2. An antenna diode sits beside each input of the macro. The run gives
+0 route violations, and `flow/open_pins.py` on the final database counts 0 macro pins with no net or
+with a supply strap that its grid misses; the bench fails unless copies with PD disconnected and with
+one VDD strap's vias removed each count 1. The flow's own drop analysis finds every shape of VDD and
+VSS connected.
 
 ## Model and sequencer
 
@@ -300,7 +370,7 @@ Other targets record what is too long for CI:
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, `ldo_core` and `ldo_top` above them; `ldo_divider.spice` and `ldo_bias.spice` are written by `ldo_divider.py` and `ldo_bias.py` |
-| `layout/` | the layout scripts of the core (`ldo_core.py`) and of the macro with its small blocks (`ldo_top.py`), the LEF writer, the own LU.b and wide-metal rule script, and the picture script |
+| `layout/` | the layout scripts of the core (`ldo_core.py`) and of the macro with its small blocks (`ldo_top.py`), the LEF writer, the own rule script (LU.b, wide-metal spacing and the supply wiring's resistance), the coupling table and the picture script |
 | `lef/` | `ldo_top.lef`, the macro's abstract as written by `layout/lef.py`; `signoff/ldo_top.toml` holds it equal to the one built |
 | `rtl/` | `ldo_seq.sv`, the wake-up sequencer, and `ldo_chip.sv`, the sequencer beside the macro for the integration run |
 | `model/` | `ldo_model.sv`, the real-number model of the macro, and its load-step testbench |
@@ -350,7 +420,7 @@ alone, as the run's `cells.spice` shows.
 | `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` (0.961 to 0.962 V) and `macro_vout_1v08` in `signoff/ldo_top.toml` |
 | `power_good_tap_low` | the power-good tap counted two units low in `ip/ldo_divider.py`, below the feedback tap, so it never reaches the comparator's trip at the regulated output | the own row `model_pg_seen`: the model's power good never comes at any corner |
 | `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot` (74.1 mV at ss_1p08V_105C); the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
-| `substrate_tie_missing` | the NMOS row's substrate tie left out of `layout/ldo_core.py` (the patch is cut against the row as redrawn with the clamp) | kit DRC (31 LU.b markers), and LU.b in `make rules` (`signoff/ldo_core.toml`) |
+| `substrate_tie_missing` | the OTA mirror row's substrate tie left out of `layout/ldo_core.py` (the patch is cut against the rows as split in the strap redraw) | kit DRC (10 LU.b markers), and LU.b in `make rules` (`signoff/ldo_core.toml`) |
 | `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench, 6 failures) in `signoff/ldo.toml` |
 
 Each was caught in the CI run of commit 0c6e83c.
