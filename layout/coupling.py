@@ -31,7 +31,9 @@ def couplings(text):
         match = CAPACITOR.fullmatch(line.strip())
         if not match:
             raise NetlistError(f"unreadable capacitor line {line!r}")
-        first, second, value = match.group(1), match.group(2), farads(match.group(3))
+        # an extraction with wire resistance splits a net into nodes named NET__...
+        first, second = (name.split("__", 1)[0] for name in match.group(1, 2))
+        value = farads(match.group(3))
         seen.update((first, second))
         for pair in ((first, second), (second, first)):
             if pair in found:

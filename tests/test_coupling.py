@@ -47,3 +47,10 @@ def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "coupling.py"), str(tmp_path / "none.spice")],
                             capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def test_nodes_of_a_net_are_summed():
+    found = coupling.couplings((ROOT / "tests" / "cases" / "coupling_rc.spice").read_text())
+    assert found["VREF", "PG_RAW"] == pytest.approx(6e-15)
+    assert found["nbias", "pass_off"] == pytest.approx(4e-15)
+    assert found["vpg", "PD"] == pytest.approx(0.1e-15)

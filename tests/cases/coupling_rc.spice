@@ -1,0 +1,12 @@
+* small extracted netlist with wire resistance, each net split into nodes
+.subckt ldo_top VDD VSS VREF VSENSE PD BIAS_EN SS_RELEASE PG_RAW
+Rw0 VREF__label11xn1 VREF__label11xn2 12.5
+Cw0 VREF__label11xn1 PG_RAW__label3xn0 1e-15
+Cw1 PG_RAW__label3xt1 VREF__label11xn2 2e-15
+Cw2 VREF PG_RAW 3e-15
+Cw3 vpg__label7xn0 PD 1e-16
+Cw4 nbias__label6xn1 pass_off__label9xt0 4f
+Cw5 VSENSE__label10xn0 VSS 4e-15
+Cw6 vfb SS_RELEASE__label2xn0 1e-18
+Cw7 pbias__label5xn3 BIAS_EN__label1xn0 3e-16
+.ends
