@@ -95,10 +95,11 @@ no load, where the gate sits near VDD. In the brown-out the output falls to 0.78
 since the clamp keeps about 0.07 to 0.11 V across the pass device, and PG falls in six of the eight
 runs and comes back in all of them. Every planted fault was caught in the same run (table at the end).
 
-Outside CI, `make crossings` on commit 0c6e83c ran the regulator and block benches at nine crossings of
-process, supply, temperature and passives, and every run met every row (doc/crossings.rst). The
-least phase margin there is 51.8 degrees, at ff, 1.32 V, -40 C with wcs passives, and the worst
-overshoot 46.5 mV at ff, 1.08 V, 105 C. `make mismatch-extra` on commit a02f245 ran 200 samples at
+Outside CI, `make crossings` on commit cbb6cc1 (the strapped layout) ran the regulator and block
+benches at nine crossings of process, supply, temperature and passives, and every run met every row
+(doc/crossings.rst). The least phase margin there is 51.4 degrees, at ff, 1.32 V, -40 C with wcs
+passives (51.8 degrees on the layout before the straps), and the worst overshoot 46.3 mV at ff,
+1.08 V, 105 C. `make mismatch-extra` on commit a02f245 ran 200 samples at
 tt_1p20V_27C, ff_1p32V_105C and ss_1p08V_105C (3 sigma of -11.4 to 12.0 mV, every sample regulating,
 doc/mismatch.rst), and `make mismatch-drop` on commit cc29e8c the 200 samples at ss_1p08V_105C with
 the supply 2 mV low, the drop that the supply wiring may take at full load, with every sample
@@ -130,7 +131,9 @@ undershoot at the same corner (CI run above).
 CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
 `make bench-times` with the circuits, layout and benches of commit 0c6e83c (later commits up to then
 changed only documents) on this machine (8
-cores, one thread for each ngspice run), with the macro extracted. The top bench's run in that
+cores, one thread for each ngspice run), with the macro extracted. The integration bench and the
+macro bench on the extraction with wire resistance were measured with the same command on commit
+a75638f. The top bench's run in that
 target collided with `make typical`, which ran beside it into the same run folder, and was measured
 again alone with the same command and `--out` a folder of its own.
 
@@ -150,7 +153,8 @@ again alone with the same command and `--out` a folder of its own.
 | model | tt_1p20V_27C | 4 | 145.9 s | 584 s |
 | seq | tt_1p20V_27C | 1 | 69.4 s | 69 s |
 | flow | none (its own slow and fast Liberty) | 1 | 59.7 s | 60 s |
-| macro (`signoff/ldo_top.toml`) | tt_1p20V_27C | 4 | 10.2 s | 41 s |
+| integration (commit a75638f) | none (its own slow and fast Liberty) | 1 | 60.3 s | 60 s |
+| macro (`signoff/ldo_top.toml`, with wire resistance since commit 3e05808) | tt_1p20V_27C | 4 | 47.5 s | 190 s |
 
 The benches add up to about 109 CPU-minutes, of which the mismatch operating points are 47 and the
 new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of which the 5 us dip
