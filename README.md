@@ -32,19 +32,13 @@ synthesised logic on VDD beside the macro.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 0c6e83c with an empty HOME (28 min
-55 s of wall time and 127 CPU-minutes on 8 cores, with `make crossings` and `make mismatch-extra`
-running beside it), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and
-`signoff/ldo.toml` side by side. All three end `SIGNOFF PASS` (27 of 27 spec items and 4 of 4 faults
-in `signoff/ldo.toml`). Its lock check was N/A there, with no ../shared beside the clone; `signoff
-lock` in the working tree gives LOCK PASS. Three later `.ci/run` on clean clones with an empty HOME
-and nothing else running gave the same three verdicts and the same figures: commit cc7ca01 (22 min
-20 s, 126 CPU-minutes), commit 43ae6fa (21 min 16 s, 124 CPU-minutes) and commit 35a035b (19 min
-29 s, 112 CPU-minutes). The commits from 0c6e83c to cc7ca01 change only documents; those to 43ae6fa
-also change a comment in the comparator's bench, the bleed deck and its target, which now also read
-the clamp's supply current, and signoff/pending; those to 35a035b documents, one shared capacitance
-check in the model bench and one shared recipe for the two mismatch targets. The commits after
-35a035b change only documents. `signoff/pending` holds the parts of the specification that are not built
+Every figure below is from `.ci/run` on a clean clone of commit a1a5fcf with an empty HOME and
+nothing else running (19 min 23 s of wall time and 116 CPU-minutes on 8 cores), which runs `signoff
+run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and `signoff/ldo.toml` side by side. All
+three end `SIGNOFF PASS` (29 of 29 spec items and 4 of 4 faults in `signoff/ldo.toml`). Its lock
+check was N/A there, with no ../shared beside the clone; `signoff lock` in the working tree gives LOCK
+PASS. The commits after a1a5fcf change only documents. `signoff/pending` holds the parts of the
+specification that are not built
 yet, the 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and
 the digitally trimmed reference input, which belong to no configuration run here, and one open
 budget of the plan: the gate clamp draws 1.62 to 2.04 uA against the 1 uA it was given. The worst value over the corners that each row names is given, with the
@@ -56,29 +50,29 @@ d_cosim, or as the kit's cells in SPICE from their schematics in the iq and pd d
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
 | Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8975 to 0.8990 V | ff_1p32V_105C | extracted macro |
-| Macro alone, output at 1.08 V and 0.5 mA (`macro_vout_1v08`) | 0.875 to 0.925 V | 0.8975 to 0.8990 V | ff_1p32V_105C | extracted macro |
+| Macro alone, output at 1.08 V and 0.5 mA (`macro_vout_1v08`) | 0.875 to 0.925 V | 0.8972 to 0.8988 V | ff_1p32V_105C | extracted macro with wire resistance |
 | Core alone, output at 1.08 V and 0.5 mA (`core_vout_1v08`) | 0.875 to 0.925 V | 0.8973 to 0.8989 V | ff_1p32V_105C | extracted core |
 | OTA tail headroom at 250 mV common mode (`tail_headroom`) | at least 0.15 V | 0.352 V | ss_1p08V_m40C | extracted macro |
-| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -10.0 to 10.6 mV | ss_1p08V_m40C | extracted macro |
-| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.890 to 0.908 V | ss_1p08V_m40C | extracted macro |
+| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -11.0 to 10.9 mV | ss_1p08V_m40C | extracted macro |
+| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.889 to 0.907 V | ss_1p08V_m40C | extracted macro |
 | Every mismatch sample regulating (`mismatch_regulating`) | all | 200 of 200 | ss_1p08V_m40C | extracted macro |
 | Least falling power-good trip over the mismatch samples (`pg_fall_trip`, own row) | at least 0.80 V | 0.806 V | ss_1p08V_m40C | extracted macro |
-| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 32.1 mV | ss_1p08V_105C | extracted macro |
-| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 48.8 mV | ss_1p08V_105C | extracted macro |
-| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 57.2 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted macro |
+| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 31.9 mV | ss_1p08V_105C | extracted macro |
+| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 48.5 mV | ss_1p08V_105C | extracted macro |
+| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 56.8 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted macro |
 | Quiescent current at no load (`quiescent`) | at most 80 uA | 54.0 uA | tt_1p20V_27C | extracted macro, sequencer cells from their schematics |
 | Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 5.10 us | ff_1p32V_105C | extracted macro |
-| Output error after power good (`wake_settled`) | at most 2 % | 0.65 % | ss_1p08V_m40C | extracted macro |
+| Output error after power good (`wake_settled`) | at most 2 % | 0.64 % | ss_1p08V_m40C | extracted macro |
 | Power-down supply current (`powerdown_current`) | at most 5 uA | 1.62 uA | ff_1p32V_105C | extracted macro, sequencer cells from their schematics |
 | Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 3.8 mV | tt_1p20V_27C | extracted macro |
 | Whole circuit, worst output error (`function`) | at most 25 mV | 5.8 mV | ff_1p32V_105C | extracted macro |
 | Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | extracted macro |
 | Highest output after PD rises at no load (`powerdown_kick`, own row) | at most 0.95 V | 0.906 V | ff_1p32V_105C | extracted macro |
-| Highest output after a supply dip to 0.90 V, 1.8 kOhm and 1 MOhm (`brownout_peak`, own row) | at most 0.95 V | 0.937 V | ff_1p32V_105C, 1 MOhm | extracted macro |
-| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 42.1 dB | ss_1p08V_105C | extracted macro |
-| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.6 mV | tt_1p20V_27C | extracted macro |
-| Model undershoot against transistors (`model_undershoot`) | within 20 % | 2.1 to 16.2 % | ss_1p08V_m40C | model against extracted macro |
-| Model's own undershoot (`model_own_undershoot`, own row) | at most 60 mV | 12.7 to 31.2 mV | ss_1p08V_105C | model |
+| Highest output after a supply dip to 0.90 V, 1.8 kOhm and 1 MOhm (`brownout_peak`, own row) | at most 0.95 V | 0.932 V | ff_1p32V_105C, 1 MOhm | extracted macro |
+| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 42.0 dB | ss_1p08V_105C | extracted macro |
+| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.4 mV | tt_1p20V_27C | extracted macro |
+| Model undershoot against transistors (`model_undershoot`) | within 20 % | 1.4 to 16.0 % | ss_1p08V_m40C | model against extracted macro |
+| Model's own undershoot (`model_own_undershoot`, own row) | at most 60 mV | 12.6 to 31.3 mV | ss_1p08V_105C | model |
 | Model's power good within 11 us (`model_pg_seen`, own row) | 1 | 1 | all four | model |
 | Model's highest output after PD rises at no load (`model_powerdown_kick`, own row) | at most 0.95 V | 0.902 to 0.906 V | ss_1p08V_105C | model |
 | Sequencer testbench failures around the model (`logic_bench`) | none | 0 | tt_1p20V_27C | RTL and model |
@@ -86,12 +80,14 @@ d_cosim, or as the kit's cells in SPICE from their schematics in the iq and pd d
 | Sequencer route violations in the stock flow (`flow_routing`) | none | 0 | | routed layout |
 | Worst setup or hold slack, slow corner, 5 % derate (`flow_slack_slow`) | at least 0 ns | 0.409 ns (hold) | sg13g2 slow Liberty | routed layout |
 | Worst setup or hold slack, fast corner, 5 % derate (`flow_slack_fast`) | at least 0 ns | 0.139 ns (hold) | sg13g2 fast Liberty | routed layout |
+| Route violations of the sequencer and the macro placed together (`integration_routing`, own row) | none | 0 | | routed layout |
+| Macro pins with no net, or a supply strap that the grid misses (`integration_open_pins`, own row) | none | 0 | | routed layout |
 
 Stretch rows are printed and gate nothing. The model figures compare the model's load step with the
-transistor step bench, both run by the `model` bench at each corner (transistors 15.1 to 32.1 mV,
-model 12.7 to 31.2 mV). The load regulation, printed by the dc bench, is 8.4 to 15.8 mV/mA (10.7 at
+transistor step bench, both run by the `model` bench at each corner (transistors 15.0 to 31.9 mV,
+model 12.6 to 31.3 mV). The load regulation, printed by the dc bench, is 8.4 to 15.8 mV/mA (10.7 at
 tt_1p20V_27C), up from 7.1 to 13.8 mV/mA before the gate clamp, whose feedforward copies cancel less well at
-no load, where the gate sits near VDD. In the brown-out the output falls to 0.789 to 0.828 V,
+no load, where the gate sits near VDD. In the brown-out the output falls to 0.788 to 0.828 V,
 since the clamp keeps about 0.07 to 0.11 V across the pass device, and PG falls in six of the eight
 runs and comes back in all of them. Every planted fault was caught in the same run (table at the end).
 
@@ -123,8 +119,8 @@ the schematic carries no wire loads.
 | with the suppressor | 17.7 mV | 31.6 mV |
 | without it (study patch) | 41.6 mV | 51.2 mV |
 
-The figures are from `make study-suppressor` on commit 0c6e83c. The extracted macro gives 19.6 mV of
-undershoot at the same corner (CI run above).
+The figures are from `make study-suppressor` on commit 0c6e83c (schematic, so the redraw leaves them
+as they are). The extracted macro gives 19.4 mV of undershoot at the same corner (CI run above).
 
 ### Bench CPU time
 
@@ -161,8 +157,8 @@ new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of 
 and its 1 us edges are the case itself). The iq deck, at one corner and on one thread, is the longest
 single run and sets the critical path of the macro's configuration.
 
-The CI run of commit 35a035b took 19 min 29 s of wall time and 112 CPU-minutes with nothing beside
-it. A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
+The CI run of commit a1a5fcf took 19 min 23 s of wall time and 116 CPU-minutes with nothing beside
+it, the integration run and the macro's extraction with wire resistance included. A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
 table less seq and flow, plus its faults and its drawn macro), to about 250 CPU-minutes in all. With
 the configurations side by side on 8 cores that projects to about 35 minutes of wall time, against
 the 30 minutes that CI aims at, with the two mismatch runs (about 95 CPU-minutes together) as the
@@ -170,7 +166,7 @@ largest part.
 
 ![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
 
-The plot is written by `make typical` from the top bench at tt_1p20V_27C with the circuits and layout of commit 0c6e83c, with the macro extracted.
+The plot is written by `make typical` from the top bench at tt_1p20V_27C with the circuits and layout of commit a1a5fcf, with the macro extracted.
 
 ### Not run
 
@@ -423,8 +419,8 @@ alone, as the run's `cells.spice` shows.
 |---|---|---|
 | `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` (0.961 to 0.962 V) and `macro_vout_1v08` in `signoff/ldo_top.toml` |
 | `power_good_tap_low` | the power-good tap counted two units low in `ip/ldo_divider.py`, below the feedback tap, so it never reaches the comparator's trip at the regulated output | the own row `model_pg_seen`: the model's power good never comes at any corner |
-| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot` (74.1 mV at ss_1p08V_105C); the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
+| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot` (73.8 mV at ss_1p08V_105C); the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
 | `substrate_tie_missing` | the OTA mirror row's substrate tie left out of `layout/ldo_core.py` (the patch is cut against the rows as split in the strap redraw) | kit DRC (10 LU.b markers), and LU.b in `make rules` (`signoff/ldo_core.toml`) |
 | `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench, 6 failures) in `signoff/ldo.toml` |
 
-Each was caught in the CI run of commit 0c6e83c.
+Each was caught in the CI run of commit a1a5fcf.
