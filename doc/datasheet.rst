@@ -112,7 +112,7 @@ taken over the nine crossings of ``make crossings``, with tt_1p20V_27C as typica
 the whole analog macro simulated from its one flat extraction (capacitance only), top wiring included,
 as in every bench of ``signoff/ldo.toml``. The sequencer runs as RTL in d_cosim, or as the kit's cells
 in SPICE in the iq and pd decks. Unless the last column says otherwise, the figures are from
-``.ci/run`` on a clean clone of commit 0c6e83c.
+``.ci/run`` on a clean clone of commit a1a5fcf.
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +147,23 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - extracted, ``dc``
    * - Untrimmed output error, 3 sigma of 200 samples
      - ss_1p08V_m40C, 0.5 mA
-     - -10.0
+     - -11.0
      -
-     - 10.6
+     - 10.9
      - mV
      - extracted, ``mismatch``
    * - Undershoot
      - 0 to 0.5 mA in 1 us, 10 pF
-     - 15.1
-     - 19.6
-     - 32.1
+     - 15.0
+     - 19.4
+     - 31.9
      - mV
      - extracted, ``step``
    * - Overshoot
      - 0.5 mA to 0 in 1 us, 10 pF
-     - 25.8
-     - 32.8
-     - 48.8
+     - 25.6
+     - 32.6
+     - 48.5
      - mV
      - extracted, ``step``
    * - Line transient, rising supply
@@ -190,43 +190,43 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
    * - Highest output after a brown-out
      - VDD to 0.90 V for 5 us, 1 us edges; 1.8 kOhm and 1 MOhm
      - 0.898
-     - 0.923
-     - 0.937
+     - 0.918
+     - 0.932
      - V
      - extracted, ``brownout``
    * - Lowest output in a brown-out
      - same
-     - 0.789
-     - 0.809
+     - 0.788
+     - 0.807
      - 0.828
      - V
      - extracted, ``brownout``
    * - Phase margin, least over every 0 dB crossing
      - 0, 10 uA, 0.1 mA, 0.5 mA; 10 and 100 pF
-     - 57.2
-     - 66.0
-     - 115.4
+     - 56.8
+     - 65.5
+     - 114.6
      - deg
      - extracted, ``loop``
    * - Gain margin
      - same
-     - 15.7
-     - 21.4
-     - 35.1
+     - 15.5
+     - 15.8
+     - 36.2
      - dB
      - extracted, ``loop``
    * - PSRR
      - 10 kHz, 0.5 mA
-     - 42.1
+     - 42.0
      - 47.5
-     - 48.2
+     - 48.0
      - dB
      - extracted, ``psrr``
    * - Supply gain, worst
      - AC, 0.5 mA, at 3.5 to 5.6 MHz
-     - 0.97
-     - 1.20
-     - 1.49
+     - 1.07
+     - 1.30
+     - 1.59
      - dB
      - extracted, ``psrr``
    * - Quiescent current
@@ -259,9 +259,9 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - extracted, ``wake``
    * - Output error at and after PG
      - against the settled output
-     - 0.10
-     - 0.47
-     - 0.65
+     - 0.11
+     - 0.46
+     - 0.64
      - %
      - extracted, ``wake``
    * - Power-good rising trip, at VOUT
@@ -270,26 +270,26 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - 0.845
      - 0.847
      - V
-     - extracted, ``make crossings`` on commit 0c6e83c
+     - extracted, ``make crossings`` on commit cbb6cc1
    * - Power-good falling trip, at VOUT
      - nine crossings
      - 0.813
      - 0.816
-     - 0.819
+     - 0.820
      - V
-     - extracted, ``make crossings`` on commit 0c6e83c
+     - extracted, ``make crossings`` on commit cbb6cc1
    * - Power-good falling trip, at VOUT
      - 200 samples, ss_1p08V_m40C
      - 0.806
      -
-     - 0.825
+     - 0.821
      - V
      - extracted, ``mismatch``
    * - Model undershoot against the transistors
      - as the undershoot row
-     - 2.1
-     - 6.5
-     - 16.2
+     - 1.4
+     - 6.1
+     - 16.0
      - %
      - model against extracted, ``model``
 
@@ -386,9 +386,9 @@ Integration notes
   the window. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high, and the
   specified load step (worst droop 0.874 V) never reaches the trip.
 - In a supply dip below dropout the gate clamp holds the pass device at about 0.07 to 0.11 V of
-  headroom, so the output follows the supply down by that much more (0.789 V at worst for a dip to
+  headroom, so the output follows the supply down by that much more (0.788 V at worst for a dip to
   0.90 V). When the supply returns, the clamp's feedforward lifts the gate with it, and the output
-  stays at or below 0.937 V (``brownout`` bench). PG falls in such a dip wherever the output leaves
+  stays at or below 0.932 V (``brownout`` bench). PG falls in such a dip wherever the output leaves
   the window, and returns after the supply does. The sequencer keeps SS_RELEASE, so the output
   recovers without a new ramp.
 - When PD rises, PASS_OFF turns on a pull-down on VOUT one inverter ahead of the pass gate's pull-up,
@@ -408,7 +408,7 @@ Integration notes
   logic pins). Long routes into them need the chip's antenna repair or a diode beside the pin.
 - The sequencer's layout from the stock flow brings its supplies out as TopMetal1 straps with no ring,
   which the chip's top level connects from above.
-- The supply gain peaks at +1.0 to +1.5 dB near the loop's unity-gain frequency (3.5 to 5.6 MHz), so
+- The supply gain peaks at +1.1 to +1.6 dB near the loop's unity-gain frequency (3.5 to 5.6 MHz), so
   supply noise there reaches the domain unattenuated.
 - The noise of the macro was not simulated, and no figure here covers it.
 

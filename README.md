@@ -178,7 +178,7 @@ resistance reaches only the macro's own row in `signoff/ldo_top.toml` and the wi
 every sample regulating with). The noise
 of the macro was not simulated, and no row asks for it. The brownout deck holds the sequencer's logic
 levels at the corner's supply through the dip, since its bridges have fixed levels. The supply gain
-still peaks at +1.0 to +1.5 dB near the loop's unity-gain frequency. The 45 mV overshoot
+still peaks at +1.1 to +1.6 dB near the loop's unity-gain frequency. The 45 mV overshoot
 aim of the review was missed by about 3 mV after three recorded attempts (doc/failures.rst); the
 specification's 60 mV row is met.
 
