@@ -39,13 +39,7 @@ export PLACE_PINS_ARGS     = -exclude top:* -exclude right:*
 # PLACE
 export PLACE_DENSITY = 0.55
 
-# CLOCK TREE
-export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(SEQ_DIR)/post_cts.tcl
-export SEQ_SDC_FILE           = $(SDC_FILE)
-export SKIP_REPORT_METRICS    = 1
+include $(SEQ_DIR)/clock_tree.mk
 
 # ROUTE AND FILL
 export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/antenna.tcl

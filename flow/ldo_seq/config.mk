@@ -22,20 +22,7 @@ export PDN_TCL     = $(DESIGN_DIR)/pdn.tcl
 # PLACE
 export PLACE_DENSITY = 0.55
 
-# CLOCK TREE
-# Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
-# The port budgets follow the built tree, so the SDC is read again after it and timing is
-# repaired there instead of inside the stock step.
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
-export SEQ_SDC_FILE           = $(SDC_FILE)
-
-# PD gates the clock ahead of the reference pin of the port delays, and report_checks -from
-# never returns on such a port.
-export SKIP_REPORT_METRICS = 1
+include $(DESIGN_DIR)/clock_tree.mk
 
 # ROUTE AND FILL
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
