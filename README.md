@@ -152,7 +152,7 @@ again alone with the same command and `--out` a folder of its own.
 | integration (commit a75638f) | none (its own slow and fast Liberty) | 1 | 60.3 s | 60 s |
 | macro (`signoff/ldo_top.toml`, with wire resistance since commit 3e05808) | tt_1p20V_27C | 4 | 47.5 s | 190 s |
 
-The benches add up to about 109 CPU-minutes, of which the mismatch operating points are 47 and the
+The benches add up to about 112 CPU-minutes, of which the mismatch operating points are 47 and the
 new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of which the 5 us dip
 and its 1 us edges are the case itself). The iq deck, at one corner and on one thread, is the longest
 single run and sets the critical path of the macro's configuration.
