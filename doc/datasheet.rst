@@ -168,25 +168,25 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - extracted, ``step``
    * - Line transient, rising supply
      - 1.08 to 1.32 V in 1 us, 0.5 mA, 10 pF
-     - 17.3
-     - 19.9
-     - 23.7
+     - 17.1
+     - 19.7
+     - 23.5
      - mV
-     - extracted, ``make curves`` on commit 0f44c69
+     - extracted, ``make curves`` on commit 5f14517
    * - Line transient, falling supply
      - 1.32 to 1.08 V in 1 us, 0.5 mA, 10 pF
-     - -45.4
-     - -42.9
-     - -39.6
+     - -45.0
+     - -42.5
+     - -39.1
      - mV
-     - extracted, ``make curves`` on commit 0f44c69
+     - extracted, ``make curves`` on commit 5f14517
    * - Line regulation, settled
      - 1.08 to 1.32 V, 0.5 mA
      - 1.11
      - 1.16
      - 1.35
      - mV
-     - extracted, ``make curves`` on commit 0f44c69
+     - extracted, ``make curves`` on commit 5f14517
    * - Highest output after a brown-out
      - VDD to 0.90 V for 5 us, 1 us edges; 1.8 kOhm and 1 MOhm
      - 0.898
@@ -329,9 +329,9 @@ Main curves
 -----------
 
 Every curve is written by ``make curves`` from its own ``signoff sim`` runs, with the macro
-extracted, and names its commit at the foot. The load transient is from commit 8ac177e and the other
-curves from 0f44c69, whose circuits and layout are those of commit 0c6e83c. The mismatch histogram
-plots the 200 samples of the CI run of commit 0c6e83c.
+extracted, and names its commit at the foot. The load transient is from commit c8ca4b8 and the other
+curves from 5f14517, whose circuits and layout are those of commit a1a5fcf. The mismatch histogram
+plots the 200 samples of the CI run of commit a1a5fcf.
 
 .. figure:: curves/step.png
 
