@@ -15,6 +15,12 @@ def main(source, target, width=900):
     view.load_layout(source, True)
     view.load_layer_props(str(KIT_LAYERS))
     view.max_hier()
+
+    # The stock flow's metal fill covers the whole die and hides the design under it.
+    cellview = view.active_cellview()
+    for cell in cellview.layout().each_cell():
+        if cell.name.endswith("_DEF_FILL"):
+            view.hide_cell(cell.cell_index(), cellview.index())
     # The view's own box after zoom_fit keeps the window's shape, so the cell's box sets it.
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
     view.zoom_box(box)

@@ -297,7 +297,7 @@ TopMetal2 is free over the whole macro, so a chip's grid crosses it there.
 
 ### Integration run
 
-![ldo_seq and ldo_top placed and routed by the stock flow](doc/integration.png)
+![ldo_seq and ldo_top placed and routed by the stock flow, its metal fill hidden](doc/integration.png)
 
 `make integration` (`flow/integration.py`, also the `integration` bench of `signoff/ldo.toml`) takes
 the stock OpenROAD flow through `rtl/ldo_chip.sv`: the sequencer and one `ldo_top` placed as a hard
