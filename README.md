@@ -311,7 +311,9 @@ strap of its net through TopVia2. An antenna diode sits beside each input of the
 0 route violations, and `flow/open_pins.py` on the final database counts 0 macro pins with no net or
 with a supply strap that its grid misses; the bench fails unless copies with PD disconnected and with
 one VDD strap's vias removed each count 1. The flow's own drop analysis finds every shape of VDD and
-VSS connected.
+VSS connected. The kit's KLayout DRC (main rules, no density) on the run's final GDS, metal fill and
+the macro included, was run once by hand on the run of commit c3411ac and found no violation; it is
+not part of CI.
 
 ## Model and sequencer
 
