@@ -5,7 +5,7 @@ from pathlib import Path
 
 COMMAND = "make liberty"
 
-# Supply pins by name, since today's abstract marks VOUT as an analog output
+# Supply pins by name: Liberty kind, voltage and direction
 SUPPLIES = {
     "VDD": ("primary_power", 1.2, None),
     "VSS": ("primary_ground", 0.0, None),

@@ -157,7 +157,7 @@ class Block:
                 self.band_xs.setdefault(net, []).append(strip_x)
                 continue
             self.via(1, strip_x, strip_y)
-            self.terminals.append((source if index % 2 == 0 else drain, strip_x, strip_y))
+            self.terminals.append((net, strip_x, strip_y))
         return x + right, y + finger + 0.75
 
     def via_column(self, x, low, high):
@@ -298,9 +298,7 @@ class Block:
         riser and clear of the straps, the other verticals and the capacitors; tracks are run to it.
         A net with a strap has no vertical: its tracks are run across the strap instead."""
         placed = list(self.risers)
-        low, high = 0.0, self.y
-        for net, (x1, x2) in self.straps.items():
-            placed.append(((x1 + x2) / 2, x2 - x1, low, high))
+        placed += [((x1 + x2) / 2, x2 - x1, 0.0, self.y) for x1, x2 in self.straps.values()]
         reach = {}
         for tracks in self.channels:
             for net, (track_y, width, xs) in tracks.items():

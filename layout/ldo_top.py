@@ -332,12 +332,16 @@ def draw(layout):
     right = [(CORE_NETS.get(net, net), port_y, width) for net, (port_y, width) in ports.items()
              if CORE_NETS.get(net, net) in verticals]
 
+    # the VSS vertical reaches down to the Metal3 line that ties the shields to it, below the blocks
+    shield_low = SHIELD_TIE - 0.15
     ends = {}
     for net, (vertical_x, vertical_width) in verticals.items():
         if net.startswith("SHIELD"):
             continue
         spans = [(port_y, width) for name, port_y, width in left + right if name == net]
         low = 0.0 if net in PINS else min(port_y - width / 2 for port_y, width in spans) - 0.3
+        if net == "VSS":
+            low = min(low, shield_low)
         high = max(port_y + width / 2 for port_y, width in spans) + 0.3
         ends[net] = (low, high)
         x1, x2 = vertical_x - vertical_width / 2, vertical_x + vertical_width / 2
@@ -366,11 +370,8 @@ def draw(layout):
     # SHIELDS
     # grounded lines beside VREF, VSENSE and VPG over their whole run, tied to the VSS vertical below the
     # blocks
-    shield_low = SHIELD_TIE - 0.15
     shield_high = max(ends[net][1] for net in SHIELDED)
-    ends["VSS"] = (min(ends["VSS"][0], shield_low), ends["VSS"][1])
     vss_x, vss_width = verticals["VSS"]
-    box(METAL[4], vss_x - vss_width / 2, shield_low, vss_x + vss_width / 2, ends["VSS"][1])
     last = vss_x
     for net, (vertical_x, width) in verticals.items():
         if net.startswith("SHIELD"):

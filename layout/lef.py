@@ -85,6 +85,12 @@ def obstructions(layout, cell, boxes):
     dbu = layout.dbu
     frame = cell.bbox()
     step = round(OBSTRUCTION_GRID / dbu)
+    grid = db.Region()
+    grid.merged_semantics = False
+    for x in range(frame.left, frame.right, step):
+        for y in range(frame.bottom, frame.top, step):
+            grid.insert(db.Box(x, y, x + step, y + step))
+
     blocked = {}
     for name, gds, space in OBSTRUCTED:
         index = layout.find_layer(*gds)
@@ -92,11 +98,6 @@ def obstructions(layout, cell, boxes):
         region = region.merged().sized(round(space / dbu))
 
         # grid squares that the grown shapes touch, cut to the frame
-        grid = db.Region()
-        grid.merged_semantics = False
-        for x in range(frame.left, frame.right, step):
-            for y in range(frame.bottom, frame.top, step):
-                grid.insert(db.Box(x, y, x + step, y + step))
         area = (grid.interacting(region) & db.Region(frame)).merged()
         for net, pin_boxes in boxes.items():
             layer = "TopMetal1" if net in POWER_PINS else "Metal4"
