@@ -427,3 +427,17 @@ ss_1p08V_m40C: the comparator's rising sweep stopped at 0.8435 V, at the switchi
 time step collapsed on a divider node. The circuit is not at fault there (the other 199 samples and the
 same sample's falling sweep gave trips as before). With 200 iterations a sweep point (ngspice's itl2,
 50 by default) the same deck gives 0.8433 and 0.8148 V, so the trip deck now allows that many.
+
+Via columns off the drawing grid
+--------------------------------
+The first drawing of the pass array's via columns spread the cuts evenly between the column's ends,
+so the kit's deck flagged 576 Via1 and 576 Via2 cuts off the 5 nm grid (``signoff run`` of
+``signoff/ldo_core.toml``, DRC only, on the uncommitted first cut). The cuts now keep the 0.48 um pitch
+from a start snapped to the grid.
+
+Via arrays at the ends of wide verticals
+----------------------------------------
+Once the 2 um verticals of the small blocks tied to their tracks with via arrays instead of two cuts,
+the kit's M4.c1 rule flagged 16 cuts at the verticals' ends: a vertical stopped 0.5 um past its track's
+centre, inside a 2 um track, so the array's outer rows lay beyond its end. A vertical now reaches
+0.2 um past each track's edge (same DRC run, then clean).

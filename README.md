@@ -44,7 +44,7 @@ the same verdicts and the same figures. The commits after 2852113 change only do
 specification that are not built
 yet, the 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and
 the digitally trimmed reference input, which belong to no configuration run here, and one open
-budget of the plan: the gate clamp draws 1.62 to 2.04 uA against the 1 uA it was given. The worst value over the corners that each row names is given, with the
+budget of the plan: the gate clamp draws 1.62 to 2.04 uA against the 1 uA it was given. It also holds the macro's area, 58951 um2 against the 45,000 um2 that the review of the drawn macro aimed at. The worst value over the corners that each row names is given, with the
 corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one flat extraction
 (capacitance only, by Magic within `signoff`), top wiring included. The sequencer runs as RTL in
 d_cosim, or as the kit's cells in SPICE from their schematics in the iq and pd decks. The datasheet
@@ -310,8 +310,8 @@ the two; VREF, IBIAS, VSENSE, CLK, PD and PG are the design's ports. The die is 
 Its grid script (`flow/integration/pdn.tcl`) is the platform's grid without the ring, VOUT a supply of
 its own with a global connection and its own TopMetal2 pins, and a macro grid
 (`define_pdn_grid -macro -cells ldo_top`) that lands every TopMetal2 strap on the macro's TopMetal1
-strap of its net through TopVia2. An antenna diode sits beside each input of the macro. The run gives
-0 route violations, and `flow/open_pins.py` on the final database counts 0 macro pins with no net or
+strap of its net through TopVia2. An antenna diode sits beside each input of the macro. In the CI run
+the bench gives 0 route violations, and `flow/open_pins.py` on the final database counts 0 macro pins with no net or
 with a supply strap that its grid misses; the bench fails unless copies with PD disconnected and with
 one VDD strap's vias removed each count 1. The flow's own drop analysis finds every shape of VDD and
 VSS connected. The kit's KLayout DRC (main rules, no density) on the run's final GDS, metal fill and
