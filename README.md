@@ -37,10 +37,14 @@ nothing else running (19 min 23 s of wall time and 116 CPU-minutes on 8 cores), 
 run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and `signoff/ldo.toml` side by side. All
 three end `SIGNOFF PASS` (29 of 29 spec items and 4 of 4 faults in `signoff/ldo.toml`). Its lock
 check was N/A there, with no ../shared beside the clone; `signoff lock` in the working tree gives LOCK
-PASS. The commits from a1a5fcf to 2852113 change documents, the curves, the picture script, one
-include file shared by the two flow runs and tests of the LEF writer; `.ci/run` on a clean clone of
-2852113 with an empty HOME and nothing else running was green in 19 min 42 s (116 CPU-minutes) with
-the same verdicts and the same figures. The commits after 2852113 change only documents. `signoff/pending` holds the parts of the
+PASS. The commits from a1a5fcf to 7c966f5 change documents, the curves, the picture script, one
+include file shared by the two flow runs, tests of the LEF writer, a tidying of the layout and LEF
+scripts that leaves every layer of both GDS files and the LEF as they were, the context of one planted
+patch and signoff/pending. `.ci/run` on clean clones with an empty HOME and nothing else running was
+green on 2852113 (19 min 42 s, 116 CPU-minutes) and on 7c966f5 (20 min 28 s, 121 CPU-minutes), each
+with the same verdicts and the same figures. `make typical` in a fresh clone of 7c966f5 with an empty
+HOME passes and writes the committed plot byte for byte. The commits after 7c966f5 change only
+documents. `signoff/pending` holds the parts of the
 specification that are not built
 yet, the 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and
 the digitally trimmed reference input, which belong to no configuration run here, and one open
