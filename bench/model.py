@@ -5,7 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import model_parameters
+# The parameter extraction lives beside the model
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import model_parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_DECK = ROOT / "bench/step.sp"

@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 import model
-import model_parameters
+from model import model_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "ldo_seq.sv"
-LINT_CONTROL = ROOT / "bench" / "seq_lint.vlt"
+LINT_CONTROL = ROOT / "tb" / "seq_lint.vlt"
 BENCHES = {"seq_tb": "failures", "seq_reset_tb": "unknown_outputs"}
 
 
@@ -48,7 +48,7 @@ def lint(folder):
 
 
 def simulate(folder, top, plusargs):
-    output = model.run_testbench(folder, ROOT / "bench" / f"{top}.sv", plusargs)
+    output = model.run_testbench(folder, ROOT / "tb" / f"{top}.sv", plusargs)
     for line in output.splitlines():
         if line.startswith(("FAIL", "UNKNOWN")):
             print(line, file=sys.stderr)

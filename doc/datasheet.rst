@@ -417,7 +417,7 @@ Real-number model
 
 ``model/ldo_model.sv`` is a real-number SystemVerilog model of the whole macro with the sequencer
 inside. It runs at a fixed 1 ns step in Icarus, and takes its parameters as plusargs from
-``bench/model_parameters.py``, which simulates the blocks at one corner, each from its own cell of
+``model/model_parameters.py``, which simulates the blocks at one corner, each from its own cell of
 the macro's layout, extracted: the core through its ports (pass device sweeps, the pass gate's
 pull-up with PD high, the OTA's transfer and output curves, capacitances by AC, the suppressor under
 steady output slopes and slope steps), and the bias, soft-start, power-good and output-capacitor

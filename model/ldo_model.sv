@@ -19,7 +19,7 @@ module ldo_model (
     localparam real PG_ENABLE = 0.5;      // bias level below which PG_RAW is held low
 
     // PARAMETERS
-    // Taken from block simulations at one corner (bench/model_parameters.py), as plusargs.
+    // Taken from block simulations at one corner (model/model_parameters.py), as plusargs.
     real thermal_v;
     real pass_specific_a, pass_threshold_v, pass_slope_factor, pass_modulation_per_v;
     real ota_gm_s, ota_source_a, ota_sink_a, ota_output_s, ota_lag_s, ota_offset_v, gate_full_v;

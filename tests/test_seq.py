@@ -8,7 +8,7 @@ import seq
 
 BENCH_LOG = """FAIL at 1200.0 ns: drop 7 clocks: pg is 0 after clock 54, expected 1
 failures = 2
-bench/seq_tb.sv:393: $finish called at 207775000 (1ps)
+tb/seq_tb.sv:393: $finish called at 207775000 (1ps)
 """
 
 

@@ -325,7 +325,7 @@ not part of CI.
 ## Model and sequencer
 
 `model/ldo_model.sv` is a real-number SystemVerilog model of the whole macro, with `ldo_seq` inside,
-for chip simulation in Icarus. It takes its parameters as plusargs, which `bench/model_parameters.py`
+for chip simulation in Icarus. It takes its parameters as plusargs, which `model/model_parameters.py`
 extracts from block runs at one corner: the core through its ports GATE, VFB, VOUT and VSENSE, and
 the bias, soft-start, power-good and output-capacitor blocks alone, each from its own cell of the
 macro's layout, extracted. The bias delay is taken in the whole macro. The extraction stops with a
@@ -382,10 +382,11 @@ Other targets record what is too long for CI:
 | `layout/` | the layout scripts of the core (`ldo_core.py`) and of the macro with its small blocks (`ldo_top.py`), the LEF writer, the own rule script (LU.b, wide-metal spacing and the supply wiring's resistance), the coupling table and the picture script |
 | `lef/` | `ldo_top.lef`, the macro's abstract as written by `layout/lef.py`; `signoff/ldo_top.toml` holds it equal to the one built |
 | `rtl/` | `ldo_seq.sv`, the wake-up sequencer, and `ldo_chip.sv`, the sequencer beside the macro for the integration run |
-| `model/` | `ldo_model.sv`, the real-number model of the macro, and its load-step testbench |
+| `model/` | `ldo_model.sv`, the real-number model of the macro, its step, wake-up and power-down testbenches, and the extraction of its parameters from block runs (`model_parameters.py`) |
+| `tb/` | the sequencer's SystemVerilog testbenches (`seq_tb.sv` around the model, `seq_reset_tb.sv`) and their Verilator lint waivers |
 | `flow/` | the sequencer through the stock OpenROAD flow: `run.py`, its timing script and the design's flow settings; the integration run with the macro (`integration.py`, `integration/`), the macro's Liberty writer and the open-pin counter |
 | `syn/`, `mk/` | synthesis of the sequencer to the kit's cells, and the make rules of the logic, flow, sequencer bench and curves |
-| `bench/` | ngspice decks, the mismatch, model and sequencer commands with the model's parameter extraction, the sequencer's testbenches, the loop-margin script, the table writers, the curve script, and the own configurations of the bleed and line benches |
+| `bench/` | ngspice decks, the mismatch, model and sequencer commands, the loop-margin script, the table writers, the curve script, and the own configurations of the bleed and line benches |
 | `signoff/` | the configurations of the macro's benches (`ldo.toml`), the drawn macro alone (`ldo_top.toml`) and the drawn core alone (`ldo_core.toml`), the copies of the locked limits (those of the 2 mA variant included, with no configuration yet), and the pending list |
 | `crossings/` | the configuration of the range crossings, outside CI, and its table writer |
 | `tests/` | unit tests of the measurement and rule scripts; `tests/cases/faults/` holds the planted faults |
@@ -410,8 +411,8 @@ Other targets record what is too long for CI:
 | core | `ldo_core` alone at 1.08 V and 0.5 mA, with bias currents from kit-device diodes, the ramp from a kit PMOS and cmim, and VREF through 50 kOhm |
 | bias, pgcomp, softstart | block benches for the crossings, each on its block extracted alone: tail and NBIAS currents over supply, the power-good trips from a slow sweep of the divider, the ramp's hold, slope and release |
 | bleed | the bleed and its diode current, one pass finger's VSD less its vdss and the clamp's net current into the pass gate at full load, by device probe, on the schematic |
-| model | `bench/model.py`: the model's parameters from block runs at the corner (`bench/model_parameters.py`), the transistor step bench, and the model's step and wake-up in Icarus; the model's undershoot error against the transistors, its own undershoot and overshoot, and its time from PD falling to PG |
-| seq | `bench/seq.py`: Verilator lint of `rtl/`, the model's parameters at tt_1p20V_27C, the self-checking testbench around `ldo_seq` and the model (`bench/seq_tb.sv`), and the Icarus reset test (`bench/seq_reset_tb.sv`) |
+| model | `bench/model.py`: the model's parameters from block runs at the corner (`model/model_parameters.py`), the transistor step bench, and the model's step and wake-up in Icarus; the model's undershoot error against the transistors, its own undershoot and overshoot, and its time from PD falling to PG |
+| seq | `bench/seq.py`: Verilator lint of `rtl/`, the model's parameters at tt_1p20V_27C, the self-checking testbench around `ldo_seq` and the model (`tb/seq_tb.sv`), and the Icarus reset test (`tb/seq_reset_tb.sv`) |
 | flow | `flow/run.py`: the stock OpenROAD flow to a routed and filled layout, then timing at the slow and the fast corner, each alone with a 5 % derate; route violations and the worst of setup and hold slack at each |
 | integration | `flow/integration.py`: the stock flow on `ldo_chip`, the sequencer with one `ldo_top` at a fixed place, its own power grid reaching the macro's VDD, VSS and VOUT straps and an antenna diode at each macro input; route violations as the flow bench counts them, and the macro's pins with no net or with a supply strap that the grid misses (`flow/open_pins.py` on `6_final.odb`) |
 | line | the supply from 1.08 to 1.32 V and back with 1 us edges at 0.5 mA and 10 pF, in its own configuration `bench/line.toml` outside CI; the signed peak deviation from the level before each edge (`line_up_mv`, `line_down_mv`) and the settled change (`line_regulation_mv`) |
