@@ -6,7 +6,7 @@ VDD vdd 0 {vdd}
 .include inputs.sp
 .include held.sp
 
-XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 
 * LOAD
 CDOM vout 0 10p

@@ -11,7 +11,7 @@ VDD vdd 0 pwl(0 {vdd} 7u {vdd} 8u {vdip} 13u {vdip} 14u {vdd})
 .include sequencer.sp
 VPDS pds 0 pwl(0 {vdd} 0.3u {vdd} 0.3005u 0)
 
-XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 CDOM vout 0 10p
 
 * LOAD

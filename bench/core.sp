@@ -9,6 +9,7 @@ CREF vref 0 1p
 VPDS pds 0 0
 RPD pds pd 1k
 CPD pd 0 5f
+.include trim.sp
 
 * BIAS
 * three PMOS units for PBIAS and two NMOS units for NBIAS, as the bias block draws them,
@@ -33,7 +34,7 @@ XRCAP vramp 0 cap_cmim w=36u l=36u
 * POWER-GOOD INPUT
 XPGIN 0 vpg 0 vdd sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
-XDUT vdd 0 vout vout vref vramp pd pbias nbias vpg gate vfb ldo_core
+XDUT vdd 0 vout vout vref vramp pd pbias nbias vpg gate vfb trim0 trim1 trim2 trim3 trim4 ldo_core
 CDOM vout 0 10p
 ILOAD vout 0 {iload}
 

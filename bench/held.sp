@@ -6,3 +6,4 @@ RBE bes bias_en 1k
 VSR srs 0 {vdd}
 RSR srs ss_release 1k
 CPG pg_raw 0 5f
+.include trim.sp

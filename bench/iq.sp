@@ -8,7 +8,7 @@ VMEAS vdd vmacro 0
 .include cells_sequencer.sp
 VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 
-XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 CDOM vout 0 10p
 
 * With the extracted core the time step collapsed at the power-good edge (4.35 us, node vref, tt).

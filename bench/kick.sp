@@ -18,8 +18,9 @@ RBE bes bias_en 1k
 VSR srs 0 {vdd}
 RSR srs ss_release 1k
 CPG pg_raw 0 5f
+.include trim.sp
 
-XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 CDOM vout 0 10p
 
 .control

@@ -5,6 +5,7 @@ LDO line transient, supply 1.08 to 1.32 V and back with 1 us edges at full load
 * from the corner's vdd to vdd_high and back, 1.08 and 1.32 V in bench/line.toml
 VDD vdd 0 pwl(0 {vdd} 15u {vdd} 16u {vdd_high} 30u {vdd_high} 31u {vdd})
 .include inputs.sp
+.include trim.sp
 
 * SEQUENCER OUTPUTS
 * Held as after wake-up but taken from the stepped supply, as the sequencer's cells would be.
@@ -14,7 +15,7 @@ RBE vdd bias_en 1k
 RSR vdd ss_release 1k
 CPG pg_raw 0 5f
 
-XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 CDOM vout 0 10p
 ILOAD vout 0 0.5m
 

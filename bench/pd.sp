@@ -7,7 +7,7 @@ VMEAS vdd vmacro 0
 .include cells_sequencer.sp
 VPDS pds 0 {vdd}
 
-XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 CDOM vout 0 10p
 RLOAD vout 0 1.8k
 

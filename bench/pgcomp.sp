@@ -12,13 +12,14 @@ VPDS pds 0 0
 RPD pds pd 1k
 VBE bes 0 {vdd}
 RBE bes bias_en 1k
+.include trim.sp
 
 * SWEEP
 * 0.5 mV/us at VOUT, slow enough that the comparator's delay moves a trip by well under 1 mV
 VSENSE vsense 0 pwl(0 0.70 20u 0.70 520u 0.95 1020u 0.70)
 
 XBIAS vdd 0 ibias pd bias_en pbias nbias ldo_bias
-XDIV vsense 0 vfb vpg ldo_divider
+XDIV vsense 0 vdd vfb vpg trim0 trim1 trim2 trim3 trim4 ldo_divider
 XDUT vdd 0 vpg vref pbias pg_raw ldo_pgcomp
 
 * LOADS
@@ -34,8 +35,9 @@ tran 0.2u 1020u 0 0.2u
 meas tran pg_rise_v find v(vsense) when v(pg_raw)={vdd/2} rise=1
 meas tran pg_fall_v find v(vsense) when v(pg_raw)={vdd/2} fall=1
 meas tran vref_v find v(vref) at=19u
+meas tran vpg_start find v(vpg) at=19u
 let hysteresis_mv = 1000*(pg_rise_v - pg_fall_v)
-let rise_offset_mv = 1000*(pg_rise_v*16/54 - vref_v)
+let rise_offset_mv = 1000*(pg_rise_v*vpg_start/0.70 - vref_v)
 print hysteresis_mv rise_offset_mv
 .endc
 .end

@@ -1,5 +1,6 @@
 * Sequencer in d_cosim with Icarus
 .include clock.sp
+.include trim.sp
 
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n)

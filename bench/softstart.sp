@@ -5,6 +5,7 @@ VDD vdd 0 {vdd}
 
 * INPUTS
 .include inputs.sp
+.include trim.sp
 VPDS pds 0 0
 RPD pds pd 1k
 VBE bes 0 {vdd}
@@ -18,7 +19,7 @@ XDUT vdd 0 pbias pd ss_release vramp pass_off ldo_softstart
 
 * REGULATOR
 * The ramp's real load is the OTA input inside the closed loop, so the whole macro is placed.
-XCORE vdd 0 vout vout vref vramp pass_off pbias nbias vpg gate vfb ldo_core
+XCORE vdd 0 vout vout vref vramp pass_off pbias nbias vpg gate vfb trim0 trim1 trim2 trim3 trim4 ldo_core
 XPG vdd 0 vpg vref pbias pg_raw ldo_pgcomp
 XCOUT vout 0 ldo_cout
 CPG pg_raw 0 5f

@@ -6,7 +6,7 @@ VDD vdd 0 {vdd}
 .include sequencer.sp
 VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 
-XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
 CDOM vout 0 10p
 RLOAD vout 0 1.8k
 

@@ -4,10 +4,10 @@
 .include ldo_pass.spice
 .include ldo_clamp.spice
 
-.subckt ldo_core VDD VSS VOUT VSENSE VREF VRAMP PD PBIAS NBIAS VPG GATE VFB
+.subckt ldo_core VDD VSS VOUT VSENSE VREF VRAMP PD PBIAS NBIAS VPG GATE VFB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 XOTA VDD VSS VFB VREF VRAMP GATE PBIAS ldo_ota
 XSUP VDD VSS VSENSE GATE VOUT PBIAS NBIAS ldo_suppressor
-XDIV VSENSE VSS VFB VPG ldo_divider
+XDIV VSENSE VSS VDD VFB VPG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ldo_divider
 XPASS VDD VSS GATE VOUT PD ldo_pass
 XCLAMP VDD VSS GATE VOUT NBIAS PD ldo_clamp
 .ends ldo_core

@@ -38,6 +38,9 @@ def read_table(path, columns):
 
 
 # DECKS
+# trim code 16, the untrimmed ratio
+TRIM = "".join(f"VTRIM{bit} trims{bit} 0 {'{vdd}' if bit == 4 else 0}\nRTRIM{bit} trims{bit} trim{bit} 1k\n"
+               for bit in range(5))
 BIAS = """VDD vdd 0 {vdd}
 VREFS vref 0 {vref}
 IBIAS vdd ibias 2u
@@ -45,7 +48,7 @@ RIB vdd ibias 20meg
 VPD pd 0 0
 VBE bias_en 0 {vdd}
 XBIAS vdd 0 ibias pd bias_en pbias nbias ldo_bias
-"""
+""" + TRIM
 
 
 def regulation_deck(header, netlist):
@@ -55,7 +58,7 @@ def regulation_deck(header, netlist):
 .include {netlist}
 {BIAS}
 VRAMP vramp 0 {{vdd}}
-XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb ldo_core
+XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb trim0 trim1 trim2 trim3 trim4 ldo_core
 VLINK vsense vout 0
 ILOAD vout 0 0
 .control
@@ -86,7 +89,7 @@ def core_ports(title, header, netlist, point, sense):
 .param vout0={point["vout_full"]} gate0={point["gate_full"]} vfb0={point["vfb_full"]} slope=0.1 ramp=1u
 VRAMP vramp 0 {{vdd}}
 VPASSOFF pass_off 0 0
-XDUT vdd 0 vout vsense vref vramp pass_off pbias nbias vpg gate vfb ldo_core
+XDUT vdd 0 vout vsense vref vramp pass_off pbias nbias vpg gate vfb trim0 trim1 trim2 trim3 trim4 ldo_core
 VOUTF vout 0 {{vout0}}
 {sense}
 VGATE gate 0 {{gate0}}
@@ -283,8 +286,8 @@ RIB vdd ibias 20meg
 VPD pd 0 0
 VBE bias_en 0 pwl(0 0 1u 0 1.001u {{vdd}})
 VSR ss_release 0 0
-XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw ldo_top
-RLOAD vout 0 1.8k
+XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top
+{TRIM}RLOAD vout 0 1.8k
 CDOM vout 0 10p
 CPG pg_raw 0 5f
 .control

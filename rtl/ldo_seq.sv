@@ -1,18 +1,22 @@
-// Wake-up sequencer of the LDO: bias enable, soft-start release and qualified power good.
+// Wake-up sequencer of the LDO: bias enable, soft-start release, qualified power good and the trim code.
 `timescale 1ns/1ps
 
 module ldo_seq (
-    input  logic clk,
-    input  logic pd,
-    input  logic pg_raw,
-    output logic bias_en,
-    output logic ss_release,
-    output logic pg
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       pg_raw,
+    input  logic [4:0] trim_in,
+    output logic       bias_en,
+    output logic       ss_release,
+    output logic       pg,
+    output logic [4:0] trim
 );
 
     localparam int BIAS_CLOCKS    = 8;
     localparam int QUALIFY_CLOCKS = 16;
     localparam int DROP_CLOCKS    = 8;
+    localparam int WALK_CLOCKS    = 8;
+    localparam logic [4:0] TRIM_RESET = 5'd16;  // the untrimmed ratio
 
     logic       reset;
     logic       gated_clk;
@@ -20,6 +24,9 @@ module ldo_seq (
     logic [1:0] good_sync;
     logic [3:0] count;
     logic       good;
+    logic [4:0] trim_meta;
+    logic [4:0] trim_target;
+    logic [2:0] walk_count;
 
     // RESET
     // d_cosim applies the time-zero level of pd before any process starts, so a pd held high
@@ -82,6 +89,36 @@ module ldo_seq (
             pg    <= ~pg;
         end else begin
             count <= count + 4'd1;
+        end
+
+    // TRIM_IN SYNCHRONISER
+    always_ff @(posedge gated_clk or posedge reset)
+        if (reset) begin
+            trim_meta   <= TRIM_RESET;
+            trim_target <= TRIM_RESET;
+        end else begin
+            trim_meta   <= trim_in;
+            trim_target <= trim_meta;
+        end
+
+    // TRIM REGISTER
+    // The code is loaded in one step during the bias wait, before the ramp sets the output. Once
+    // power is good, a changed code is walked one step every WALK_CLOCKS (about 2 mV at the output),
+    // so the output never jumps. Between the ramp and power good the code is held.
+    always_ff @(posedge gated_clk or posedge reset)
+        if (reset) begin
+            trim       <= TRIM_RESET;
+            walk_count <= '0;
+        end else if (bias_en && !ss_release) begin
+            trim       <= trim_target;
+            walk_count <= '0;
+        end else if (!pg || trim == trim_target) begin
+            walk_count <= '0;
+        end else if (walk_count == 3'(WALK_CLOCKS - 1)) begin
+            walk_count <= '0;
+            trim       <= trim_target > trim ? trim + 5'd1 : trim - 5'd1;
+        end else begin
+            walk_count <= walk_count + 3'd1;
         end
 
 endmodule
