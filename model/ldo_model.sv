@@ -9,6 +9,7 @@ module ldo_model (
     input  real  vsense,   // tied to vout at the load
     input  logic pd,
     input  logic clk,
+    input  logic [4:0] trim_in,  // trim code from the chip's fuses or registers
     output real  vout,
     output logic pg
 );
@@ -90,14 +91,17 @@ module ldo_model (
     logic pg_raw;
     logic bias_en;
     logic ss_release;
+    logic [4:0] trim;
 
     ldo_seq sequencer (
         .clk        (clk),
         .pd         (pd),
         .pg_raw     (pg_raw),
+        .trim_in    (trim_in),
         .bias_en    (bias_en),
         .ss_release (ss_release),
-        .pg         (pg)
+        .pg         (pg),
+        .trim       (trim)
     );
 
     // DEVICE EQUATIONS

@@ -14,6 +14,7 @@ module ldo_model_kick;
         .vsense (vout),
         .pd     (pd),
         .clk    (clk),
+        .trim_in (5'd16),
         .vout   (vout),
         .pg     (pg)
     );

@@ -15,6 +15,7 @@ module ldo_model_step;
         .vsense (vout),
         .pd     (pd),
         .clk    (clk),
+        .trim_in (5'd16),
         .vout   (vout),
         .pg     (pg)
     );

@@ -17,6 +17,7 @@ module ldo_model_wake;
         .vsense (vout),
         .pd     (pd),
         .clk    (clk),
+        .trim_in (5'd16),
         .vout   (vout),
         .pg     (pg)
     );

@@ -37,6 +37,7 @@ module seq_reset_tb;
             .clk        (clocks[index]),
             .pd         (pd),
             .pg_raw     (pg_raw),
+            .trim_in    (5'd16),
             .bias_en    (lone_bias_en),
             .ss_release (lone_ss_release),
             .pg         (lone_pg)
@@ -50,6 +51,7 @@ module seq_reset_tb;
             .vsense (vout),
             .pd     (pd),
             .clk    (clocks[index]),
+            .trim_in (5'd16),
             .vout   (vout),
             .pg     (pg)
         );

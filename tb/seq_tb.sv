@@ -48,6 +48,7 @@ module seq_tb;
         .vsense (vsense),
         .pd     (pd),
         .clk    (clk),
+        .trim_in (5'd16),
         .vout   (vout),
         .pg     (pg)
     );
@@ -56,6 +57,7 @@ module seq_tb;
         .clk        (clk),
         .pd         (lone_pd),
         .pg_raw     (lone_pg_raw),
+        .trim_in    (5'd16),
         .bias_en    (lone_bias_en),
         .ss_release (lone_ss_release),
         .pg         (lone_pg)
