@@ -138,12 +138,12 @@ bench-times: all
 	done
 
 # RANGE CROSSINGS
-# The regulator's dc, step and loop benches and the bias, power-good and soft-start benches, once at
+# The regulator's dc, step, loop and trim-code benches and the bias, power-good and soft-start benches, once at
 # each corner of crossings/ldo.toml, outside CI. Each run keeps its own folder, log, exit code and CPU
 # time, so that a missed row or a failed run reaches the table with the rest.
 CROSSINGS_CONFIG := crossings/ldo.toml
 CROSSINGS_OUT := build/signoff/crossings
-CROSSINGS_BENCHES := step dc loop softstart pgcomp bias
+CROSSINGS_BENCHES := step dc loop codes softstart pgcomp bias
 CROSSINGS_CORNERS = $(shell $(PYTHON_EXE) -c 'import sys, tomllib; \
     print(*(corner["name"] for corner in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSINGS_CONFIG))
 JOBS ?= 3

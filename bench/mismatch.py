@@ -6,9 +6,13 @@ from pathlib import Path
 
 from spice_run import read_values, simulate
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "ip"))
+import ldo_divider  # noqa: E402
+
 STEP_V = 0.01  # supply step of the regulation test
 WINDOW_V = (0.85, 0.95)
 REGULATION_V = 1e-3
+TARGET_V = 0.9  # trimmed output
 
 
 def nominal_header(text):
@@ -37,10 +41,52 @@ def figures(sample, nominal):
         "regulating": 1 if regulating else 0,
         "pg_rise_v": sample["pg_rise"],
         "pg_fall_v": sample["pg_fall"],
+        "trim_code": sample["trim_code"],
+        "trimmed_error_mv": 1000 * (sample["vout_trimmed"] - TARGET_V),
     }
 
 
-def operating_deck(header, netlist, top):
+def trim_search(ratios):
+    """Control lines that pick the code whose ratio, scaled from the output at code 16, lands nearest
+    the target, as a tester would from the design's ratio table. The code and the supply are kept as
+    variables, since every later operating point makes a plot of its own."""
+    middle = ldo_divider.MIDDLE_CODE
+    values = " ".join(f"{ratio:.9f}" for ratio in ratios)
+    return f"""compose ratio values {values}
+let least = 1
+let best = {middle}
+let candidate = 0
+while candidate < {len(ratios)}
+  let miss = abs(vout*ratio[{middle}]/ratio[candidate] - {TARGET_V})
+  if miss < least
+    let least = miss
+    let best = candidate
+  end
+  let candidate = candidate + 1
+end
+let trim_code = best
+print trim_code
+set code = "$&best"
+let supply = v(vdd)
+set supply = "$&supply"
+"""
+
+
+def trimmed_point():
+    """Control lines that set the trim sources to the picked code at the corner's supply and read the output."""
+    bits = "".join(f"alter VTRIM{bit} dc = $supply*(floor($code/{2 ** bit}) - 2*floor($code/{2 ** (bit + 1)}))\n"
+                   for bit in range(ldo_divider.BITS))
+    return f"""alter VDD dc = $supply
+{bits}op
+let vout_trimmed = v(vout)
+print vout_trimmed
+"""
+
+
+def operating_deck(header, netlist, top, ratios=None):
+    """Output at code 16 and after a supply step; with a ratio table, also at the code that the
+    sample's own output picks."""
+    search, trimmed = (trim_search(ratios), trimmed_point()) if ratios else ("", "")
     return f"""* mismatch sample, operating points
 {header}
 .include {netlist}
@@ -50,11 +96,11 @@ VLINK vsense vout 0
 op
 let vout = v(vout)
 print vout
-alter VDD dc = {{vdd + {STEP_V}}}
+{search}alter VDD dc = {{vdd + {STEP_V}}}
 op
 let vout_step = v(vout)
 print vout_step
-.endc
+{trimmed}.endc
 .end
 """
 
@@ -89,7 +135,8 @@ def main():
     top = Path(__file__).with_name("mismatch_top.sp").resolve()
     params = f".param iload={os.environ['SIGNOFF_ILOAD']} vref={os.environ['SIGNOFF_VREF']}\n"
     levels = ["vout", "vout_step"]
-    sample = simulate(folder, "sample", operating_deck(header + params, netlist, top), levels)
+    sample = simulate(folder, "sample", operating_deck(header + params, netlist, top, ldo_divider.ratios()),
+                      levels + ["trim_code", "vout_trimmed"])
     sample |= simulate(folder, "trips", power_good_deck(header + params, netlist, top), ["pg_rise", "pg_fall"])
     nominal = simulate(folder, "nominal", operating_deck(nominal_header(header) + params, netlist, top), levels)
     for name, value in figures(sample, nominal).items():

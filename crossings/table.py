@@ -23,6 +23,12 @@ TABLES = {
         ("loop", "pm_deg", "Least phase margin (deg)", 1),
         ("loop", "gain_margin_db", "Least gain margin (dB)", 1),
     ],
+    "Trim": [
+        ("codes", "trim_low_mv", "Code 16 down to 0 (mV)", 2),
+        ("codes", "trim_high_mv", "Code 16 up to 31 (mV)", 2),
+        ("codes", "trim_step_min_mv", "Least step (mV)", 3),
+        ("codes", "trim_step_max_mv", "Greatest step (mV)", 3),
+    ],
     "Bias": [
         ("bias", "tail_ua", "OTA tail (uA)", 3),
         ("bias", "nbias_ua", "NBIAS unit (uA)", 3),
@@ -46,14 +52,18 @@ TABLES = {
 NOTES = {
     "Regulator": "The dc bench reads the output at 0.5 mA and the corner's own supply, the step bench "
                  "takes 0 to 0.5 mA and back with 1 us edges into 10 pF, and the loop bench runs its "
-                 "eight load points (0, 10 uA, 100 uA and 0.5 mA, each with 10 and 100 pF).",
+                 "eight load points (0, 10 uA, 100 uA and 0.5 mA, each with 10 and 100 pF) at trim code 16. "
+                 "At ff_1p32V_m40C_wcs it also runs codes 0 and 31 at no load, 0.1 mA and 0.5 mA with "
+                 "10 and 100 pF, and the least margin is taken over all of them.",
+    "Trim": "The codes bench reads the output at 0.5 mA and the corner's own supply at each of the 32 "
+            "codes, one operating point each.",
     "Bias": "The bias block drives four PBIAS units into a tail node held at 0.75 V, and one NBIAS unit "
             "under the suppressor's stage-B PMOS, with every other PBIAS gate of the macro on its net. "
             "The supply change is taken between 1.08 and 1.32 V at each corner.",
     "Power-good comparator": "The divider's schematic, standing alone outside the core, is swept at "
                              "0.5 mV/us at VSENSE, up and then down, with VREF "
                              "at 0.25 V through 50 kOhm and PBIAS from the bias block. The trips are "
-                             "referred to VOUT (VPG times 54/16). The divider's schematic carries no wire loads.",
+                             "referred to VOUT through the tap's ratio. The divider's schematic carries no wire loads.",
     "Soft-start": "The ramp is released 2 us after the bias, into the closed regulator with a 1.8 kOhm "
                   "load, so that the OTA input loads it as in the macro.",
 }

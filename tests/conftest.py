@@ -4,3 +4,4 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "ip"))
