@@ -122,7 +122,8 @@ bleed: netlists
 # BENCH CPU TIME
 # CPU seconds of one signoff sim of each bench at one corner (mismatch: two samples), children included.
 BENCH_CORNERS := dc:$(TYPICAL) step:$(TYPICAL) loop:$(TYPICAL) psrr:$(TYPICAL) iq:$(TYPICAL) \
-    wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C kick:$(TYPICAL) brownout:$(TYPICAL) mismatch:ss_1p08V_m40C \
+    wake:$(TYPICAL) top:$(TYPICAL) pd:ff_1p32V_105C kick:$(TYPICAL) brownout:$(TYPICAL) codes:$(TYPICAL) \
+    mismatch:ss_1p08V_m40C \
     model:$(TYPICAL) \
     seq:$(TYPICAL) flow:$(TYPICAL) integration:$(TYPICAL) macro:$(TYPICAL)
 bench-times: all
