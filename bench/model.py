@@ -17,6 +17,9 @@ KIT_MODELS = [ROOT / "build/rtl/kit_cells.v", KIT_VERILOG / "sg13g2_udp.v"]
 MODEL_SOURCES = [ROOT / "model/ldo_model.sv", ROOT / "rtl/ldo_seq.sv", *KIT_MODELS]
 STEP_FIGURES = ["undershoot_mv", "overshoot_mv"]
 KICK_FIGURES = ["kick_settled_v", "kick_peak_v", "kick_end_v"]
+TRIM_FIGURES = ["trim_used", "settled_v", "drift_mv"]
+TRIM_CODES = [0, 16, 31]
+SETTLED_DRIFT_MV = 0.1  # largest movement of a settled output over its last 2 us
 
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -90,22 +93,41 @@ def run(command, log, cwd=None):
     return done.returncode, output
 
 
-def run_testbench(folder, testbench, plusargs):
+def run_testbench(folder, testbench, plusargs, label=None):
     """Compiles a testbench with the model, the sequencer and the kit's cell models, runs it in folder,
-    and returns what it printed."""
+    and returns what it printed. The label names its files, by default the testbench's."""
     for source in [testbench] + MODEL_SOURCES:
         if not source.exists():
             raise FileNotFoundError(f"{source} is missing (make rtl builds the kit cell models)")
     top = testbench.stem
-    image = folder / f"{top}.vvp"
+    label = label or top
+    image = folder / f"{label}.vvp"
     returncode, output = run(["iverilog", "-g2012", "-s", top, "-o", image, testbench, *MODEL_SOURCES],
-                             folder / f"{top}_compile.log")
+                             folder / f"{label}_compile.log")
     if returncode != 0 or re.search(r"(?mi)\b(error|sorry)\b", output):
-        raise RuntimeError(f"iverilog failed on {top}, see {folder / top}_compile.log")
-    returncode, output = run(["vvp", "-n", image, *plusargs], folder / f"{top}.log", cwd=folder)
+        raise RuntimeError(f"iverilog failed on {top}, see {folder / label}_compile.log")
+    returncode, output = run(["vvp", "-n", image, *plusargs], folder / f"{label}.log", cwd=folder)
     if returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", output):
-        raise RuntimeError(f"{top} failed, see {folder / top}.log")
+        raise RuntimeError(f"{top} failed, see {folder / label}.log")
     return output
+
+
+def settled_figures(log, code):
+    """The model's settled output from the trim testbench's log, refused unless the sequencer took the
+    code and the output had stopped moving."""
+    figures = model_parameters.read_values(log, TRIM_FIGURES)
+    if figures["trim_used"] != code:
+        raise ValueError(f"the model ran at code {figures['trim_used']:.0f}, not the {code} on TRIM_IN")
+    if not 0 <= figures["drift_mv"] <= SETTLED_DRIFT_MV:
+        raise ValueError(f"the model's output at code {code} moves {figures['drift_mv']:.4g} mV over its last "
+                         f"2 us, more than the {SETTLED_DRIFT_MV} mV of a settled output")
+    return figures["settled_v"]
+
+
+def model_output(folder, plusargs, code):
+    log = run_testbench(folder, ROOT / "model/ldo_model_trim.sv", plusargs + [f"+trim_code={code}"],
+                        f"ldo_model_trim_code{code}")
+    return settled_figures(log, code)
 
 
 def main():
@@ -138,6 +160,12 @@ def main():
         print(f"t_pg_us = {wake['t_pg_us']:.4g}")
     for name in KICK_FIGURES:
         print(f"{name} = {kick[name]:.5g}")
+    for code in TRIM_CODES:
+        transistor_v = params[f"vout_code{code:02d}_v"]
+        model_v = model_output(folder, plusargs, code)
+        print(f"model_vout_code{code}_v = {model_v:.6f}")
+        print(f"transistor_vout_code{code}_v = {transistor_v:.6f}")
+        print(f"vout_difference_code{code}_mv = {1000 * (model_v - transistor_v):.3f}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ module ldo_model (
     localparam real IBIAS_NOMINAL = 2e-6; // IBIAS of every block run that gives the parameters
     localparam real BIAS_LIMIT = 1.5;     // highest bias level, in IBIAS_NOMINAL
     localparam real PG_ENABLE = 0.5;      // bias level below which PG_RAW is held low
+    localparam int  CODES = 32;           // trim codes
 
     // PARAMETERS
     // Taken from block simulations at one corner (model/model_parameters.py), as plusargs.
@@ -29,7 +30,8 @@ module ldo_model (
     real bleed_standing_a, bleed_limit_a, bleed_half_v, bleed_width_v, bleed_slope_per_v, vout_full_v;
     real pull_up_s, pull_down_specific_a, pull_down_pinch_v, pull_down_modulation_per_v;
     real miller_f, gate_f, output_f, domain_f;
-    real feedback_ratio, pg_ratio, divider_ohm;
+    real feedback_ratio [CODES];          // VFB over VSENSE at each trim code
+    real pg_ratio, divider_ohm;
     real ramp_slope_v_per_s, pg_rise_v, pg_fall_v, pg_rise_delay_s, pg_fall_delay_s, vref_v, bias_delay_s;
 
     function automatic real parameter_value(input string name);
@@ -75,7 +77,8 @@ module ldo_model (
         gate_f                = parameter_value("gate_f");
         output_f              = parameter_value("output_f");
         domain_f              = parameter_value("domain_f");
-        feedback_ratio        = parameter_value("feedback_ratio");
+        for (int code = 0; code < CODES; code++)
+            feedback_ratio[code] = parameter_value($sformatf("feedback_ratio_%02d", code));
         pg_ratio              = parameter_value("pg_ratio");
         divider_ohm           = parameter_value("divider_ohm");
         ramp_slope_v_per_s    = parameter_value("ramp_slope_v_per_s");
@@ -197,8 +200,8 @@ module ldo_model (
             ramp += bias * ramp_slope_v_per_s * STEP;
         reference = (ramp < vref) ? ramp : vref;
 
-        // error amplifier with its lag
-        drive = ota_gm_s * (feedback_ratio * vsense - reference - ota_offset_v);
+        // error amplifier with its lag, on the tap that the sequencer's trim code selects
+        drive = ota_gm_s * (feedback_ratio[trim] * vsense - reference - ota_offset_v);
         ota_current += (bias * error_current(drive) - ota_current) * STEP / ota_lag_s;
 
         // suppressor stages A and B

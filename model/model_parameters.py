@@ -37,10 +37,19 @@ def read_table(path, columns):
     return rows
 
 
+# TRIM
+CODES, MIDDLE_CODE, BITS = 32, 16, 5
+RATIO_AGREEMENT = 1e-5  # code 16 of the sweep against the operating point, relative
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
 # DECKS
 # trim code 16, the untrimmed ratio
-TRIM = "".join(f"VTRIM{bit} trims{bit} 0 {'{vdd}' if bit == 4 else 0}\nRTRIM{bit} trims{bit} trim{bit} 1k\n"
-               for bit in range(5))
+TRIM = "".join(f"VTRIM{bit} trims{bit} 0 {'{vdd}' if high else 0}\nRTRIM{bit} trims{bit} trim{bit} 1k\n"
+               for bit, high in enumerate(code_bits(MIDDLE_CODE)))
 BIAS = """VDD vdd 0 {vdd}
 VREFS vref 0 {vref}
 IBIAS vdd ibias 2u
@@ -51,17 +60,22 @@ XBIAS vdd 0 ibias pd bias_en pbias nbias ldo_bias
 """ + TRIM
 
 
-def regulation_deck(header, netlist):
-    """Closed loop, ramp released, at no load and at 0.5 mA."""
-    return f"""* model parameters: operating points of the core
+def closed_loop(title, header, netlist, load):
+    """The core regulating with its ramp released, VSENSE tied to VOUT and a current load."""
+    return f"""* {title}
 {header}
 .include {netlist}
 {BIAS}
 VRAMP vramp 0 {{vdd}}
 XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb trim0 trim1 trim2 trim3 trim4 ldo_core
 VLINK vsense vout 0
-ILOAD vout 0 0
-.control
+ILOAD vout 0 {load}
+"""
+
+
+def regulation_deck(header, netlist):
+    """Closed loop, ramp released, at no load and at 0.5 mA."""
+    return closed_loop("model parameters: operating points of the core", header, netlist, 0) + """.control
 op
 let vout_light = v(vout)
 let gate_light = v(gate)
@@ -78,6 +92,47 @@ print vout_full gate_full vfb_full feedback_ratio pg_ratio
 .endc
 .end
 """
+
+
+def trim_deck(header, netlist, vdd):
+    """Closed loop at 0.5 mA through every trim code. The ratio is read at each code's own output, where
+    the divider's resistors sit in the loop."""
+    lines = [closed_loop("model parameters: feedback ratio of every trim code", header, netlist, "0.5m").rstrip(),
+             ".control"]
+    for code in range(CODES):
+        lines += [f"alter VTRIM{bit} dc = {vdd if high else 0:.6g}" for bit, high in enumerate(code_bits(code))]
+        lines += ["op", f"let ratio_code{code} = v(vfb)/v(vsense)", f"let vout_code{code} = v(vout)",
+                  f"print ratio_code{code} vout_code{code}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def trim_names():
+    return [f"{quantity}_code{code}" for code in range(CODES) for quantity in ("ratio", "vout")]
+
+
+def trim_table(values):
+    """Feedback ratio and output of every code from the sweep's values. Each code up must lower the ratio,
+    as the tap moves one fine unit toward VSS."""
+    missing = [name for name in trim_names() if name not in values]
+    if missing:
+        raise ValueError(f"the trim sweep lacks {', '.join(missing)}")
+    ratios = [values[f"ratio_code{code}"] for code in range(CODES)]
+    outputs = [values[f"vout_code{code}"] for code in range(CODES)]
+    for code, ratio in enumerate(ratios):
+        if not 0 < ratio < 1:
+            raise ValueError(f"code {code} gives a feedback ratio of {ratio:.6g}")
+    for code in range(1, CODES):
+        if not ratios[code] < ratios[code - 1]:
+            raise ValueError(f"code {code} gives a ratio of {ratios[code]:.6g}, not below code {code - 1}'s "
+                             f"{ratios[code - 1]:.6g}, so the switch tree does not follow the code")
+    return ratios, outputs
+
+
+def ratio_parameters(ratios):
+    """The table as one plusarg a code, zero-padded so that the sorted list is in code order."""
+    if len(ratios) != CODES:
+        raise ValueError(f"a ratio table of {len(ratios)} codes, not {CODES}")
+    return {f"feedback_ratio_{code:02d}": ratio for code, ratio in enumerate(ratios)}
 
 
 def core_ports(title, header, netlist, point, sense):
@@ -663,6 +718,12 @@ def extract(folder, header, netlist):
     core = simulate(folder, "core", core_deck(header, netlist, point, vdd),
                     ["sense_current"] + admittances)
     cout = simulate(folder, "cout", cout_deck(header, netlist, point["vout_full"]), ["imag(cout_admittance)"])
+    # The step deck's nested include of bench/trim.sp would find a trim.sp in this folder first.
+    trim = simulate(folder, "trim_sweep", trim_deck(header, netlist, vdd), trim_names())
+    ratios, outputs = trim_table(trim)
+    if abs(ratios[MIDDLE_CODE] / point["feedback_ratio"] - 1) > RATIO_AGREEMENT:
+        raise ValueError(f"code {MIDDLE_CODE} of the trim sweep gives a ratio of {ratios[MIDDLE_CODE]:.6g}, "
+                         f"the operating point {point['feedback_ratio']:.6g}")
     ramp = simulate(folder, "softstart", softstart_deck(header, netlist), ["ramp_slope"])
     bias = simulate(folder, "bias", bias_deck(header, netlist, vdd), ["bias_delay"])
 
@@ -708,7 +769,8 @@ def extract(folder, header, netlist):
     params["output_f"] = -(core["imag(output_admittance)"] + cout["imag(cout_admittance)"]
                            + core["imag(sense_admittance)"]) / omega - miller
     ratio = point["feedback_ratio"]
-    params["feedback_ratio"] = ratio
+    params |= ratio_parameters(ratios)
+    params |= {f"vout_code{code:02d}_v": output for code, output in enumerate(outputs)}
     params["pg_ratio"] = point["pg_ratio"]
     params["divider_ohm"] = (point["vout_full"] - point["vfb_full"]) / -core["sense_current"] / (1 - ratio)
     params["ramp_slope_v_per_s"] = ramp["ramp_slope"]

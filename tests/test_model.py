@@ -347,7 +347,7 @@ TYPICAL = {
     "bias_delay_s": 7.037e-08, "bleed_fall_lag_s": 8.679e-08, "bleed_half_v": 0.42406, "bleed_limit_a": 1.755e-04,
     "bleed_rise_lag_s": 2.106e-07, "bleed_slope_per_v": 0.5599, "bleed_standing_a": 2.212e-05,
     "bleed_width_v": 0.036531, "copy_standing_a": 5.175e-07, "divider_ohm": 177199.0, "domain_f": 1e-11,
-    "feedback_ratio": 0.277778, "gate_down_lag_s": 2.157e-07, "gate_f": 3.935e-13, "gate_full_v": 0.731479,
+    "gate_down_lag_s": 2.157e-07, "gate_f": 3.935e-13, "gate_full_v": 0.731479,
     "gate_up_lag_s": 1.730e-07, "miller_f": 4.318e-12, "ota_gm_s": 1.1063e-04, "ota_lag_s": 4.046e-08,
     "ota_offset_v": -1.44e-04, "ota_output_s": 9.023e-07, "ota_sink_a": 8.601e-06, "ota_source_a": 8.567e-06,
     "output_f": 4.355e-12, "pass_modulation_per_v": 0.56312, "pass_slope_factor": 1.18957,
@@ -356,6 +356,10 @@ TYPICAL = {
     "pull_down_pinch_v": 0.40819, "pull_down_specific_a": 9.639e-06, "pull_up_s": 1.8935e-03,
     "ramp_slope_v_per_s": 281367.0, "thermal_v": 0.025865, "vdd_v": 1.2, "vout_full_v": 0.899481, "vref_v": 0.25,
 }
+# the divider's step of 1/56 of two units in 53.93, about the extracted ratio at code 16
+TRIM_STEP = 6.3937e-4
+TRIM_RATIOS = [0.277778 + (16 - code) * TRIM_STEP for code in range(32)]
+TYPICAL |= mp.ratio_parameters(TRIM_RATIOS)
 
 
 def kick(folder, params):
@@ -379,6 +383,112 @@ def test_model_without_the_pull_down_is_kicked_and_held_up(tmp_path):
 def test_model_refuses_a_missing_pull_down_parameter(tmp_path):
     params = dict(TYPICAL)
     del params["pull_down_pinch_v"]
+    with pytest.raises(RuntimeError):
+        kick(tmp_path, params)
+
+
+# TRIM
+def trim_log(ratios, outputs):
+    return "".join(f"ratio_code{code} = {ratio:.10e}\nvout_code{code} = {output:.10e}\n"
+                   for code, (ratio, output) in enumerate(zip(ratios, outputs)))
+
+
+def trim_outputs(ratios):
+    return [0.25 / ratio for ratio in ratios]
+
+
+def test_trim_deck_runs_every_code_at_full_load():
+    deck = mp.trim_deck("* header", "/run/cells.spice", 1.2)
+    assert deck.count("\nop\n") == 32
+    assert "ILOAD vout 0 0.5m" in deck
+    assert "XDUT vdd 0 vout vsense vref vramp pd pbias nbias vpg gate vfb trim0 trim1 trim2 trim3 trim4 ldo_core" in deck
+    # code 19 is 10011, least significant bit on TRIM0
+    code = deck.index("print ratio_code19 vout_code19")
+    assert deck[deck.rindex("print ratio_code18", 0, code):code].count("alter") == 5
+    for bit, level in enumerate(("1.2", "1.2", "0", "0", "1.2")):
+        assert f"alter VTRIM{bit} dc = {level}\n" in deck[deck.rindex("print ratio_code18", 0, code):code]
+    assert "VTRIM4 trims4 0 {vdd}" in deck and "VTRIM0 trims0 0 0" in deck
+
+
+def test_ratio_table_is_read_in_code_order():
+    outputs = trim_outputs(TRIM_RATIOS)
+    ratios, read = mp.trim_table(mp.read_values(trim_log(TRIM_RATIOS, outputs), mp.trim_names()))
+    assert ratios == pytest.approx(TRIM_RATIOS, rel=1e-9)
+    assert read == pytest.approx(outputs, rel=1e-9)
+    assert ratios[0] == pytest.approx(0.288008, abs=1e-6) and ratios[31] == pytest.approx(0.268187, abs=1e-6)
+    assert read[31] - read[0] == pytest.approx(0.0641, abs=0.0005)
+
+
+def test_a_short_or_garbled_ratio_table_fails():
+    outputs = trim_outputs(TRIM_RATIOS)
+    log = trim_log(TRIM_RATIOS, outputs)
+    with pytest.raises(ValueError):
+        mp.read_values(trim_log(TRIM_RATIOS[:31], outputs[:31]), mp.trim_names())
+    with pytest.raises(ValueError):
+        mp.read_values(log.replace("ratio_code7 = ", "ratio_code7 = x"), mp.trim_names())
+    values = mp.read_values(log, mp.trim_names())
+    del values["vout_code31"]
+    with pytest.raises(ValueError, match="lacks vout_code31"):
+        mp.trim_table(values)
+    with pytest.raises(ValueError, match="lacks"):
+        mp.trim_table({})
+
+
+def test_a_ratio_table_out_of_code_order_fails():
+    for ratios in (TRIM_RATIOS[::-1], TRIM_RATIOS[:5] + [TRIM_RATIOS[6], TRIM_RATIOS[5]] + TRIM_RATIOS[7:],
+                   [TRIM_RATIOS[16]] * 32):
+        values = mp.read_values(trim_log(ratios, trim_outputs(ratios)), mp.trim_names())
+        with pytest.raises(ValueError, match="does not follow the code"):
+            mp.trim_table(values)
+    for bad in (0.0, 1.0, -0.28):
+        ratios = list(TRIM_RATIOS)
+        ratios[0] = bad
+        with pytest.raises(ValueError, match="code 0 gives"):
+            mp.trim_table(mp.read_values(trim_log(ratios, trim_outputs(TRIM_RATIOS)), mp.trim_names()))
+
+
+def test_ratio_table_is_written_one_plusarg_a_code():
+    arguments = mp.plusargs(mp.ratio_parameters(TRIM_RATIOS) | {"pg_ratio": 0.2954})
+    assert len(arguments) == 33
+    assert arguments[0] == "+feedback_ratio_00=0.28800792"
+    assert arguments[16] == "+feedback_ratio_16=0.277778"
+    assert arguments[31] == "+feedback_ratio_31=0.26818745"
+    assert arguments[32] == "+pg_ratio=0.2954"
+    for code in range(32):
+        assert arguments[code].startswith(f"+feedback_ratio_{code:02d}=")
+    for ratios in (TRIM_RATIOS[:31], TRIM_RATIOS + [0.26]):
+        with pytest.raises(ValueError):
+            mp.ratio_parameters(ratios)
+
+
+def trim_figures(used, settled, drift):
+    return f"trim_used = {used}\nsettled_v = {settled}\ndrift_mv = {drift}\n"
+
+
+def test_settled_output_is_read_at_its_own_code():
+    assert model.settled_figures(trim_figures(31, 0.932029, 0.0), 31) == pytest.approx(0.932029)
+    with pytest.raises(ValueError, match="not the 31"):
+        model.settled_figures(trim_figures(16, 0.899843, 0.0), 31)
+    with pytest.raises(ValueError, match="moves"):
+        model.settled_figures(trim_figures(0, 0.867891, 0.5), 0)
+    with pytest.raises(ValueError):
+        model.settled_figures("trim_used = 0\nsettled_v = 0.867891\n", 0)
+
+
+def test_model_output_follows_the_trim_code(tmp_path):
+    plusargs = mp.plusargs(TYPICAL)
+    output = {code: model.model_output(tmp_path, plusargs, code) for code in (0, 16, 31)}
+    reference = TYPICAL["vref_v"] + TYPICAL["ota_offset_v"]
+    for code in (0, 31):
+        expected = reference * (1 / TRIM_RATIOS[code] - 1 / TRIM_RATIOS[16])
+        assert output[code] - output[16] == pytest.approx(expected, abs=0.3e-3)
+    assert output[0] - output[16] == pytest.approx(-0.0320, abs=0.001)
+    assert output[31] - output[16] == pytest.approx(0.0321, abs=0.001)
+
+
+def test_model_refuses_a_short_ratio_table(tmp_path):
+    params = dict(TYPICAL)
+    del params["feedback_ratio_31"]
     with pytest.raises(RuntimeError):
         kick(tmp_path, params)
 
