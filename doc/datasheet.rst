@@ -440,6 +440,56 @@ not switch or a stage's response is no first-order lag. Its equations are these:
 - The bias level rises after BIAS_EN with its measured delay in the whole macro, the ramp rises at its
   measured slope after SS_RELEASE, and power good compares the divider tap with its two measured trips
   and follows after the comparator's measured response time.
+- The OTA's input is the feedback ratio of the trim code held by the model's own sequencer, times
+  VSENSE. The 32 ratios are read from the core regulating at 0.5 mA, one operating point per code, and
+  are passed as ``feedback_ratio_00`` to ``feedback_ratio_31``. The power-good tap does not move with
+  the code.
+
+The model's settled output at 0.5 mA, after a wake-up with the code on TRIM_IN, is printed beside the
+core's output at the same code. No row holds these figures. They are from ``signoff sim
+signoff/ldo.toml model --corner CORNER --schematic`` on commit de0c006, with the schematics because
+the drawn core does not contain the trim string yet. At code 16 the load step, wake-up and kick
+figures of both runs equal those of the single-ratio model given the same parameters, to every printed
+digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Model
+     - Transistors
+     - Model less transistors
+   * - tt_1p20V_27C
+     - 0
+     - 0.867891 V
+     - 0.867917 V
+     - -0.026 mV
+   * - tt_1p20V_27C
+     - 16
+     - 0.899843 V
+     - 0.899866 V
+     - -0.023 mV
+   * - tt_1p20V_27C
+     - 31
+     - 0.932029 V
+     - 0.932046 V
+     - -0.017 mV
+   * - ss_1p08V_m40C
+     - 0
+     - 0.867146 V
+     - 0.867164 V
+     - -0.018 mV
+   * - ss_1p08V_m40C
+     - 16
+     - 0.899063 V
+     - 0.899065 V
+     - -0.002 mV
+   * - ss_1p08V_m40C
+     - 31
+     - 0.931186 V
+     - 0.931164 V
+     - 0.022 mV
 
 The model is held to the transistors on the undershoot of the load step at every corner, within 20 %,
 and its power good must come. Powered down at no load, its output must stay at or below 0.95 V, as

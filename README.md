@@ -340,6 +340,21 @@ wake-up, the qualification and the drop filter, PD in every phase and PD held th
 and the reset test, which also releases PD with the clock running and checks every output for 40
 clocks. The `flow` bench takes the sequencer through the kit's stock OpenROAD flow (`flow/run.py`).
 
+The model takes the 5-bit trim code on TRIM_IN through its own `ldo_seq`, and its error amplifier
+compares the reference with the divider tap of the sequencer's code. The feedback ratio of each of the
+32 codes is read from the core regulating at 0.5 mA, one operating point per code in one ngspice run,
+and is passed as the plusargs `feedback_ratio_00` to `feedback_ratio_31`. The extraction stops unless
+the ratio falls with every code and code 16 gives the core's own operating point. The `model` bench
+also prints the model's settled output at 0.5 mA for codes 0, 16 and 31, each after a wake-up with the
+code on TRIM_IN (`model/ldo_model_trim.sv`), beside the core's output at the same code. No row holds
+these figures. With `signoff sim signoff/ldo.toml model --corner tt_1p20V_27C --schematic` on commit
+de0c006, the model gives 0.867891, 0.899843 and 0.932029 V at codes 0, 16 and 31 against the core's
+0.867917, 0.899866 and 0.932046 V. The same run gives the model's undershoot as 17.66 mV against
+18.38 mV on the transistors (3.938 %), PG 4.425 us after PD falls and a kick peak of 0.90463 V, each
+equal to that of the model before the trim with the same parameters. The datasheet gives
+ss_1p08V_m40C as well. The schematics are used because the drawn core does not contain the trim string
+yet.
+
 ## Use
 
 Two commands on a fresh machine with the kit and tools installed:
