@@ -95,8 +95,8 @@ print vout_full gate_full vfb_full feedback_ratio pg_ratio
 
 
 def trim_deck(header, netlist, vdd):
-    """Closed loop at 0.5 mA through every trim code. The ratio is read at each code's own output, where
-    the divider's resistors sit in the loop."""
+    """Closed loop at 0.5 mA through every trim code. The ratio is read at each code's own output, so the
+    resistors' voltage coefficient is taken at the level that they regulate at."""
     lines = [closed_loop("model parameters: feedback ratio of every trim code", header, netlist, "0.5m").rstrip(),
              ".control"]
     for code in range(CODES):
