@@ -9,6 +9,7 @@ LDO brown-out: the supply dips below dropout and returns, sequencer in the loop
 VDD vdd 0 pwl(0 {vdd} 7u {vdd} 8u {vdip} 13u {vdip} 14u {vdd})
 .include inputs.sp
 .include sequencer.sp
+.include trim_in.sp
 VPDS pds 0 pwl(0 {vdd} 0.3u {vdd} 0.3005u 0)
 
 XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top

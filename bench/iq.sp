@@ -6,6 +6,7 @@ VDD vdd 0 {vdd}
 VMEAS vdd vmacro 0
 .include inputs.sp
 .include cells_sequencer.sp
+.include trim_in.sp
 VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
 
 XDUT vmacro 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top

@@ -4,6 +4,7 @@ LDO whole circuit with the sequencer: wake, load steps, no load and power-down
 VDD vdd 0 {vdd}
 .include inputs.sp
 .include sequencer.sp
+.include trim_in.sp
 VPDS pds 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0 33u 0 33.0005u {vdd})
 
 XDUT vdd 0 vout vout vref ibias pd bias_en ss_release pg_raw trim0 trim1 trim2 trim3 trim4 ldo_top

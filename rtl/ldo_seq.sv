@@ -25,6 +25,8 @@ module ldo_seq (
     logic [3:0] count;
     logic       good;
     logic [4:0] trim_meta;
+    logic [4:0] trim_sync;
+    logic [4:0] trim_last;
     logic [4:0] trim_target;
     logic [2:0] walk_count;
 
@@ -65,9 +67,9 @@ module ldo_seq (
     assign good = good_sync[1];
 
     // BIAS WAIT AND QUALIFY
-    // The first gated edge can land inside the reset recovery window. Only wake_sync and
-    // good_sync then see data that differs from their reset value, so count, ss_release
-    // and pg are held at zero until bias_en is set.
+    // The first gated edge can land inside the reset recovery window. Only the synchronisers
+    // then see data that differs from their reset value, so count, ss_release and pg are
+    // held at zero until bias_en is set.
     always_ff @(posedge gated_clk or posedge reset)
         if (reset) begin
             count      <= '0;
@@ -92,13 +94,20 @@ module ldo_seq (
         end
 
     // TRIM_IN SYNCHRONISER
+    // The bits of a code that changes near an edge can be taken from the old and the new code,
+    // so the target only takes a synchronised code that is the same on two clocks in a row.
     always_ff @(posedge gated_clk or posedge reset)
         if (reset) begin
             trim_meta   <= TRIM_RESET;
+            trim_sync   <= TRIM_RESET;
+            trim_last   <= TRIM_RESET;
             trim_target <= TRIM_RESET;
         end else begin
-            trim_meta   <= trim_in;
-            trim_target <= trim_meta;
+            trim_meta <= trim_in;
+            trim_sync <= trim_meta;
+            trim_last <= trim_sync;
+            if (trim_sync == trim_last)
+                trim_target <= trim_sync;
         end
 
     // TRIM REGISTER

@@ -14,8 +14,8 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export DIE_AREA    = 0 0 51.84 49.14
-export CORE_AREA   = 4.8 3.78 47.04 45.36
+export DIE_AREA    = 0 0 94.08 90.72
+export CORE_AREA   = 4.8 3.78 89.28 86.94
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 export PDN_TCL     = $(DESIGN_DIR)/pdn.tcl
 
