@@ -5,14 +5,17 @@ module seq_reset_tb;
     localparam realtime PERIOD   = 100ns;
     localparam int      CASES    = 3;
     localparam int      LEVELS   = 6;
+    localparam int      CODES    = 2;
     localparam int      HELD     = 50;  // clocks with PD high
     localparam int      RELEASED = 40;  // clocks after PD falls
     localparam int      RAW_LOW  = 12;  // clocks after PD falls before the lone pg_raw rises
+    localparam logic [4:0] TRIM_CODE = 5'd9;  // trim_in once PD falls
     localparam real     IBIAS    = 2e-6;
 
     logic clk     = 1'b0;
     logic pd      = 1'b1;
     logic pg_raw  = 1'bx;
+    logic [4:0] trim_in = 5'bx;
     real  supply  = 0.0;
     real  vref    = 0.0;
     int   unknown = 0;
@@ -22,14 +25,17 @@ module seq_reset_tb;
     // clock running, stopped low, stopped high
     wire  [CASES - 1:0]  clocks = {1'b1, 1'b0, clk};
     wire  [LEVELS - 1:0] levels [0:CASES - 1];
+    wire  [4:0]          codes [0:CASES - 1][0:CODES - 1];
     real                 outputs [0:CASES - 1];
-    bit   [LEVELS:0]     reported [0:CASES - 1];
+    bit   [LEVELS + CODES:0] reported [0:CASES - 1];
 
     // DEVICES
     // pg_raw of the lone sequencer is unknown while PD is high, as from an unpowered comparator, and
     // must not reach the outputs. Once PD falls it is driven low, and high after RAW_LOW clocks.
+    // trim_in of both is unknown while PD is high, as from registers not yet out of their own reset.
     for (genvar index = 0; index < CASES; index++) begin : held
         logic lone_bias_en, lone_ss_release, lone_pg;
+        logic [4:0] lone_trim;
         logic pg;
         real  vout;
 
@@ -37,10 +43,11 @@ module seq_reset_tb;
             .clk        (clocks[index]),
             .pd         (pd),
             .pg_raw     (pg_raw),
-            .trim_in    (5'd16),
+            .trim_in    (trim_in),
             .bias_en    (lone_bias_en),
             .ss_release (lone_ss_release),
-            .pg         (lone_pg)
+            .pg         (lone_pg),
+            .trim       (lone_trim)
         );
 
         ldo_model dut (
@@ -51,12 +58,14 @@ module seq_reset_tb;
             .vsense (vout),
             .pd     (pd),
             .clk    (clocks[index]),
-            .trim_in (5'd16),
+            .trim_in (trim_in),
             .vout   (vout),
             .pg     (pg)
         );
 
         assign levels[index] = {lone_bias_en, lone_ss_release, lone_pg, dut.bias_en, dut.ss_release, pg};
+        assign codes[index][0] = lone_trim;
+        assign codes[index][1] = dut.trim;
         always @(vout) outputs[index] = vout;
     end
 
@@ -71,6 +80,8 @@ module seq_reset_tb;
 
     function automatic string level_name(input int bit_index);
         case (bit_index)
+            8:       level_name = "model's sequencer trim";
+            7:       level_name = "ldo_seq trim";
             6:       level_name = "model's VOUT";
             5:       level_name = "ldo_seq bias_en";
             4:       level_name = "ldo_seq ss_release";
@@ -98,6 +109,9 @@ module seq_reset_tb;
                 if (level !== 1'b0 && level !== 1'b1)
                     report_unknown(index, bit_index, $sformatf("%b", level));
             end
+            for (int code = 0; code < CODES; code++)
+                if ((^codes[index][code]) === 1'bx)
+                    report_unknown(index, LEVELS + 1 + code, $sformatf("%b", codes[index][code]));
             if (outputs[index] != outputs[index])
                 report_unknown(index, LEVELS, "not a number");
         end
@@ -121,8 +135,9 @@ module seq_reset_tb;
         end
 
         // PD released a quarter period before a rising edge, with every clock as it was
-        pd     = 1'b0;
-        pg_raw = 1'b0;
+        pd      = 1'b0;
+        pg_raw  = 1'b0;
+        trim_in = TRIM_CODE;
         for (int clock = 1; clock <= RELEASED; clock++) begin
             #(PERIOD);
             if (clock == RAW_LOW)
@@ -133,6 +148,8 @@ module seq_reset_tb;
         // The phase must have moved the running sequencers, or it checked nothing.
         if (held[0].lone_pg !== 1'b1 || held[0].dut.ss_release !== 1'b1)
             $fatal(1, "the running sequencers did not wake within %0d clocks of PD falling", RELEASED);
+        if (held[0].lone_trim !== TRIM_CODE || held[0].dut.trim !== TRIM_CODE)
+            $fatal(1, "the running sequencers did not load trim code %0d", TRIM_CODE);
         if (held[1].lone_bias_en !== 1'b0 || held[2].lone_bias_en !== 1'b0)
             $fatal(1, "a sequencer with its clock stopped moved after PD fell");
 
