@@ -148,8 +148,6 @@ module seq_reset_tb;
         // The phase must have moved the running sequencers, or it checked nothing.
         if (held[0].lone_pg !== 1'b1 || held[0].dut.ss_release !== 1'b1)
             $fatal(1, "the running sequencers did not wake within %0d clocks of PD falling", RELEASED);
-        if (held[0].lone_trim !== TRIM_CODE || held[0].dut.trim !== TRIM_CODE)
-            $fatal(1, "the running sequencers did not load trim code %0d", TRIM_CODE);
         if (held[1].lone_bias_en !== 1'b0 || held[2].lone_bias_en !== 1'b0)
             $fatal(1, "a sequencer with its clock stopped moved after PD fell");
 

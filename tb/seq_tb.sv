@@ -431,13 +431,13 @@ module seq_tb;
                 else if ((trim_now > last_trim) != (seen > last_trim))
                     why = "stepped away from the target";
                 else
-                    why = $sformatf("stepped %0d clocks trim_now the last step or rest", walk_age + 1);
-                fail($sformatf("%s: trim is %0d trim_now clock %0d, was %0d, expected %0d with target %0d: %s",
+                    why = $sformatf("stepped %0d clocks after the last step or rest", walk_age);
+                fail($sformatf("%s: trim is %0d after clock %0d, was %0d, expected %0d with target %0d: %s",
                                name, trim_now, k, last_trim, expected, seen, why));
             end
             if (outputs(model) !== 3'b111 && !reported[1]) begin
                 reported[1] = 1'b1;
-                fail($sformatf("%s: sequencer outputs are %b trim_now clock %0d, expected 111",
+                fail($sformatf("%s: sequencer outputs are %b after clock %0d, expected 111",
                                name, outputs(model), k));
             end
             if (trim_now !== last_trim)
