@@ -77,7 +77,8 @@ and PD goes to both.
      - output
      - power-good comparator, to ``ldo_seq``
 
-``ldo_seq`` takes CLK (10 MHz, VDD logic), PD and PG_RAW, and gives PG (power good, VDD logic).
+``ldo_seq`` takes CLK (10 MHz, VDD logic), PD, PG_RAW and the trim code TRIM_IN, and gives PG (power
+good, VDD logic) and the code TRIM that sets the macro's TRIM0 to TRIM4.
 
 Operating conditions
 --------------------
@@ -304,14 +305,89 @@ Sequencer
 
 PD is synchronised in two clocks, which set BIAS_EN. SS_RELEASE follows 8 clocks later, and PG after
 PG_RAW has been high for 16 clocks. PG falls after PG_RAW has been low for 8 clocks. PD clears every
-output at once, without a clock. In the testbench around the model at tt_1p20V_27C, BIAS_EN rises 2
-clocks after PD falls, SS_RELEASE at 10 and PG at 45 (``seq`` bench in the same CI run, model). On
-the transistors with the sequencer in d_cosim, PG comes 4.30 us (43 clocks) after PD falls at the
-same corner (``wake`` bench, extracted).
+output and sets TRIM to 16 at once, without a clock. In the testbench around the model at
+tt_1p20V_27C, BIAS_EN rises 2 clocks after PD falls, SS_RELEASE at 10 and PG at 45 (``seq`` bench in
+the same CI run, model). On the transistors with the sequencer in d_cosim, PG comes 4.30 us (43
+clocks) after PD falls at the same corner (``wake`` bench, extracted).
 
-The stock OpenROAD flow places and routes the sequencer in 51.84 x 49.14 um with 49 cells and fill
-(``flow`` bench in the same CI run, routed layout). Timing is checked with one corner's Liberty loaded at a time and a 5 % derate on
-cell and net delays.
+TRIM_IN is synchronised in two clocks, and the synchronised code becomes the target only when two
+samples in a row agree, so a code whose bits were caught on both sides of a change is never used. The
+target therefore follows TRIM_IN by 4 clocks. In the bias wait TRIM loads the target at every clock,
+so a code that is steady when PD falls is on TRIM 5 clocks after PD falls, 5 clocks before SS_RELEASE
+rises, and the ramp starts on the trimmed ratio. From SS_RELEASE to PG the code is held. Once PG is
+high, TRIM walks toward a changed target by one code every 8 clocks, and the walk pauses while PG is
+low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - 10 MHz, VDD logic
+   * - PD
+     - input
+     - power-down, active high, asynchronous reset and clock gate
+   * - PG_RAW
+     - input
+     - from the macro's power-good comparator
+   * - TRIM_IN[4:0]
+     - input
+     - trim code from the chip's fuses or registers, any clock
+   * - BIAS_EN, SS_RELEASE
+     - output
+     - to the macro
+   * - PG
+     - output
+     - power good
+   * - TRIM[4:0]
+     - output
+     - to TRIM0 to TRIM4 of the macro, bit 0 to TRIM0; 16 in power-down
+
+With the sequencer in d_cosim at tt_1p20V_27C, the ``wake`` bench on the schematic at commit 7342dd5
+(``signoff sim signoff/ldo.toml wake --schematic --corner tt_1p20V_27C``, with ``--at trim_in=0``
+and ``--at trim_in=31`` for the outer codes) reads TRIM at half the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - TRIM_IN
+     - TRIM in power-down
+     - TRIM as SS_RELEASE rises
+     - PD falling to PG
+     - Settled output
+     - Error after PG
+   * - 0
+     - 16
+     - 0
+     - 5.60 us
+     - 0.868 V
+     - 0.03 %
+   * - 16
+     - 16
+     - 16
+     - 4.20 us
+     - 0.900 V
+     - 0.49 %
+   * - 31
+     - 16
+     - 31
+     - 4.20 us
+     - 0.932 V
+     - 0.60 %
+
+With TRIM_IN at 0, TRIM settles at 0 at 1.50 us, 0.50 us before SS_RELEASE rises at 2.00 us
+(``wake_trim.txt`` of the same run). Over the 31 codes the settled output moves 64 mV, about 2 mV a
+code. The trim register
+raises the sequencer to 38 flip-flops. On the schematic at commit 7342dd5, the ``iq`` bench gives
+60.8 uA at tt_1p20V_27C and the ``pd`` bench 3.46 uA at ff_1p32V_105C, each with TRIM_IN at 16,
+against 54.0 and 1.62 uA in the table above, which are extracted and from before the trim register.
+
+The stock OpenROAD flow places and routes the sequencer in 94.08 x 90.72 um with 202 cells and fill
+(``signoff sim signoff/ldo.toml flow`` at commit 7342dd5, routed layout). Timing is checked with one
+corner's Liberty loaded at a time and a 5 % derate on cell and net delays.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +397,9 @@ cell and net delays.
    * - Route violations
      - 0
    * - Worst setup or hold slack, slow corner (1.08 V, 125 C)
-     - 0.409 ns
+     - 0.311 ns
    * - Worst setup or hold slack, fast corner (1.32 V, -40 C)
-     - 0.139 ns
+     - 0.101 ns
 
 Main curves
 -----------

@@ -334,11 +334,39 @@ is never built from a circuit that it cannot describe. The `model` bench does th
 compares the model's load step with the transistors', reports whether the model reaches power good,
 and powers the model down at no load as the kick bench does the transistors, with PASS_OFF's
 pull-down on VOUT fitted from the core. The suppressor's slope points come from ramps of six lags,
-each checked for settling, and every fit's error is bounded. Its equations and limits are in the datasheet. The `seq` bench runs the sequencer's
-self-checking testbench around the model at tt_1p20V_27C, with the exact clock counts of the
-wake-up, the qualification and the drop filter, PD in every phase and PD held through a supply ramp,
-and the reset test, which also releases PD with the clock running and checks every output for 40
-clocks. The `flow` bench takes the sequencer through the kit's stock OpenROAD flow (`flow/run.py`).
+each checked for settling, and every fit's error is bounded. Its equations and limits are in the datasheet.
+
+The sequencer, `rtl/ldo_seq.sv`, runs on the chip's 10 MHz clock. PD is its asynchronous reset and
+also gates its clock through the kit's `sg13g2_lgcp_1`, so that only that latch sees the clock in
+power-down.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | 10 MHz, VDD logic |
+| `pd` | input | power-down, active high, asynchronous reset and clock gate |
+| `pg_raw` | input | the macro's power-good comparator, synchronised in two clocks |
+| `trim_in[4:0]` | input | trim code from the chip's fuses or registers, synchronised in two clocks |
+| `bias_en` | output | to BIAS_EN, 2 clocks after PD falls |
+| `ss_release` | output | to SS_RELEASE, 8 clocks after `bias_en` |
+| `pg` | output | power good, after PG_RAW has been high for 16 clocks, cleared after 8 clocks low |
+| `trim[4:0]` | output | to TRIM0 to TRIM4 of the macro (bit 0 to TRIM0), 16 in power-down |
+
+The synchronised trim code becomes the target only when two samples in a row agree, so a code whose
+bits were caught on both sides of a change never reaches TRIM. The target thus follows TRIM_IN by 4
+clocks. In the bias wait TRIM loads the target at every clock, which with TRIM_IN steady puts the code
+on TRIM 5 clocks after PD falls, 5 clocks before SS_RELEASE rises. From SS_RELEASE to PG the code is
+held. Once PG is high, TRIM walks one code every 8 clocks toward a changed target (about 2 mV a code at
+the output in the `wake` runs of the datasheet's sequencer section), and the walk pauses while PG is
+low. PD sets TRIM to 16 at once.
+
+The `seq` bench runs the sequencer's self-checking testbench around the model at tt_1p20V_27C, with
+the exact clock counts of the wake-up, the qualification and the drop filter, PD in every phase and PD
+held through a supply ramp. The trim cases wake with TRIM_IN at 0 and at 31, move TRIM_IN under PD,
+walk up and down with the clock of every step checked, turn walks under way, put one-clock codes on
+TRIM_IN during a walk, and raise PD during a walk. The reset test also releases PD with the clock
+running and checks every output, TRIM included, for 40 clocks, with PG_RAW and TRIM_IN unknown while
+PD is high. The `flow` bench takes the sequencer through the kit's stock OpenROAD flow
+(`flow/run.py`).
 
 ## Use
 
@@ -405,7 +433,7 @@ Other targets record what is too long for CI:
 | kick | the macro wakes at no load with the sequencer's outputs held, then PD rises at 8 us; the highest output after that (`vout_peak_v`) |
 | brownout | d_cosim sequencer: wake with 1.8 kOhm, the load set to `rload` (1.8 kOhm or 1 MOhm), then the supply from the corner's VDD to 0.90 V in 1 us, 5 us there and back in 1 us; the highest output after the return (`brownout_peak_v`), the lowest in the dip (`dip_min_v`), and whether PG fell and came back (`pg_fell`, `pg_back`) |
 | macro | `ldo_top` alone at 1.08 V and 0.5 mA, PD low and BIAS_EN and SS_RELEASE high through 1 kOhm, VREF through 50 kOhm, IBIAS from its source (`signoff/ldo_top.toml`) |
-| wake | d_cosim sequencer, PD falls at 1 us with a 1.8 kOhm load; time to PG, the worst error after PG against the settled output, and the height of any output pulse before the ramp (`glitch_mv`) |
+| wake | d_cosim sequencer, PD falls at 1 us with a 1.8 kOhm load; time to PG, the worst error after PG against the settled output, the height of any output pulse before the ramp (`glitch_mv`), and the code on TRIM in power-down and as SS_RELEASE rises (`trim_pd`, `trim_release`) |
 | top | d_cosim sequencer: wake with 1.8 kOhm, handover to a current sink, 0.5 mA to none and back, power-down; the error is the worst distance from 0.9 V at four regulated checkpoints, and every missed power-good or power-down checkpoint counts as a sequence error |
 | mismatch | `bench/mismatch.py`: operating points of each sample and of the corner's nominal models with the sequencer outputs held, a 10 mV supply step for the regulation test, and the power-good trips from a swept VSENSE |
 | core | `ldo_core` alone at 1.08 V and 0.5 mA, with bias currents from kit-device diodes, the ramp from a kit PMOS and cmim, and VREF through 50 kOhm |
@@ -418,9 +446,11 @@ Other targets record what is too long for CI:
 | line | the supply from 1.08 to 1.32 V and back with 1 us edges at 0.5 mA and 10 pF, in its own configuration `bench/line.toml` outside CI; the signed peak deviation from the level before each edge (`line_up_mv`, `line_down_mv`) and the settled change (`line_regulation_mv`) |
 
 Benches drive VREF through 50 kOhm with 1 pF, IBIAS from a current source with 20 MOhm and 0.5 pF, and
-CLK and PD through 1 kOhm with 0.5 ns edges. Every bench of `signoff/ldo.toml` that instantiates
-`ldo_top` simulates its one flat extraction (capacitance only, by Magic, within `signoff`), top wiring
-included. The model's block runs take each block from its own cell of the same layout, extracted
+CLK and PD through 1 kOhm with 0.5 ns edges. Benches without the sequencer drive TRIM0 to TRIM4 at
+code 16 through 1 kOhm (`bench/trim.sp`). Those with it drive TRIM_IN the same way from `trim_in`, 16
+unless a row sets it (`bench/trim_in.sp`), and the sequencer's TRIM drives the macro. Every bench of
+`signoff/ldo.toml` that instantiates `ldo_top` simulates its one flat extraction (capacitance only, by
+Magic, within `signoff`), top wiring included. The model's block runs take each block from its own cell of the same layout, extracted
 alone, as the run's `cells.spice` shows.
 
 ## Planted faults
