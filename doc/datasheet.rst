@@ -28,7 +28,7 @@ Block diagram
    ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
    ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
 
-The analog macro ``ldo_top`` is drawn whole, 246.72 by 238.94 um (58951 um2): the core (``ldo_core``:
+The analog macro ``ldo_top`` is drawn whole, 252.72 by 290.37 um (73382 um2): the core (``ldo_core``:
 OTA, suppressor, divider, pass device and gate clamp) and the bias, soft-start, power-good comparator
 and output capacitor, each a named cell of one GDS, with the top wiring. Its LEF is ``lef/ldo_top.lef``. The
 sequencer ``ldo_seq`` is synthesised to the kit's standard cells and placed beside the macro by the
@@ -76,6 +76,9 @@ and PD goes to both.
    * - PG_RAW
      - output
      - power-good comparator, to ``ldo_seq``
+   * - TRIM0 to TRIM4
+     - input
+     - feedback trim code, binary, TRIM0 the least significant bit; code 16 is the untrimmed ratio, VDD logic
 
 ``ldo_seq`` takes CLK (10 MHz, VDD logic), PD and PG_RAW, and gives PG (power good, VDD logic).
 

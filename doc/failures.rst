@@ -441,3 +441,12 @@ Once the 2 um verticals of the small blocks tied to their tracks with via arrays
 the kit's M4.c1 rule flagged 16 cuts at the verticals' ends: a vertical stopped 0.5 um past its track's
 centre, inside a 2 um track, so the array's outer rows lay beyond its end. A vertical now reaches
 0.2 um past each track's edge (same DRC run, then clean).
+
+Two risers of N14 on one via
+----------------------------
+The first drawing of the trim string dropped its N14 end into the main string's channel 0.05 um left
+of the main string's own N14 riser, since the string's offset followed the switch tree alone. The two
+Via2 cuts overlapped (V2.a), and once one of them was left out the two risers still formed a 5 nm step
+(M2.a), both in ``signoff run`` of ``signoff/ldo_core.toml`` (DRC and LVS) on the uncommitted first
+cut. The trim string now stands on the main string's 2 um columns, so the two risers share one x and
+one cut, and the script stops if risers of different nets come closer than the Metal2 spacing.

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 SENSITIVE = ["VREF", "VSENSE", "vpg", "vfb", "nbias", "pbias"]
-LOGIC = ["PD", "BIAS_EN", "SS_RELEASE", "PG_RAW", "pass_off"]
+LOGIC = ["PD", "BIAS_EN", "SS_RELEASE", "PG_RAW", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "pass_off"]
 CAPACITOR = re.compile(r"C\S*\s+(\S+)\s+(\S+)\s+(\S+)(\s.*)?", re.IGNORECASE)
 VALUE = re.compile(r"([-+0-9.eE]+)([fpnum]?)", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import atexit
+import math
 import os
 import shutil
 import sys
@@ -104,6 +105,9 @@ class Block:
         self.port_sides = {}
         self.straps = {}           # {net: (x1, x2)} of the supply straps
         self.band_xs = {}          # {net: [x, ...]} of the pass array's source and drain columns
+        self.fixed = {}            # {net: x} of verticals drawn where given
+        self.preferred = {}        # {net: x} of verticals placed nearest this x, after all others
+        self.reach = {}            # {net: x} that a net's tracks will be run to, such as a pin's edge
         self.y = 0.0
 
     # PRIMITIVES
@@ -265,21 +269,58 @@ class Block:
         self.box(PSD, left + 0.5, row_y - 0.3, right + 0.2, top)
 
     # CHANNELS
-    def channel(self, row_top):
-        """Metal3 tracks above a row, one for each net of the row, and Metal2 (or stacked) risers to them."""
-        nets = sorted({terminal[0] for terminal in self.terminals}, key=lambda net: (net not in self.power, net))
-        tracks, y = {}, row_top + ROW_GAP
+    def plan(self, terminals, base, packed=False, supply_width=None):
+        """Track of each net above `base`, as {net: (track y, width, [])}, and the y above the last track.
+        A packed channel puts nets whose wires do not overlap on one track, leaving TRACK_SPACE between
+        their ends. Supplies and nets with a vertical still to be placed keep their own, the supplies
+        `supply_width` wide where given."""
+        spans = {}
+        for terminal in terminals:
+            spans.setdefault(terminal[0], []).append(terminal[1])
+        nets = sorted(spans, key=lambda net: (net not in self.power, net))
+        shared = [] if not packed else [net for net in nets if net not in self.power
+                                        and (net in self.fixed or net not in self.preferred)]
+        tracks, y = {}, base
         for net in nets:
-            width = self.power.get(net, TRACK)
+            if net in shared:
+                continue
+            width = self.power.get(net, TRACK) if supply_width is None else supply_width
             tracks[net] = (y + width / 2, width, [])
             y += width + TRACK_SPACE
+
+        # left-edge packing of the rest, each wire 0.3 um past its outer terminals
+        lanes = []
+        for net in shared:
+            spans[net] += [place[net] for place in (self.fixed, self.reach) if net in place]
+        for net in sorted(shared, key=lambda net: (min(spans[net]), net)):
+            xs = spans[net]
+            left, right = min(xs) - 0.3, max(xs) + 0.3
+            lane = next((index for index, end in enumerate(lanes) if left - end >= TRACK_SPACE), len(lanes))
+            if lane == len(lanes):
+                lanes.append(right)
+            lanes[lane] = right
+            tracks[net] = (y + lane * (TRACK + TRACK_SPACE) + TRACK / 2, TRACK, [])
+        return tracks, y + len(lanes) * (TRACK + TRACK_SPACE)
+
+    def channel(self, row_top, packed=False, supply_width=None):
+        """Metal3 tracks above a row, one for each net of the row, and Metal2 (or stacked) risers to them.
+        A terminal above the channel (a row drawn upside down) is joined by a riser down to its track."""
+        tracks, y = self.plan(self.terminals, row_top + ROW_GAP, packed, supply_width)
+        spans = [(terminal[0], terminal[1], *sorted((terminal[2], tracks[terminal[0]][0])))
+                 for terminal in self.terminals if len(terminal) == 3]
+        for index, (net, x, low, high) in enumerate(spans):
+            for other, other_x, other_low, other_high in spans[index + 1:]:
+                if net != other and abs(x - other_x) < RISER + 0.21 and low < other_high and other_low < high:
+                    raise SystemExit(f"layout: risers of {net} and {other} meet at x = {x:g} um")
         for terminal in self.terminals:
             net, x, start = terminal[:3]
             track_y, width, xs = tracks[net]
             xs.append(x)
             if len(terminal) == 3:
+                # a riser from below and one from above can meet on nearly one x; they share a via
                 self.box(METAL[2], x - RISER / 2, start, x + RISER / 2, track_y)
-                self.via(2, x, track_y)
+                if all(abs(x - other) >= RISER for other in xs[:-1]):
+                    self.via(2, x, track_y)
             else:
                 self.box(METAL[4], x - 0.3, start, x + 0.3, track_y)
                 self.via(3, x, track_y)
@@ -303,7 +344,13 @@ class Block:
         for tracks in self.channels:
             for net, (track_y, width, xs) in tracks.items():
                 reach.setdefault(net, []).append((track_y, width, xs))
-        for net in sorted(reach, key=lambda net: min(min(xs) for _, _, xs in reach[net])):
+
+        # fixed verticals first, the preferred ones last, so that neither moves the others
+        def order(net):
+            group = 0 if net in self.fixed else 2 if net in self.preferred else 1
+            return group, min(min(xs) for _, _, xs in reach[net])
+
+        for net in sorted(reach, key=order):
             rows = reach[net]
             if len(rows) == 1 or net in self.straps:
                 continue
@@ -319,8 +366,17 @@ class Block:
                         return False
                 return all(not (x1 - 1.0 < x < x2 + 1.0 and low < y2 and y1 < high) for x1, x2, y1, y2 in self.blocked)
 
-            while not clear(x):
-                x += 0.1
+            if net in self.fixed:
+                x = self.fixed[net]
+                if not clear(x):
+                    raise SystemExit(f"layout: the vertical of {net} at x = {x:g} um is not clear")
+            elif net in self.preferred:
+                start = self.preferred[net]
+                x = next(start + sign * step / 10 for step in range(10000) for sign in (-1, 1)
+                         if clear(start + sign * step / 10))
+            else:
+                while not clear(x):
+                    x += 0.1
             x = round(x, 2)
             placed.append((x, width, low, high))
             self.box(METAL[4], x - width / 2, low, x + width / 2, high)
@@ -369,6 +425,67 @@ class Block:
                 self.label(TEXT[3], net, box.right - 0.15, track_y)
             else:
                 self.label(TEXT[3], net, min(xs), track_y)
+
+
+# DIVIDER AND TRIM TREE
+def string(core, x, y, units):
+    """Equal rppd units at a 2 um pitch with a dummy at each end, joined into a string in Metal1; the heads
+    of every position and the row's top."""
+    heads = []
+    for index in range(units + 2):
+        pads, top = core.resistor(x + index * 2.0, y)
+        heads.append(pads)
+    for node in range(1, units):
+        side = node % 2
+        left, right = heads[node][side], heads[node + 1][side]
+        core.box(METAL[1], left[0] - 0.48, left[1] - 0.15, right[0] + 0.48, right[1] + 0.15)
+    return heads, top
+
+
+def node_pad(heads, node):
+    return heads[max(node, 1)][node % 2]
+
+
+def tree_switches():
+    """{(level, index): (gate, child, parent)} of every switch, as ldo_divider writes them."""
+    switches = {}
+    for level in range(1, ldo_divider.BITS + 1):
+        bit = ldo_divider.LEVEL_BITS[level - 1]
+        for index in range(ldo_divider.CODES >> level):
+            for high in (0, 1):
+                child = 2 * index + high
+                switches[level, child] = (ldo_divider.select(bit, high), ldo_divider.tree_node(level - 1, child),
+                                          ldo_divider.tree_node(level, index))
+    return switches
+
+
+def preorder(switches):
+    """Keys of the switches above level 1, each node's pair ahead of its subtrees and the subtree of the
+    lower taps first, so that the root lies at the left end."""
+    def leaves(level, index):
+        return [ldo_divider.tap(code) for code in range(index << level, (index + 1) << level)]
+
+    def below(level, index):
+        if level < 2:
+            return []
+        children = sorted((2 * index, 2 * index + 1), key=lambda child: min(leaves(level - 1, child)))
+        keys = [(level, child) for child in children]
+        for child in children:
+            keys += below(level - 1, child)
+        return keys
+    return below(ldo_divider.BITS, 0)
+
+
+def places(devices, x):
+    """Left edge of each device that Block.row draws from x, then the row's right edge."""
+    found = []
+    for kind, w, l, ng, nets in devices:
+        if ng == 1 and w <= 0.3:
+            raise ValueError("places() covers only devices drawn by Block.mos")
+        x += DEVICE_GAP
+        found.append(x)
+        x += ng * (l + 0.38) + 0.3
+    return found + [x]
 
 
 def draw(layout):
@@ -493,14 +610,7 @@ def draw(layout):
     tie_y = core.y
     y = core.y + 2.5
     units = ldo_divider.UNITS
-    heads = []
-    for index in range(units + 2):
-        pads, top = core.resistor(x0 + index * 2.0, y)
-        heads.append(pads)
-    for node in range(1, units):
-        side = node % 2
-        left, right = heads[node][side], heads[node + 1][side]
-        core.box(METAL[1], left[0] - 0.48, left[1] - 0.15, right[0] + 0.48, right[1] + 0.15)
+    heads, top = string(core, x0, y, units)
     # The string's foot runs on Metal3 of its own into the VSS strap, so that no other current flows in
     # its return.
     foot_x, foot_y = heads[1][0]
@@ -512,19 +622,104 @@ def draw(layout):
             core.square(VIA[lower], foot_x + offset, foot_y, VIA_SIZE)
     core.box(METAL[3], foot_x - 0.48, foot_y - VIA_PAD / 2, strap_right, foot_y + VIA_PAD / 2)
     via_array(core.top, 3, strap_left, foot_y - VIA_PAD / 2, strap_right, foot_y + VIA_PAD / 2)
+    ends = [ldo_divider.fine_node(0), ldo_divider.fine_node(ldo_divider.FINE_UNITS)]
     taps = [("VSS", pad) for index in (0, units + 1) for pad in heads[index]]
     for node in range(1, units + 1):
         net = ldo_divider.node(node)
-        if not net.startswith("N"):
-            taps.append((net, heads[node][node % 2]))
+        if not net.startswith("N") or net in ends:
+            taps.append((net, node_pad(heads, node)))
     for net, pad in taps:
         core.terminals.append((net, *pad))
         core.via(1, *pad)
     core.substrate_tie(0.0, x0 + (units + 2) * 2.0, tie_y)
+
+    # SELECT ROW PLAN
+    # planned first, since the trim string and the level-1 switches are placed to line up with it:
+    # the buffers' PMOS in a well of their own, their NMOS, then the tree above level 1, root first
+    fine_units = ldo_divider.FINE_UNITS
+    switches = tree_switches()
+    buffers = {kind: [(kind, width, 0.13, 1, (supply, gate, out)) for bit in range(ldo_divider.BITS)
+                      for gate, out in ((f"TRIM{bit}", ldo_divider.select(bit, False)),
+                                        (ldo_divider.select(bit, False), ldo_divider.select(bit, True)))]
+               for kind, width, supply in (("pmos", ldo_divider.INVERTER_P, "VDD"),
+                                           ("nmos", ldo_divider.INVERTER_N, "VSS"))}
+    upper = []
+    for key in preorder(switches):
+        gate, child, parent = switches[key]
+        upper.append(("nmos", ldo_divider.SWITCH_W, ldo_divider.SWITCH_L, 1, (child, gate, parent)))
+    pmos_right = places(buffers["pmos"], x0)[-1]
+    select_x = pmos_right + 3.3
+    select_places = places(buffers["nmos"] + upper, select_x)[:-1]
+    sources = {nets[0]: place + 0.15 for (*_, nets), place in zip(upper, select_places[2 * ldo_divider.BITS:])
+               if nets[0] in (ldo_divider.tree_node(1, index) for index in range(ldo_divider.CODES >> 1))}
+
+    # The trim string stands on the main string's columns, offset so that each level-1 pair lies near the
+    # level-2 switch that it feeds, and each tap's riser meets its switch's source on one x.
+    level_one = {index: switches[1, index] for index in range(ldo_divider.CODES)}
+
+    def tap_x(index, offset):
+        return offset + 2.0 * ldo_divider.tap(index) + 0.5
+
+    pairs = {}
+    for index, (gate, leaf, parent) in level_one.items():
+        pairs.setdefault(parent, []).append(tap_x(index, 0.0) + 0.51)
+    shift = sum(sources[net] - sum(xs) / 2 for net, xs in pairs.items()) / len(pairs)
+    fine_x = x0 + 2.0 * max(0, round((shift - x0) / 2.0))
+    for net, xs in pairs.items():
+        core.fixed[net] = round(min(max(sources[net], min(xs) + fine_x), max(xs) + fine_x), 2)
+
+    # TRIM STRING
+    # beside the main string, the same unit, its ends and dummies dropped into the main string's channel
+    _, main_end = core.plan(core.terminals + [(net, 0.0) for net in ends], top + ROW_GAP)
+    fine_tie = main_end + ROW_GAP
+    fine_y = fine_tie + 2.5
+    fine_heads, fine_top = string(core, fine_x, fine_y, fine_units)
+    down = [("VSS", pad) for index in (0, fine_units + 1) for pad in fine_heads[index]]
+    down += [(net, node_pad(fine_heads, node)) for net, node in zip(ends, (0, fine_units))]
+    for net, pad in down:
+        core.terminals.append((net, *pad))
+        core.via(1, *pad)
+    core.substrate_tie(0.0, fine_x + (fine_units + 2) * 2.0, fine_tie)
     core.channel(top)
 
+    # LEVEL-1 SWITCHES
+    # drawn upside down over the trim string, so that taps and switches share one channel; the select
+    # row's substrate tie above them serves both rows
+    leaves = Block(layout, "ldo_core_taps")
+    for index, (gate, leaf, parent) in level_one.items():
+        leaves.mos("nmos", ldo_divider.SWITCH_W, ldo_divider.SWITCH_L, 1, (leaf, gate, parent),
+                   tap_x(index, fine_x) - 0.15, 0.0)
+    height = ldo_divider.SWITCH_W + 0.75
+    first = min(x for _, x, _ in leaves.terminals)
+    bit = ldo_divider.LEVEL_BITS[0]
+    for step, high in ((1, 1), (2, 0)):  # level-1 select verticals left of the row
+        core.fixed[ldo_divider.select(bit, high)] = round(first - step * 1.5, 2)
+    for index, (gate, leaf, parent) in level_one.items():
+        pad = node_pad(fine_heads, ldo_divider.tap(index))
+        core.terminals.append((leaf, *pad))
+        core.via(1, *pad)
+    _, fine_end = core.plan(core.terminals + leaves.terminals, fine_top + ROW_GAP, packed=True)
+    leaves_y = round(fine_end - TRACK_SPACE + ROW_GAP + height, 3)
+    core.top.insert(db.DCellInstArray(leaves.top.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, leaves_y))))
+    core.terminals += [(net, x, leaves_y - y) for net, x, y in leaves.terminals]
+    core.channel(fine_top, packed=True)
+
+    # SELECT ROW
+    tie_y = leaves_y + 1.0
+    y = tie_y + 2.0
+    x, top = core.row(buffers["pmos"], x0, y)
+    core.pmos_well(tie_y, y, x, top)
+    x, nmos_top = core.row(buffers["nmos"] + upper, select_x, y)
+    core.substrate_tie(select_x - 1.0, x + 1.0, tie_y)
+    root = ldo_divider.tree_node(ldo_divider.BITS, 0)
+    core.preferred[root] = min(place + 0.66 for place, (*_, nets) in zip(select_places[2 * ldo_divider.BITS:], upper)
+                               if nets[2] == root)
+    core.reach.update({f"TRIM{bit}": 0.3 for bit in range(ldo_divider.BITS)})
+    core.channel(max(top, nmos_top), packed=True, supply_width=TRACK)
+
     core.verticals()
-    core.pins(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"], "left")
+    core.pins(["VDD", "VSS", "VOUT", "VSENSE", "VREF", "VRAMP", "PD", "PBIAS", "NBIAS", "VPG", "GATE", "VFB"]
+              + [f"TRIM{bit}" for bit in range(ldo_divider.BITS)], "left")
     return core
 
 

@@ -22,14 +22,15 @@ BLOCK_GAP = 3.0
 STACK = 1.0               # Metal5 to Metal3 via stack, this far left of the core's edge
 PIN_DEPTH = 1.0
 SHIELD_TIE = 1.5          # Metal3 line that ties the shields to VSS, below the blocks
-LOGIC = [("PD", 0.3), ("BIAS_EN", 0.3), ("SS_RELEASE", 0.3), ("PG_RAW", 0.3)]
+TRIM = [f"TRIM{bit}" for bit in range(ldo_core.ldo_divider.BITS)]
+LOGIC = [("PD", 0.3), ("BIAS_EN", 0.3), ("SS_RELEASE", 0.3), ("PG_RAW", 0.3)] + [(net, 0.3) for net in TRIM]
 CHANNEL = [                # left to right
     ("PASS_OFF", 0.3), ("VDD", 3.0), ("NBIAS", 0.3), ("PBIAS", 0.3), ("IBIAS", 0.3), ("VRAMP", 0.3),
     ("VSS", 3.0), ("VREF", 0.3), ("SHIELD1", 0.3), ("VSENSE", 0.3), ("SHIELD2", 0.3), ("VPG", 0.3),
     ("SHIELD3", 0.3), ("VOUT", 3.0),
 ]
 SHIELDED = ["VREF", "VSENSE", "VPG"]
-PINS = ["VSENSE", "VREF", "IBIAS", "PD", "BIAS_EN", "SS_RELEASE", "PG_RAW"]
+PINS = ["VSENSE", "VREF", "IBIAS", "PD", "BIAS_EN", "SS_RELEASE", "PG_RAW"] + TRIM
 POWER_PINS = ldo_core.STRAP_NETS
 CORE_NETS = {"PD": "PASS_OFF"}   # the core's power-down pin is driven by the soft-start block
 
@@ -310,15 +311,6 @@ def draw(layout):
                 left.append((net, port_y, width))
         y += frame.height() + BLOCK_GAP
 
-    for net, (vertical_x, width) in logic.items():
-        ends = [port_y + port_width / 2 for name, port_y, port_width, _ in logic_ports if name == net]
-        box(METAL[4], vertical_x - width / 2, 0.0, vertical_x + width / 2, max(ends) + 0.3)
-        label(TEXT[4], net, vertical_x, PIN_DEPTH / 2)
-        for name, port_y, port_width, edge in logic_ports:
-            if name == net:
-                box(METAL[3], vertical_x - width / 2, port_y - port_width / 2, edge, port_y + port_width / 2)
-                via_array(top, 3, vertical_x - width / 2, port_y - port_width / 2, vertical_x + width / 2,
-                          port_y + port_width / 2)
 
     # CHANNEL AND CORE
     verticals, x = {}, column_right + 1.5
@@ -331,6 +323,20 @@ def draw(layout):
     ports = place(core, core_left - frame.left, core_y)
     right = [(CORE_NETS.get(net, net), port_y, width) for net, (port_y, width) in ports.items()
              if CORE_NETS.get(net, net) in verticals]
+
+    # LOGIC VERTICALS
+    # The trim pins of the core lie above the column and above every vertical of the channel, so their
+    # Metal3 runs from the logic channel to the core's edge cross nothing.
+    logic_ports += [(net, ports[net][0], ports[net][1], core_left + 0.1) for net in TRIM]
+    for net, (vertical_x, width) in logic.items():
+        ends = [port_y + port_width / 2 for name, port_y, port_width, _ in logic_ports if name == net]
+        box(METAL[4], vertical_x - width / 2, 0.0, vertical_x + width / 2, max(ends) + 0.3)
+        label(TEXT[4], net, vertical_x, PIN_DEPTH / 2)
+        for name, port_y, port_width, edge in logic_ports:
+            if name == net:
+                box(METAL[3], vertical_x - width / 2, port_y - port_width / 2, edge, port_y + port_width / 2)
+                via_array(top, 3, vertical_x - width / 2, port_y - port_width / 2, vertical_x + width / 2,
+                          port_y + port_width / 2)
 
     # the VSS vertical reaches down to the Metal3 line that ties the shields to it, below the blocks
     shield_low = SHIELD_TIE - 0.15

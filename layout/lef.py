@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ldo_top import PIN_DEPTH, PINS, POWER_PINS  # noqa: E402
+from ldo_top import PIN_DEPTH, PINS, POWER_PINS, TRIM  # noqa: E402
 
 GRID_NM = 5
 CELL = "ldo_top"
@@ -18,7 +18,7 @@ DIRECTION = {
     "VSENSE": ("INPUT", "ANALOG"), "VREF": ("INPUT", "ANALOG"), "IBIAS": ("INPUT", "ANALOG"),
     "PD": ("INPUT", "SIGNAL"), "BIAS_EN": ("INPUT", "SIGNAL"), "SS_RELEASE": ("INPUT", "SIGNAL"),
     "PG_RAW": ("OUTPUT", "SIGNAL"),
-}
+} | {net: ("INPUT", "SIGNAL") for net in TRIM}
 
 # OBSTRUCTIONS
 # layer, GDS layer, least space (um). Each layer is blocked where the macro draws on it, grown by its

@@ -18,6 +18,8 @@ def test_known_couplings():
     assert found["nbias", "pass_off"] == pytest.approx(6e-15)
     assert found["pbias", "BIAS_EN"] == pytest.approx(0.3e-15)
     assert found["VSENSE", "PD"] == 0.0
+    assert found["vpg", "TRIM0"] == pytest.approx(0.5e-15)
+    assert found["VREF", "TRIM4"] == 0.0
 
 
 def test_supply_coupling_is_not_counted():
@@ -54,3 +56,10 @@ def test_nodes_of_a_net_are_summed():
     assert found["VREF", "PG_RAW"] == pytest.approx(6e-15)
     assert found["nbias", "pass_off"] == pytest.approx(4e-15)
     assert found["vpg", "PD"] == pytest.approx(0.1e-15)
+    assert found["vpg", "TRIM0"] == pytest.approx(0.3e-15)
+
+
+def test_trim_pins_are_logic_nets():
+    text = CASE.read_text().replace("TRIM4 VSS", "TRIMX VSS")
+    with pytest.raises(coupling.NetlistError):
+        coupling.couplings(text)

@@ -75,3 +75,16 @@ def test_pin_is_left_out_of_its_obstruction():
         area.insert(box.to_itype(0.001))
     assert (area & db.Region(db.DBox(9.85, 0, 10.15, 1).to_itype(0.001))).is_empty()
     assert not (area & db.Region(db.DBox(9.85, 5, 10.15, 6).to_itype(0.001))).is_empty()
+
+
+def test_every_pin_has_a_direction():
+    assert set(lef.PINS + lef.POWER_PINS) <= set(lef.DIRECTION)
+    assert all(lef.DIRECTION[net] == ("INPUT", "SIGNAL") for net in lef.TRIM)
+
+
+def test_committed_trim_pins_carry_their_gate_area():
+    text = (Path(__file__).resolve().parents[1] / "lef" / "ldo_top.lef").read_text()
+    for net in lef.TRIM:
+        pin = text.split(f"  PIN {net}\n", 1)[1].split(f"  END {net}\n", 1)[0]
+        assert "DIRECTION INPUT ;" in pin and "LAYER Metal4 ;" in pin
+        assert float(pin.split("ANTENNAGATEAREA ", 1)[1].split()[0]) > 0

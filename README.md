@@ -203,7 +203,8 @@ platform's one set of extraction rules, with no separate minimum and maximum RC.
 
 `make layout` draws `build/layout/ldo_top.gds`, its LEF and, for the core's own configuration,
 `build/layout/ldo_core.gds`, from the kit's PCells with the scripts' own wiring. `make doc/macro.png`
-and `make doc/layout.png` write the pictures. The macro is 246.72 by 238.94 um (58951 um2), down from
+and `make doc/layout.png` write the pictures. The macro is 252.72 by 290.37 um (73382 um2) with the
+trim string and its switch tree. It was 246.72 by 238.94 um (58951 um2) without them, down from
 69991 um2 before the redraw. The core's NMOS row is split in two (the suppressor, bleed, pull-downs and
 clamp in one row, the OTA mirrors in the next), so the suppressor's capacitor row now sets the core's
 width. The 45,000 um2 that the review aimed at is not reached: the four small blocks still stand in a
@@ -215,8 +216,10 @@ bottom, then `ldo_bias` (NBIAS reference and branch units common-centroid betwee
 diodes between dummies), `ldo_softstart` (the ramp capacitor beside its logic) and `ldo_pgcomp`
 (input pair in halves as ABBA and its loads as a cross-quad, each between dummies). Their logic ports
 (PD, BIAS_EN, SS_RELEASE and PG_RAW) leave on the column's left edge into a channel of their own at the
-macro's left edge, so the column and its supplies lie between the logic and the analog nets. The core
-stands on the right with its ports on its left edge. Between them a channel of Metal4 verticals joins
+macro's left edge, so the column and its supplies lie between the logic and the analog nets. TRIM0
+to TRIM4 share that channel and reach the core's top left corner on Metal3 above the column, clear of
+every vertical of the analog channel. The core stands on the right with its ports on its left edge.
+Between them a channel of Metal4 verticals joins
 the two sides, the column's ports on Metal3 and the core's on Metal5, so that no two nets cross on one
 layer. VREF, VSENSE and VPG run between grounded Metal4 shields in that channel, with the VSS vertical
 on one side and VOUT on the other. Every signal pin is a vertical run down to the bottom edge.
@@ -233,16 +236,20 @@ bleed's current never flows in the divider's return. The pass current flows from
 its band alone, and the bias block takes its VDD from the PMOS row's track at its own Via3 array on
 the strap, so no pass current flows in the bias's supply.
 
-The core (`layout/ldo_core.py`) is 153.84 by 235.94 um (36297 um2). From the bottom, its rows are the
+The core (`layout/ldo_core.py`) is 153.84 by 287.37 um (44209 um2). From the bottom, its rows are the
 suppressor's resistors and capacitors with the clamp's feedforward capacitor, the NMOS row (the
 suppressor's stages, the bleed and its cascode, the output pull-down, the clamp's sinks and start
 switch), the OTA mirror row (M5A M6A M3A M4A M4B M3B M6B M5B between dummies, all four centred on one
 point), the PMOS row (the suppressor's PMOS devices, the power-down pull-up and the clamp's detector,
 pull-up and feedforward copies, then the OTA input pair as ABCCBA between dummies, its tail units and
 mirror halves), the pass array of twelve units of five 5 um fingers beside the 4.06 pF Miller
-capacitor, and the divider as one row of 54 units with a dummy at each end. Every row has its own
-Metal3 tracks above it, and a net that two rows share runs on a Metal4 vertical beside its leftmost
-riser, right of the straps where they are in the way.
+capacitor, and the divider as one row of 54 units with a dummy at each end. Above the divider stand
+the trim string (56 units of the same size on the same columns, with its own dummies), the 32 level-1
+switches drawn upside down over it so that each tap's riser meets its switch in one channel, and a row
+with the ten select buffers and the upper four levels of the tree, root first at its left end. Every
+row has its own Metal3 tracks above it, and a net that two rows share runs on a Metal4 vertical beside
+its leftmost riser, right of the straps where they are in the way. The trim rows pack nets whose wires
+do not overlap onto one track, and VFB keeps a track of its own.
 
 Figures of the CI run named under Results:
 
@@ -295,12 +302,17 @@ TopMetal2 is free over the whole macro, so a chip's grid crosses it there.
 | BIAS_EN | input | Metal4 | 1.20 | 1.50 | 0.195 |
 | SS_RELEASE | input | Metal4 | 2.40 | 2.70 | 0.195 |
 | PG_RAW | output | Metal4 | 3.60 | 3.90 | (diffusion 0.51) |
-| IBIAS | input, analog | Metal4 | 73.48 | 73.78 | 10.0 (diffusion 1.36) |
-| VREF | input, analog | Metal4 | 79.78 | 80.08 | 80.0 |
-| VSENSE | input, analog | Metal4 | 82.18 | 82.48 | none |
-| VSS | ground | TopMetal1, whole height | 106.02 | 112.02 | |
-| VDD | supply | TopMetal1, whole height | 113.72 | 119.72 | |
-| VOUT | supply of the domain | TopMetal1, whole height | 121.42 | 127.42 | |
+| TRIM0 | input | Metal4 | 4.80 | 5.10 | 0.195 |
+| TRIM1 | input | Metal4 | 6.00 | 6.30 | 0.195 |
+| TRIM2 | input | Metal4 | 7.20 | 7.50 | 0.195 |
+| TRIM3 | input | Metal4 | 8.40 | 8.70 | 0.195 |
+| TRIM4 | input | Metal4 | 9.60 | 9.90 | 0.195 |
+| IBIAS | input, analog | Metal4 | 79.48 | 79.78 | 10.0 (diffusion 1.36) |
+| VREF | input, analog | Metal4 | 85.78 | 86.08 | 80.0 |
+| VSENSE | input, analog | Metal4 | 88.18 | 88.48 | none |
+| VSS | ground | TopMetal1, whole height | 112.02 | 118.02 | |
+| VDD | supply | TopMetal1, whole height | 119.72 | 125.72 | |
+| VOUT | supply of the domain | TopMetal1, whole height | 127.42 | 133.42 | |
 
 ### Integration run
 
