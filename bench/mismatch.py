@@ -111,15 +111,17 @@ def power_good_deck(header, netlist, top):
 {header}
 .include {netlist}
 .include {top}
-VFORCE vsense 0 0.7
+VFORCE vsense 0 0.78
 * A few samples stop the sweep at the comparator's switching point with the time step collapsed
 * (seed 44 at ss_1p08V_m40C, node vref); a gmin below the default 1e-12 S carries it through. Seed 54
 * on the strapped layout needs more than the default 50 iterations a sweep point there as well.
 .option gmin=1e-15 itl2=200
+* The sweeps took two thirds of a sample's time from 0.70 to 0.90 V. They now start below the
+* falling trip's limit, so the comparator starts low, and turn above every rising trip seen.
 .control
-dc VFORCE 0.70 0.90 0.5m
+dc VFORCE 0.78 0.87 0.5m
 meas dc pg_rise when v(pg_raw)={{vdd/2}} rise=1
-dc VFORCE 0.90 0.70 -0.5m
+dc VFORCE 0.87 0.78 -0.5m
 meas dc pg_fall when v(pg_raw)={{vdd/2}} fall=1
 .endc
 .end

@@ -28,8 +28,8 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 # The cells take a column left of the macro and a channel of three rows under its pins.
-export DIE_AREA            = 0 0 302.4 264.6
-export CORE_AREA           = 4.8 3.78 297.6 260.82
+export DIE_AREA            = 0 0 307.2 313.74
+export CORE_AREA           = 4.8 3.78 302.4 309.96
 export MAKE_TRACKS         = $(SEQ_DIR)/make_tracks.tcl
 export MACRO_PLACEMENT_TCL = $(DESIGN_DIR)/macro_place.tcl
 export MACRO_PLACE_HALO    = 2.0 2.0
