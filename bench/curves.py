@@ -3,6 +3,7 @@ import argparse
 import io
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ from spice_run import NUMBER, read_wrdata
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 SIZE = (9, 5)  # inches at 100 dpi
 DPI = 100
+TRIMMED_LIMIT_MV = 3
 
 
 # RUN FOLDERS
@@ -82,8 +84,8 @@ def read_columns(path, count):
 
 # FIGURES
 
-def figure(rows=1, ratios=None):
-    drawing, axes = plt.subplots(rows, 1, sharex=True, figsize=SIZE, height_ratios=ratios, squeeze=False)
+def figure(rows=1, ratios=None, shared=True):
+    drawing, axes = plt.subplots(rows, 1, sharex=shared, figsize=SIZE, height_ratios=ratios, squeeze=False)
     return drawing, list(axes[:, 0])
 
 
@@ -216,22 +218,41 @@ def mismatch_curve(runs, corners, note, target, samples):
     found, failed, seeds = mismatch_table.read_corner(Path(runs), corner, samples)
     if failed:
         raise ValueError(f"{corner}: samples {failed} gave no figures")
-    errors = [sample["vout_error_mv"] for sample in found.values()]
+    untrimmed = [sample["vout_error_mv"] for sample in found.values()]
+    trimmed = [sample.get("trimmed_error_mv") for sample in found.values()]
+    if None in trimmed:
+        raise ValueError(f"{corner}: samples without a trimmed error, a run from before the trim")
+    drawing, (before, after) = figure(rows=2, shared=False)
+
+    # UNTRIMMED
     summary = mismatch_table.summary(found)
-    drawing, (axis,) = figure()
-    axis.hist(errors, bins=range(-30, 31), color="tab:blue", alpha=0.8, label=f"{len(errors)} samples")
+    before.hist(untrimmed, bins=range(-30, 31), color="tab:blue", alpha=0.8, label=f"{len(untrimmed)} samples")
     spread = f"3 sigma, {summary['low_mv']:.1f} to {summary['high_mv']:.1f} mV"
     for value, label in ((summary["low_mv"], spread), (summary["high_mv"], None)):
-        axis.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=label)
+        before.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=label)
     limit = mismatch_table.ERROR_LIMIT_MV
     for value, label in ((-limit, f"limit, {limit} mV"), (limit, None)):
-        axis.axvline(value, color="black", linewidth=1, label=label)
-    axis.set_xlim(-30, 30)
-    axis.set_xlabel("output error against the nominal models (mV)")
-    axis.set_ylabel("samples")
-    axis.legend(fontsize=8, loc="upper left")
-    title = f"Untrimmed output error at {corner}, 0.5 mA"
-    finish(drawing, [axis], title, f"{note}, {mismatch_table.seed_words(seeds)}", target)
+        before.axvline(value, color="black", linewidth=1, label=label)
+    before.set_xlim(-30, 30)
+    before.set_xlabel("untrimmed output error against the nominal models (mV)")
+    before.set_ylabel("samples")
+    before.legend(fontsize=8, loc="upper left")
+
+    # TRIMMED
+    mean, sigma = statistics.mean(trimmed), statistics.stdev(trimmed)
+    after.hist(trimmed, bins=[step / 4 for step in range(-16, 17)], color="tab:green", alpha=0.8,
+               label="each sample at its own code")
+    spread = f"3 sigma, {mean - 3 * sigma:.2f} to {mean + 3 * sigma:.2f} mV"
+    for value, label in ((mean - 3 * sigma, spread), (mean + 3 * sigma, None)):
+        after.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=label)
+    for value, label in ((-TRIMMED_LIMIT_MV, f"limit, {TRIMMED_LIMIT_MV} mV"), (TRIMMED_LIMIT_MV, None)):
+        after.axvline(value, color="black", linewidth=1, label=label)
+    after.set_xlim(-4, 4)
+    after.set_xlabel("trimmed output error against 0.900 V (mV)")
+    after.set_ylabel("samples")
+    after.legend(fontsize=8, loc="upper left")
+    title = f"Output error at {corner}, 0.5 mA, untrimmed and trimmed"
+    finish(drawing, [before, after], title, f"{note}, {mismatch_table.seed_words(seeds)}", target)
 
 
 CURVES = {"step": step_curve, "line": line_curve, "loop": loop_curve, "psrr": psrr_curve, "wake": wake_curve}

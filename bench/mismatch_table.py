@@ -7,6 +7,7 @@ from pathlib import Path
 from rst import list_table, paragraph
 
 FIGURES = ["vout_v", "vout_error_mv", "regulating", "pg_rise_v", "pg_fall_v"]
+TRIM_FIGURES = ["trim_code", "trimmed_error_mv"]  # runs before the trim have none
 ERROR_LIMIT_MV = 25
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 SEED_LINE = re.compile(r"(?im)^\.option\b.*\bseed=(\d+)")
@@ -22,12 +23,12 @@ def read_sample(folder):
     found = {}
     for line in log.read_text().splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in FIGURES + TRIM_FIGURES:
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
                 return None, seed
-    return (found if set(found) == set(FIGURES) else None), seed
+    return (found if set(FIGURES) <= set(found) else None), seed
 
 
 def read_corner(runs, corner, count):

@@ -168,6 +168,18 @@ def test_mismatch_plot_refuses_a_failed_sample(tmp_path):
         curves.main(arguments[:-1] + ["3"])
 
 
+def test_mismatch_plot_refuses_a_run_without_trimmed_errors(tmp_path):
+    shutil.copytree(RUN / "netlists", tmp_path / "netlists")
+    write_sample(tmp_path, "ss_1p08V_m40C", 1, 1.0)
+    untrimmed = ("vout_v = 0.9\nvout_error_mv = -2\nline_step_mv = 0.05\nregulating = 1\n"
+                 "pg_rise_v = 0.845\npg_fall_v = 0.75\n")
+    write_sample(tmp_path, "ss_1p08V_m40C", 2, -2.0, text=untrimmed)
+    arguments = ["mismatch", str(tmp_path), str(tmp_path / "mismatch.png"), "--corners", "ss_1p08V_m40C",
+                 "--note", "test", "--samples", "2"]
+    with pytest.raises(ValueError, match="trimmed"):
+        curves.main(arguments)
+
+
 @pytest.mark.parametrize("curve, folder, count, figures", [
     ("step", "tt_1p20V_27C_cload_1e-11", 2, ("undershoot_mv", "overshoot_mv")),
     ("line", "tt_1p20V_27C", 2, ("line_up_mv", "line_down_mv")),

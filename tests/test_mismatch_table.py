@@ -5,14 +5,14 @@ import pytest
 import mismatch_table
 
 FIGURES = ("vout_v = {vout}\nvout_error_mv = {error}\nline_step_mv = 0.05\nregulating = 1\n"
-           "pg_rise_v = {rise}\npg_fall_v = 0.75\n")
+           "pg_rise_v = {rise}\npg_fall_v = 0.75\ntrim_code = 16\ntrimmed_error_mv = {trimmed}\n")
 
 
 def write_sample(runs, corner, number, error, rise=0.845, text=None):
     folder = runs / "spec" / "mismatch" / f"{corner}_iload_0.0005_sample_{number}"
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(f".option seed={number} method=gear\n")
-    body = FIGURES.format(vout=0.9 + error / 1000, error=error, rise=rise) if text is None else text
+    body = FIGURES.format(vout=0.9 + error / 1000, error=error, rise=rise, trimmed=error / 10) if text is None else text
     (folder / "command.log").write_text(body)
 
 
