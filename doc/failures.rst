@@ -450,3 +450,21 @@ Via2 cuts overlapped (V2.a), and once one of them was left out the two risers st
 (M2.a), both in ``signoff run`` of ``signoff/ldo_core.toml`` (DRC and LVS) on the uncommitted first
 cut. The trim string now stands on the main string's 2 um columns, so the two risers share one x and
 one cut, and the script stops if risers of different nets come closer than the Metal2 spacing.
+
+A power grid channel beside the taller macro
+--------------------------------------------
+With the trim rows the macro grew to 290.37 um, and the integration die was first grown to 312.0 by
+313.74 um with the core area 4.4 um wider than the macro and its halo. The flow's grid then stopped
+with PDN-0179: a strip of standard-cell rows right of the macro (x 302.88 to 307.2 um) had Metal1
+rails and no TopMetal1 strap to reach (``signoff sim signoff/ldo.toml integration`` on the uncommitted
+first cut). The core area now ends at 302.4 um, inside the macro's halo, so no rows stand right of the
+macro, as on the smaller die before.
+
+Trip sweeps that took most of a sample
+--------------------------------------
+On the macro with the trim string, one mismatch sample at ss_1p08V_m40C spent about 26 s of wall time
+in its two power-good sweeps (0.70 to 0.90 V and back, 0.5 mV a point) against about 14 s in its five
+operating points, alone on the machine with ngspice's own threads (sample 1 of a two-sample ``signoff
+sim`` of the mismatch bench on commit 3120023, each deck run again by hand). Most of those sweep points
+lie far from any trip, so the sweeps now run from 0.78 to 0.87 V, which starts below the falling trip's
+0.80 V limit and turns above every rising trip seen (0.834 to 0.851 V).
