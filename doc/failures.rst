@@ -464,7 +464,7 @@ Trip sweeps that took most of a sample
 --------------------------------------
 On the macro with the trim string, one mismatch sample at ss_1p08V_m40C spent about 26 s of wall time
 in its two power-good sweeps (0.70 to 0.90 V and back, 0.5 mV a point) against about 14 s in its five
-operating points, alone on the machine with ngspice's own threads (sample 1 of a two-sample ``signoff
+operating points, with two other simulations running beside it (sample 1 of a two-sample ``signoff
 sim`` of the mismatch bench on commit 3120023, each deck run again by hand). Most of those sweep points
 lie far from any trip, so the sweeps now run from 0.78 to 0.87 V, which starts below the falling trip's
 0.80 V limit and turns above every rising trip seen (0.834 to 0.851 V).
