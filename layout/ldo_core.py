@@ -663,8 +663,8 @@ def draw(layout):
     pairs = {}
     for index, (gate, leaf, parent) in level_one.items():
         pairs.setdefault(parent, []).append(tap_x(index, 0.0) + 0.51)
-    shift = sum(sources[net] - sum(xs) / 2 for net, xs in pairs.items()) / len(pairs)
-    fine_x = x0 + 2.0 * max(0, round((shift - x0) / 2.0))
+    # The trim string's foot stands on the column of the main string's node that it joins.
+    fine_x = x0 + 2.0 * (ldo_divider.FEEDBACK - 1)
     for net, xs in pairs.items():
         core.fixed[net] = round(min(max(sources[net], min(xs) + fine_x), max(xs) + fine_x), 2)
 
