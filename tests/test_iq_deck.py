@@ -3,8 +3,8 @@ import pytest
 import standin
 
 # SUPPLY
-# 50 uA on average from 15 to 20 us, after a start-up draw of 500 uA that the window must leave out
-STARTUP = "pwl(0 500u 14u 500u 15u 40u 17u 40u 18u 60u 20u 60u)"
+# 50 uA on average from 10 to 15 us, after a start-up draw of 500 uA that the window must leave out
+STARTUP = "pwl(0 500u 9u 500u 10u 40u 12u 40u 13u 60u 15u 60u)"
 
 
 def circuit(vout, supply="RQ vmacro 0 24k", output=True):
@@ -19,10 +19,10 @@ def run(tmp_path, vout, supply="RQ vmacro 0 24k", output=True):
 
 
 def excursion(low, high, low_first):
-    """Output at 0 V until 14 us, then 0.9 V with a dip to low and a peak to high inside 15 to 20 us."""
+    """Output at 0 V until 9 us, then 0.9 V with a dip to low and a peak to high inside 10 to 15 us."""
     first, second = (low, high) if low_first else (high, low)
-    return (f"pwl(0 0 14u 0 14.5u 0.9 16u 0.9 16.5u {first} 17u 0.9 "
-            f"18u 0.9 18.5u {second} 19u 0.9 20u 0.9)")
+    return (f"pwl(0 0 9u 0 9.5u 0.9 11u 0.9 11.5u {first} 12u 0.9 "
+            f"13u 0.9 13.5u {second} 14u 0.9 15u 0.9)")
 
 
 # HELD OUTPUT
