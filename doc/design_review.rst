@@ -591,3 +591,67 @@ names, on the redrawn layout.
        45,000 um2 is not reached, since the small blocks keep a column of their own and nothing stands
        under the MIM capacitors.
      - recorded in the README
+
+Review of the trim
+------------------
+The plan for the digitally trimmed reference input was reviewed with the rest of the later work, and
+four of its findings bear on the trim. The work itself then raised three more, found in its own runs.
+The figures in the last two columns are from the CI run that the README names unless the column says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - A trim register reset to 16 by PD and walked one code per 8 clocks after PD falls would reach a
+       code of 0 only 12.8 us later, after PG, and move the output by 32 mV against the 2 % settling
+       row on every wake. An ungated clock for the register would cost about 3.8 uA in power-down.
+     - blocks wake_settled or powerdown_current
+     - PD resets TRIM to 16. The synchronised TRIM_IN is loaded in one step during the bias wait, and
+       only a change after PG is walked. The clock stays gated.
+     - ``seq`` bench (wakes at 0 and 31, changes under PD and while regulating, PD during a walk,
+       TRIM in the reset test); own rows ``trim_wake_time`` and ``trim_wake_settled``; ``pd``
+   * - 32 taps across one main unit give about 1.82 mV a step once the fine string loads the unit,
+       so codes 0 and 31 reach only -28.2 and +28.1 mV at every corner.
+     - blocks trim_low and trim_high
+     - 56 fine units across two main units, 32 consecutive taps, code 16 on the middle tap: 2.07 mV a
+       step by the unit counts, about -32 and +32 mV at the ends.
+     - own rows ``trim_low``, ``trim_high``, ``trim_step_min``, ``trim_step_max`` (``codes`` bench)
+   * - A separate trim search, the code sweep and the loop, wake and model at more codes would add about
+       35 CPU-minutes to CI, which aims at 30 minutes of wall time.
+     - risks the CI limit
+     - The code is picked from each mismatch sample's own output and its point run in the sample's own
+       ngspice run. The trip sweeps, which took two thirds of a sample, were narrowed to 0.78 to
+       0.87 V. The iq deck, the critical path, now ends with its 5 us window.
+     - bench CPU table and CI wall time in the README
+   * - The fine string's own resistance puts about 80 kOhm behind VFB at code 16, against 36 kOhm for
+       the plain string, and the switch tree adds to it. The pole with the OTA's input capacitance
+       moves from near 15 MHz to near 7 MHz.
+     - risks phase_margin at the highest crossover
+     - Measured before drawing, on the schematic at ss_1p08V_m40C: the least margin rose from 65.8
+       degrees on the plain string to 68.5, 70.6 and 71.0 degrees at codes 0, 16 and 31 on the netlists
+       of commit eb61d40, since the crossover fell with the loop gain above the pole. The switches were
+       kept at 1 um, five in series. On the drawn macro at the ff, 1.32 V, -40 C crossing with wcs
+       passives the least margin is 57.8 degrees at code 16 and 55.9 degrees at the code's ends
+       (``signoff sim crossings/ldo.toml loop`` on commit 4e8fbf7).
+     - own row ``trim_phase_margin`` at every corner; ``make crossings``
+   * - A TRIM_IN that changes near a clock edge can be caught with some bits of the old code and some of
+       the new, and such a code could be loaded in the bias wait or turn a walk the wrong way.
+     - risks the walk and the load
+     - The synchronised code becomes the target only when two samples in a row agree, which costs ten
+       flip-flops and makes TRIM follow TRIM_IN by 4 clocks.
+     - ``seq`` bench (one-clock codes on TRIM_IN during a walk)
+   * - The trim rows grew the core by 51 um in height and the macro to 73382 um2, from 58951.
+     - area
+     - Recorded. The space above the small blocks' column and the core's right-hand strip beside the
+       trim rows are left empty.
+     - signoff/pending
+   * - The trim register and its synchroniser add 28 flip-flops in the kit's cells, whose leakage at
+       ff_1p32V_105C raises the power-down current from 1.62 to about 3.5 uA.
+     - uses most of the power-down margin
+     - Kept, since the row is met and the clock stays gated in power-down.
+     - ``powerdown_current``
