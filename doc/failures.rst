@@ -468,3 +468,12 @@ operating points, with two other simulations running beside it (sample 1 of a tw
 sim`` of the mismatch bench on commit 3120023, each deck run again by hand). Most of those sweep points
 lie far from any trip, so the sweeps now run from 0.78 to 0.87 V, which starts below the falling trip's
 0.80 V limit and turns above every rising trip seen (0.834 to 0.851 V).
+
+An iq deck that ran out of time
+-------------------------------
+With the trim string, its switch tree and the larger sequencer, the iq deck at tt_1p20V_27C did not
+finish in signoff's 30 minutes (``signoff sim signoff/ldo.toml iq`` on commit 4e8fbf7), where it took
+about 10 minutes before. An operating point of the extracted macro spent two thirds of its time in
+factoring the matrix: ngspice's default sparse solver left 22572 fill-in non-zeroes for 1871 equations.
+Its KLU solver leaves 3144, runs a 2 us transient of the same deck 3.2 times faster and gives the same
+output to 1e-9 V, so every configuration now sets ``klu`` beside its other options.
