@@ -16,13 +16,13 @@ CDOM vout 0 10p
 * A gmin below the default 1e-12 S carries the run through it at the least cost in run time.
 .option gmin=1e-15
 
-* PG comes about 4.2 us after PD falls at typical, so the output has settled for 5 us before the
-* window; the run stops with it, since this deck sets the critical path of CI.
+* PG comes about 4.2 us after PD falls at typical, so the output has settled for nearly 3 us before
+* the window of 30 clocks; the run stops with it, since this deck sets the critical path of CI.
 .control
-tran 2n 15u
-meas tran supply_a avg i(VMEAS) from=10u to=15u
-meas tran vout_low_v min v(vout) from=10u to=15u
-meas tran vout_high_v max v(vout) from=10u to=15u
+tran 2n 11u
+meas tran supply_a avg i(VMEAS) from=8u to=11u
+meas tran vout_low_v min v(vout) from=8u to=11u
+meas tran vout_high_v max v(vout) from=8u to=11u
 print vout_low_v vout_high_v
 
 * A macro that did not wake up draws little, so the current is printed only while the output is
@@ -31,7 +31,7 @@ let iq_ua = supply_a*1e6
 if vout_low_v ge 0.85 & vout_high_v le 0.95
   print iq_ua
 else
-  echo iq: output not regulated from 10 to 15 us, so no quiescent current
+  echo iq: output not regulated from 8 to 11 us, so no quiescent current
 end
 .endc
 .end

@@ -3,8 +3,8 @@ import pytest
 import standin
 
 # SUPPLY
-# 50 uA on average from 10 to 15 us, after a start-up draw of 500 uA that the window must leave out
-STARTUP = "pwl(0 500u 9u 500u 10u 40u 12u 40u 13u 60u 15u 60u)"
+# 50 uA on average from 8 to 11 us, after a start-up draw of 500 uA that the window must leave out
+STARTUP = "pwl(0 500u 7u 500u 8u 40u 9.5u 40u 9.5001u 60u 11u 60u)"
 
 
 def circuit(vout, supply="RQ vmacro 0 24k", output=True):
@@ -19,10 +19,10 @@ def run(tmp_path, vout, supply="RQ vmacro 0 24k", output=True):
 
 
 def excursion(low, high, low_first):
-    """Output at 0 V until 9 us, then 0.9 V with a dip to low and a peak to high inside 10 to 15 us."""
+    """Output at 0 V until 7 us, then 0.9 V with a dip to low and a peak to high inside 8 to 11 us."""
     first, second = (low, high) if low_first else (high, low)
-    return (f"pwl(0 0 9u 0 9.5u 0.9 11u 0.9 11.5u {first} 12u 0.9 "
-            f"13u 0.9 13.5u {second} 14u 0.9 15u 0.9)")
+    return (f"pwl(0 0 7u 0 7.5u 0.9 8.5u 0.9 8.8u {first} 9.1u 0.9 "
+            f"9.6u 0.9 9.9u {second} 10.2u 0.9 11u 0.9)")
 
 
 # HELD OUTPUT
