@@ -477,3 +477,11 @@ about 10 minutes before. An operating point of the extracted macro spent two thi
 factoring the matrix: ngspice's default sparse solver left 22572 fill-in non-zeroes for 1871 equations.
 Its KLU solver leaves 3144, runs a 2 us transient of the same deck 3.2 times faster and gives the same
 output to 1e-9 V, so every configuration now sets ``klu`` beside its other options.
+
+That was not enough for the iq deck. The sequencer grew from about 45 to 138 cells (38 flip-flops), and
+the kit's cell netlists make 6644 equations of it: the cells alone take 206 s for 3 us on one thread.
+In the CI run of commit c86a4f9 the deck, with the macro and the cells waking together, passed the 45
+minutes that it was given and gave no figure. The deck now holds the sequencer's outputs to the macro
+at their regulating levels, so the macro wakes from time zero, and runs the cells beside it from the
+same measured supply, waking from power-down with PG_RAW high. The current is taken from 5 to 8 us,
+with the output regulated and the cells' PG high.

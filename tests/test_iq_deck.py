@@ -3,26 +3,27 @@ import pytest
 import standin
 
 # SUPPLY
-# 50 uA on average from 8 to 11 us, after a start-up draw of 500 uA that the window must leave out
-STARTUP = "pwl(0 500u 7u 500u 8u 40u 9.5u 40u 9.5001u 60u 11u 60u)"
+# 50 uA on average from 5 to 8 us, after a start-up draw of 500 uA that the window must leave out
+STARTUP = "pwl(0 500u 4u 500u 5u 40u 6.5u 40u 6.5001u 60u 8u 60u)"
+PG_HIGH = "VPG seq_pg 0 1.2"
 
 
-def circuit(vout, supply="RQ vmacro 0 24k", output=True):
-    lines = ["VDD vdd 0 1.2", "VMEAS vdd vmacro 0", supply]
+def circuit(vout, supply="RQ vmacro 0 24k", output=True, pg=PG_HIGH):
+    lines = ["VDD vdd 0 1.2", "VMEAS vdd vmacro 0", supply, pg]
     if output:
         lines.append(f"VOUT vout 0 {vout}")
     return "\n".join(lines)
 
 
-def run(tmp_path, vout, supply="RQ vmacro 0 24k", output=True):
-    return standin.run(tmp_path, "iq.sp", circuit(vout, supply, output))
+def run(tmp_path, vout, supply="RQ vmacro 0 24k", output=True, pg=PG_HIGH):
+    return standin.run(tmp_path, "iq.sp", circuit(vout, supply, output, pg))
 
 
 def excursion(low, high, low_first):
-    """Output at 0 V until 7 us, then 0.9 V with a dip to low and a peak to high inside 8 to 11 us."""
+    """Output at 0 V until 4 us, then 0.9 V with a dip to low and a peak to high inside 5 to 8 us."""
     first, second = (low, high) if low_first else (high, low)
-    return (f"pwl(0 0 7u 0 7.5u 0.9 8.5u 0.9 8.8u {first} 9.1u 0.9 "
-            f"9.6u 0.9 9.9u {second} 10.2u 0.9 11u 0.9)")
+    return (f"pwl(0 0 4u 0 4.5u 0.9 5.5u 0.9 5.8u {first} 6.1u 0.9 "
+            f"6.6u 0.9 6.9u {second} 7.2u 0.9 8u 0.9)")
 
 
 # HELD OUTPUT
@@ -70,7 +71,15 @@ def test_no_current_without_an_output(tmp_path):
     assert "vout_low_v" not in done.printed
 
 
+def test_no_current_while_power_good_is_low(tmp_path):
+    # PG falling inside the window, and PG low all through it
+    for pg in ("VPG seq_pg 0 pwl(0 1.2 6u 1.2 6.1u 0 8u 0)", "VPG seq_pg 0 0"):
+        printed = run(tmp_path, 0.9, pg=pg).printed
+        assert "iq_ua" not in printed
+        assert printed["pg_low_v"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_no_current_without_a_supply_current(tmp_path):
-    circuit_text = "VDD vdd 0 1.2\nVOUT vout 0 0.9"
+    circuit_text = "VDD vdd 0 1.2\nVOUT vout 0 0.9\n" + PG_HIGH
     done = standin.run(tmp_path, "iq.sp", circuit_text)
     assert "iq_ua" not in done.printed
