@@ -8,8 +8,9 @@ differentiators. On undershoot, stage A pulls the pass gate down. On overshoot, 
 gate and turns on a bleed transistor at the output. Both act faster than the main loop. A gate clamp
 keeps the pass gate near its regulating level when the supply falls below dropout, and feeds a rising
 supply forward into the gate, so the output does not follow the supply when it returns. A
-SystemVerilog sequencer, supplied from VDD like the rest, brings the regulator up from power-down and
-qualifies power good.
+5-bit code on the divider's feedback tap trims the output in steps of about 2.07 mV over -32 to +32 mV.
+A SystemVerilog sequencer, supplied from VDD like the rest, brings the regulator up from power-down,
+loads the trim code and qualifies power good.
 
 Block diagram
 -------------
@@ -18,12 +19,12 @@ Block diagram
 
    VREF ──► ldo_softstart ramp ─┐
    VREF ───────────────────────►│ ldo_ota ├──► GATE ──► ldo_pass ──┬──► VOUT ── domain (0 to 0.5 mA)
-          VFB (15/54 of VSENSE)─►│         │      ▲   ▲  C_M cmim ──┤      │
+          VFB (trim tap)       ─►│         │      ▲   ▲  C_M cmim ──┤      │
                                                   │   │            ldo_cout  VSENSE (tied to VOUT at the load)
    ldo_suppressor: C_B from VSENSE ─► stage A ────┘   │  (pull-down)
                    C_B from VSENSE ─► stage B ────────┘  (pull-up) and bleed NMOS at VOUT
-   ldo_divider (54 rppd units) ─► VFB, VPG
-   ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
+   ldo_divider (54 rppd units, 56-unit trim string, switch tree on TRIM) ─► VFB, VPG
+   ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, TRIM, PG
    ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
    ldo_softstart ─► PASS_OFF: pass device held off from PD until the ramp is released
    ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
@@ -116,7 +117,8 @@ taken over the nine crossings of ``make crossings``, with tt_1p20V_27C as typica
 the whole analog macro simulated from its one flat extraction (capacitance only), top wiring included,
 as in every bench of ``signoff/ldo.toml``. The sequencer runs as RTL in d_cosim, or as the kit's cells
 in SPICE in the iq and pd decks. Unless the last column says otherwise, the figures are from
-``.ci/run`` on a clean clone of commit a1a5fcf.
+``.ci/run`` on a clean clone of commit c86a4f9. The quiescent current was not measured there,
+since the iq deck ran past its 45 minutes, and the row is open.
 
 .. list-table::
    :header-rows: 1
@@ -130,44 +132,44 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - Netlist, run
    * - Output voltage
      - VDD 1.08 V, 0.5 mA
-     - 0.8975
-     - 0.8984
-     - 0.8990
+     - 0.8983
+     - 0.8992
+     - 0.8999
      - V
      - extracted, ``dc``
    * - Output voltage
      - VDD 1.08 V, no load
-     - 0.9023
-     - 0.9037
-     - 0.9058
+     - 0.9033
+     - 0.9046
+     - 0.9067
      - V
      - extracted, ``dc``
    * - Load regulation
      - VDD 1.08 V, no load to 0.5 mA
      - 8.4
      - 10.7
-     - 15.8
+     - 15.9
      - mV/mA
      - extracted, ``dc``
    * - Untrimmed output error, 3 sigma of 200 samples
      - ss_1p08V_m40C, 0.5 mA
-     - -11.0
+     - -10.3
      -
-     - 10.9
+     - 10.5
      - mV
      - extracted, ``mismatch``
    * - Undershoot
      - 0 to 0.5 mA in 1 us, 10 pF
-     - 15.0
-     - 19.4
-     - 31.9
+     - 15.5
+     - 20.3
+     - 33.7
      - mV
      - extracted, ``step``
    * - Overshoot
      - 0.5 mA to 0 in 1 us, 10 pF
-     - 25.6
-     - 32.6
-     - 48.5
+     - 26.5
+     - 33.6
+     - 50.0
      - mV
      - extracted, ``step``
    * - Line transient, rising supply
@@ -193,50 +195,50 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - extracted, ``make curves`` on commit 5f14517
    * - Highest output after a brown-out
      - VDD to 0.90 V for 5 us, 1 us edges; 1.8 kOhm and 1 MOhm
-     - 0.898
-     - 0.918
-     - 0.932
+     - 0.899
+     - 0.916
+     - 0.929
      - V
      - extracted, ``brownout``
    * - Lowest output in a brown-out
      - same
-     - 0.788
-     - 0.807
+     - 0.787
+     - 0.808
      - 0.828
      - V
      - extracted, ``brownout``
    * - Phase margin, least over every 0 dB crossing
      - 0, 10 uA, 0.1 mA, 0.5 mA; 10 and 100 pF
-     - 56.8
-     - 65.5
-     - 114.6
+     - 63.3
+     - 70.6
+     - 124.4
      - deg
      - extracted, ``loop``
    * - Gain margin
      - same
-     - 15.5
-     - 15.8
-     - 36.2
+     - 15.4
+     - 15.7
+     - 36.3
      - dB
      - extracted, ``loop``
    * - PSRR
      - 10 kHz, 0.5 mA
-     - 42.0
-     - 47.5
+     - 41.1
+     - 46.3
      - 48.0
      - dB
      - extracted, ``psrr``
    * - Supply gain, worst
      - AC, 0.5 mA, at 3.5 to 5.6 MHz
-     - 1.07
-     - 1.30
-     - 1.59
+     - 1.38
+     - 1.65
+     - 1.96
      - dB
      - extracted, ``psrr``
    * - Quiescent current
      - tt_1p20V_27C, no load, clock running
      -
-     - 54.0
+     - not measured
      -
      - uA
      - extracted macro, sequencer as the kit's cells from their schematics, ``iq``
@@ -244,28 +246,28 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - ff_1p32V_105C, clock running
      -
      -
-     - 1.62
+     - 3.46
      - uA
      - extracted macro, sequencer as the kit's cells from their schematics, ``pd``
    * - Highest output after PD rises
      - no load, 10 pF
      - 0.903
-     - 0.904
-     - 0.906
+     - 0.905
+     - 0.907
      - V
      - extracted, ``kick``
    * - PD falling to PG rising
      - 0.5 mA (1.8 kOhm), 10 pF
      - 4.20
-     - 4.30
-     - 5.10
+     - 4.20
+     - 4.40
      - us
      - extracted, ``wake``
    * - Output error at and after PG
      - against the settled output
-     - 0.11
-     - 0.46
-     - 0.64
+     - 0.32
+     - 0.49
+     - 0.53
      - %
      - extracted, ``wake``
    * - Power-good rising trip, at VOUT
@@ -284,24 +286,194 @@ in SPICE in the iq and pd decks. Unless the last column says otherwise, the figu
      - extracted, ``make crossings`` on commit cbb6cc1
    * - Power-good falling trip, at VOUT
      - 200 samples, ss_1p08V_m40C
-     - 0.806
+     - 0.809
      -
-     - 0.821
+     - 0.825
      - V
      - extracted, ``mismatch``
    * - Model undershoot against the transistors
      - as the undershoot row
-     - 1.4
-     - 6.1
-     - 16.0
+     - 6.7
+     - 10.0
+     - 18.6
      - %
      - model against extracted, ``model``
 
 The power-down current holds the pass device's leakage, the bias and comparator switches and the
 sequencer's gated clock. It leaves out the external 2 uA into IBIAS, which keeps flowing in power-down
-because the bias diode has no switch, so with it the macro draws 3.62 uA at ff_1p32V_105C. The quiescent current likewise holds everything but the external
+because the bias diode has no switch, so with it the macro draws 5.46 uA at ff_1p32V_105C. The quiescent current likewise holds everything but the external
 bias current, including the sequencer at 10 MHz. Of it the gate clamp takes 1.85 uA at
 tt_1p20V_27C (1.62 to 2.04 uA over the four corners, ``make bleed`` on commit 0b40f8f, schematic).
+
+Trim
+----
+
+The output is trimmed by the divider's feedback tap. A fine string of 56 rppd units, equal to the
+divider's own, bridges the two units above node 14 of the 54-unit string, from node 14 to the power-good
+tap. Its taps 13 to 44 are the 32 codes, and code 16 takes the middle tap, where the ratio is 0.2775
+(the plain string's 15/54 is 0.2778). Each code up moves the tap one fine unit toward VSS and raises
+the output by about 2.07 mV. Since every unit is of the same material and size, the ratio of a code
+holds over process and temperature. A five-level tree of 1 um NMOS switches, driven from VDD through
+ten select buffers, puts the chosen tap on VFB. The switches carry no DC current, so they add only to
+the resistance behind the OTA's input, and the loop keeps its margin at every code (``trim_phase_margin``
+below).
+
+TRIM0 to TRIM4 (code 16 at reset) come from the sequencer's trim register. The chip gives its code on
+the sequencer's TRIM_IN, which is loaded during the bias wait, before the ramp, so the output comes up
+at the trimmed level. A change while regulating walks one code every 8 clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Netlist, run
+   * - Output fall, code 16 to code 0
+     - 0.5 mA, corner supply
+     - 31.87
+     - 31.95
+     - 31.95
+     - mV
+     - extracted, ``codes``
+   * - Output rise, code 16 to code 31
+     - same
+     - 32.07
+     - 32.18
+     - 32.27
+     - mV
+     - extracted, ``codes``
+   * - Least step between neighbouring codes
+     - same
+     - 1.922
+     - 1.930
+     - 1.930
+     - mV
+     - extracted, ``codes``
+   * - Greatest step between neighbouring codes
+     - same
+     - 2.206
+     - 2.217
+     - 2.223
+     - mV
+     - extracted, ``codes``
+   * - Trimmed output error against 0.900 V, 3 sigma of 200 samples
+     - ss_1p08V_m40C, 0.5 mA
+     - -1.82
+     -
+     - 1.79
+     - mV
+     - extracted, ``mismatch``
+   * - Phase margin at codes 0 and 31
+     - 0, 0.1 mA, 0.5 mA; 10 and 100 pF
+     - 60.8
+     - 68.5
+     - 124.4
+     - deg
+     - extracted, ``loop``
+   * - PD falling to PG, TRIM_IN at 0
+     - 0.5 mA (1.8 kOhm), 10 pF
+     - 4.50
+     - 5.70
+     - 5.80
+     - us
+     - extracted, ``wake``
+
+The output at every code, at tt_1p20V_27C and 0.5 mA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Output (V)
+     - Code
+     - Output (V)
+     - Code
+     - Output (V)
+     - Code
+     - Output (V)
+   * - 0
+     - 0.8679
+     - 8
+     - 0.8836
+     - 16
+     - 0.8999
+     - 24
+     - 0.9168
+   * - 1
+     - 0.8699
+     - 9
+     - 0.8856
+     - 17
+     - 0.9020
+     - 25
+     - 0.9189
+   * - 2
+     - 0.8718
+     - 10
+     - 0.8876
+     - 18
+     - 0.9040
+     - 26
+     - 0.9211
+   * - 3
+     - 0.8737
+     - 11
+     - 0.8896
+     - 19
+     - 0.9061
+     - 27
+     - 0.9232
+   * - 4
+     - 0.8757
+     - 12
+     - 0.8917
+     - 20
+     - 0.9082
+     - 28
+     - 0.9254
+   * - 5
+     - 0.8777
+     - 13
+     - 0.8937
+     - 21
+     - 0.9104
+     - 29
+     - 0.9276
+   * - 6
+     - 0.8796
+     - 14
+     - 0.8958
+     - 22
+     - 0.9125
+     - 30
+     - 0.9298
+   * - 7
+     - 0.8816
+     - 15
+     - 0.8978
+     - 23
+     - 0.9146
+     - 31
+     - 0.9321
+
+Trimming at test
+~~~~~~~~~~~~~~~~
+
+The chip is trimmed once, at its own test, as the ``mismatch`` bench does for each sample:
+
+- The output is measured at 0.5 mA with TRIM_IN at 16.
+- The code is picked whose ratio, from the table that ``ratios()`` in ``ip/ldo_divider.py`` gives,
+  brings that output nearest 0.900 V: the output at code c is the output at code 16 times the ratio at
+  code 16 over the ratio at code c.
+- The code is written to the chip's fuses or register that drive TRIM_IN.
+
+The code covers about -32 to +32 mV around code 16, enough for the untrimmed 3 sigma of about 11 mV
+with about 20 mV left for the chip's reference. Quantisation leaves at most half a step,
+about 1.1 mV. In the 200 samples at ss_1p08V_m40C the picked codes range from 12 to 20.
 
 Sequencer
 ---------
@@ -383,10 +555,9 @@ and ``--at trim_in=31`` for the outer codes) reads TRIM at half the supply:
 
 With TRIM_IN at 0, TRIM settles at 0 at 1.50 us, 0.50 us before SS_RELEASE rises at 2.00 us
 (``wake_trim.txt`` of the same run). Over the 31 codes the settled output moves 64 mV, about 2 mV a
-code. The trim register
-raises the sequencer to 38 flip-flops. On the schematic at commit 7342dd5, the ``iq`` bench gives
-60.8 uA at tt_1p20V_27C and the ``pd`` bench 3.46 uA at ff_1p32V_105C, each with TRIM_IN at 16,
-against 54.0 and 1.62 uA in the table above, which are extracted and from before the trim register.
+code. The trim register raises the sequencer to 38 flip-flops and 138 cells. In power-down their
+leakage takes the macro's supply current from 1.62 uA before the trim to 3.46 uA at ff_1p32V_105C
+(table above), and the clock they take while regulating is part of the quiescent current.
 
 The stock OpenROAD flow places and routes the sequencer in 94.08 x 90.72 um with 202 cells and fill
 (``signoff sim signoff/ldo.toml flow`` at commit 7342dd5, routed layout). Timing is checked with one
@@ -409,8 +580,11 @@ Main curves
 
 Every curve is written by ``make curves`` from its own ``signoff sim`` runs, with the macro
 extracted, and names its commit at the foot. The load transient is from commit c8ca4b8 and the other
-curves from 5f14517, whose circuits and layout are those of commit a1a5fcf. The mismatch histogram
-plots the 200 samples of the CI run of commit a1a5fcf.
+curves from 5f14517, whose circuits and layout are those of commit a1a5fcf, before the trim string.
+They were not run again with it. At code 16 the worst figures of the step, loop, PSRR and wake rows
+moved by 1.8 mV of step, 6.5 degrees of margin (up), 0.9 dB of PSRR and 0.7 us of wake-up (sooner)
+against the CI run of a1a5fcf. The mismatch histogram plots the 200 samples of the
+CI run named under Electrical characteristics, untrimmed and trimmed.
 
 .. figure:: curves/step.png
 
@@ -437,7 +611,8 @@ plots the 200 samples of the CI run of commit a1a5fcf.
 
 .. figure:: curves/mismatch.png
 
-   Untrimmed output error of 200 mismatch samples at ss_1p08V_m40C.
+   Output error of 200 mismatch samples at ss_1p08V_m40C, untrimmed against the corner's nominal
+   and trimmed against 0.900 V.
 
 .. figure:: macro.png
 
@@ -525,11 +700,8 @@ not switch or a stage's response is no first-order lag. Its equations are these:
   the code.
 
 The model's settled output at 0.5 mA, after a wake-up with the code on TRIM_IN, is printed beside the
-core's output at the same code. No row holds these figures. They are from ``signoff sim
-signoff/ldo.toml model --corner CORNER --schematic`` on commit de0c006, with the schematics because
-the drawn core does not contain the trim string yet. At code 16 the load step, wake-up and kick
-figures of both runs equal those of the single-ratio model given the same parameters, to every printed
-digit.
+extracted core's output at the same code by the ``model`` bench of the CI run named under Electrical
+characteristics. No row holds these figures.
 
 .. list-table::
    :header-rows: 1
@@ -541,34 +713,64 @@ digit.
      - Model less transistors
    * - tt_1p20V_27C
      - 0
-     - 0.867891 V
-     - 0.867917 V
+     - 0.867894 V
+     - 0.867920 V
      - -0.026 mV
    * - tt_1p20V_27C
      - 16
-     - 0.899843 V
-     - 0.899866 V
+     - 0.899847 V
+     - 0.899870 V
      - -0.023 mV
    * - tt_1p20V_27C
      - 31
-     - 0.932029 V
-     - 0.932046 V
-     - -0.017 mV
+     - 0.932033 V
+     - 0.932049 V
+     - -0.016 mV
    * - ss_1p08V_m40C
      - 0
-     - 0.867146 V
-     - 0.867164 V
+     - 0.867147 V
+     - 0.867165 V
      - -0.018 mV
    * - ss_1p08V_m40C
      - 16
-     - 0.899063 V
-     - 0.899065 V
+     - 0.899064 V
+     - 0.899066 V
      - -0.002 mV
    * - ss_1p08V_m40C
      - 31
-     - 0.931186 V
-     - 0.931164 V
+     - 0.931187 V
+     - 0.931165 V
      - 0.022 mV
+   * - ss_1p08V_105C
+     - 0
+     - 0.867979 V
+     - 0.867995 V
+     - -0.016 mV
+   * - ss_1p08V_105C
+     - 16
+     - 0.899915 V
+     - 0.899900 V
+     - 0.015 mV
+   * - ss_1p08V_105C
+     - 31
+     - 0.932015 V
+     - 0.931971 V
+     - 0.044 mV
+   * - ff_1p32V_105C
+     - 0
+     - 0.867231 V
+     - 0.867253 V
+     - -0.022 mV
+   * - ff_1p32V_105C
+     - 16
+     - 0.899098 V
+     - 0.899119 V
+     - -0.021 mV
+   * - ff_1p32V_105C
+     - 31
+     - 0.931368 V
+     - 0.931384 V
+     - -0.016 mV
 
 The model is held to the transistors on the undershoot of the load step at every corner, within 20 %,
 and its power good must come. Powered down at no load, its output must stay at or below 0.95 V, as

@@ -626,8 +626,9 @@ otherwise.
      - risks the CI limit
      - The code is picked from each mismatch sample's own output and its point run in the sample's own
        ngspice run. The trip sweeps, which took two thirds of a sample, were narrowed to 0.78 to
-       0.87 V. The iq deck, the critical path, now ends with its 5 us window.
-     - bench CPU table and CI wall time in the README
+       0.87 V. The iq deck, the critical path, runs the sequencer's cells beside a macro whose inputs are
+       held, but still runs past 41 minutes on one thread, so CI takes about an hour. Open.
+     - bench CPU table and CI wall time in the README; signoff/pending
    * - The fine string's own resistance puts about 80 kOhm behind VFB at code 16, against 36 kOhm for
        the plain string, and the switch tree adds to it. The pole with the OTA's input capacitance
        moves from near 15 MHz to near 7 MHz.
@@ -651,7 +652,8 @@ otherwise.
        trim rows are left empty.
      - signoff/pending
    * - The trim register and its synchroniser add 28 flip-flops in the kit's cells, whose leakage at
-       ff_1p32V_105C raises the power-down current from 1.62 to about 3.5 uA.
+       ff_1p32V_105C raises the power-down current from 1.62 to 3.46 uA, and their clock makes the iq deck
+       the longest run of CI.
      - uses most of the power-down margin
      - Kept, since the row is met and the clock stays gated in power-down.
      - ``powerdown_current``

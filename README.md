@@ -6,18 +6,20 @@ pass device is driven by a PMOS-input current-mirror OTA and Miller compensated 
 spike suppressor senses the output through RC differentiators and closes a second, faster loop on the
 pass gate and on a bleed transistor at the output. A gate clamp holds the pass gate near its
 regulating level when the supply falls below dropout and feeds a rising supply forward into the gate,
-so the output does not follow the supply when it returns. A SystemVerilog sequencer brings the
-regulator up from power-down and qualifies power good, and runs inside ngspice through d_cosim.
+so the output does not follow the supply when it returns. A 5-bit code on the divider's feedback tap
+trims the output by about 2.07 mV a code over -32 to +32 mV. A SystemVerilog sequencer brings the
+regulator up from power-down, loads the trim code, qualifies power good, and runs inside ngspice
+through d_cosim.
 
 ```
  VREF ──► ldo_softstart ramp ─┐
  VREF ───────────────────────►│ ldo_ota ├──► GATE ──► ldo_pass ──┬──► VOUT ── domain (10 pF, 0..0.5 mA)
-        VFB (15/54 of VSENSE)─►│         │      ▲   ▲  C_M cmim ──┤      │
+        VFB (trim tap)       ─►│         │      ▲   ▲  C_M cmim ──┤      │
                                                 │   │            ldo_cout  VSENSE (tied to VOUT at the load)
  ldo_suppressor: C_B from VSENSE ─► stage A ────┘   │  (pull-down)
                  C_B from VSENSE ─► stage B ────────┘  (pull-up) and bleed NMOS at VOUT
- ldo_divider (54 rppd units) ─► VFB, VPG
- ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, PG
+ ldo_divider (54 rppd units, 56-unit trim string, switch tree on TRIM) ─► VFB, VPG
+ ldo_pgcomp (VPG against VREF, hysteresis) ─► PG_RAW ─► ldo_seq ─► BIAS_EN, SS_RELEASE, TRIM, PG
  ldo_bias (IBIAS 2 uA) ─► PBIAS, NBIAS to every tail
  ldo_softstart ─► PASS_OFF: pass gate held at VDD and VOUT pulled down from PD until the ramp is released
  ldo_clamp: headroom detector and dropout pull-up on GATE, supply feedforward into GATE
@@ -32,83 +34,97 @@ synthesised logic on VDD beside the macro.
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit a1a5fcf with an empty HOME and
-nothing else running (19 min 23 s of wall time and 116 CPU-minutes on 8 cores), which runs `signoff
-run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml` and `signoff/ldo.toml` side by side. All
-three end `SIGNOFF PASS` (29 of 29 spec items and 4 of 4 faults in `signoff/ldo.toml`). Its lock
-check was N/A there, with no ../shared beside the clone; `signoff lock` in the working tree gives LOCK
-PASS. The commits from a1a5fcf to 7c966f5 change documents, the curves, the picture script, one
-include file shared by the two flow runs, tests of the LEF writer, a tidying of the layout and LEF
-scripts that leaves every layer of both GDS files and the LEF as they were, the context of one planted
-patch and signoff/pending. `.ci/run` on clean clones with an empty HOME and nothing else running was
-green on 2852113 (19 min 42 s, 116 CPU-minutes) and on 7c966f5 (20 min 28 s, 121 CPU-minutes), each
-with the same verdicts and the same figures. `make typical` in a fresh clone of 7c966f5 with an empty
-HOME passes and writes the committed plot byte for byte. The commits after 7c966f5 change only
-documents. `signoff/pending` holds the parts of the
-specification that are not built
-yet, the 2 mA variant (whose locked limits are copied into `signoff/` with no configuration yet) and
-the digitally trimmed reference input, which belong to no configuration run here, and one open
-budget of the plan: the gate clamp draws 1.62 to 2.04 uA against the 1 uA it was given. It also holds the macro's area, 58951 um2 against the 45,000 um2 that the review of the drawn macro aimed at. The worst value over the corners that each row names is given, with the
-corner where it occurs. "Extracted macro" means `ldo_top` simulated from its one flat extraction
-(capacitance only, by Magic within `signoff`), top wiring included. The sequencer runs as RTL in
-d_cosim, or as the kit's cells in SPICE from their schematics in the iq and pd decks. The datasheet
-(doc/datasheet.rst) gives the least, typical and greatest figures of the same run.
+Every figure below is from `.ci/run` on a clean clone of commit c86a4f9 with an empty HOME (64 min
+of wall time and 173 CPU-minutes on 8 cores, with up to two single-thread simulations of our own beside
+it for part of the time), which runs `signoff run` on `signoff/ldo_core.toml`, `signoff/ldo_top.toml`
+and `signoff/ldo.toml` side by side. `ldo_core` and `ldo_top` end `SIGNOFF PASS`. `signoff/ldo.toml`
+ends `SIGNOFF FAIL`: 36 of its 37 spec items and 5 of 5 faults passed, and the `quiescent` row has no
+figure, since the iq deck ran past the 45 minutes that it is given (doc/failures.rst). The iq deck was
+then cut down (commit c868d0e), and `.ci/run` on a clean clone of c868d0e, with `make bench-times`
+beside it on four cores, again gave `SIGNOFF PASS` for `ldo_core` and `ldo_top` and had the iq deck
+still running past 41 minutes when this was written. The quiescent row is therefore open in
+`signoff/pending`, and this work is not signed off. `signoff/pending` also holds the parts of the
+specification that are not built yet, the 2 mA variant (whose locked limits are copied into `signoff/`
+with no configuration yet), and three open aims: the gate clamp draws 1.62 to 2.04 uA against the 1 uA
+it was given, the macro's area is 73382 um2 against the 45,000 um2 that the review of the drawn macro
+aimed at, and CI runs about an hour against the 30 minutes it aims at.
+The worst value over the corners that each row names is given, with the corner where it occurs.
+"Extracted macro" means `ldo_top` simulated from its one flat extraction (capacitance only, by Magic
+within `signoff`), top wiring included. The sequencer runs as RTL in d_cosim, or as the kit's cells in
+SPICE from their schematics in the iq and pd decks. The datasheet (doc/datasheet.rst) gives the least,
+typical and greatest figures of the same run.
 
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8975 to 0.8990 V | ff_1p32V_105C | extracted macro |
-| Macro alone, output at 1.08 V and 0.5 mA (`macro_vout_1v08`) | 0.875 to 0.925 V | 0.8972 to 0.8988 V | ff_1p32V_105C | extracted macro with wire resistance |
-| Core alone, output at 1.08 V and 0.5 mA (`core_vout_1v08`) | 0.875 to 0.925 V | 0.8973 to 0.8989 V | ff_1p32V_105C | extracted core |
+| Output at 1.08 V and 0.5 mA (`vout_1v08`) | 0.875 to 0.925 V | 0.8983 to 0.8999 V | ff_1p32V_105C | extracted macro |
+| Macro alone, output at 1.08 V and 0.5 mA (`macro_vout_1v08`) | 0.875 to 0.925 V | 0.8980 to 0.8997 V | ff_1p32V_105C | extracted macro with wire resistance |
+| Core alone, output at 1.08 V and 0.5 mA (`core_vout_1v08`) | 0.875 to 0.925 V | 0.8981 to 0.8998 V | ff_1p32V_105C | extracted core |
 | OTA tail headroom at 250 mV common mode (`tail_headroom`) | at least 0.15 V | 0.352 V | ss_1p08V_m40C | extracted macro |
-| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -11.0 to 10.9 mV | ss_1p08V_m40C | extracted macro |
-| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.889 to 0.907 V | ss_1p08V_m40C | extracted macro |
+| Untrimmed output error against nominal, 3 sigma of 200 samples (`mismatch_error`) | within 25 mV | -10.3 to 10.5 mV | ss_1p08V_m40C | extracted macro |
+| Output in every mismatch sample (`mismatch_window`) | 0.85 to 0.95 V | 0.891 to 0.909 V | ss_1p08V_m40C | extracted macro |
 | Every mismatch sample regulating (`mismatch_regulating`) | all | 200 of 200 | ss_1p08V_m40C | extracted macro |
-| Least falling power-good trip over the mismatch samples (`pg_fall_trip`, own row) | at least 0.80 V | 0.806 V | ss_1p08V_m40C | extracted macro |
-| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 31.9 mV | ss_1p08V_105C | extracted macro |
-| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 48.5 mV | ss_1p08V_105C | extracted macro |
-| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 56.8 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted macro |
-| Quiescent current at no load (`quiescent`) | at most 80 uA | 54.0 uA | tt_1p20V_27C | extracted macro, sequencer cells from their schematics |
-| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 5.10 us | ff_1p32V_105C | extracted macro |
-| Output error after power good (`wake_settled`) | at most 2 % | 0.64 % | ss_1p08V_m40C | extracted macro |
-| Power-down supply current (`powerdown_current`) | at most 5 uA | 1.62 uA | ff_1p32V_105C | extracted macro, sequencer cells from their schematics |
-| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 3.8 mV | tt_1p20V_27C | extracted macro |
-| Whole circuit, worst output error (`function`) | at most 25 mV | 5.8 mV | ff_1p32V_105C | extracted macro |
+| Least falling power-good trip over the mismatch samples (`pg_fall_trip`, own row) | at least 0.80 V | 0.809 V | ss_1p08V_m40C | extracted macro |
+| Undershoot, 0 to 0.5 mA in 1 us (`undershoot`) | at most 60 mV | 33.7 mV | ss_1p08V_105C | extracted macro |
+| Overshoot, 0.5 mA to 0 in 1 us (`overshoot`) | at most 60 mV | 50.0 mV | ss_1p08V_105C | extracted macro |
+| Phase margin, 0 to 0.5 mA, 10 and 100 pF (`phase_margin`) | at least 45 deg | 63.3 deg | ss_1p08V_m40C, 100 pF, 0.1 mA | extracted macro |
+| Quiescent current at no load (`quiescent`) | at most 80 uA | not measured (iq deck past 45 minutes) | tt_1p20V_27C | extracted macro, sequencer cells from their schematics |
+| Enable to power good, sequencer in the loop (`wake_time`) | at most 10 us | 4.40 us | ff_1p32V_105C | extracted macro |
+| Output error after power good (`wake_settled`) | at most 2 % | 0.53 % | ss_1p08V_m40C | extracted macro |
+| Power-down supply current (`powerdown_current`) | at most 5 uA | 3.46 uA | ff_1p32V_105C | extracted macro, sequencer cells from their schematics |
+| Whole circuit, worst output error at typical (`function_typical`) | at most 25 mV | 4.7 mV | tt_1p20V_27C | extracted macro |
+| Whole circuit, worst output error (`function`) | at most 25 mV | 6.7 mV | ss_1p08V_105C | extracted macro |
 | Whole circuit, power-good and power-down checkpoints missed (`sequence`) | none | 0 | all four | extracted macro |
-| Highest output after PD rises at no load (`powerdown_kick`, own row) | at most 0.95 V | 0.906 V | ff_1p32V_105C | extracted macro |
-| Highest output after a supply dip to 0.90 V, 1.8 kOhm and 1 MOhm (`brownout_peak`, own row) | at most 0.95 V | 0.932 V | ff_1p32V_105C, 1 MOhm | extracted macro |
-| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 42.0 dB | ss_1p08V_105C | extracted macro |
-| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 19.4 mV | tt_1p20V_27C | extracted macro |
-| Model undershoot against transistors (`model_undershoot`) | within 20 % | 1.4 to 16.0 % | ss_1p08V_m40C | model against extracted macro |
+| Highest output after PD rises at no load (`powerdown_kick`, own row) | at most 0.95 V | 0.907 V | ss_1p08V_105C | extracted macro |
+| Highest output after a supply dip to 0.90 V, 1.8 kOhm and 1 MOhm (`brownout_peak`, own row) | at most 0.95 V | 0.929 V | ff_1p32V_105C, 1 MOhm | extracted macro |
+| PSRR at 10 kHz and 0.5 mA (`psrr_10k`, stretch) | at least 30 dB | 41.1 dB | ss_1p08V_105C | extracted macro |
+| Undershoot at typical (`undershoot_typical`, stretch) | at most 40 mV | 20.3 mV | tt_1p20V_27C | extracted macro |
+| Model undershoot against transistors (`model_undershoot`) | within 20 % | 6.7 to 18.6 % | ss_1p08V_m40C | model against extracted macro |
 | Model's own undershoot (`model_own_undershoot`, own row) | at most 60 mV | 12.6 to 31.3 mV | ss_1p08V_105C | model |
 | Model's power good within 11 us (`model_pg_seen`, own row) | 1 | 1 | all four | model |
-| Model's highest output after PD rises at no load (`model_powerdown_kick`, own row) | at most 0.95 V | 0.902 to 0.906 V | ss_1p08V_105C | model |
+| Model's highest output after PD rises at no load (`model_powerdown_kick`, own row) | at most 0.95 V | 0.903 to 0.907 V | ss_1p08V_105C | model |
 | Sequencer testbench failures around the model (`logic_bench`) | none | 0 | tt_1p20V_27C | RTL and model |
 | Sequencer outputs unknown after reset in Icarus (`logic_reset`) | none | 0 | tt_1p20V_27C | RTL and model |
 | Sequencer route violations in the stock flow (`flow_routing`) | none | 0 | | routed layout |
-| Worst setup or hold slack, slow corner, 5 % derate (`flow_slack_slow`) | at least 0 ns | 0.409 ns (hold) | sg13g2 slow Liberty | routed layout |
-| Worst setup or hold slack, fast corner, 5 % derate (`flow_slack_fast`) | at least 0 ns | 0.139 ns (hold) | sg13g2 fast Liberty | routed layout |
+| Worst setup or hold slack, slow corner, 5 % derate (`flow_slack_slow`) | at least 0 ns | 0.311 ns | sg13g2 slow Liberty | routed layout |
+| Worst setup or hold slack, fast corner, 5 % derate (`flow_slack_fast`) | at least 0 ns | 0.101 ns | sg13g2 fast Liberty | routed layout |
+| Output fall from trim code 16 to 0, 0.5 mA (`trim_low`, own row) | at least 30 mV | 31.9 mV | ff_1p32V_105C | extracted macro |
+| Output rise from trim code 16 to 31, 0.5 mA (`trim_high`, own row) | at least 30 mV | 32.1 mV | ss_1p08V_105C | extracted macro |
+| Least step between neighbouring trim codes (`trim_step_min`, own row) | at least 0.5 mV | 1.92 mV | ff_1p32V_105C | extracted macro |
+| Greatest step between neighbouring trim codes (`trim_step_max`, own row) | at most 3.5 mV | 2.22 mV | ff_1p32V_105C | extracted macro |
+| Trimmed output error against 0.900 V, 3 sigma of 200 samples (`trimmed_error`, own row) | within 3 mV | -1.82 to 1.79 mV | ss_1p08V_m40C | extracted macro |
+| Phase margin at trim codes 0 and 31 (`trim_phase_margin`, own row) | at least 45 deg | 60.8 deg | ss_1p08V_m40C, 100 pF, 0.1 mA, code 0 | extracted macro |
+| Enable to power good with TRIM_IN at 0 (`trim_wake_time`, own row) | at most 10 us | 5.80 us | ff_1p32V_105C | extracted macro |
+| Output error after power good with TRIM_IN at 0 (`trim_wake_settled`, own row) | at most 2 % | 0.22 % | ss_1p08V_105C | extracted macro |
 | Route violations of the sequencer and the macro placed together (`integration_routing`, own row) | none | 0 | | routed layout |
 | Macro pins with no net, or a supply strap that the grid misses (`integration_open_pins`, own row) | none | 0 | | routed layout |
 
 Stretch rows are printed and gate nothing. The model figures compare the model's load step with the
-transistor step bench, both run by the `model` bench at each corner (transistors 15.0 to 31.9 mV,
-model 12.6 to 31.3 mV). The load regulation, printed by the dc bench, is 8.4 to 15.8 mV/mA (10.7 at
-tt_1p20V_27C), up from 7.1 to 13.8 mV/mA before the gate clamp, whose feedforward copies cancel less well at
-no load, where the gate sits near VDD. In the brown-out the output falls to 0.788 to 0.828 V,
-since the clamp keeps about 0.07 to 0.11 V across the pass device, and PG falls in six of the eight
-runs and comes back in all of them. Every planted fault was caught in the same run (table at the end).
+transistor step bench, both run by the `model` bench at each corner (transistors 15.5 to 33.7 mV,
+model 12.6 to 31.3 mV). The load regulation, printed by the dc bench, is 8.4 to 15.9 mV/mA (10.7 at
+tt_1p20V_27C). In the brown-out the output falls to 0.787 to 0.828 V, since the clamp keeps about
+0.07 to 0.11 V across the pass device, and PG comes back in every run. The trim rows are met at every
+corner with a step of 1.92 to 2.22 mV, and the 200 samples, each trimmed to its own code (codes 12 to
+20), fall within -1.82 to 1.79 mV of 0.900 V at 3 sigma. The trim string raised the power-down current
+from 1.62 to 3.46 uA, most of it the leakage of the sequencer's 28 new flip-flops in the kit's cells,
+and the quiescent current was not measured with the trim (54.0 uA before it). Every planted fault was caught in the same run (table
+at the end).
 
-Outside CI, `make crossings` on commit cbb6cc1 (the strapped layout) ran the regulator and block
-benches at nine crossings of process, supply, temperature and passives, and every run met every row
-(doc/crossings.rst). The least phase margin there is 51.4 degrees, at ff, 1.32 V, -40 C with wcs
-passives (51.8 degrees on the layout before the straps), and the worst overshoot 46.3 mV at ff,
-1.08 V, 105 C. `make mismatch-extra` on commit a02f245 ran 200 samples at
+Outside CI, `make crossings` on commit cbb6cc1 (the strapped layout, before the trim) ran the
+regulator and block benches at nine crossings of process, supply, temperature and passives, and every
+run met every row (doc/crossings.rst). The least phase margin there was 51.4 degrees, at ff, 1.32 V,
+-40 C with wcs passives, and the worst overshoot 46.3 mV at ff, 1.08 V, 105 C. With the trim, on
+commit 4e8fbf7, `signoff sim crossings/ldo.toml loop --corner ff_1p32V_m40C_wcs` gives 57.8 degrees
+at code 16 and 55.9 degrees at codes 0 and 31 (0, 0.1 and 0.5 mA with 10 and 100 pF), and the codes
+bench at all nine crossings gives 31.8 to 32.0 mV down to code 0, 32.0 to 32.3 mV up to code 31 and
+steps of 1.92 to 2.22 mV. The other benches of `make crossings` were not run again with the trim.
+`make mismatch-extra` on commit a02f245 ran 200 samples at
 tt_1p20V_27C, ff_1p32V_105C and ss_1p08V_105C (3 sigma of -11.4 to 12.0 mV, every sample regulating,
 doc/mismatch.rst), and `make mismatch-drop` on commit cc29e8c the 200 samples at ss_1p08V_105C with
 the supply 2 mV low, the drop that the supply wiring may take at full load, with every sample
 regulating (doc/mismatch_drop.rst). The clamp is the same in both (its start switch, added later, is off
-at an operating point), and the comparator's new hysteresis came between them, so only the first gives today's trips. `make bleed` on commit 0b40f8f
-gives a standing bleed of 18.3 to 25.6 uA, the pass finger's saturation margin at full load (6.3 mV
+at an operating point), and the comparator's new hysteresis came between them, so only the first gives
+the trips of today's comparator. Both are from before the trim and were not run again with it, nor was
+`make bleed` on commit 0b40f8f, which gives a standing bleed of 18.3 to 25.6 uA, the pass finger's saturation margin at full load (6.3 mV
 at ss_1p08V_105C), the clamp's current into the pass gate at full load (0.015 to 0.019 uA) and the
 clamp's own supply current at no load, 1.62 to 2.04 uA, over the 1 uA that the plan gave it
 (doc/bleed.rst, schematic; signoff/pending). Thirty fixed-seed samples of the step at ss_1p08V_105C on commit c1dcbcb,
@@ -132,44 +148,37 @@ as they are). The extracted macro gives 19.4 mV of undershoot at the same corner
 ### Bench CPU time
 
 CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus included, measured by
-`make bench-times` with the circuits, layout and benches of commit 0c6e83c (later commits up to then
-changed only documents) on this machine (8
-cores, one thread for each ngspice run), with the macro extracted. The integration bench and the
-macro bench on the extraction with wire resistance were measured with the same command on commit
-a75638f. The top bench's run in that
-target collided with `make typical`, which ran beside it into the same run folder, and was measured
-again alone with the same command and `--out` a folder of its own.
+`make bench-times` on commit c868d0e with the macro extracted. The target ran in four parts (the
+benches of one part after another, the parts side by side, each on cores of its own) beside the CI run
+named under Results, so these are CPU times and not wall times. Its iq run was stopped after 31 minutes
+and is not in the table; in both CI runs the iq deck ran past 41 minutes on one thread.
 
-| Bench | Corner | Runs in CI | CPU for one corner | CPU in CI, estimated |
-|---|---|---|---|---|
-| dc | tt_1p20V_27C | 4 | 18.6 s | 74 s |
-| step | tt_1p20V_27C | 4 | 81.5 s | 326 s |
-| loop | tt_1p20V_27C (8 load points) | 32 | 43.0 s | 172 s |
-| psrr | tt_1p20V_27C | 4 | 6.0 s | 24 s |
-| iq | tt_1p20V_27C | 1 | 573.8 s | 574 s |
-| wake | tt_1p20V_27C | 4 | 53.2 s | 213 s |
-| top | tt_1p20V_27C | 4 | 150.8 s | 603 s |
-| pd | ff_1p32V_105C | 1 | 188.4 s | 188 s |
-| kick | tt_1p20V_27C | 4 | 36.9 s | 148 s |
-| brownout | tt_1p20V_27C (both loads) | 8 | 163.5 s | 654 s |
-| mismatch | ss_1p08V_m40C (2 samples) | 200 | 28.3 s | 2830 s |
-| model | tt_1p20V_27C | 4 | 145.9 s | 584 s |
-| seq | tt_1p20V_27C | 1 | 69.4 s | 69 s |
-| flow | none (its own slow and fast Liberty) | 1 | 59.7 s | 60 s |
-| integration (commit a75638f) | none (its own slow and fast Liberty) | 1 | 60.3 s | 60 s |
-| macro (`signoff/ldo_top.toml`, with wire resistance since commit 3e05808) | tt_1p20V_27C | 4 | 47.5 s | 190 s |
+| Bench | Corner | Runs in CI | CPU for one corner |
+|---|---|---|---|
+| dc | tt_1p20V_27C | 4 | 20.3 s |
+| step | tt_1p20V_27C | 4 | 87.4 s |
+| loop | tt_1p20V_27C (8 load points and 12 at the trim code's ends) | 4 | 64.2 s |
+| psrr | tt_1p20V_27C | 4 | 4.7 s |
+| wake | tt_1p20V_27C (TRIM_IN at 16 and at 0) | 4 | 100.6 s |
+| top | tt_1p20V_27C | 4 | 145.2 s |
+| kick | tt_1p20V_27C | 4 | 31.3 s |
+| codes | tt_1p20V_27C | 4 | 21.6 s |
+| pd | ff_1p32V_105C | 1 | 384.8 s |
+| brownout | tt_1p20V_27C (both loads) | 4 | 142.1 s |
+| mismatch | ss_1p08V_m40C (2 samples) | 200 | {BT_MISMATCH} |
+| model | tt_1p20V_27C | 4 | 167.7 s |
+| seq | tt_1p20V_27C | 1 | 98.2 s |
+| flow | none (its own slow and fast Liberty) | 1 | 68.5 s |
+| integration | none (its own slow and fast Liberty) | 1 | 92.5 s |
+| macro (`signoff/ldo_top.toml`, with wire resistance) | tt_1p20V_27C | 4 | 28.6 s |
+| iq | tt_1p20V_27C | 1 | not measured (see above) |
 
-The benches add up to about 112 CPU-minutes, of which the mismatch operating points are 47 and the
-new brownout deck 11 (18 us of simulated time with the sequencer in d_cosim, of which the 5 us dip
-and its 1 us edges are the case itself). The iq deck, at one corner and on one thread, is the longest
-single run and sets the critical path of the macro's configuration.
-
-The CI run of commit a1a5fcf took 19 min 23 s of wall time and 116 CPU-minutes with nothing beside
-it, the integration run and the macro's extraction with wire resistance included. A configuration of the same benches for a 2 mA variant would add about 125 CPU-minutes (the
-table less seq and flow, plus its faults and its drawn macro), to about 250 CPU-minutes in all. With
-the configurations side by side on 8 cores that projects to about 35 minutes of wall time, against
-the 30 minutes that CI aims at, with the two mismatch runs (about 95 CPU-minutes together) as the
-largest part.
+The iq deck sets the critical path and the CI wall time. The sequencer grew to 138 cells with the trim
+register, and the kit's cell netlists make 6644 equations of it, so the cells alone take about 70 s of
+CPU for each microsecond of simulated time (doc/failures.rst). The CI run of c86a4f9 took 64 minutes
+of wall time, against the 30 minutes that CI aims at; signoff/pending records it. The faults run after the rows, so
+the iq deck and the faults' own runs add up. Clocking the trim register at an eighth of the clock, or
+holding the sequencer's cells to the window that the current is read in, are the next things to try.
 
 ![Wake-up, load steps, no load and power-down at the typical corner](doc/top_typical.png)
 
@@ -256,13 +265,13 @@ Figures of the CI run named under Results:
 | Check | Result | Run |
 |---|---|---|
 | Kit DRC (KLayout deck), macro and core | no violation | `signoff run` of `signoff/ldo_top.toml` and `signoff/ldo_core.toml` |
-| LVS of the macro against `ip/ldo_top.spice` (netgen) | 189 devices and 10 ports match | `signoff/ldo_top.toml` |
-| LVS of the core against `ip/ldo_core.spice` | 129 devices and 12 ports match | `signoff/ldo_core.toml` |
-| LEF of the macro (`lef/ldo_top.lef`, written by `layout/lef.py`) | 246.72 by 238.94 um, 10 pins, no metal outside a pin or obstruction, equal to the one built | `signoff/ldo_top.toml` |
-| Extracted wiring | macro 1785 fF and 2056 resistors (`signoff/ldo_top.toml` extracts wire resistance), core 1258 fF | same runs |
+| LVS of the macro against `ip/ldo_top.spice` (netgen) | 327 devices and 15 ports match | `signoff/ldo_top.toml` |
+| LVS of the core against `ip/ldo_core.spice` | 267 devices and 17 ports match | `signoff/ldo_core.toml` |
+| LEF of the macro (`lef/ldo_top.lef`, written by `layout/lef.py`) | 252.72 by 290.37 um, 15 pins, no metal outside a pin or obstruction, equal to the one built | `signoff/ldo_top.toml` |
+| Extracted wiring | macro 2441 fF and 3157 resistors (`signoff/ldo_top.toml` extracts wire resistance), core 1797 fF | same runs |
 | VDD and VOUT wiring, pin to the pass devices, every finger at its share of 0.5 mA (own script) | 0.395 + 0.436 = 0.831 ohm, budget 4 ohm | `make rules` |
 | `make coupling` | the coupling of VREF, VSENSE, VPG, VFB, NBIAS and PBIAS to the logic nets in the macro's extraction of the last `signoff run` of `signoff/ldo_top.toml` (also printed by `make test`) |
-| LU.b, N+ within 20 um of a substrate tie (own script) | no violation; macro 70 N+ areas, worst point 10.3 um from a tie; core 31, worst 3.0 um | `make rules` |
+| LU.b, N+ within 20 um of a substrate tie (own script) | no violation; macro 142 N+ areas, worst point 10.3 um from a tie; core 103, worst 5.7 um | `make rules` |
 | Wide-metal spacing, Metal1 to TopMetal2 (own script) | no violation on any layer | `make rules` |
 | Integration run through the stock flow | 0 route violations, 0 open macro pins | `integration` bench of `signoff/ldo.toml` |
 
@@ -270,7 +279,7 @@ The wiring figure is KLayout's resistance extractor (`klayout.pex`) on the built
 typical sheet and via resistances, solved for the drop to the worst finger with every finger drawing
 its share of full load and the pin straps held at one potential; `make rules` fails over the budget.
 The macro alone is also simulated on signoff's extraction with wire resistance: its output at 1.08 V
-and 0.5 mA is 0.8972 to 0.8988 V there, against 0.8975 to 0.8990 V on the capacitance-only
+and 0.5 mA is 0.8980 to 0.8997 V there, against 0.8983 to 0.8999 V on the capacitance-only
 extraction that every bench of `signoff/ldo.toml` uses.
 
 Coupling of the sensitive nets to the logic nets in the macro's extraction (`make coupling`, fF).
@@ -321,8 +330,8 @@ TopMetal2 is free over the whole macro, so a chip's grid crosses it there.
 `make integration` (`flow/integration.py`, also the `integration` bench of `signoff/ldo.toml`) takes
 the stock OpenROAD flow through `rtl/ldo_chip.sv`: the sequencer and one `ldo_top` placed as a hard
 macro from its LEF, its GDS and a pin-only Liberty (`flow/integration/ldo_top.lib`, written from the
-LEF by `flow/lef2lib.py` with `make liberty`). PD, BIAS_EN, SS_RELEASE and PG_RAW are routed between
-the two; VREF, IBIAS, VSENSE, CLK, PD and PG are the design's ports. The die is 302.4 by 264.6 um.
+LEF by `flow/lef2lib.py` with `make liberty`). PD, BIAS_EN, SS_RELEASE, PG_RAW and TRIM0 to TRIM4 are
+routed between the two; VREF, IBIAS, VSENSE, CLK, PD, TRIM_IN[4:0] and PG are the design's ports. The die is 307.2 by 313.74 um.
 Its grid script (`flow/integration/pdn.tcl`) is the platform's grid without the ring, VOUT a supply of
 its own with a global connection and its own TopMetal2 pins, and a macro grid
 (`define_pdn_grid -macro -cells ldo_top`) that lands every TopMetal2 strap on the macro's TopMetal1
@@ -331,8 +340,8 @@ the bench gives 0 route violations, and `flow/open_pins.py` on the final databas
 with a supply strap that its grid misses; the bench fails unless copies with PD disconnected and with
 one VDD strap's vias removed each count 1. The flow's own drop analysis finds every shape of VDD and
 VSS connected. The kit's KLayout DRC (main rules, no density) on the run's final GDS, metal fill and
-the macro included, was run once by hand on the run of commit c3411ac and found no violation; it is
-not part of CI.
+the macro included, was run once by hand on the run of commit c3411ac, before the trim, and found no
+violation; it was not run again and is not part of CI.
 
 ## Model and sequencer
 
@@ -387,13 +396,9 @@ and is passed as the plusargs `feedback_ratio_00` to `feedback_ratio_31`. The ex
 the ratio falls with every code and code 16 gives the core's own operating point. The `model` bench
 also prints the model's settled output at 0.5 mA for codes 0, 16 and 31, each after a wake-up with the
 code on TRIM_IN (`model/ldo_model_trim.sv`), beside the core's output at the same code. No row holds
-these figures. With `signoff sim signoff/ldo.toml model --corner tt_1p20V_27C --schematic` on commit
-de0c006, the model gives 0.867891, 0.899843 and 0.932029 V at codes 0, 16 and 31 against the core's
-0.867917, 0.899866 and 0.932046 V. The same run gives the model's undershoot as 17.66 mV against
-18.38 mV on the transistors (3.938 %), PG 4.425 us after PD falls and a kick peak of 0.90463 V, each
-equal to that of the model before the trim with the same parameters. The datasheet gives
-ss_1p08V_m40C as well. The schematics are used because the drawn core does not contain the trim string
-yet.
+these figures. In the CI run named under Results, at tt_1p20V_27C the model gives 0.8679, 0.8998 and
+0.9320 V at codes 0, 16 and 31 against the extracted core's 0.8679, 0.8999 and 0.9320 V, and over the
+four corners the two differ by 0.044 mV at most.
 
 ## Use
 
@@ -484,10 +489,12 @@ alone, as the run's `cells.spice` shows.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `feedback_tap_low` | the feedback tap counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read | `vout_1v08` in `signoff/ldo.toml` (0.961 to 0.962 V) and `macro_vout_1v08` in `signoff/ldo_top.toml` |
-| `power_good_tap_low` | the power-good tap counted two units low in `ip/ldo_divider.py`, below the feedback tap, so it never reaches the comparator's trip at the regulated output | the own row `model_pg_seen`: the model's power good never comes at any corner |
-| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot` (73.8 mV at ss_1p08V_105C); the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
+| `feedback_tap_low` | the trim string's foot counted one unit low in `ip/ldo_divider.py`, which both the schematic and the layout read, so every feedback tap moves down one unit | `vout_1v08` in `signoff/ldo.toml` (0.959 to 0.963 V on the macro alone in `signoff/ldo_top.toml`) and `macro_vout_1v08` in `signoff/ldo_top.toml` |
+| `power_good_tap_low` | the power-good tap counted two units low in `ip/ldo_divider.py`, below every feedback tap, so it never reaches the comparator's trip at the regulated output | the own row `model_pg_seen`: the model's power good never comes at any corner |
+| `bias_branch_one_unit` | one NBIAS unit instead of three in the PBIAS branch in `ip/ldo_bias.py`, which both the schematic and the layout read, so every PMOS bias unit carries a third of its current | `overshoot`; the model's extraction refuses this circuit, since its comparator never switches at ff_1p32V_105C and its gate response is no first-order lag elsewhere |
 | `substrate_tie_missing` | the OTA mirror row's substrate tie left out of `layout/ldo_core.py` (the patch is cut against the rows as split in the strap redraw) | kit DRC (10 LU.b markers), and LU.b in `make rules` (`signoff/ldo_core.toml`) |
-| `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench, 6 failures) in `signoff/ldo.toml` |
+| `trim_select_swapped` | the select lines of the switch tree's two lowest levels swapped in `ip/ldo_divider.py` (`LEVEL_BITS`), which both the schematic and the layout read, so codes 1 and 2 take each other's taps | the own row `trim_step_min` (-2.21 mV at tt_1p20V_27C in a `codes` run of the patched copy) in `signoff/ldo.toml` |
+| `drop_filter_off_by_one` | the drop filter in `rtl/ldo_seq.sv` compares its count with 8 instead of 7, so PG holds through a drop of exactly 8 clocks | `logic_bench` (the `seq` testbench) in `signoff/ldo.toml` |
 
-Each was caught in the CI run of commit a1a5fcf.
+Each was caught in the CI run of commit c86a4f9 (5 of 5 faults of `signoff/ldo.toml`, 2 of 2 of
+`signoff/ldo_core.toml`, 1 of 1 of `signoff/ldo_top.toml`).
