@@ -165,7 +165,7 @@ and is not in the table; in both CI runs the iq deck ran past 41 minutes on one 
 | codes | tt_1p20V_27C | 4 | 21.6 s |
 | pd | ff_1p32V_105C | 1 | 384.8 s |
 | brownout | tt_1p20V_27C (both loads) | 4 | 142.1 s |
-| mismatch | ss_1p08V_m40C (2 samples) | 200 | {BT_MISMATCH} |
+| mismatch | ss_1p08V_m40C (2 samples) | 200 | not measured: the 3 sigma of two samples missed its row, so `signoff sim` exited 1 and the target stopped |
 | model | tt_1p20V_27C | 4 | 167.7 s |
 | seq | tt_1p20V_27C | 1 | 98.2 s |
 | flow | none (its own slow and fast Liberty) | 1 | 68.5 s |
