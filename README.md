@@ -341,7 +341,8 @@ with a supply strap that its grid misses; the bench fails unless copies with PD 
 one VDD strap's vias removed each count 1. The flow's own drop analysis finds every shape of VDD and
 VSS connected. The kit's KLayout DRC (main rules, no density) on the run's final GDS, metal fill and
 the macro included, was run once by hand on the run of commit c3411ac, before the trim, and found no
-violation; it was not run again and is not part of CI.
+violation; it was not run again and is not part of CI. The picture is of the integration run
+of `make bench-times` on commit c868d0e.
 
 ## Model and sequencer
 
