@@ -627,7 +627,8 @@ otherwise.
      - The code is picked from each mismatch sample's own output and its point run in the sample's own
        ngspice run. The trip sweeps, which took two thirds of a sample, were narrowed to 0.78 to
        0.87 V. The iq deck, the critical path, runs the sequencer's cells beside a macro whose inputs are
-       held, but still runs past 41 minutes on one thread, so CI takes about an hour. Open.
+       held, but still runs past 45 minutes on one thread, so the quiescent row has no figure and CI takes
+       over an hour. Open.
      - bench CPU table and CI wall time in the README; signoff/pending
    * - The fine string's own resistance puts about 80 kOhm behind VFB at code 16, against 36 kOhm for
        the plain string, and the switch tree adds to it. The pole with the OTA's input capacitance

@@ -41,13 +41,13 @@ and `signoff/ldo.toml` side by side. `ldo_core` and `ldo_top` end `SIGNOFF PASS`
 ends `SIGNOFF FAIL`: 36 of its 37 spec items and 5 of 5 faults passed, and the `quiescent` row has no
 figure, since the iq deck ran past the 45 minutes that it is given (doc/failures.rst). The iq deck was
 then cut down (commit c868d0e), and `.ci/run` on a clean clone of c868d0e, with `make bench-times`
-beside it on four cores, again gave `SIGNOFF PASS` for `ldo_core` and `ldo_top` and had the iq deck
-still running past 41 minutes when this was written. The quiescent row is therefore open in
+beside it on four cores, again gave `SIGNOFF PASS` for `ldo_core` and `ldo_top`, and its iq deck again
+ran past its 45 minutes with no figure; the end of that run was not read before this was written. The quiescent row is therefore open in
 `signoff/pending`, and this work is not signed off. `signoff/pending` also holds the parts of the
 specification that are not built yet, the 2 mA variant (whose locked limits are copied into `signoff/`
 with no configuration yet), and three open aims: the gate clamp draws 1.62 to 2.04 uA against the 1 uA
 it was given, the macro's area is 73382 um2 against the 45,000 um2 that the review of the drawn macro
-aimed at, and CI runs about an hour against the 30 minutes it aims at.
+aimed at, and CI runs over an hour against the 30 minutes it aims at.
 The worst value over the corners that each row names is given, with the corner where it occurs.
 "Extracted macro" means `ldo_top` simulated from its one flat extraction (capacitance only, by Magic
 within `signoff`), top wiring included. The sequencer runs as RTL in d_cosim, or as the kit's cells in
@@ -151,7 +151,7 @@ CPU seconds of one `signoff sim` of each bench at one corner, ngspice and Icarus
 `make bench-times` on commit c868d0e with the macro extracted. The target ran in four parts (the
 benches of one part after another, the parts side by side, each on cores of its own) beside the CI run
 named under Results, so these are CPU times and not wall times. Its iq run was stopped after 31 minutes
-and is not in the table; in both CI runs the iq deck ran past 41 minutes on one thread.
+and is not in the table; in both CI runs the iq deck ran past its 45 minutes on one thread.
 
 | Bench | Corner | Runs in CI | CPU for one corner |
 |---|---|---|---|
