@@ -211,6 +211,21 @@ def wake_curve(runs, corners, note, target):
     finish(drawing, [output, good, down], "Wake-up from power-down, 1.8 kOhm load, 10 pF", note, target)
 
 
+def error_histogram(axis, errors, bins, colour, label, digits, limit, span, xlabel):
+    """Histogram of errors in mV with their 3 sigma about the mean and the limit both ways."""
+    mean, sigma = statistics.mean(errors), statistics.stdev(errors)
+    low, high = mean - 3 * sigma, mean + 3 * sigma
+    axis.hist(errors, bins=bins, color=colour, alpha=0.8, label=label)
+    for value, line in ((low, f"3 sigma, {low:.{digits}f} to {high:.{digits}f} mV"), (high, None)):
+        axis.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=line)
+    for value, line in ((-limit, f"limit, {limit} mV"), (limit, None)):
+        axis.axvline(value, color="black", linewidth=1, label=line)
+    axis.set_xlim(-span, span)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=8, loc="upper left")
+
+
 def mismatch_curve(runs, corners, note, target, samples):
     if len(corners) != 1:
         raise ValueError("the histogram takes one corner")
@@ -223,34 +238,10 @@ def mismatch_curve(runs, corners, note, target, samples):
     if None in trimmed:
         raise ValueError(f"{corner}: samples without a trimmed error, a run from before the trim")
     drawing, (before, after) = figure(rows=2, shared=False)
-
-    # UNTRIMMED
-    summary = mismatch_table.summary(found)
-    before.hist(untrimmed, bins=range(-30, 31), color="tab:blue", alpha=0.8, label=f"{len(untrimmed)} samples")
-    spread = f"3 sigma, {summary['low_mv']:.1f} to {summary['high_mv']:.1f} mV"
-    for value, label in ((summary["low_mv"], spread), (summary["high_mv"], None)):
-        before.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=label)
-    limit = mismatch_table.ERROR_LIMIT_MV
-    for value, label in ((-limit, f"limit, {limit} mV"), (limit, None)):
-        before.axvline(value, color="black", linewidth=1, label=label)
-    before.set_xlim(-30, 30)
-    before.set_xlabel("untrimmed output error against the nominal models (mV)")
-    before.set_ylabel("samples")
-    before.legend(fontsize=8, loc="upper left")
-
-    # TRIMMED
-    mean, sigma = statistics.mean(trimmed), statistics.stdev(trimmed)
-    after.hist(trimmed, bins=[step / 4 for step in range(-16, 17)], color="tab:green", alpha=0.8,
-               label="each sample at its own code")
-    spread = f"3 sigma, {mean - 3 * sigma:.2f} to {mean + 3 * sigma:.2f} mV"
-    for value, label in ((mean - 3 * sigma, spread), (mean + 3 * sigma, None)):
-        after.axvline(value, color="tab:red", linestyle="--", linewidth=1, label=label)
-    for value, label in ((-TRIMMED_LIMIT_MV, f"limit, {TRIMMED_LIMIT_MV} mV"), (TRIMMED_LIMIT_MV, None)):
-        after.axvline(value, color="black", linewidth=1, label=label)
-    after.set_xlim(-4, 4)
-    after.set_xlabel("trimmed output error against 0.900 V (mV)")
-    after.set_ylabel("samples")
-    after.legend(fontsize=8, loc="upper left")
+    error_histogram(before, untrimmed, range(-30, 31), "tab:blue", f"{len(untrimmed)} samples", 1,
+                    mismatch_table.ERROR_LIMIT_MV, 30, "untrimmed output error against the nominal models (mV)")
+    error_histogram(after, trimmed, [step / 4 for step in range(-16, 17)], "tab:green", "each sample at its own code",
+                    2, TRIMMED_LIMIT_MV, 4, "trimmed output error against 0.900 V (mV)")
     title = f"Output error at {corner}, 0.5 mA, untrimmed and trimmed"
     finish(drawing, [before, after], title, f"{note}, {mismatch_table.seed_words(seeds)}", target)
 
