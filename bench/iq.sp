@@ -44,6 +44,8 @@ CST2 seq_trim2 0 5f
 CST3 seq_trim3 0 5f
 CST4 seq_trim4 0 5f
 
+* With the extracted core the time step once collapsed at the power-good edge (node vref, tt); a gmin
+* below the default 1e-12 S carried the run through it.
 .option gmin=1e-15
 
 .control
