@@ -42,7 +42,8 @@ ends `SIGNOFF FAIL`: 36 of its 37 spec items and 5 of 5 faults passed, and the `
 figure, since the iq deck ran past the 45 minutes that it is given (doc/failures.rst). The iq deck was
 then cut down (commit c868d0e), and `.ci/run` on a clean clone of c868d0e, with `make bench-times`
 beside it on four cores, again gave `SIGNOFF PASS` for `ldo_core` and `ldo_top`, and its iq deck again
-ran past its 45 minutes with no figure; the end of that run was not read before this was written. The quiescent row is therefore open in
+ran past its 45 minutes with no figure. It ended `SIGNOFF FAIL` for `signoff/ldo.toml` on that row
+alone, with 5 of 5 faults caught, after 64 min of wall time and 172 CPU-minutes. The quiescent row is therefore open in
 `signoff/pending`, and this work is not signed off. `signoff/pending` also holds the parts of the
 specification that are not built yet, the 2 mA variant (whose locked limits are copied into `signoff/`
 with no configuration yet), and three open aims: the gate clamp draws 1.62 to 2.04 uA against the 1 uA
