@@ -99,7 +99,9 @@ Operating conditions
    * - Reference VREF
      - 250 mV, source impedance up to 50 kOhm
    * - Bias current into IBIAS
-     - 2 uA, with the pin at up to VDD - 0.29 V
+     - 2 uA, with the pin at up to VDD - 0.29 V. Every figure is for 2 uA, and no bench varies it. A
+       lower bias current raises the overshoot, which passes its limit at ss_1p08V_105C with the bias a
+       quarter low.
    * - Clock
      - 10 MHz
    * - Load current
@@ -361,7 +363,7 @@ at the trimmed level. A change while regulating walks one code every 8 clocks.
      - mV
      - extracted, ``codes``
    * - Trimmed output error against 0.900 V, 3 sigma of 200 samples
-     - ss_1p08V_m40C, 0.5 mA
+     - each sample trimmed and measured at ss_1p08V_m40C, 0.5 mA
      - -1.82
      -
      - 1.79
@@ -470,6 +472,9 @@ The chip is trimmed once, at its own test, as the ``mismatch`` bench does for ea
   brings that output nearest 0.900 V: the output at code c is the output at code 16 times the ratio at
   code 16 over the ratio at code c.
 - The code is written to the chip's fuses or register that drive TRIM_IN.
+
+The trimmed error in the table above is for a chip measured where it was trimmed. A code picked at
+another temperature or supply leaves a larger error at the corner of use.
 
 The code covers about -32 to +32 mV around code 16, enough for the untrimmed 3 sigma of about 11 mV
 with about 20 mV left for the chip's reference. Quantisation leaves at most half a step,
@@ -636,20 +641,21 @@ Integration notes
   1 us edges at 0.5 mA.
 - PG rises once the output has passed the comparator's rising trip and the sequencer has seen it for
   16 clocks. It falls 8 clocks after the output has fallen below the falling trip, which lies at
-  0.806 V or above in every mismatch sample, so PG can stay high with the output at most 44 mV below
-  the window. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high, and the
+  0.809 V or above in every mismatch sample (table above), so PG can stay high with the output up to
+  41 mV below the window. A drop of PG_RAW shorter than 8 clocks (0.8 us) leaves PG high, and the
   specified load step (worst droop 0.874 V) never reaches the trip.
 - In a supply dip below dropout the gate clamp holds the pass device at about 0.07 to 0.11 V of
-  headroom, so the output follows the supply down by that much more (0.788 V at worst for a dip to
+  headroom, so the output follows the supply down by that much more (0.787 V at worst for a dip to
   0.90 V). When the supply returns, the clamp's feedforward lifts the gate with it, and the output
-  stays at or below 0.932 V (``brownout`` bench). PG falls in such a dip wherever the output leaves
-  the window, and returns after the supply does. The sequencer keeps SS_RELEASE, so the output
-  recovers without a new ramp.
+  stays at or below 0.929 V (``brownout`` bench, table above). PG falls in such a dip only where the
+  output goes below the comparator's falling trip. Where the lowest output stays between that trip
+  and 0.85 V (up to 0.828 V in the table above), PG stays high. Where PG falls, it returns after the
+  supply does. The sequencer keeps SS_RELEASE, so the output recovers without a new ramp.
 - When PD rises, PASS_OFF turns on a pull-down on VOUT one inverter ahead of the pass gate's pull-up,
-  so the Miller capacitor's kick is absorbed. At no load the output stays at or below 0.906 V
+  so the Miller capacitor's kick is absorbed. At no load the output stays at or below 0.907 V
   (``kick`` bench), where it reached 1.009 V at ss, 1.08 V and -40 C without the pull-down. VOUT is
   held at VSS throughout power-down and the bias wait, and the domain is discharged by the macro.
-- The output rises by 8.4 to 15.8 mV/mA as the load falls (load regulation, above). The OTA's finite
+- The output rises by 8.4 to 15.9 mV/mA as the load falls (load regulation, above). The OTA's finite
   gain (36 to 43 dB) over the gate's swing from full load to none sets most of it, and the gate clamp's
   feedforward copies add a few mV at no load, where the gate sits near VDD.
 - VDD, VSS and VOUT are TopMetal1 straps across the macro's whole height. A chip's TopMetal2 grid lands

@@ -658,3 +658,9 @@ otherwise.
      - uses most of the power-down margin
      - Kept, since the row is met and the clock stays gated in power-down.
      - ``powerdown_current``
+   * - The datasheet and README overstated four points: PG in every brown-out below the window, the
+       trimmed error away from its trim corner, the bias tolerance, and the Liberty view's zero pin
+       capacitance unstated.
+     - misleads the integrator
+     - Statements narrowed.
+     - no bench

@@ -92,7 +92,7 @@ typical and greatest figures of the same run.
 | Output rise from trim code 16 to 31, 0.5 mA (`trim_high`, own row) | at least 30 mV | 32.1 mV | ss_1p08V_105C | extracted macro |
 | Least step between neighbouring trim codes (`trim_step_min`, own row) | at least 0.5 mV | 1.92 mV | ff_1p32V_105C | extracted macro |
 | Greatest step between neighbouring trim codes (`trim_step_max`, own row) | at most 3.5 mV | 2.22 mV | ff_1p32V_105C | extracted macro |
-| Trimmed output error against 0.900 V, 3 sigma of 200 samples (`trimmed_error`, own row) | within 3 mV | -1.82 to 1.79 mV | ss_1p08V_m40C | extracted macro |
+| Trimmed output error against 0.900 V, 3 sigma of 200 samples (`trimmed_error`, own row) | within 3 mV | -1.82 to 1.79 mV | each sample trimmed and measured at ss_1p08V_m40C | extracted macro |
 | Phase margin at trim codes 0 and 31 (`trim_phase_margin`, own row) | at least 45 deg | 60.8 deg | ss_1p08V_m40C, 100 pF, 0.1 mA, code 0 | extracted macro |
 | Enable to power good with TRIM_IN at 0 (`trim_wake_time`, own row) | at most 10 us | 5.80 us | ff_1p32V_105C | extracted macro |
 | Output error after power good with TRIM_IN at 0 (`trim_wake_settled`, own row) | at most 2 % | 0.22 % | ss_1p08V_105C | extracted macro |
@@ -105,7 +105,8 @@ model 12.6 to 31.3 mV). The load regulation, printed by the dc bench, is 8.4 to 
 tt_1p20V_27C). In the brown-out the output falls to 0.787 to 0.828 V, since the clamp keeps about
 0.07 to 0.11 V across the pass device, and PG comes back in every run. The trim rows are met at every
 corner with a step of 1.92 to 2.22 mV, and the 200 samples, each trimmed to its own code (codes 12 to
-20), fall within -1.82 to 1.79 mV of 0.900 V at 3 sigma. The trim string raised the power-down current
+20) and measured at ss_1p08V_m40C, where it was trimmed, fall within -1.82 to 1.79 mV of 0.900 V at 3
+sigma. A code picked at another temperature or supply leaves a larger error at the corner of use. The trim string raised the power-down current
 from 1.62 to 3.46 uA, most of it the leakage of the sequencer's 28 new flip-flops in the kit's cells,
 and the quiescent current was not measured with the trim (54.0 uA before it). Every planted fault was caught in the same run (table
 at the end).
@@ -193,7 +194,8 @@ antenna check. The benches of `signoff/ldo.toml` simulate the capacitance-only e
 resistance reaches only the macro's own row in `signoff/ldo_top.toml` and the wiring figure of
 `make rules` (0.83 ohm, about 0.4 mV at full load, within the 2 mV that `make mismatch-drop` shows
 every sample regulating with). The noise
-of the macro was not simulated, and no row asks for it. The brownout deck holds the sequencer's logic
+of the macro was not simulated, and no row asks for it. Every bench drives exactly 2 uA into IBIAS, and
+none varies it. A lower bias current raises the overshoot (datasheet, operating conditions). The brownout deck holds the sequencer's logic
 levels at the corner's supply through the dip, since its bridges have fixed levels. The supply gain
 still peaks at +1.1 to +1.6 dB near the loop's unity-gain frequency. The 45 mV overshoot
 aim of the review was missed by about 3 mV after three recorded attempts (doc/failures.rst); the
@@ -331,7 +333,8 @@ TopMetal2 is free over the whole macro, so a chip's grid crosses it there.
 `make integration` (`flow/integration.py`, also the `integration` bench of `signoff/ldo.toml`) takes
 the stock OpenROAD flow through `rtl/ldo_chip.sv`: the sequencer and one `ldo_top` placed as a hard
 macro from its LEF, its GDS and a pin-only Liberty (`flow/integration/ldo_top.lib`, written from the
-LEF by `flow/lef2lib.py` with `make liberty`). PD, BIAS_EN, SS_RELEASE, PG_RAW and TRIM0 to TRIM4 are
+LEF by `flow/lef2lib.py` with `make liberty`). That view gives every input pin a capacitance of 0 and
+has no timing arcs, so a chip's timing flow that reads it sees no load of the macro on those nets. PD, BIAS_EN, SS_RELEASE, PG_RAW and TRIM0 to TRIM4 are
 routed between the two; VREF, IBIAS, VSENSE, CLK, PD, TRIM_IN[4:0] and PG are the design's ports. The die is 307.2 by 313.74 um.
 Its grid script (`flow/integration/pdn.tcl`) is the platform's grid without the ring, VOUT a supply of
 its own with a global connection and its own TopMetal2 pins, and a macro grid
