@@ -44,7 +44,11 @@ then cut down (commit c868d0e), and `.ci/run` on a clean clone of c868d0e, with 
 beside it on four cores, again gave `SIGNOFF PASS` for `ldo_core` and `ldo_top`, and its iq deck again
 ran past its 45 minutes with no figure. It ended `SIGNOFF FAIL` for `signoff/ldo.toml` on that row
 alone, with 5 of 5 faults caught, after 64 min of wall time and 172 CPU-minutes. The quiescent row is therefore open in
-`signoff/pending`, and this work is not signed off. `signoff/pending` also holds the parts of the
+`signoff/pending`, and this work is not signed off. With that row in `signoff/pending`, `.ci/run` on a
+clean clone of ac94e32 (only documents changed since c868d0e) with an empty HOME ends `SIGNOFF PASS`
+for `ldo_core` and `ldo_top` and `SIGNOFF OPEN ldo (not signed off)` for `signoff/ldo.toml`: 36 of 37
+spec items and 5 of 5 faults passed, the iq deck again past its 45 minutes, after about 66 min of wall
+time. `signoff/pending` also holds the parts of the
 specification that are not built yet, the 2 mA variant (whose locked limits are copied into `signoff/`
 with no configuration yet), and three open aims: the gate clamp draws 1.62 to 2.04 uA against the 1 uA
 it was given, the macro's area is 73382 um2 against the 45,000 um2 that the review of the drawn macro
@@ -106,7 +110,7 @@ tt_1p20V_27C). In the brown-out the output falls to 0.787 to 0.828 V, since the 
 0.07 to 0.11 V across the pass device, and PG comes back in every run. The trim rows are met at every
 corner with a step of 1.92 to 2.22 mV, and the 200 samples, each trimmed to its own code (codes 12 to
 20) and measured at ss_1p08V_m40C, where it was trimmed, fall within -1.82 to 1.79 mV of 0.900 V at 3
-sigma. A code picked at another temperature or supply leaves a larger error at the corner of use. The trim string raised the power-down current
+sigma; a code picked elsewhere leaves more (datasheet, Trimming at test). The trim string raised the power-down current
 from 1.62 to 3.46 uA, most of it the leakage of the sequencer's 28 new flip-flops in the kit's cells,
 and the quiescent current was not measured with the trim (54.0 uA before it). Every planted fault was caught in the same run (table
 at the end).
